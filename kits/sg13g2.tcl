@@ -1,0 +1,20 @@
+# sg13g2 kit descriptor
+dict create \
+    name sg13g2 \
+    signoff_kit ihp-sg13g2 \
+    library sg13g2_stdcell \
+    liberty_prefix sg13g2_stdcell_ \
+    liberty_glob {$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_*.lib} \
+    lef {$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef} \
+    netlist {$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice} \
+    model_header {.lib cornerMOSlv.lib {section}} \
+    spiceinit {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit} \
+    env {PDK ihp-sg13g2} \
+    power_pins {VDD} \
+    ground_pins {VSS} \
+    corners {
+        slow_1p08V_125C {section mos_ss}
+    } \
+    cells {
+        sg13g2_buf_8
+    }

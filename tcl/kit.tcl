@@ -1,0 +1,46 @@
+# Kit descriptors
+namespace eval xd::kit {}
+
+# Return the names of the kits on this machine
+proc xd::kit::names {} {
+    set names {}
+    foreach file [lsort [glob -nocomplain -directory [file join $xd::home kits] *.tcl]] {
+        lappend names [file rootname [file tail $file]]
+    }
+    return $names
+}
+
+# Return a kit descriptor with its paths expanded
+proc xd::kit::descriptor {name} {
+    if {$name ni [names]} {
+        error "unknown kit $name; kits on this machine: [join [names] {, }]"
+    }
+    set file [file join $xd::home kits $name.tcl]
+    set channel [open $file]
+    set script [read $channel]
+    close $channel
+    set kit [namespace eval ::xd::kit::sandbox $script]
+    foreach key {liberty_glob lef netlist model_header spiceinit} {
+        dict set kit $key [expand [dict get $kit $key]]
+    }
+    return $kit
+}
+
+# Expand $PDK_ROOT in a path
+proc xd::kit::expand {text} {
+    set root /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set root $::env(PDK_ROOT)
+    }
+    return [string map [list {$PDK_ROOT} $root] $text]
+}
+
+# Return the device-model lines for one corner
+proc xd::kit::model_header {kit corner} {
+    set corners [dict get $kit corners]
+    if {![dict exists $corners $corner]} {
+        error "kit [dict get $kit name] has no device-model corner for $corner"
+    }
+    set section [dict get $corners $corner section]
+    return [string map [list {{section}} $section] [dict get $kit model_header]]
+}
