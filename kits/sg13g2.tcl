@@ -12,6 +12,7 @@ dict create \
     env {PDK ihp-sg13g2} \
     power_pins {VDD} \
     ground_pins {VSS} \
+    pg_pins {VDD primary_power VSS primary_ground} \
     corners {
         slow_1p08V_125C {section mos_ss}
     } \

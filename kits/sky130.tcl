@@ -12,6 +12,7 @@ dict create \
     env {} \
     power_pins {VPWR VPB} \
     ground_pins {VGND VNB} \
+    pg_pins {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} \
     corners {
         ss_n40C_1v28 {section ss}
         tt_025C_1v80 {section tt}

@@ -1,0 +1,697 @@
+# Deck templates and runner
+package require sha256
+
+namespace eval xd::deck {
+    variable versions [dict create]
+    variable launches 0
+    variable serial 0
+    variable runs
+    variable outputs
+    array set runs {}
+    array set outputs {}
+    variable entry_header "# Deck result cached by xd::deck::run"
+
+    # Fail values at or below -1e98, since decks preset each measure to -1e99
+    variable sentinel -1e98
+}
+
+# Fill a template
+proc xd::deck::fill {template map} {
+    if {[catch {open $template} channel]} {
+        error "cannot read template $template: $channel"
+    }
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+
+    # Check the title line
+    if {[string trim [lindex [split $text \n] 0]] eq ""} {
+        error "template $template has an empty first line; a SPICE deck starts with its title"
+    }
+
+    # Match fields and keys
+    if {[catch {dict size $map}]} {
+        error "fill map for $template is not a dict"
+    }
+    set used [fields $text]
+    set unfilled {}
+    foreach name $used {
+        if {![dict exists $map $name]} {
+            lappend unfilled $name
+        }
+    }
+    set unused {}
+    foreach name [dict keys $map] {
+        if {$name ni $used} {
+            lappend unused $name
+        }
+    }
+    if {[llength $unfilled]} {
+        error "template $template has unfilled fields: [join $unfilled {, }]"
+    }
+    if {[llength $unused]} {
+        error "template $template does not use the keys: [join $unused {, }]"
+    }
+
+    # Substitute
+    set pairs {}
+    dict for {name value} $map {
+        lappend pairs "{$name}" $value
+    }
+    return [string map $pairs $text]
+}
+
+# List the template fields
+proc xd::deck::fields {text} {
+    set names {}
+    foreach field [regexp -all -inline {\{[a-z0-9_]+\}} $text] {
+        lappend names [string range $field 1 end-1]
+    }
+    return [lsort -unique $names]
+}
+
+# Return the worker count
+proc xd::deck::workers {{requested ""}} {
+    set origin "-workers"
+    if {$requested eq "" && [info exists ::env(XD_WORKERS)] && $::env(XD_WORKERS) ne ""} {
+        set requested $::env(XD_WORKERS)
+        set origin XD_WORKERS
+    }
+    if {$requested eq ""} {
+        if {[catch {exec nproc} requested]} {
+            error "cannot count the cores with nproc: $requested"
+        }
+        set origin nproc
+    }
+    if {![regexp {^[1-9][0-9]*$} $requested]} {
+        error "worker count from $origin must be a positive integer, not \"$requested\""
+    }
+    return $requested
+}
+
+# Find ngspice on PATH
+proc xd::deck::executable {} {
+    set path ""
+    if {[info exists ::env(PATH)]} {
+        set path $::env(PATH)
+    }
+    foreach directory [split $path :] {
+        if {$directory eq ""} {
+            continue
+        }
+        set file [file join $directory ngspice]
+        if {[file isfile $file] && [file executable $file]} {
+            return $file
+        }
+    }
+    error "ngspice is not on PATH"
+}
+
+# Read the version line once per executable
+proc xd::deck::version {executable} {
+    variable versions
+    if {[dict exists $versions $executable]} {
+        return [dict get $versions $executable]
+    }
+    if {[catch {exec $executable -v </dev/null 2>@1} output]} {
+        error "ngspice cannot start ($executable -v): $output"
+    }
+    foreach line [split $output \n] {
+        if {[string match *ngspice* $line]} {
+            dict set versions $executable [string trim $line]
+            return [string trim $line]
+        }
+    }
+    error "$executable -v printed no line holding ngspice"
+}
+
+# Check and complete the job list
+proc xd::deck::normalize {jobs} {
+    set known {id text files env label}
+    set ids {}
+    set result {}
+    foreach job $jobs {
+        if {[catch {dict size $job}]} {
+            error "deck job is not a dict: [string range $job 0 80]"
+        }
+        foreach key [dict keys $job] {
+            if {$key ni $known} {
+                error "deck job has the unknown key $key; keys are [join $known {, }]"
+            }
+        }
+        foreach key {id text} {
+            if {![dict exists $job $key]} {
+                error "deck job lacks the key $key"
+            }
+        }
+
+        # Check the id
+        set id [dict get $job id]
+        if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_.+-]*$} $id]} {
+            error "deck job id \"$id\" must be usable as a file name (letters, digits, _ . + -)"
+        }
+        if {$id in $ids} {
+            error "deck job id $id appears twice"
+        }
+        lappend ids $id
+
+        # Check the files
+        set files {}
+        if {[dict exists $job files]} {
+            set files [dict get $job files]
+        }
+        if {[catch {dict size $files}]} {
+            error "files of deck job $id is not a dict"
+        }
+        foreach name [dict keys $files] {
+            if {$name in {"" . .. deck.sp} || [file tail $name] ne $name} {
+                error "deck job $id has the file name \"$name\"; use a plain name other than deck.sp"
+            }
+        }
+
+        # Check the environment
+        set environment {}
+        if {[dict exists $job env]} {
+            set environment [dict get $job env]
+        }
+        if {[catch {dict size $environment}]} {
+            error "env of deck job $id is not a dict"
+        }
+        foreach name [dict keys $environment] {
+            if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+                error "deck job $id sets the environment variable \"$name\""
+            }
+        }
+
+        set label $id
+        if {[dict exists $job label]} {
+            set label [dict get $job label]
+        }
+        lappend result [dict create id $id text [dict get $job text] files $files \
+            env $environment label $label]
+    }
+    return $result
+}
+
+# Return the settings a deck lacks
+proc xd::deck::missing_settings {text} {
+    set control {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.control\s*$} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\s*\.endc\s*$} $line]} {
+            set inside 0
+        } elseif {$inside} {
+            lappend control $line
+        }
+    }
+    set control [join $control \n]
+    set missing {}
+    foreach {name pattern} {
+        num_threads=1 {(?n)^\s*set\s+num_threads\s*=\s*1\s*$}
+        rndseed=1 {(?n)^\s*set\s+rndseed\s*=\s*1\s*$}
+    } {
+        if {![regexp $pattern $control]} {
+            lappend missing "set $name"
+        }
+    }
+    return $missing
+}
+
+# Return the cache key of a job
+proc xd::deck::key {job {version ""}} {
+    if {$version eq ""} {
+        set version [version [executable]]
+    }
+    set job [lindex [normalize [list $job]] 0]
+    set text [dict get $job text]
+    set data "xd deck key 1\n"
+    append data "version [string length $version]\n$version\n"
+    append data "deck [string length $text]\n$text\n"
+    set files [dict get $job files]
+    foreach name [lsort [dict keys $files]] {
+        set content [dict get $files $name]
+        append data "file [string length $name] $name [string length $content]\n$content\n"
+    }
+
+    # Key the environment too, since PDK selects the models that .spiceinit loads
+    set environment [dict get $job env]
+    foreach name [lsort [dict keys $environment]] {
+        set value [dict get $environment $name]
+        append data "env $name [string length $value]\n$value\n"
+    }
+    return [sha2::sha256 -hex -- [encoding convertto utf-8 $data]]
+}
+
+# Return the cache entry path
+proc xd::deck::cache_file {directory key} {
+    return [file join $directory $key.result]
+}
+
+# Return why a value is not good, or nothing
+proc xd::deck::bad_value {value} {
+    variable sentinel
+    if {[regexp -nocase {^[-+]?(inf|infinity|nan)} $value]} {
+        return "value $value is not finite"
+    }
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        return "value \"$value\" is not a number"
+    }
+    if {[catch {expr {double($value)}} number] || abs($number) > 1.7976931348623157e308} {
+        return "value $value is not finite"
+    }
+    if {$number <= $sentinel} {
+        return "measure failed (value $value)"
+    }
+    return ""
+}
+
+# Parse ngspice output into points
+proc xd::deck::parse {output} {
+    set values [dict create]
+    set reasons [dict create]
+    set order {}
+    set count 0
+    foreach line [split $output \n] {
+        set line [string trimright $line]
+        set bare [string trimleft $line]
+
+        # Stop at an ngspice error
+        # A failed measure also prints an Error line, but it fails only its point.
+        if {[string match Error* $bare] && ![string match {Error: measure*} $bare]} {
+            return [failure "ngspice reported \"$bare\""]
+        }
+
+        if {![regexp {^XD(\s|$)} $line]} {
+            continue
+        }
+        if {![regexp {^XD\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> point name value]} {
+            return [failure "unparsed XD line \"$line\""]
+        }
+        incr count
+        if {$point ni $order} {
+            lappend order $point
+        }
+
+        # Sort the value
+        if {[dict exists $values $point $name] || [dict exists $reasons $point $name]} {
+            dict set reasons $point $name "$name printed twice"
+            continue
+        }
+        set reason [bad_value $value]
+        if {$reason ne ""} {
+            dict set reasons $point $name "$name: $reason"
+        } else {
+            dict set values $point $name [expr {double($value)}]
+        }
+    }
+    if {$count == 0} {
+        return [failure "no XD line in the ngspice output"]
+    }
+
+    # Keep whole points only
+    set points [dict create]
+    set failed [dict create]
+    foreach point $order {
+        if {[dict exists $reasons $point]} {
+            dict set failed $point [join [dict values [dict get $reasons $point]] "; "]
+        } else {
+            dict set points $point [dict get $values $point]
+        }
+    }
+    return [dict create status ok error "" points $points failed $failed]
+}
+
+# Return a failed result
+proc xd::deck::failure {message} {
+    return [dict create status failed error $message points {} failed {}]
+}
+
+# Read a cache entry, or nothing on a miss
+proc xd::deck::cache_read {directory key} {
+    variable entry_header
+    set file [cache_file $directory $key]
+    if {![file isfile $file]} {
+        return {}
+    }
+    if {[catch {
+        set channel [open $file]
+        fconfigure $channel -encoding utf-8
+        set text [read $channel]
+        close $channel
+    }]} {
+        return {}
+    }
+
+    # Check the layout
+    set lines [split $text \n]
+    if {[lindex $lines 0] ne $entry_header} {
+        return {}
+    }
+    set body [join [lrange $lines 1 end] \n]
+    if {![string is list $body] || [llength $body] != 14} {
+        return {}
+    }
+    if {[dict keys $body] ne {status error points failed seconds cpu key}} {
+        return {}
+    }
+    if {[dict get $body key] ne $key || [dict get $body status] ne "ok" || [dict get $body error] ne ""} {
+        return {}
+    }
+
+    # Check the numbers
+    set points [dict get $body points]
+    if {![string is list $points] || [llength $points] % 2} {
+        return {}
+    }
+    dict for {point values} $points {
+        if {![string is list $values] || [llength $values] % 2 || [llength $values] == 0} {
+            return {}
+        }
+        dict for {name value} $values {
+            if {[bad_value $value] ne ""} {
+                return {}
+            }
+        }
+    }
+    set failed [dict get $body failed]
+    if {![string is list $failed] || [llength $failed] % 2} {
+        return {}
+    }
+    foreach name {seconds cpu} {
+        set value [dict get $body $name]
+        if {![string is double -strict $value] || [bad_value $value] ne "" || $value < 0} {
+            return {}
+        }
+    }
+    return [dict create status ok error "" points $points failed $failed \
+        seconds [dict get $body seconds] cpu [dict get $body cpu]]
+}
+
+# Write a cache entry
+proc xd::deck::cache_write {directory key result} {
+    variable entry_header
+    variable serial
+    set text "$entry_header\n"
+    foreach name {status error points failed seconds cpu} {
+        append text [list $name [dict get $result $name]] \n
+    }
+
+    # Write the key last, so a truncated entry never matches
+    append text [list key $key] \n
+
+    # Rename a finished file into place, so a crash never leaves half an entry
+    set file [cache_file $directory $key]
+    set temporary $file.[pid].[incr serial].tmp
+    try {
+        set channel [open $temporary w]
+        fconfigure $channel -encoding utf-8 -translation lf
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $temporary $file
+    } on error {message} {
+        catch {close $channel}
+        file delete -force $temporary
+        error "cannot write cache entry $file: $message"
+    }
+}
+
+# Write a text file
+proc xd::deck::write_file {file text} {
+    set channel [open $file w]
+    fconfigure $channel -encoding utf-8 -translation lf
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# Run deck jobs
+proc xd::deck::run {jobs args} {
+    variable runs
+    variable outputs
+    variable serial
+
+    # Read the options
+    set options [dict create -workers "" \
+        -cache [file join $xd::home build cache] \
+        -folder [file join $xd::home build runs]]
+    if {[llength $args] % 2} {
+        error "xd::deck::run options come in pairs: $args"
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "unknown option $option; use -workers, -cache or -folder"
+        }
+        dict set options $option $value
+    }
+    set jobs [normalize $jobs]
+    set count [workers [dict get $options -workers]]
+    set cache [file normalize [dict get $options -cache]]
+    set folder [file normalize [dict get $options -folder]]
+    file mkdir $cache [file join $folder logs]
+
+    # Find ngspice
+    set problem ""
+    set executable ""
+    set version ""
+    if {[catch {executable} executable]} {
+        set problem $executable
+    } elseif {[catch {version $executable} version]} {
+        set problem $version
+    }
+
+    # Set up the run state
+    set token [incr serial]
+    set queue {}
+    set table [dict create]
+    foreach job $jobs {
+        lappend queue [dict get $job id]
+        dict set table [dict get $job id] $job
+    }
+    set runs($token) [dict create jobs $table queue $queue total [llength $jobs] done 0 \
+        results {} executable $executable version $version cache $cache folder $folder \
+        active {}]
+
+    # Run the jobs
+    try {
+        if {$problem ne ""} {
+            foreach id $queue {
+                complete $token $id [dict merge [failure $problem] {cached 0 seconds 0 cpu 0}] "xd: $problem\n"
+            }
+        } else {
+            set count [expr {min($count, [llength $jobs])}]
+            for {set worker 1} {$worker <= $count} {incr worker} {
+                dispatch $token $worker
+            }
+            while {[dict get $runs($token) done] < [dict get $runs($token) total]} {
+                vwait xd::deck::runs($token)
+            }
+        }
+
+        # Return results in job order
+        set results [dict create]
+        foreach id $queue {
+            dict set results $id [dict get $runs($token) results $id]
+        }
+    } finally {
+        unset runs($token)
+        array unset outputs $token,*
+    }
+    return $results
+}
+
+# Start the next job on a worker
+proc xd::deck::dispatch {token worker} {
+    variable runs
+    while {[llength [dict get $runs($token) queue]]} {
+        set queue [dict get $runs($token) queue]
+        set id [lindex $queue 0]
+        dict set runs($token) queue [lrange $queue 1 end]
+        set job [dict get $runs($token) jobs $id]
+
+        # Refuse a deck without fixed threads and seed
+        set missing [missing_settings [dict get $job text]]
+        if {[llength $missing]} {
+            set message "deck lacks [join $missing { and }] in its .control block"
+            complete $token $id [dict merge [failure $message] {cached 0 seconds 0 cpu 0}] "xd: $message\n"
+            continue
+        }
+
+        # Look up the cache
+        set key [key $job [dict get $runs($token) version]]
+        set entry [cache_read [dict get $runs($token) cache] $key]
+        if {[dict size $entry]} {
+            dict set entry cached 1
+            set note "xd: cached result $key from [cache_file [dict get $runs($token) cache] $key]; ngspice was not run\n"
+            complete $token $id $entry $note
+            continue
+        }
+
+        if {[launch $token $worker $id $key]} {
+            return
+        }
+    }
+}
+
+# Start ngspice for one job
+proc xd::deck::launch {token worker id key} {
+    variable runs
+    variable outputs
+    variable launches
+    set job [dict get $runs($token) jobs $id]
+    set directory [file join [dict get $runs($token) folder] worker$worker]
+
+    try {
+        # Clear the run folder
+        file delete -force $directory
+        file mkdir $directory
+        write_file [file join $directory deck.sp] [dict get $job text]
+        dict for {name content} [dict get $job files] {
+            write_file [file join $directory $name] $content
+        }
+
+        # Start ngspice in the run folder with the job environment
+        # Force OMP_NUM_THREADS to 1 over any job value, so that each run uses
+        # one thread.
+        set environment [dict merge [dict get $job env] {OMP_NUM_THREADS 1}]
+        set saved [dict create]
+        dict for {name value} $environment {
+            if {[info exists ::env($name)]} {
+                dict set saved $name $::env($name)
+            }
+            set ::env($name) $value
+        }
+        set here [pwd]
+        cd $directory
+        try {
+            # Let bash report the CPU time of ngspice after it ends
+            set script {TIMEFORMAT="XDCPU %3U %3S"; time "$0" -b deck.sp </dev/null}
+            set command [list bash -c $script [dict get $runs($token) executable] 2>@1]
+            set channel [open |$command r]
+        } finally {
+            cd $here
+            dict for {name value} $environment {
+                if {[dict exists $saved $name]} {
+                    set ::env($name) [dict get $saved $name]
+                } else {
+                    unset ::env($name)
+                }
+            }
+        }
+    } on error {message} {
+        set message "ngspice cannot start: $message"
+        complete $token $id [dict merge [failure $message] {cached 0 seconds 0 cpu 0}] "xd: $message\n"
+        return 0
+    }
+
+    # Read the output as it comes
+    incr launches
+    set outputs($token,$worker) ""
+    dict set runs($token) active $worker [dict create id $id key $key channel $channel \
+        start [clock milliseconds]]
+    fconfigure $channel -blocking 0 -translation auto -encoding utf-8
+    fileevent $channel readable [list xd::deck::readable $token $worker]
+    return 1
+}
+
+# Collect output lines
+proc xd::deck::readable {token worker} {
+    variable runs
+    variable outputs
+    set active [dict get $runs($token) active $worker]
+    set channel [dict get $active channel]
+    try {
+        while {[gets $channel line] >= 0} {
+            append outputs($token,$worker) $line \n
+        }
+        if {![eof $channel]} {
+            return
+        }
+        finish $token $worker
+    } on error {message} {
+        catch {close $channel}
+        dict set runs($token) active $worker ""
+        complete $token [dict get $active id] \
+            [dict merge [failure "deck runner error: $message"] {cached 0 seconds 0 cpu 0}] \
+            "$outputs($token,$worker)\nxd: deck runner error: $message\n"
+    }
+    if {[dict get $runs($token) active $worker] eq ""} {
+        dispatch $token $worker
+    }
+}
+
+# Judge a finished ngspice run
+proc xd::deck::finish {token worker} {
+    variable runs
+    variable outputs
+    set active [dict get $runs($token) active $worker]
+    set channel [dict get $active channel]
+    set id [dict get $active id]
+    set output $outputs($token,$worker)
+    set outputs($token,$worker) ""
+
+    # Collect the exit status
+    fileevent $channel readable {}
+    fconfigure $channel -blocking 1
+    set exit ""
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set exit "ngspice exited with status [lindex $code 2]"}
+            CHILDKILLED {set exit "ngspice was killed by [lindex $code 2]"}
+            default {set exit "ngspice failed: $message"}
+        }
+    }
+    set seconds [expr {([clock milliseconds] - [dict get $active start]) / 1000.0}]
+    set cpu 0.0
+    if {[regexp {\nXDCPU ([0-9.]+) ([0-9.]+)} $output -> user system]} {
+        set cpu [expr {$user + $system}]
+    }
+
+    # Judge the output
+    set result [parse $output]
+    if {$exit ne ""} {
+        set message $exit
+        if {[dict get $result status] ne "ok"} {
+            append message "; [dict get $result error]"
+        }
+        set result [failure $message]
+    }
+    dict set result cached 0
+    dict set result seconds $seconds
+    dict set result cpu $cpu
+
+    if {[dict get $result status] eq "ok"} {
+        cache_write [dict get $runs($token) cache] [dict get $active key] $result
+    } else {
+        append output "xd: failed: [dict get $result error]\n"
+    }
+    dict set runs($token) active $worker ""
+    complete $token $id $result $output
+}
+
+# Record a result, save its log and print progress
+proc xd::deck::complete {token id result log} {
+    variable runs
+    set file [file join [dict get $runs($token) folder] logs $id.log]
+    if {[catch {write_file $file "* ngspice log of deck $id, saved by xd::deck::run\n$log"} message]} {
+        set result [dict merge $result [failure "cannot save the log: $message"]]
+    }
+    set result [dict create status [dict get $result status] error [dict get $result error] \
+        points [dict get $result points] failed [dict get $result failed] \
+        cached [dict get $result cached] seconds [dict get $result seconds] cpu [dict get $result cpu] log $file]
+
+    set done [expr {[dict get $runs($token) done] + 1}]
+    set total [dict get $runs($token) total]
+    set label [dict get $runs($token) jobs $id label]
+    set line [format "deck %d/%d %s %s %.2f s" $done $total $label [dict get $result status] \
+        [dict get $result seconds]]
+    if {[dict get $result cached]} {
+        append line " cached"
+    }
+    puts $line
+    flush stdout
+
+    dict set runs($token) results $id $result
+    dict set runs($token) done $done
+}

@@ -7,9 +7,89 @@ namespace eval xd {
 }
 
 # Load the parts
-foreach part {kit liberty table deck characterize} {
+foreach part {kit liberty table deck characterize pending} {
     source [file join $xd::home tcl $part.tcl]
 }
 unset part
 
 package provide xd 0.1
+
+# Load a kit's Liberty corner
+proc xd::load_kit {kit args} {
+    set descriptor [xd::kit::descriptor $kit]
+    return [xd::load_descriptor $descriptor {*}$args]
+}
+
+# Load from a kit descriptor
+proc xd::load_descriptor {descriptor args} {
+    variable state
+    set kit [dict get $descriptor name]
+
+    # Read the options
+    set corner lowest_vdd
+    if {[llength $args] % 2} {
+        error "wrong # args: should be \"xd::load_kit KIT ?-corner lowest_vdd|CORNER?\""
+    }
+    foreach {option value} $args {
+        switch -exact -- $option {
+            -corner {set corner $value}
+            default {error "unknown option $option: should be -corner"}
+        }
+    }
+
+    # List the Liberty files
+    # Skip the _ccsnoise files, which repeat a corner with noise data added.
+    set prefix [dict get $descriptor liberty_prefix]
+    set files {}
+    foreach file [lsort [glob -nocomplain -- [dict get $descriptor liberty_glob]]] {
+        if {[string first _ccsnoise [file tail $file]] < 0} {
+            lappend files $file
+        }
+    }
+    if {![llength $files]} {
+        error "kit $kit: no Liberty files match [dict get $descriptor liberty_glob]"
+    }
+
+    # Choose the corner
+    if {$corner eq "lowest_vdd"} {
+        set choice [xd::lib::lowest_vdd $files $prefix]
+        set file [dict get $choice file]
+        set corner [dict get $choice corner]
+        set header [dict get $choice header]
+    } else {
+        set corners {}
+        set file ""
+        foreach candidate $files {
+            set name [xd::lib::corner_name $candidate $prefix]
+            lappend corners $name
+            if {$name eq $corner} {
+                set file $candidate
+            }
+        }
+        if {$file eq ""} {
+            error "kit $kit has no Liberty corner \"$corner\"; use lowest_vdd or one of: [join $corners {, }]"
+        }
+        set header [xd::lib::read_header $file]
+    }
+
+    # Check the header and the device models
+    set facts [xd::lib::header_facts $header $file]
+    set model [xd::kit::model_header $descriptor $corner]
+
+    # Read the library when inside sta
+    if {[llength [info commands ::read_liberty]]} {
+        ::read_liberty $file
+    }
+
+    # Set the state
+    # Set xd::state only after every check and the read have passed, so
+    # that a failed load leaves the previous state.
+    dict set state kit $kit
+    dict set state corner $corner
+    dict set state liberty $file
+    dict set state header $facts
+    dict set state model_header $model
+    set conditions [dict get $facts operating_conditions]
+    puts "xd: $kit $corner [dict get $conditions voltage] V [dict get $conditions temperature] C from $file"
+    return $corner
+}

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The design of excess-delay was reviewed before the parts that the findings below concern were built.
+For each finding you can see the failing case, its severity, the fix or rule adopted and the test or run that covers it, or the part that brings that test where the part is not built yet.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+   * - R1
+     - high
+     - With arnoldi set, ``report_dcalc`` prints no wire arc. The delay at n3 of a 4-section ladder (500 ohm and 10 fF per section) therefore could not be read for ``xd::wire_delay n3 -model arnoldi``.
+     - The arnoldi wire delay is the node's arrival minus the driver pin's arrival, and its slew is the node's pin slew (the architecture, section Wire models).
+     - Comes with the wire models. A test reads the arnoldi delay of that ladder driven by a kit buf_8 and compares it with an ngspice run of the same driver and net.
+   * - R2
+     - high
+     - With an input port as the root, OpenSTA's arnoldi gives 34.66 ps at n4 of that ladder (0.693 times m1) for every input slew. ngspice gives 37.67 ps, 47.83 ps and 50.00 ps at 0.1 ps, 100 ps and 1.5 ns.
+     - Arnoldi figures belong to the driven class only, and the ramp-driven class has no arnoldi column (the architecture, section Wire models).
+     - Comes with the wire models. A test checks that the ramp-driven report holds no arnoldi figure and that ``-model arnoldi`` without a driver cell is an error.
+   * - R3
+     - high
+     - When the shipped ss_n40C_1v28 Liberty is read and then a second Liberty with the same cell names, the design stays bound to the first and ``report_dcalc`` mixes the two under one library name. ``define_corners`` after a read fails with error 482.
+     - Every timing with a given Liberty runs in a child ``sta`` that reads exactly one library, and ``xd::load_kit`` takes the header from the project's Liberty reader (the architecture, section Data flow).
+     - ``xd::load_kit`` is built with its tests (tests/load_kit.test). The test that runs ``xd::load_kit sky130`` and then ``xd::correlate`` and checks the child's library name and one delay against the table comes with path correlation.
+   * - R4
+     - high
+     - Yosys cannot map a design with the fixed cells alone. On sky130 ``dfflibmap`` stops because sdfxtp_1 is a scan flop, ABC fails on both kits without an inverter and a NAND2, and fa_1 makes ABC warn about a multi-output cell.
+     - The mapping cells (inv_1 and nand2_1 of both kits and sky130 dfxtp_1) are characterised and signed off, fa_1 is ``dont_use`` in the mapping design, and Yosys is judged by its exit status and its own warnings (the architecture, section Cells).
+     - Comes with the mapping cells. ``make check`` then maps each kit's mapping design with every written Liberty.
+   * - R5
+     - medium
+     - The client defines gamma3 as the median of the fitted shifted Gamma, but the plan passed the input ramp through it and so hid the slew loss. At n4 of the ladder the median is 37.4 ps, while ngspice gives 37.7 ps, 47.8 ps and 50.0 ps at 1 ps, 100 ps and 1 ns.
+     - gamma3 is the step median found by numerical inversion. The ramp form is a separate variant, labelled ``gamma3_ramp`` (the architecture, section Wire models).
+     - Comes with the wire models. A test compares gamma3 at that node with a hand inversion and checks that it does not change with the input slew.
+   * - R6
+     - high
+     - The recommended model was chosen from the training nets in the same run that gated it. A planted fault (slew dilution dropped, 38.27 ps against 50.00 ps) only moved the recommendation to another model, and the gate still passed.
+     - The recommended model is a committed choice stored with the run that made it, and the gate checks that model. Each fault also has a direct test (the architecture, sections Wire models and Verification).
+     - Comes with the wire study and the four faults, each fault added with the part it tests. The direct tests are the ladder closed forms, the ratio delay at the slow-input ladder node within 1 %, and OpenSTA's total net capacitance against the tree's own sum.
+   * - R7
+     - medium
+     - The guard "mu3 not positive" never fires inside a tree. In a tree with 200 ohm from the root to s (20 fF) and 5 kohm on to f (200 fF), t0 is -9.55 ps at s and the gamma3 delay is -9.5 ps, while ngspice gives about 2.8 ps.
+     - A node without a usable gamma3 median has no figure. It is counted in every histogram and counts as a miss in a gate (the architecture, section Wire models). The second table gives the rule that decides which nodes these are.
+     - Comes with the wire models. A test on that tree expects no figure at s and a count of one.
+   * - R8
+     - medium
+     - A bisection with a fixed count of steps on a bracket that misses the crossing converges to the bracket's end and writes that end as a setup or hold value. The shipped sdfxtp_1 setup ranges from -1.35 ns to 5.83 ns over the slews.
+     - Both ends of the bracket are simulated first, and the point fails when they agree. The bracket is sized from the point's two slews (the architecture, section Measurement definitions).
+     - Comes with the flops. A test with a bracket that misses the crossing expects a failed point and no value.
+   * - R9
+     - high
+     - Running every side state at every grid point costs 10,880 transients for sg13g2_mux4_1 alone and about 81 CPU minutes for the ten cells, against a budget of 25 minutes on 2 cores.
+     - Every state runs at the grid corners and the centre, and the full grid is swept only in the states that were slowest there. The transient step is a fixed fraction of slew and delay and is checked once per cell kind against a quarter of it (the architecture, sections Side states and Measurement definitions).
+     - The characterisation prints the CPU time per cell, and the budget report records it for sky130_fd_sc_hd__buf_8 at ss_n40C_1v28 and tt_025C_1v80 and for sg13g2_buf_8 at slow_1p08V_125C. The state screen and the tests of its worst-state picker, with unequal values in both orders, come with the combinational cells and their side states.
+   * - R10
+     - high
+     - At sky130 ss_n40C_1v28 the shipped tables are slower than ngspice on plain netlists by a per-cell median of 29 % to 37 %, and by about 10 % with RC extraction. The a2111oi_1 arc from D1 to Y rising at 0.01 ns and 0.5 fF takes 2.348 ns in the table and 0.962 ns in ngspice. The kit median can therefore be missed.
+     - A corner that misses its kit median is left out of the written Liberty and listed with its measured median. The studies keep running on the built Liberty, labelled as not signed off, and RC-extracted netlists are the route back (the architecture, section Risks).
+     - ``signoff run signoff/sky130.toml`` in CI (``make check``). If the lowest corner misses its kit median, it is left out and listed by name with its measured median, while the typical corner keeps a library.
+   * - R11
+     - high
+     - A sky130 configuration whose only corner is left out ends in ``SIGNOFF ERROR`` ("no [[corner]] has a lib"). No pending row can hold that, so CI would fail on every landing.
+     - The locked sky130 limits also carry the typical corner tt_025C_1v80. It keeps a library in the sky130 sign-off and is the baseline for the lowest-supply errors (the architecture, section Kits and corners).
+     - ``signoff run signoff/sky130.toml`` in CI (``make check``), with the lowest corner left out when it misses its kit median.
+
+.. list-table:: Cases of the second review that held
+   :header-rows: 1
+   :widths: 10 7 30 30 23
+
+   * - Case
+     - Severity
+     - Failing case
+     - Rule adopted
+     - Part that brings its test
+   * - Constraint bound
+     - high
+     - No CI check proves the specification's worst-error bound on setup, hold, recovery, removal and pulse width, because the sign-off compares constraints only roughly. A bisection over a 6 ns bracket with 8 steps leaves 23.4 ps of doubt, while the bound for a 100 ps setup is 5 ps.
+     - A constraint gate in CI compares the written constraint tables with finely resolved ngspice searches at fixed off-grid slew pairs that no grid choice saw. It fails when the worst error exceeds 5 % or 2 ps, whichever is larger.
+     - Comes with the flops.
+   * - gamma3 refusal
+     - medium
+     - Refusing every node with a negative t0 also refuses nodes whose median is within the bound. On the 4-section ladder of 500 ohm and 10 fF per section, n1 has t0 = -1.90 ps and a median of 6.83 ps against 5.59 ps in ngspice, and n2 has t0 = -0.89 ps and a median of 21.85 ps against 20.47 ps. Both would count as misses.
+     - gamma3 is withheld only when mu2 or mu3 is not positive or the median is not positive, and a figure whose t0 is negative is marked. Node s of the tree in R7 still has no figure, because its median is -9.55 ps.
+     - Comes with the wire models.
+
+.. list-table:: Changes found while the buffers were characterised
+   :header-rows: 1
+   :widths: 10 7 30 30 23
+
+   * - Case
+     - Severity
+     - Failing case
+     - Rule adopted
+     - Test or run that covers it
+   * - Transient step
+     - high
+     - A step tied to the smaller of the input slew and the expected delay needs about 10^6 steps for a 10 ps ramp into 5 pF, where the sky130 buf_8 output rises in 41 ns (20 % to 80 %) at ss_n40C_1v28. Tied to the larger of the input ramp and the output transition instead, the sg13g2 buf_8 falling delay at a 2.5 ns ramp and 1 fF moved 0.76 % at a quarter step.
+     - The maximum step is 1/40 of the expected output transition from two scout runs per arc edge. The input ramp needs no step of its own, because its corners are breakpoints and it is linear between them. Two grid corners of every arc edge are run again at a quarter step, and their delays must agree within 0.5 %.
+     - The step check of every characterisation run in ``make check``, printed per arc edge.
+   * - Midpoint rule near zero
+     - medium
+     - The sky130 buf_8 rising delay at tt_025C_1v80 and 0.5 fF falls from 139 ps to -28 ps as the input slew grows to 5 ns. A purely relative 2 % rule at a midpoint where the delay is a few picoseconds refines without end, and the cell was left out after 9 added index points.
+     - A midpoint misses when bilinear lookup is off by more than 2 % or 0.8 ps, whichever is larger. The 0.8 ps keeps the ratio of 2 % to the 5 % of the arc bound against that bound's 2 ps.
+     - tests/characterize.test (a miss of 0.7 ps passes and one of 0.9 ps does not, near zero), and the sign-off arcs check between grid points.

@@ -1,0 +1,13 @@
+Deck without a fixed seed
+vin in 0 pwl(0 0 1p 1)
+rnet in out 1k
+cnet out 0 1p
+
+.control
+set num_threads=1
+tran 1p 5n 0 1p
+let delay = -1e99
+meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+echo XD p1 delay $&delay
+.endc
+.end

@@ -1,0 +1,20 @@
+One finite and one infinite value
+vin in 0 pwl(0 0 1p 1)
+rnet in out 1k
+cnet out 0 1p
+
+.control
+set num_threads=1
+set rndseed=1
+save v(in) v(out)
+tran 1p 5n 0 1p
+let delay = -1e99
+meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1
+echo XD finite delay $&delay
+
+* Overflow a product to infinity
+let huge = 1e300 * 1e300
+echo XD infinite delay $&delay
+echo XD infinite huge $&huge
+.endc
+.end

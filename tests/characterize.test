@@ -1,0 +1,159 @@
+# Tests of the characteriser's own rules
+source [file join [file dirname [info script]] common.tcl]
+
+# A corner of made-up facts, 1.2 V with 20 % and 80 % slew thresholds
+set char_facts [dict create vdd 1.2 time_scale 1e-9 capacitance_scale 1e-12 header [dict create \
+    input_threshold_pct_rise 50 input_threshold_pct_fall 50 \
+    output_threshold_pct_rise 50 output_threshold_pct_fall 50 \
+    slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20 \
+    slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 \
+    slew_derate_from_library 1.0]]
+
+# Make simulated values for a grid from a function of slew and load
+proc char_values {edge slews loads body} {
+    set values {}
+    foreach slew $slews {
+        foreach load $loads {
+            set value [apply [list {s c} $body] $slew $load]
+            dict set values [xd::char::point_name $edge $slew $load] [dict create delay $value transition $value]
+        }
+    }
+    return $values
+}
+set char_edge [dict create key A-X-rise]
+
+test characterize-1.1 {units read from the header} -body {
+    list [xd::char::unit_scale 1ns] [xd::char::unit_scale "\"1ps\""] [xd::char::unit_scale "1 pf"] [xd::char::unit_scale 1ff]
+} -result {1e-9 1e-12 1e-12 1e-15}
+
+test characterize-1.2 {a garbled unit fails} -body {
+    xd::char::unit_scale 1furlong
+} -returnCodes error -result {cannot read the unit "1furlong"}
+
+test characterize-1.3 {an empty unit fails} -body {
+    xd::char::unit_scale ""
+} -returnCodes error -match glob -result {cannot read the unit*}
+
+test characterize-2.1 {the ramp spans the full swing: 0.6 ns of 20-80 % slew is a 1 ns ramp} -body {
+    format %.6g [xd::char::ramp $char_facts 0.6 rise]
+} -result 1e-09
+
+test characterize-2.2 {the slew derate stretches the ramp} -body {
+    dict set char_facts header slew_derate_from_library 0.5
+    format %.6g [xd::char::ramp $char_facts 0.6 fall]
+} -cleanup {
+    dict set char_facts header slew_derate_from_library 1.0
+} -result 5e-10
+
+test characterize-3.1 {a falling output measures its slew from the upper to the lower threshold} -body {
+    set edge [dict create related A output X input_edge rise output_edge fall]
+    set lines [xd::char::point_lines $char_facts $edge p1 0.6 0.01 1e-8 1e-11]
+    list [regexp {trig v\(A\) val=0.6 rise=1 targ v\(X\) val=0.6 fall=1} $lines] \
+        [regexp {trig v\(X\) val=0.96 fall=1 targ v\(X\) val=0.24 fall=1} $lines] \
+        [regexp {alter cload c=1.000000e-14} $lines] \
+        [regexp {alter @vin\[pulse\] = \[ 0 1.2 } $lines]
+} -result {1 1 1 1}
+
+test characterize-3.2 {a falling input starts at the supply} -body {
+    set edge [dict create related A output Y input_edge fall output_edge rise]
+    set lines [xd::char::point_lines $char_facts $edge p1 0.6 0.01 1e-8 1e-11]
+    list [regexp {pulse\] = \[ 1.2 0 } $lines] [regexp {trig v\(Y\) val=0.24 rise=1 targ v\(Y\) val=0.96 rise=1} $lines]
+} -result {1 1}
+
+test characterize-4.1 {geometric midpoints} -body {
+    lmap value [xd::char::midpoints {1 4 16}] {format %g $value}
+} -result {2 8}
+
+test characterize-4.2 {a planar table misses no midpoint} -body {
+    set slews {1 4 16}
+    set loads {1 9}
+    set values [char_values $char_edge [concat $slews [xd::char::midpoints $slews]] [concat $loads [xd::char::midpoints $loads]] {expr {10 + 2 * $s + 3 * $c}}]
+    xd::char::misses [list $char_edge] $slews $loads $values
+} -result {}
+
+test characterize-4.3 {a miss just past 2 % along the load axis splits the load interval} -body {
+    set slews {1 4}
+    set loads {1 9}
+    set values [char_values $char_edge [concat $slews 2] [concat $loads 3] {expr {100.0}}]
+    # Put the load midpoint 2.1 % below the lookup at slew 1
+    dict set values [xd::char::point_name $char_edge 1 3] delay [expr {100.0 / 1.021}]
+    set found [xd::char::misses [list $char_edge] $slews $loads $values]
+    list [llength $found] [dict get [lindex $found 0] kind] [xd::char::split_intervals $found]
+} -result {1 load {{} 0}}
+
+test characterize-4.4 {a miss just inside 2 % is no miss} -body {
+    set slews {1 4}
+    set loads {1 9}
+    set values [char_values $char_edge [concat $slews 2] [concat $loads 3] {expr {100.0}}]
+    dict set values [xd::char::point_name $char_edge 1 3] delay [expr {100.0 / 1.019}]
+    xd::char::misses [list $char_edge] $slews $loads $values
+} -result {}
+
+test characterize-4.5 {a miss only at the cell midpoint splits both axes} -body {
+    set slews {1 4}
+    set loads {1 9}
+    set values [char_values $char_edge [concat $slews 2] [concat $loads 3] {expr {100.0}}]
+    dict set values [xd::char::point_name $char_edge 2 3] transition 90.0
+    xd::char::split_intervals [xd::char::misses [list $char_edge] $slews $loads $values]
+} -result {0 0}
+
+test characterize-4.6 {near zero, a miss within 0.8 ps passes and one past it does not} -body {
+    set slews {1 4}
+    set loads {1 9}
+    set result {}
+    foreach offset {0.7e-12 0.9e-12} {
+        set values [char_values $char_edge [concat $slews 2] [concat $loads 3] {expr {1e-13}}]
+        dict set values [xd::char::point_name $char_edge 1 3] delay [expr {1e-13 + $offset}]
+        lappend result [llength [xd::char::misses [list $char_edge] $slews $loads $values]]
+    }
+    set result
+} -result {0 1}
+
+test characterize-4.7 {a missing simulated point fails} -body {
+    set values [char_values $char_edge {1 4} {1 9} {expr {100.0}}]
+    xd::char::misses [list $char_edge] {1 4} {1 9} $values
+} -returnCodes error -match glob -result {*key*not known in dictionary*}
+
+test characterize-5.1 {the worst miss is found in either order} -body {
+    set small [dict create excess 1.5 edge a]
+    set large [dict create excess 2.5 edge b]
+    list [dict get [xd::char::worst_miss [list $small $large]] edge] \
+        [dict get [xd::char::worst_miss [list $large $small]] edge]
+} -result {b b}
+
+test characterize-5.2 {no miss to pick from fails} -body {
+    xd::char::worst_miss {}
+} -returnCodes error -result {no miss to pick from}
+
+test characterize-6.1 {the window follows the scout estimate} -body {
+    set scout [dict create A-X-rise [dict create low {delay 1e-10 transition 2e-10} high {delay 1.1e-9 transition 2.2e-9}]]
+    set edge [dict create key A-X-rise input_edge rise]
+    lassign [xd::char::window $char_facts $scout $edge 0.6 0.5 {0 1}] stop step
+    # Halfway in load: delay 0.6 ns and transition 1.2 ns; stop = 10 ps + 1.5 ns + 4 x 1.8 ns
+    list [format %.6g $stop] [format %.6g $step]
+} -result {8.71e-09 3e-11}
+
+test characterize-6.2 {the quarter-step check passes at 0.49 % and fails at 0.51 %, in both directions} -body {
+    set result {}
+    foreach coarse {100.49 100.51 99.51 99.49} {
+        lappend result [lindex [xd::char::step_check $coarse 100.0] 1]
+    }
+    set result
+} -result {1 0 1 0}
+
+test characterize-6.3 {the quarter-step check refuses a garbled delay} -body {
+    xd::char::step_check 1.0 nan
+} -returnCodes error -match glob -result {step check needs two delays*}
+
+test characterize-7.1 {a netlist without the cell fails} -body {
+    set file [makeFile ".subckt other A Y\n.ends\n" cells.sp]
+    xd::char::subcircuit $file missing_cell
+} -returnCodes error -match glob -result {no subcircuit missing_cell in *}
+
+test characterize-7.2 {the subcircuit and its ports are read} -body {
+    set file [makeFile "* cells\n.subckt inv_x A Y VDD VSS\nm1 Y A VDD VDD p\n.ends\n.subckt inv_x2 A Y VDD VSS\n.ends\n" cells.sp]
+    set result [xd::char::subcircuit $file inv_x]
+    list [dict get $result ports] [llength [split [string trim [dict get $result text]] \n]]
+} -result {{A Y VDD VSS} 3}
+
+cleanupTests

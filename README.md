@@ -1,0 +1,80 @@
+# excess-delay
+
+excess-delay tells you how much timing accuracy you give up when you trust cheap cell and wire delay models at the lowest-supply corner of sky130_fd_sc_hd and sg13g2_stdcell. It is a plain Tcl package, `xd`, that you load into OpenSTA (`sta`). Every reference figure comes from the project's own ngspice 45 runs on the kits' transistor netlists, and the package writes its own Liberty from those runs.
+
+This landing holds the first slice of the method: the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of both kits' buf_8 at every locked corner. The parts not built yet stand in `signoff/pending`.
+
+## Set-up
+
+You need these tools on `PATH`. The CI script installs tcllib and make through apt when a machine lacks them and stops with a message when one of the others is missing.
+
+| tool | used for |
+|---|---|
+| `tclsh` 8.6 with tcllib (tcltest, sha256, json) | the package, its scripts and its tests |
+| `ngspice` 45 | every transistor-level run |
+| `sta` (OpenSTA 3.1.0) | reading the kit Liberty inside `xd::load_kit`, and the package's home |
+| `yosys` | read by `signoff` when it checks the written Liberty |
+| `signoff` | the project's sign-off command, which the project needs and never replaces |
+| `make` | the two commands below |
+
+The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky130_fd_sc_hd` and `ihp-sg13g2/libs.ref/sg13g2_stdcell`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | characterises every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C), writes `build/liberty/xd_KIT_CORNER.lib` and prints what was measured |
+| `make check` | runs every unit test, the characterisation, both `signoff run`s whole, and prints `signoff/pending`, failing when an accuracy gate stands on it |
+
+`.ci/run` calls `make check`. Set `XD_WORKERS` to limit the ngspice processes of one characterisation (the default is the number of cores).
+
+A sign-off run ends in one line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, which holds the cells, arcs, parts and faults of the client's statement of work that are not built yet.
+
+## Use inside sta
+
+```tcl
+lappend auto_path /path/to/excess-delay/tcl
+package require xd
+xd::load_kit sky130 -corner lowest_vdd
+xd::characterize -cells sky130_fd_sc_hd__buf_8
+```
+
+`xd::load_kit` scans the kit's shipped Liberty files (the `_ccsnoise` ones are skipped), takes the one whose `operating_conditions` carry the lowest supply, reads its thresholds, slew derate and units with the project's own reader, and reads it into `sta`. You can also name a corner, such as `-corner tt_025C_1v80`. An unknown kit, an unknown corner, two files tied at the lowest supply, a header without a threshold and unbalanced braces are errors, and nothing is set or read when one occurs.
+
+`xd::characterize` runs ngspice over the cells at the loaded corner and writes the project's Liberty. It also works in plain `tclsh`, where no library is read into `sta`.
+
+## Measurement
+
+| figure | definition |
+|---|---|
+| delay | from the input crossing at `input_threshold_pct` to the output crossing at `output_threshold_pct` of the kit header, each of its own edge |
+| slew | time between the lower and upper slew thresholds, divided by `slew_derate_from_library` |
+| input | a straight ramp over the full swing whose slew, by the definition above, equals the index value |
+| load | an ideal capacitor on the output |
+| pin capacitance | input charge over the swing, for the rising and the falling input edge, at the middle slew index and the smallest load |
+| grid | the kit's index positions, with an index point added wherever bilinear lookup misses a simulated midpoint (along either axis or in a cell) by more than 2 % or 0.8 ps, whichever is larger, at most 8 added points per axis |
+| transient step | a fixed share (1/40) of the expected output transition, found from two scout runs per arc edge; two grid corners of every arc edge are run again at a quarter step and their delays must agree within 0.5 % |
+
+The 0.8 ps floor of the midpoint rule keeps the same ratio to the 2 ps of the arc bound as 2 % keeps to its 5 %. Without it, a sky130 tt_025C_1v80 buf_8 rising delay that passes through zero at slow input ramps (-28 ps at 5 ns) refines without end. The step is tied to the output transition rather than to the input ramp, because the ramp corners are breakpoints and a step tied to a 10 ps ramp over the 280 ns window that a 41 ns output transition at 5 pF needs would take about 10^6 steps. Both choices are recorded in the design review.
+
+A failed ngspice run, a failed `.meas` or a non-finite value fails its point. A point that fails is run once more with a five times longer window, and a cell with a point that still fails is left out of the written Liberty and listed by name with its cause. No point is ever filled from a neighbour, a default or a kit table.
+
+sky130 decks load `libs.tech/combined/sky130.lib.spice` and run a whole arc grid in one ngspice process, because the model load costs about 8 s. sg13g2 decks set `PDK=ihp-sg13g2` and carry the kit's `.spiceinit` beside the deck. Every deck holds only the subcircuit it needs.
+
+## Results
+
+The figures of the latest run, with the run named, are in `reports/characterization.md` (cells, grids, points, CPU time and the kit medians that `signoff` measured) and `reports/budget.md` (CPU time under two cores).
+
+## Files
+
+| folder | contents |
+|---|---|
+| `tcl/` | the package |
+| `kits/` | one descriptor per kit |
+| `decks/` | SPICE deck templates |
+| `scripts/` | entry points for `make` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | tcltest files (`tclsh tests/all.tcl`), `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere |
+| `doc/` | the design review |
+| `reports/` | short committed reports |
+| `build/` | everything generated, never committed |
