@@ -8,6 +8,7 @@ dict create \
     lef {$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef} \
     netlist {$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice} \
     model_header {.lib cornerMOSlv.lib {section}} \
+    model_tree {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice} \
     spiceinit {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit} \
     env {PDK ihp-sg13g2} \
     power_pins {VDD} \

@@ -8,6 +8,7 @@ dict create \
     lef {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef} \
     netlist {$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice} \
     model_header {.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {section}} \
+    model_tree {$PDK_ROOT/sky130A/libs.tech/combined} \
     spiceinit {} \
     env {} \
     power_pins {VPWR VPB} \

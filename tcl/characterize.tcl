@@ -245,7 +245,8 @@ proc xd::char::arc_job {facts info edge id points} {
 # Wrap a deck as a runner job
 proc xd::char::job {facts info id text label} {
     set kit [dict get $facts descriptor]
-    set files [dict create cell.sp [dict get $info subcircuit]]
+    # Key the cache on the device-model files too, since the runner sees only the run folder
+    set files [dict create cell.sp [dict get $info subcircuit] models.fingerprint [xd::kit::model_fingerprint $kit]]
     set env [dict get $kit env]
     if {[dict get $kit spiceinit] ne ""} {
         set channel [open [dict get $kit spiceinit]]
@@ -280,7 +281,7 @@ proc xd::char::window {facts scout edge slew load loads} {
     set ramp [ramp $facts $slew [dict get $edge input_edge]]
     set delay [dict get $expected delay]
     set transition [dict get $expected transition]
-    set stop [expr {$start_delay + 1.5 * $ramp + 4.0 * ($delay + $transition)}]
+    set stop [expr {$start_delay + $ramp + 4.0 * ($delay + $transition)}]
     set step [expr {$step_share * $transition}]
     return [list $stop $step]
 }

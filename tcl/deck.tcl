@@ -78,7 +78,8 @@ proc xd::deck::workers {{requested ""}} {
         set origin XD_WORKERS
     }
     if {$requested eq ""} {
-        if {[catch {exec nproc} requested]} {
+        # Count the cores without OMP_NUM_THREADS, which nproc would obey and which ngspice runs set to 1
+        if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} requested]} {
             error "cannot count the cores with nproc: $requested"
         }
         set origin nproc

@@ -20,7 +20,7 @@ proc xd::kit::descriptor {name} {
     set script [read $channel]
     close $channel
     set kit [namespace eval ::xd::kit::sandbox $script]
-    foreach key {liberty_glob lef netlist model_header spiceinit} {
+    foreach key {liberty_glob lef netlist model_header model_tree spiceinit} {
         dict set kit $key [expand [dict get $kit $key]]
     }
     return $kit
@@ -43,4 +43,31 @@ proc xd::kit::model_header {kit corner} {
     }
     set section [dict get $corners $corner section]
     return [string map [list {{section}} $section] [dict get $kit model_header]]
+}
+
+# List every device-model file with its size and time
+proc xd::kit::model_fingerprint {kit} {
+    variable fingerprints
+    set root [dict get $kit model_tree]
+    if {[info exists fingerprints($root)]} {
+        return $fingerprints($root)
+    }
+    if {![file isdirectory $root]} {
+        error "kit [dict get $kit name] has no device-model folder $root"
+    }
+    set lines {}
+    set folders [list $root]
+    while {[llength $folders]} {
+        set folders [lassign $folders folder]
+        foreach path [lsort [glob -nocomplain -directory $folder *]] {
+            if {[file isdirectory $path]} {
+                lappend folders $path
+            } else {
+                file stat $path facts
+                lappend lines [list [string range $path [string length $root] end] $facts(size) $facts(mtime)]
+            }
+        }
+    }
+    set fingerprints($root) [join [lsort $lines] \n]
+    return $fingerprints($root)
 }

@@ -142,6 +142,20 @@ proc xd::lib::parse {text {file ""} {first_line 1}} {
     return $nodes
 }
 
+# Close the innermost open group
+proc xd::lib::close_group {stack_name top_name} {
+    upvar 1 $stack_name stack $top_name top
+    set done [lindex $stack end]
+    set stack [lrange $stack 0 end-1]
+    if {[llength $stack]} {
+        set parent [lindex $stack end]
+        dict lappend parent groups $done
+        lset stack end $parent
+    } else {
+        lappend top $done
+    }
+}
+
 # Parse tokens into nodes
 # With partial set, close the groups still open at the end and return
 # their depth instead of failing, since read_header stops inside a group.
@@ -164,15 +178,7 @@ proc xd::lib::parse_text {text file first_line partial} {
                 if {![llength $stack]} {
                     fail $file $line "unbalanced braces: a closing brace with no open group"
                 }
-                set done [lindex $stack end]
-                set stack [lrange $stack 0 end-1]
-                if {[llength $stack]} {
-                    set parent [lindex $stack end]
-                    dict lappend parent groups $done
-                    lset stack end $parent
-                } else {
-                    lappend top $done
-                }
+                close_group stack top
                 incr i
                 set after_group 1
                 continue
@@ -275,15 +281,7 @@ proc xd::lib::parse_text {text file first_line partial} {
 
         # Close the open groups
         while {[llength $stack]} {
-            set done [lindex $stack end]
-            set stack [lrange $stack 0 end-1]
-            if {[llength $stack]} {
-                set parent [lindex $stack end]
-                dict lappend parent groups $done
-                lset stack end $parent
-            } else {
-                lappend top $done
-            }
+            close_group stack top
         }
         return [list $top $depth]
     }

@@ -129,9 +129,9 @@ test characterize-6.1 {the window follows the scout estimate} -body {
     set scout [dict create A-X-rise [dict create low {delay 1e-10 transition 2e-10} high {delay 1.1e-9 transition 2.2e-9}]]
     set edge [dict create key A-X-rise input_edge rise]
     lassign [xd::char::window $char_facts $scout $edge 0.6 0.5 {0 1}] stop step
-    # Halfway in load: delay 0.6 ns and transition 1.2 ns; stop = 10 ps + 1.5 ns + 4 x 1.8 ns
+    # Halfway in load the delay is 0.6 ns and the transition 1.2 ns, so the stop is 10 ps + 1 ns + 4 x 1.8 ns
     list [format %.6g $stop] [format %.6g $step]
-} -result {8.71e-09 3e-11}
+} -result {8.21e-09 3e-11}
 
 test characterize-6.2 {the quarter-step check passes at 0.49 % and fails at 0.51 %, in both directions} -body {
     set result {}

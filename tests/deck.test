@@ -114,8 +114,19 @@ test deck-2.3 {without XD_WORKERS the worker count is the core count} -setup {
     set saved [array get ::env XD_WORKERS]
     unset -nocomplain ::env(XD_WORKERS)
 } -body {
-    expr {[xd::deck::workers] == [exec nproc]}
+    expr {[xd::deck::workers] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
 } -cleanup {
+    array set ::env $saved
+} -result 1
+
+test deck-2.4 {OMP_NUM_THREADS of the caller does not cut the worker count} -setup {
+    set saved [array get ::env]
+    unset -nocomplain ::env(XD_WORKERS)
+    set ::env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[xd::deck::workers] == [exec env -u OMP_NUM_THREADS nproc]}
+} -cleanup {
+    unset -nocomplain ::env(OMP_NUM_THREADS)
     array set ::env $saved
 } -result 1
 
