@@ -1,8 +1,9 @@
 Design review
 =============
 
-The design of excess-delay was reviewed before the parts that the findings below concern were built.
-For each finding you can see the failing case, its severity, the fix or rule adopted and the test or run that covers it, or the part that brings that test where the part is not built yet.
+excess-delay characterises cells and wires in ngspice and compares cheap delay models with those runs, so most faults of its plan show up as a wrong figure at one node, arc or corner.
+The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, and the third the changes that the characterisation of the buffers forced.
+Each row gives the failing case, its severity, the fix or rule adopted and the test or run that covers it, or the part that brings that test where the part is not built yet.
 
 .. list-table:: Findings of the first review
    :header-rows: 1

@@ -864,7 +864,7 @@ proc xd::characterize {args} {
             "No table value of a shipped Liberty is copied."]
         set left_out [xd::pending::left_out_corner [file join $xd::home signoff pending] $kit $corner]
         if {$left_out ne ""} {
-            lappend comment "Not signed off, because this corner is left out of the sign-off: $left_out"
+            lappend comment "Not signed off. Its pending row reads: $left_out"
             puts "xd: $kit $corner is left out of the sign-off: $left_out"
         }
         xd::lib::write $out [xd::char::library_node $facts $passed] $comment

@@ -63,7 +63,15 @@ sky130 decks load `libs.tech/combined/sky130.lib.spice` and run a whole arc grid
 
 ## Results
 
-The figures of the latest run, with the run named, are in `reports/characterization.md` (cells, grids, points, CPU time and the kit medians that `signoff` measured) and `reports/budget.md` (CPU time under two cores).
+Three reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Budget gives the CPU time of the characterisation and of the whole CI run on two cores. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
+
+| kit | corner | cell | grid (slew x load) | median error against the kit tables | in the sign-off |
+|---|---|---|---|---|---|
+| sky130 | ss_n40C_1v28 | sky130_fd_sc_hd__buf_8 | 11 x 9 | 26.2 % (bound 25 %) | no, listed on the pending list |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | 15 x 15 | 14.7 % | yes |
+| sg13g2 | slow_1p08V_125C | sg13g2_buf_8 | 8 x 11 | 6.5 % | yes |
+
+These figures come from `.ci/run` on a clean clone of commit c87071c (2026-12-19). All three libraries passed `signoff`'s arcs check, which runs ngspice afresh at a grid point and at a point between grid points of each delay and slew table, the ss_n40C_1v28 one in a separate run that the lowest-corner report describes. The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's plain netlists, with the kit's tables the slower. It is the first finding for the client.
 
 ## Files
 
