@@ -24,8 +24,8 @@ signoff: characterize
 	signoff run signoff/sky130.toml
 	signoff run signoff/sg13g2.toml
 
-pending:
-	$(TCLSH) scripts/check_pending.tcl signoff/pending
+pending: characterize
+	$(TCLSH) scripts/check_pending.tcl signoff/pending $(CORNERS)
 
 clean:
 	rm -rf build

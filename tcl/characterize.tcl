@@ -545,6 +545,13 @@ proc xd::char::cell {facts cell} {
         dict set info loads $loads
         lassign [simulate $facts $info $edges $scout $wanted $round] points failed
 
+        # Leave the cell out when a whole deck failed
+        dict for {key reason} $failed {
+            if {[string match "deck failed:*" $reason]} {
+                return [failed_cell $cell $started "$key: $reason"]
+            }
+        }
+
         # Retry failed points once with a longer window
         if {[dict size $failed]} {
             set retry {}

@@ -49,3 +49,64 @@ proc xd::pending::left_out_corner {file kit corner} {
     }
     return ""
 }
+
+# Read a characterisation summary
+proc xd::pending::read_summary {file} {
+    if {![file readable $file]} {
+        error "cannot read the characterisation summary $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set summary {}
+    foreach line [split [string trim $text] \n] {
+        if {[catch {llength $line} count] || $count != 2
+            || [catch {dict get [lindex $line 1] status} status] || $status ni {ok failed}} {
+            error "$file: cannot read the line \"$line\""
+        }
+        dict set summary [lindex $line 0] [lindex $line 1]
+    }
+    if {![dict size $summary]} {
+        error "$file holds no cell"
+    }
+    return $summary
+}
+
+# Return the left-out cells that no row names
+proc xd::pending::unlisted_cells {rows kit corner summary} {
+    set keys [lmap row $rows {lindex $row 0}]
+    set unlisted {}
+    dict for {cell facts} $summary {
+        if {[dict get $facts status] eq "ok"} {
+            continue
+        }
+        if {"$kit:liberty:$cell/$corner/present" ni $keys && "$kit:liberty:$corner/present" ni $keys} {
+            lappend unlisted $cell
+        }
+    }
+    return $unlisted
+}
+
+# Return the present items of a sign-off report that only a wildcard row holds
+proc xd::pending::unnamed_present_items {rows name items cells} {
+    set keys [lmap row $rows {lindex $row 0}]
+    set unnamed {}
+    foreach item $items {
+        if {![dict exists $item name] || ![dict exists $item status]} {
+            error "a sign-off item lacks its name or status: $item"
+        }
+        set item_name [dict get $item name]
+        if {[dict get $item status] eq "pass" || ![string match */present $item_name]} {
+            continue
+        }
+        set parts [split $item_name /]
+
+        # Name a left-out corner, or a built cell, by its own row
+        if {[llength $parts] == 2 || ([llength $parts] == 3 && [lindex $parts 0] in $cells)} {
+            if {"$name:liberty:$item_name" ni $keys} {
+                lappend unnamed $item_name
+            }
+        }
+    }
+    return $unnamed
+}

@@ -24,7 +24,7 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 | command | what it does |
 |---|---|
 | `make` | characterises every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C), writes `build/liberty/xd_KIT_CORNER.lib` and prints what was measured |
-| `make check` | runs every unit test, the characterisation, both `signoff run`s whole, and prints `signoff/pending`, failing when an accuracy gate stands on it |
+| `make check` | runs every unit test, the characterisation and both `signoff run`s whole, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner or built cell has no row of its own there |
 
 `.ci/run` calls `make check`. Set `XD_WORKERS` to limit the ngspice processes of one characterisation (the default is the number of cores).
 
