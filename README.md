@@ -71,7 +71,7 @@ Three reports in `reports/` hold the figures, each naming the run that made it. 
 | sky130 | tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | 15 x 15 | 14.7 % | yes |
 | sg13g2 | slow_1p08V_125C | sg13g2_buf_8 | 8 x 11 | 6.5 % | yes |
 
-These figures come from `.ci/run` on a clean clone of commit c87071c (2026-12-19). All three libraries passed `signoff`'s arcs check, which runs ngspice afresh at a grid point and at a point between grid points of each delay and slew table, the ss_n40C_1v28 one in a separate run that the lowest-corner report describes. The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's plain netlists, with the kit's tables the slower. It is the first finding for the client.
+These figures come from `.ci/run` on a clean clone of commit 087a676 (2026-12-19). All three libraries passed `signoff`'s arcs check, which runs ngspice afresh at a grid point and at a point between grid points of each delay and slew table, the ss_n40C_1v28 one in a separate run that the lowest-corner report describes. The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's plain netlists, with the kit's tables the slower. It is the first finding for the client.
 
 ## Files
 

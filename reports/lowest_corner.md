@@ -4,7 +4,7 @@ The project's sky130_fd_sc_hd__buf_8 Liberty at ss_n40C_1v28 (1.28 V, -40 C) agr
 
 ## Figures
 
-The run was a clean clone of commit c87071c on 2026-12-19, after `.ci/run` had built the libraries. The sky130 configuration was given a second `[[corner]]` entry for ss_n40C_1v28 with `lib = ["build/liberty/xd_sky130_ss_n40C_1v28.lib"]` for that run only, and `signoff run signoff/sky130.toml --only reference,arcs` was run. The committed configuration carries no lib for that corner.
+The run was a clean clone of commit c87071c on 2026-12-19, after `.ci/run` had built the libraries. The sky130 configuration was given a second `[[corner]]` entry for ss_n40C_1v28 with `lib = ["build/liberty/xd_sky130_ss_n40C_1v28.lib"]` for that run only, and `signoff run signoff/sky130.toml --only reference,arcs` was run. The same steps on a clean clone of commit 087a676 gave the same figures, from a Liberty whose tables were identical. The committed configuration carries no lib for that corner.
 
 | corner | median error against the kit tables | entries | bound (plain netlists) | arcs against ngspice |
 |---|---|---|---|---|
