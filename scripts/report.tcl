@@ -6,17 +6,6 @@ package require json
 set corners {sky130_ss_n40C_1v28 sky130_tt_025C_1v80 sg13g2_slow_1p08V_125C}
 set out [file join $xd::home reports characterization.md]
 
-# Read a whole file
-proc slurp {file} {
-    if {![file readable $file]} {
-        error "$file is missing; run make check first"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Name the run
 set commit [string trim [exec git -C $xd::home rev-parse --short HEAD]]
 set dirty [expr {[string trim [exec git -C $xd::home status --porcelain --untracked-files=no]] ne "" ? " with uncommitted changes" : ""}]
@@ -33,8 +22,7 @@ lappend lines "| kit | corner | cell | status | grid (slew x load) | points | ng
 lappend lines "|---|---|---|---|---|---|---|---|"
 foreach name $corners {
     regexp {^([a-z0-9]+)_(.+)$} $name -> kit corner
-    foreach line [split [string trim [slurp [file join $xd::home build liberty xd_$name.summary]]] \n] {
-        lassign $line cell facts
+    dict for {cell facts} [xd::pending::read_summary [file join $xd::home build liberty xd_$name.summary]] {
         set grid [expr {[dict exists $facts grid] ? [dict get $facts grid] : "-"}]
         set points [expr {[dict exists $facts points] ? [dict get $facts points] : "-"}]
         set note [expr {[dict exists $facts reason] ? [dict get $facts reason] : ""}]
@@ -51,7 +39,7 @@ foreach name $corners {
 lappend lines "" "| kit | corner | median error against the kit tables (signoff) | bound | verdict of the signoff run |"
 lappend lines "|---|---|---|---|---|"
 foreach configuration {sky130 sg13g2} {
-    set report [json::json2dict [slurp [file join $xd::home build signoff $configuration report.json]]]
+    set report [json::json2dict [xd::read_text [file join $xd::home build signoff $configuration report.json] "sign-off report (run make check first)"]]
     set verdict [dict get $report verdict]
     set found 0
     dict for {figure value} [dict get $report figures] {

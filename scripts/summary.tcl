@@ -9,21 +9,17 @@ foreach name $argv {
         puts stderr "summary: cannot read the corner name $name"
         exit 2
     }
-    set file [file join $xd::home build liberty xd_$name.summary]
-    if {![file readable $file]} {
-        puts stderr "summary: $file is missing; run the characterisation first"
+    if {[catch {xd::pending::read_summary [file join $xd::home build liberty xd_$name.summary]} summary]} {
+        puts stderr "summary: $summary"
         incr missing
         continue
     }
-    set channel [open $file]
-    foreach line [split [string trim [read $channel]] \n] {
-        lassign $line cell facts
+    dict for {cell facts} $summary {
         set grid [expr {[dict exists $facts grid] ? [dict get $facts grid] : "-"}]
         set points [expr {[dict exists $facts points] ? [dict get $facts points] : "-"}]
         set reason [expr {[dict exists $facts reason] ? [dict get $facts reason] : ""}]
         puts [format "%-8s %-16s %-26s %-7s %-7s %7s %9.1f %9.1f  %s" $kit $corner $cell \
             [dict get $facts status] [string map {" " ""} $grid] $points [dict get $facts seconds] [dict get $facts cpu] $reason]
     }
-    close $channel
 }
 exit [expr {$missing > 0}]

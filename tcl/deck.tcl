@@ -126,6 +126,18 @@ proc xd::deck::version {executable} {
     error "$executable -v printed no line holding ngspice"
 }
 
+# Read an optional dict of a job
+proc xd::deck::optional_dict {job key id} {
+    set value {}
+    if {[dict exists $job $key]} {
+        set value [dict get $job $key]
+    }
+    if {[catch {dict size $value}]} {
+        error "$key of deck job $id is not a dict"
+    }
+    return $value
+}
+
 # Check and complete the job list
 proc xd::deck::normalize {jobs} {
     set known {id text files env label}
@@ -157,13 +169,7 @@ proc xd::deck::normalize {jobs} {
         lappend ids $id
 
         # Check the files
-        set files {}
-        if {[dict exists $job files]} {
-            set files [dict get $job files]
-        }
-        if {[catch {dict size $files}]} {
-            error "files of deck job $id is not a dict"
-        }
+        set files [optional_dict $job files $id]
         foreach name [dict keys $files] {
             if {$name in {"" . .. deck.sp} || [file tail $name] ne $name} {
                 error "deck job $id has the file name \"$name\"; use a plain name other than deck.sp"
@@ -171,13 +177,7 @@ proc xd::deck::normalize {jobs} {
         }
 
         # Check the environment
-        set environment {}
-        if {[dict exists $job env]} {
-            set environment [dict get $job env]
-        }
-        if {[catch {dict size $environment}]} {
-            error "env of deck job $id is not a dict"
-        }
+        set environment [optional_dict $job env $id]
         foreach name [dict keys $environment] {
             if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
                 error "deck job $id sets the environment variable \"$name\""

@@ -6,12 +6,7 @@ namespace eval xd::pending {
 
 # Read the rows of a pending file
 proc xd::pending::read_rows {file} {
-    if {![file readable $file]} {
-        error "cannot read the pending list $file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [xd::read_text $file "pending list"]
     set rows {}
     set number 0
     foreach line [split $text \n] {
@@ -52,12 +47,7 @@ proc xd::pending::left_out_corner {file kit corner} {
 
 # Read a characterisation summary
 proc xd::pending::read_summary {file} {
-    if {![file readable $file]} {
-        error "cannot read the characterisation summary $file"
-    }
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
+    set text [xd::read_text $file "characterisation summary"]
     set summary {}
     foreach line [split [string trim $text] \n] {
         if {[catch {llength $line} count] || $count != 2

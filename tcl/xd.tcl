@@ -6,6 +6,17 @@ namespace eval xd {
     variable state [dict create]
 }
 
+# Read a whole file, or fail naming what it is
+proc xd::read_text {file what} {
+    if {![file readable $file]} {
+        error "cannot read the $what $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Load the parts
 foreach part {kit liberty table deck characterize pending} {
     source [file join $xd::home tcl $part.tcl]
