@@ -50,9 +50,7 @@ package require json
 foreach kit [lsort -unique [lmap name [lrange $argv 1 end] {lindex [split $name _] 0}]] {
     set report [file join $build signoff $kit report.json]
     if {[catch {
-        set channel [open $report]
-        set data [json::json2dict [read $channel]]
-        close $channel
+        set data [json::json2dict [xd::read_text $report "sign-off report"]]
         set items [dict get $data checks liberty items]
         set cells [dict get [xd::kit::descriptor $kit] cells]
         set unnamed [xd::pending::unnamed_present_items $rows $kit $items $cells]

@@ -61,20 +61,17 @@ proc xd::char::corner_facts {} {
 
 # Read one subcircuit from the kit netlist
 proc xd::char::subcircuit {netlist cell} {
-    set channel [open $netlist]
-    set text "\n[read $channel]"
-    close $channel
+    set text "\n[xd::read_text $netlist {kit netlist}]"
 
     # Find the header line alone, because one expression spanning the body is slow on a whole netlist
     if {![regexp -indices -nocase "\n\\.subckt\\s+[string map {. \\.} $cell]\\s" $text whole]} {
         error "no subcircuit $cell in $netlist"
     }
     set start [expr {[lindex $whole 0] + 1}]
-    set end [string first "\n.ends" [string tolower $text] $start]
-    if {$end < 0} {
+    if {![regexp -indices -nocase -start $start {\n\.ends} $text ends]} {
         error "subcircuit $cell in $netlist has no .ends"
     }
-    set end [string first "\n" $text [expr {$end + 1}]]
+    set end [string first "\n" $text [expr {[lindex $ends 0] + 1}]]
     set body [string range $text $start $end]
     set first [string range $body 0 [string first "\n" $body]]
     return [dict create text $body ports [lrange [regexp -all -inline {\S+} $first] 2 end]]
@@ -82,9 +79,7 @@ proc xd::char::subcircuit {netlist cell} {
 
 # Read the cell area from the kit LEF
 proc xd::char::lef_area {lef cell} {
-    set channel [open $lef]
-    set text [read $channel]
-    close $channel
+    set text [xd::read_text $lef "kit LEF"]
     set start [string first "MACRO $cell\n" $text]
     if {$start < 0} {
         error "no macro $cell in $lef"
@@ -249,9 +244,7 @@ proc xd::char::job {facts info id text label} {
     set files [dict create cell.sp [dict get $info subcircuit] models.fingerprint [xd::kit::model_fingerprint $kit]]
     set env [dict get $kit env]
     if {[dict get $kit spiceinit] ne ""} {
-        set channel [open [dict get $kit spiceinit]]
-        dict set files .spiceinit [read $channel]
-        close $channel
+        dict set files .spiceinit [xd::read_text [dict get $kit spiceinit] "kit .spiceinit"]
         dict set env PDK_ROOT [xd::kit::expand {$PDK_ROOT}]
     }
     return [dict create id $id text $text files $files env $env \
@@ -296,10 +289,11 @@ proc xd::char::run_jobs {jobs} {
     set results [xd::deck::run $jobs {*}$options]
     set points {}
     set failed {}
+    set broken {}
     dict for {id result} $results {
         set cpu [expr {$cpu + [dict get $result cpu]}]
         if {[dict get $result status] ne "ok"} {
-            dict set failed $id "deck failed: [dict get $result error]"
+            dict set broken $id [dict get $result error]
             continue
         }
         dict for {point values} [dict get $result points] {
@@ -309,7 +303,7 @@ proc xd::char::run_jobs {jobs} {
             dict set failed $point $reason
         }
     }
-    return [list $points $failed]
+    return [list $points $failed $broken]
 }
 
 # Name a grid point
@@ -331,9 +325,9 @@ proc xd::char::scout {facts info edges} {
         }
         lappend jobs [arc_job $facts $info $edge "[dict get $facts kit]-[dict get $facts corner]-[dict get $info name]-[dict get $edge key]-scout" $lines]
     }
-    lassign [run_jobs $jobs] points failed
-    if {[dict size $failed]} {
-        error "[dict get $info name]: the scout runs failed: $failed"
+    lassign [run_jobs $jobs] points failed broken
+    if {[dict size $failed] || [dict size $broken]} {
+        error "[dict get $info name]: the scout runs failed: [dict merge $broken $failed]"
     }
     set scout {}
     foreach edge $edges {
@@ -368,7 +362,7 @@ proc xd::char::simulate {facts info edges scout wanted round {stretch 1.0}} {
         }
     }
     if {![llength $jobs]} {
-        return [list {} {}]
+        return [list {} {} {}]
     }
     return [run_jobs $jobs]
 }
@@ -543,13 +537,11 @@ proc xd::char::cell {facts cell} {
             dict set wanted [dict get $edge key] $list
         }
         dict set info loads $loads
-        lassign [simulate $facts $info $edges $scout $wanted $round] points failed
+        lassign [simulate $facts $info $edges $scout $wanted $round] points failed broken
 
         # Leave the cell out when a whole deck failed
-        dict for {key reason} $failed {
-            if {[string match "deck failed:*" $reason]} {
-                return [failed_cell $cell $started "$key: $reason"]
-            }
+        dict for {id reason} $broken {
+            return [failed_cell $cell $started "deck $id failed: $reason"]
         }
 
         # Retry failed points once with a longer window
@@ -565,8 +557,9 @@ proc xd::char::cell {facts cell} {
                 dict set retry [dict get $edge key] $list
             }
             puts "xd: $cell: retrying [dict size $failed] failed points with a five times longer window"
-            lassign [simulate $facts $info $edges $scout $retry $round-retry 5.0] again failed
+            lassign [simulate $facts $info $edges $scout $retry $round-retry 5.0] again failed broken
             set points [dict merge $points $again]
+            set failed [dict merge $broken $failed]
             if {[dict size $failed]} {
                 return [failed_cell $cell $started "[dict size $failed] points failed, first [lindex $failed 0]: [lindex $failed 1]"]
             }
@@ -698,9 +691,9 @@ proc xd::char::pin_capacitance {facts info edges scout} {
             points [join $lines \n]]
         set text [xd::deck::fill [file join $xd::home decks capacitance.sp] $map]
         set id "[dict get $facts kit]-[dict get $facts corner]-[dict get $info name]-$pin-capacitance"
-        lassign [run_jobs [list [job $facts $info $id $text "[dict get $info name] $pin capacitance"]]] points failed
-        if {[dict size $failed]} {
-            error "[dict get $info name] $pin capacitance failed: $failed"
+        lassign [run_jobs [list [job $facts $info $id $text "[dict get $info name] $pin capacitance"]]] points failed broken
+        if {[dict size $failed] || [dict size $broken]} {
+            error "[dict get $info name] $pin capacitance failed: [dict merge $broken $failed]"
         }
         foreach input_edge {rise fall} {
             set charge [dict get $points $pin@$input_edge charge]

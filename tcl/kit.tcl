@@ -16,9 +16,7 @@ proc xd::kit::descriptor {name} {
         error "unknown kit $name; kits on this machine: [join [names] {, }]"
     }
     set file [file join $xd::home kits $name.tcl]
-    set channel [open $file]
-    set script [read $channel]
-    close $channel
+    set script [xd::read_text $file "kit descriptor"]
     set kit [namespace eval ::xd::kit::sandbox $script]
     foreach key {liberty_glob lef netlist model_header model_tree spiceinit} {
         dict set kit $key [expand [dict get $kit $key]]

@@ -156,4 +156,17 @@ test characterize-7.2 {the subcircuit and its ports are read} -body {
     list [dict get $result ports] [llength [split [string trim [dict get $result text]] \n]]
 } -result {{A Y VDD VSS} 3}
 
+test characterize-8.1 {a deck that fails as a whole is kept apart from failed points} -setup {
+    set saved [array get ::env XD_RUN_FOLDER]
+    set ::env(XD_RUN_FOLDER) [file join [temporaryDirectory] char-runs-[pid]]
+} -body {
+    set text "broken deck\nxbad a b no_such_cell\n.control\nset num_threads=1\nset rndseed=1\ntran 1p 1n\necho XD p1 delay 1e-12\n.endc\n.end\n"
+    lassign [xd::char::run_jobs [list [dict create id broken_deck text $text]]] points failed broken
+    list [dict size $points] [dict size $failed] [dict keys $broken]
+} -cleanup {
+    file delete -force $::env(XD_RUN_FOLDER)
+    unset ::env(XD_RUN_FOLDER)
+    array set ::env $saved
+} -result {0 0 broken_deck}
+
 cleanupTests

@@ -1,13 +1,5 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# Read a whole file
-proc file_text_of {file} {
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Write a pending file into the test folder
 proc write_pending {text} {
     set file [makeFile $text pending.case]
@@ -101,7 +93,7 @@ test pending-9.2 {a sign-off item without a status fails} -body {
 } -returnCodes error -match glob -result {a sign-off item lacks its name or status*}
 
 test pending-9.3 {the script fails when the named row of a left-out corner is dropped} -body {
-    set text [file_text_of [file join $::xd_repo signoff pending]]
+    set text [xd::read_text [file join $::xd_repo signoff pending] "pending list"]
     set file [write_pending [regsub -line {^sky130:liberty:ss_n40C_1v28/present.*$} $text ""]]
 
     # Give the script a build folder of its own with one summary and one report
