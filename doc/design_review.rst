@@ -90,6 +90,8 @@ Each row gives the failing case, its severity, the fix or rule adopted and the t
      - gamma3 is withheld only when mu2 or mu3 is not positive or the median is not positive, and a figure whose t0 is negative is marked. Node s of the tree in R7 still has no figure, because its median is -9.55 ps.
      - Comes with the wire models.
 
+The ladder and tree figures of the second table come from one ngspice run per circuit (a 0.1 ps step, ``reltol=1e-6``) and an mpmath inversion of the regularised incomplete Gamma function, made in a scratch folder on 2026-12-19 and not kept in the project.
+
 .. list-table:: Changes found while the buffers were characterised
    :header-rows: 1
    :widths: 10 7 30 30 23
@@ -109,3 +111,5 @@ Each row gives the failing case, its severity, the fix or rule adopted and the t
      - The sky130 buf_8 rising delay at tt_025C_1v80 and 0.5 fF falls from 139 ps to -28 ps as the input slew grows to 5 ns. A purely relative 2 % rule at a midpoint where the delay is a few picoseconds refines without end, and the cell was left out after 9 added index points.
      - A midpoint misses when bilinear lookup is off by more than 2 % or 0.8 ps, whichever is larger. The 0.8 ps keeps the ratio of 2 % to the 5 % of the arc bound against that bound's 2 ps.
      - tests/characterize.test (a miss of 0.7 ps passes and one of 0.9 ps does not, near zero), and the sign-off arcs check between grid points.
+
+The figures of the third table come from characterisation runs of the working tree on 2026-12-19, before commit 17995c3. The 41 ns rise is the 20 % to 80 % transition at 5 pF and the 0.01 ns index in the ss_n40C_1v28 Liberty that commit c87071c built.

@@ -477,6 +477,11 @@ test liberty-7.1 {lowest_vdd picks the file of lowest voltage} -body {
         [dict get $choice header name]
 } -result {lo xdcase_lo.lib 0.9 xdcase_lo}
 
+test liberty-7.1.1 {lowest_vdd picks the same file when the files come in the other order} -body {
+    set choice [xd::lib::lowest_vdd [lsort -decreasing [glob [file join $cases good xdcase_*.lib]]] xdcase_]
+    dict get $choice corner
+} -result lo
+
 test liberty-7.2 {two files tied at the lowest voltage is an error naming both} -body {
     lib_failure {xd::lib::lowest_vdd [lsort [glob [file join $cases tie xdcase_*.lib]]] xdcase_}
 } -match glob -result {*/tie/xdcase_a.lib and */tie/xdcase_b.lib tie at the lowest voltage 1 V; name a corner}
