@@ -1,4 +1,4 @@
-* excess-delay pin capacitance: {cell} {related_pin} at {corner}
+* excess-delay pin capacitance: {cell} at {corner}
 {model_header}
 .include cell.sp
 .temp {temperature}
@@ -6,16 +6,18 @@
 
 * supplies
 vsupply vdd 0 {vdd}
-{side_inputs}
-* stimulus and load
-vin {related_pin} 0 pulse(0 {vdd} 0 1p 1p 1 2)
+
+* inputs, each altered per point to a ramp or a side level
+{sources}
+
+* cell and loads
 xdut {ports} {cell}
-cload {output_pin} 0 {load}
+{loads}
 
 .control
 set num_threads=1
 set rndseed=1
-save v({related_pin}) v({output_pin}) i(vin)
+save {probes}
 {points}
 .endc
 .end

@@ -2,7 +2,7 @@ Design review
 =============
 
 excess-delay characterises cells and wires in ngspice and compares cheap delay models with those runs, so most faults of its plan show up as a wrong figure at one node, arc or corner.
-The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, and the third the changes that the characterisation of the buffers forced.
+The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, and the fourth those that the combinational cells forced.
 Each row gives the failing case, its severity, the fix or rule adopted and the test or run that covers it, or the part that brings that test where the part is not built yet.
 
 .. list-table:: Findings of the first review
@@ -33,7 +33,7 @@ Each row gives the failing case, its severity, the fix or rule adopted and the t
      - high
      - Yosys cannot map a design with the fixed cells alone. On sky130 ``dfflibmap`` stops because sdfxtp_1 is a scan flop, ABC fails on both kits without an inverter and a NAND2, and fa_1 makes ABC warn about a multi-output cell.
      - The mapping cells (inv_1 and nand2_1 of both kits and sky130 dfxtp_1) are characterised and signed off, fa_1 is ``dont_use`` in the mapping design, and Yosys is judged by its exit status and its own warnings (the architecture, section Cells).
-     - Comes with the mapping cells. ``make check`` then maps each kit's mapping design with every written Liberty.
+     - ``make check`` maps ``designs/map_sky130.v`` and ``designs/map_sg13g2.v`` with every written Liberty (``scripts/gate_map.tcl``). tests/map.test covers the judge: a Yosys warning fails a run, a line echoed from ABC does not, and a library without an inverter or a buffer fails.
    * - R5
      - medium
      - The client defines gamma3 as the median of the fitted shifted Gamma, but the plan passed the input ramp through it and so hid the slew loss. At n4 of the ladder the median is 37.4 ps, while ngspice gives 37.7 ps, 47.8 ps and 50.0 ps at 1 ps, 100 ps and 1 ns.
@@ -58,7 +58,7 @@ Each row gives the failing case, its severity, the fix or rule adopted and the t
      - high
      - Running every side state at every grid point costs 10,880 transients for sg13g2_mux4_1 alone and about 81 CPU minutes for the ten cells, against a budget of 25 minutes on 2 cores.
      - Every state runs at the grid corners and the centre, and the full grid is swept only in the states that were slowest there. The transient step is a fixed fraction of slew and delay and is checked once per cell kind against a quarter of it (the architecture, sections Side states and Measurement definitions).
-     - The characterisation prints the CPU time per cell, and the budget report records it for sky130_fd_sc_hd__buf_8 at ss_n40C_1v28 and tt_025C_1v80 and for sg13g2_buf_8 at slow_1p08V_125C. The state screen and the tests of its worst-state picker, with unequal values in both orders, come with the combinational cells and their side states.
+     - The characterisation screens every state at the grid corners and centre and prints the result per arc edge. tests/logic.test covers the worst-state picker (logic-3.1 to logic-3.5, unequal delays in both orders and equal ones) and the screen choice (logic-4.1, a state slowest at only one screen point is swept), and tests/characterize.test covers the merge of swept states (characterize-7.4 and 7.5). The budget report records the CPU time of every cell.
    * - R10
      - high
      - At sky130 ss_n40C_1v28 the shipped tables are slower than ngspice on plain netlists by a per-cell median of 29 % to 37 %, and by about 10 % with RC extraction. The a2111oi_1 arc from D1 to Y rising at 0.01 ns and 0.5 fF takes 2.348 ns in the table and 0.962 ns in ngspice. The kit median can therefore be missed.
@@ -113,3 +113,40 @@ The ladder and tree figures of the second table come from one ngspice run per ci
      - tests/characterize.test (a miss of 0.7 ps passes and one of 0.9 ps does not, near zero), and the sign-off arcs check between grid points.
 
 The figures of the third table come from characterisation runs of the working tree on 2026-12-19, before commit 17995c3. The 41 ns rise is the 20 % to 80 % transition at 5 pF and the 0.01 ns index in the ss_n40C_1v28 Liberty that commit c87071c built.
+
+.. list-table:: Changes found while the combinational cells were characterised
+   :header-rows: 1
+   :widths: 10 7 30 30 23
+
+   * - Case
+     - Severity
+     - Failing case
+     - Rule adopted
+     - Test or run that covers it
+   * - One grid per output
+     - medium
+     - With one grid for every arc of an output, sg13g2_nand2_1 at slow_1p08V_125C grew to 15 x 16 points for all four arc edges and cost 3,599 runs, because its A to Y rising delay needed points that the other edges did not.
+     - Each arc edge has its own table template and grid, refined on its own midpoints. The same cell then needed 2,269 runs, with grids from 11 x 13 to 14 x 14.
+     - The grid of every arc edge is printed by each characterisation run in ``make check``.
+   * - Added-point bound
+     - medium
+     - At 8 added points per axis the A to Y rising delay of sg13g2_nand2_1 was left out with a midpoint 1.60 times the allowed miss on an 11 x 12 grid. It met the rule on a 15 x 16 grid, with 8 added slews and 9 added loads.
+     - At most 12 points are added per axis.
+     - The characterisation of every cell in ``make check``; a table that still misses is left out with its arc and listed.
+   * - Scout estimate at slow ramps
+     - high
+     - The scout runs at the fastest ramp only, where the output transition is shortest. A step and a window taken from it at every slew gave 300 to 2,450 time points a run for sg13g2_mux4_1 (eleven runs took 6.4 s on one core), and when the window was shortened, 42 screen points of sg13g2_a221oi_1 at slow ramps ended before the output crossed and had to be run again.
+     - The screen's four corner runs of each state give the expected delay and transition, interpolated in slew and load, for every later point of that state. The step is 1/20 of that transition, and the window ends 2.5 times the delay plus transition after the input crossing. Before the screen the window keeps the whole ramp.
+     - The quarter-step check of each output's first arc edge at two corners and the grid centre, printed in ``make check`` (largest change 0.34 % in the run that the characterisation report names).
+   * - Screen runs in the tables
+     - high
+     - Reusing the screen's corner runs, which had the scout's step, beside sweep runs with the screen's step put steps of about 1.2 ps into the transition table of sky130_fd_sc_hd__mux2i_2 from S to Y, which the midpoint rule then chased down to a 0.16 ps slew interval, and the quarter-step check of sky130_fd_sc_hd__a2111oi_1 at ss_n40C_1v28 compared two steps and failed at 0.51 %.
+     - Screen runs only choose the states. The sweep runs every point of the tables, the grid corners included, with one step rule.
+     - The same check and the characterisation run in ``make check``.
+   * - Transition of the slowest state
+     - medium
+     - Where two swept states swap places as the slowest, the transition table, which follows the state of the slowest delay, steps from one state's transition to the other's. For sky130_fd_sc_hd__fa_1 at tt_025C_1v80 the CIN to COUT rising transition and the B to SUM falling transition still missed a midpoint by about 2 times the allowed after the added-point bound, on 11 x 13 and 16 x 17 grids.
+     - No change to the rule. The two arcs are left out of the written Liberty and stand on the pending list with their measured misses. Timing groups with a ``when`` condition per state would give smooth tables and are not built yet.
+     - ``scripts/check_pending.tcl`` in ``make check`` fails when a left-out arc has no row of its own.
+
+The figures of the fourth table come from characterisation runs of the working tree on 2026-12-20 before the commit that added the combinational cells, except the last row, whose misses the characterisation report lists with its run.

@@ -18,5 +18,10 @@ dict create \
         slow_1p08V_125C {section mos_ss}
     } \
     cells {
+        sg13g2_a221oi_1
+        sg13g2_mux4_1
+        sg13g2_nor3_2
         sg13g2_buf_8
+        sg13g2_inv_1
+        sg13g2_nand2_1
     }

@@ -19,5 +19,10 @@ dict create \
         tt_025C_1v80 {section tt}
     } \
     cells {
+        sky130_fd_sc_hd__a2111oi_1
+        sky130_fd_sc_hd__mux2i_2
+        sky130_fd_sc_hd__fa_1
         sky130_fd_sc_hd__buf_8
+        sky130_fd_sc_hd__inv_1
+        sky130_fd_sc_hd__nand2_1
     }

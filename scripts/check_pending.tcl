@@ -42,6 +42,10 @@ foreach name [lrange $argv 1 end] {
         puts stderr "pending: $cell was left out at $kit $corner, and no row names it with its measured error"
         incr problems
     }
+    foreach arc [xd::pending::unlisted_arcs $rows $kit $corner $summary] {
+        puts stderr "pending: arc $arc was left out at $kit $corner, and no row xd:arc:$arc/$corner names it with its measured miss"
+        incr problems
+    }
     puts "pending: checked the characterisation summary of $kit $corner"
 }
 
@@ -69,4 +73,4 @@ foreach kit [lsort -unique [lmap name [lrange $argv 1 end] {lindex [split $name 
 if {$problems} {
     exit 1
 }
-puts "pending: no accuracy gate stands on the list, and every left-out corner and cell is named"
+puts "pending: no accuracy gate stands on the list, and every left-out corner, cell and arc is named"

@@ -5,6 +5,7 @@ package require json
 
 set corners {sky130_ss_n40C_1v28 sky130_tt_025C_1v80 sg13g2_slow_1p08V_125C}
 set out [file join $xd::home reports characterization.md]
+set pending [file join $xd::home signoff pending]
 
 # Name the run
 set commit [string trim [exec git -C $xd::home rev-parse --short HEAD]]
@@ -18,39 +19,56 @@ lappend lines "# Characterisation results" ""
 lappend lines "These figures come from $run." ""
 
 # Tabulate each cell
-lappend lines "| kit | corner | cell | status | grid (slew x load) | points | ngspice CPU s | note |"
-lappend lines "|---|---|---|---|---|---|---|---|"
+lappend lines "| kit | corner | cell | status | arcs | tables | largest grid (slew x load) | points | ngspice CPU s | note |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+set totals {}
 foreach name $corners {
     regexp {^([a-z0-9]+)_(.+)$} $name -> kit corner
+    dict set totals $name {cells 0 arcs 0 tables 0 cpu 0.0}
     dict for {cell facts} [xd::pending::read_summary [file join $xd::home build liberty xd_$name.summary]] {
-        set grid [expr {[dict exists $facts grid] ? [dict get $facts grid] : "-"}]
-        set points [expr {[dict exists $facts points] ? [dict get $facts points] : "-"}]
-        set note [expr {[dict exists $facts reason] ? [dict get $facts reason] : ""}]
-        set left_out [xd::pending::left_out_corner [file join $xd::home signoff pending] $kit $corner]
-        if {$left_out ne ""} {
-            set note "corner not signed off ($left_out)"
+        lassign [xd::pending::summary_row $facts] arcs tables grid points
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %.1f | %s |" $kit $corner $cell \
+            [dict get $facts status] $arcs $tables $grid $points [dict get $facts cpu] [xd::pending::summary_note $facts]]
+        dict set totals $name cpu [expr {[dict get $totals $name cpu] + [dict get $facts cpu]}]
+        if {[dict get $facts status] eq "ok"} {
+            dict set totals $name cells [expr {[dict get $totals $name cells] + 1}]
+            dict set totals $name arcs [expr {[dict get $totals $name arcs] + $arcs}]
+            dict set totals $name tables [expr {[dict get $totals $name tables] + $tables}]
         }
-        lappend lines [format "| %s | %s | %s | %s | %s | %s | %.1f | %s |" $kit $corner $cell \
-            [dict get $facts status] $grid $points [dict get $facts cpu] $note]
     }
 }
 
-# Tabulate the kit medians that signoff measured
-lappend lines "" "| kit | corner | median error against the kit tables (signoff) | bound | verdict of the signoff run |"
-lappend lines "|---|---|---|---|---|"
+# Read the kit medians that signoff measured
+set medians {}
+set verdicts {}
 foreach configuration {sky130 sg13g2} {
     set report [json::json2dict [xd::read_text [file join $xd::home build signoff $configuration report.json] "sign-off report (run make check first)"]]
-    set verdict [dict get $report verdict]
-    set found 0
+    dict set verdicts $configuration [dict get $report verdict]
     dict for {figure value} [dict get $report figures] {
         if {[regexp {^kit_median_error_(.+)_plain_pct$} $figure -> corner]} {
-            lappend lines [format "| %s | %s | %.1f %% | 25 %% | %s |" $configuration $corner $value $verdict]
-            incr found
+            dict set medians $corner $value
         }
     }
-    if {!$found} {
-        error "the signoff report of $configuration has no kit median figure"
+}
+
+# Tabulate each corner
+lappend lines "" "| kit | corner | in the sign-off | cells | arcs | delay and transition tables | median error against the kit tables (signoff) | verdict of the signoff run | ngspice CPU s |"
+lappend lines "|---|---|---|---|---|---|---|---|---|"
+foreach name $corners {
+    regexp {^([a-z0-9]+)_(.+)$} $name -> kit corner
+    set left_out [xd::pending::left_out_corner $pending $kit $corner]
+    if {$left_out ne ""} {
+        set signed "no, left out with its measured median"
+        set median "not measured in this run"
+    } elseif {[dict exists $medians $corner]} {
+        set signed yes
+        set median [format "%.1f %% (bound 25 %%)" [dict get $medians $corner]]
+    } else {
+        error "the signoff report of $kit has no kit median for $corner"
     }
+    lappend lines [format "| %s | %s | %s | %d | %d | %d | %s | %s | %.0f |" $kit $corner $signed \
+        [dict get $totals $name cells] [dict get $totals $name arcs] [dict get $totals $name tables] \
+        $median [dict get $verdicts $kit] [dict get $totals $name cpu]]
 }
 
 # Write it

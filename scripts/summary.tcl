@@ -2,7 +2,7 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require xd
 
-puts [format "%-8s %-16s %-26s %-7s %-7s %7s %9s %9s  %s" kit corner cell status grid points "wall s" "CPU s" reason]
+puts [format "%-8s %-16s %-27s %-7s %5s %7s %8s %7s %9s %9s  %s" kit corner cell status arcs tables grid points "wall s" "CPU s" note]
 set missing 0
 foreach name $argv {
     if {![regexp {^([a-z0-9]+)_(.+)$} $name -> kit corner]} {
@@ -15,11 +15,9 @@ foreach name $argv {
         continue
     }
     dict for {cell facts} $summary {
-        set grid [expr {[dict exists $facts grid] ? [dict get $facts grid] : "-"}]
-        set points [expr {[dict exists $facts points] ? [dict get $facts points] : "-"}]
-        set reason [expr {[dict exists $facts reason] ? [dict get $facts reason] : ""}]
-        puts [format "%-8s %-16s %-26s %-7s %-7s %7s %9.1f %9.1f  %s" $kit $corner $cell \
-            [dict get $facts status] [string map {" " ""} $grid] $points [dict get $facts seconds] [dict get $facts cpu] $reason]
+        set row [xd::pending::summary_row $facts]
+        puts [format "%-8s %-16s %-27s %-7s %5s %7s %8s %7s %9.1f %9.1f  %s" $kit $corner $cell \
+            [dict get $facts status] {*}$row [dict get $facts seconds] [dict get $facts cpu] [xd::pending::summary_note $facts]]
     }
 }
 exit [expr {$missing > 0}]

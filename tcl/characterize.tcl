@@ -3,7 +3,7 @@ namespace eval xd::char {
     # The transient step is this share of the expected output transition.
     # The input ramp needs no step of its own because its corners are
     # breakpoints and the ramp is linear between them.
-    variable step_share 0.025
+    variable step_share 0.05
     variable quarter_step_limit 0.005
     variable midpoint_limit 0.02
 
@@ -11,7 +11,7 @@ namespace eval xd::char {
     # zero at slow input ramps do not refine forever. It keeps the ratio of
     # 2 % to the 5 % of the arc bound against that bound's 2 ps.
     variable midpoint_floor 0.8e-12
-    variable added_points_limit 8
+    variable added_points_limit 12
     variable refine_rounds 6
     variable scout_stop 5e-6
     variable scout_step 2e-9
@@ -96,13 +96,11 @@ proc xd::char::cell_info {facts cell} {
     set kit [dict get $facts descriptor]
     set node [dict get [xd::lib::read_cells [dict get $facts liberty] [list $cell]] $cell]
     set subcircuit [subcircuit [dict get $kit netlist] $cell]
-    set info [dict create name $cell pins {} arcs {} \
+    set info [dict create name $cell pins {} inputs {} outputs {} arcs {} output_grids {} grids {} \
         area [lef_area [dict get $kit lef] $cell] \
         subcircuit [dict get $subcircuit text] ports [dict get $subcircuit ports]]
 
-    # Read pins and arcs
-    set slews {}
-    set loads {}
+    # Read the pins
     foreach pin [xd::lib::children $node pin] {
         set name [dict get $pin name]
         set direction [xd::lib::attr $pin direction]
@@ -111,24 +109,76 @@ proc xd::char::cell_info {facts cell} {
         }
         dict set info pins $name [dict create direction $direction \
             function [xd::lib::attr $pin function ""]]
-        foreach timing [xd::lib::children $pin timing] {
-            set type [xd::lib::attr $timing timing_type combinational]
-            if {$type ne "combinational"} {
-                error "$cell arc $type to $name is not characterised yet"
+        dict lappend info ${direction}s $name
+    }
+    if {![llength [dict get $info outputs]]} {
+        error "$cell has no output pin"
+    }
+
+    # Derive every arc from the output functions
+    foreach output [dict get $info outputs] {
+        set function [dict get $info pins $output function]
+        if {$function eq ""} {
+            error "$cell output $output has no function"
+        }
+        set states [xd::logic::sensitising_states $function [dict get $info inputs]]
+        foreach input [dict get $info inputs] {
+            if {![dict exists $states $input]} {
+                continue
             }
-            dict lappend info arcs [dict create related [xd::lib::attr $timing related_pin] \
-                output $name sense [xd::lib::attr $timing timing_sense] type $type]
-            set table [xd::lib::table [lindex [xd::lib::children $timing cell_rise] 0]]
-            set slews [lsort -real -unique [concat $slews [dict get $table index_1]]]
-            set loads [lsort -real -unique [concat $loads [dict get $table index_2]]]
+            foreach sense {positive_unate negative_unate} {
+                if {[dict exists $states $input $sense]} {
+                    dict lappend info arcs [dict create related $input output $output sense $sense \
+                        type combinational states [dict get $states $input $sense]]
+                }
+            }
         }
     }
     if {![llength [dict get $info arcs]]} {
         error "$cell has no combinational arc"
     }
-    dict set info slews $slews
-    dict set info loads $loads
+
+    # Start each output grid from the kit's index positions
+    foreach pin [xd::lib::children $node pin] {
+        set output [dict get $pin name]
+        if {$output ni [dict get $info outputs]} {
+            continue
+        }
+        set slews {}
+        set loads {}
+        foreach timing [xd::lib::children $pin timing] {
+            set type [xd::lib::attr $timing timing_type combinational]
+            if {$type ne "combinational"} {
+                error "$cell arc $type to $output is not characterised yet"
+            }
+            foreach group {cell_rise cell_fall} {
+                foreach table_node [xd::lib::children $timing $group] {
+                    set table [xd::lib::table $table_node]
+                    set slews [concat $slews [dict get $table index_1]]
+                    set loads [concat $loads [dict get $table index_2]]
+                }
+            }
+        }
+        if {![llength $slews] || ![llength $loads]} {
+            error "$cell output $output has no delay table in the kit Liberty to take index positions from"
+        }
+        dict set info output_grids $output [dict create slews [merge_index $slews] loads [merge_index $loads]]
+    }
     return $info
+}
+
+# Sort an index and merge positions that differ only in rounding
+proc xd::char::merge_index {values} {
+    set merged {}
+    foreach value [lsort -real $values] {
+        if {$value <= 0} {
+            error "index position $value is not positive"
+        }
+        if {![llength $merged] || $value > [lindex $merged end] * 1.001} {
+            lappend merged [expr {double($value)}]
+        }
+    }
+    return $merged
 }
 
 # List the edges of every arc
@@ -137,24 +187,34 @@ proc xd::char::edges {info} {
     foreach arc [dict get $info arcs] {
         foreach output_edge {rise fall} {
             switch -- [dict get $arc sense] {
-                positive_unate {set input_edges [list $output_edge]}
-                negative_unate {set input_edges [list [opposite $output_edge]]}
+                positive_unate {set input_edge $output_edge}
+                negative_unate {set input_edge [opposite $output_edge]}
                 default {
                     error "[dict get $info name] [dict get $arc related] has sense [dict get $arc sense], which is not characterised yet"
                 }
             }
-            foreach input_edge $input_edges {
-                lappend edges [dict merge $arc [dict create \
-                    output_edge $output_edge input_edge $input_edge \
-                    key "[dict get $arc related]-[dict get $arc output]-$output_edge"]]
-            }
+            lappend edges [dict merge $arc [dict create \
+                output_edge $output_edge input_edge $input_edge chosen {} \
+                arc [arc_name $arc] \
+                key "[arc_name $arc]-$output_edge"]]
         }
     }
     return $edges
 }
 
+# Name an arc by its pins and sense
+proc xd::char::arc_name {arc} {
+    set short [dict get {positive_unate pos negative_unate neg} [dict get $arc sense]]
+    return "[dict get $arc related]-[dict get $arc output]-$short"
+}
+
 proc xd::char::opposite {edge} {
     return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# Key an edge in one side state
+proc xd::char::state_edge {edge index} {
+    return [dict replace $edge key "[dict get $edge key]/s$index"]
 }
 
 # Give the full input ramp for a slew index
@@ -164,22 +224,43 @@ proc xd::char::ramp {facts slew edge} {
     return [expr {$slew * [dict get $facts time_scale] * [dict get $header slew_derate_from_library] * 100.0 / $span}]
 }
 
+# Set every input source and load of one point
+# The related pin gets the ramp, each side input its level, the measured
+# output the load and every other output none.
+proc xd::char::stimulus_lines {facts info edge state slew load} {
+    variable start_delay
+    set vdd [dict get $facts vdd]
+    set input_edge [dict get $edge input_edge]
+    set lines {}
+    foreach output [dict get $info outputs] {
+        set farads [expr {$output eq [dict get $edge output] ? $load * [dict get $facts capacitance_scale] : 0}]
+        lappend lines "alter cload_$output c=[format %.6e $farads]"
+    }
+    foreach input [dict get $info inputs] {
+        if {$input eq [dict get $edge related]} {
+            set ramp [format %.6e [ramp $facts $slew $input_edge]]
+            set levels [expr {$input_edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
+            lappend lines "alter @vin_$input\[pulse\] = \[ [lindex $levels 0] [lindex $levels 1] $start_delay $ramp $ramp 1 2 \]"
+        } else {
+            if {![dict exists $state $input]} {
+                error "[dict get $info name] side state \"$state\" gives no level for $input"
+            }
+            set level [expr {[dict get $state $input] ? $vdd : 0}]
+            lappend lines "alter @vin_$input\[pulse\] = \[ $level $level 0 1e-12 1e-12 1 2 \]"
+        }
+    }
+    return $lines
+}
+
 # Write the control lines of one point
-proc xd::char::point_lines {facts edge point slew load stop step} {
+proc xd::char::point_lines {facts info edge state point slew load stop step} {
     set header [dict get $facts header]
     set vdd [dict get $facts vdd]
     set input_edge [dict get $edge input_edge]
     set output_edge [dict get $edge output_edge]
     set input [dict get $edge related]
     set output [dict get $edge output]
-    set ramp [ramp $facts $slew $input_edge]
-    variable start_delay
 
-    if {$input_edge eq "rise"} {
-        set levels [list 0 $vdd]
-    } else {
-        set levels [list $vdd 0]
-    }
     set input_level [expr {$vdd * [dict get $header input_threshold_pct_$input_edge] / 100.0}]
     set output_level [expr {$vdd * [dict get $header output_threshold_pct_$output_edge] / 100.0}]
     set lower [expr {$vdd * [dict get $header slew_lower_threshold_pct_$output_edge] / 100.0}]
@@ -188,11 +269,9 @@ proc xd::char::point_lines {facts edge point slew load stop step} {
         lassign [list $upper $lower] lower upper
     }
 
-    set farads [expr {$load * [dict get $facts capacitance_scale]}]
     return [join [list \
         "* point $point" \
-        "alter cload c=[format %.6e $farads]" \
-        "alter @vin\[pulse\] = \[ [lindex $levels 0] [lindex $levels 1] $start_delay [format %.6e $ramp] [format %.6e $ramp] 1 2 \]" \
+        {*}[stimulus_lines $facts $info $edge $state $slew $load] \
         "tran [format %.4e $step] [format %.6e $stop] 0 [format %.4e $step]" \
         "let delay = -1e99" \
         "meas tran delay trig v($input) val=$input_level $input_edge=1 targ v($output) val=$output_level $output_edge=1" \
@@ -202,7 +281,7 @@ proc xd::char::point_lines {facts edge point slew load stop step} {
         "echo \"XD $point transition \$&transition\""] \n]
 }
 
-# Tie side inputs and list the instance ports
+# List the instance ports
 proc xd::char::instance_ports {facts info} {
     set kit [dict get $facts descriptor]
     set ports {}
@@ -220,21 +299,26 @@ proc xd::char::instance_ports {facts info} {
     return $ports
 }
 
-# Build one arc deck
-proc xd::char::arc_job {facts info edge id points} {
+# Build one deck of points
+proc xd::char::cell_job {facts info template id lines label} {
+    set vdd [dict get $facts vdd]
+    set sources [lmap input [dict get $info inputs] {string cat "vin_$input $input 0 pulse(0 $vdd 0 1p 1p 1 2)"}]
+    set loads [lmap output [dict get $info outputs] {string cat "cload_$output $output 0 0"}]
+    set probes [concat [lmap pin [concat [dict get $info inputs] [dict get $info outputs]] {string cat "v($pin)"}] \
+        [lmap input [dict get $info inputs] {string cat "i(vin_$input)"}]]
     set map [dict create \
         cell [dict get $info name] \
-        related_pin [dict get $edge related] \
-        output_pin [dict get $edge output] \
         corner [dict get $facts corner] \
         model_header [dict get $facts model_header] \
         temperature [dict get $facts temperature] \
-        vdd [dict get $facts vdd] \
-        side_inputs "" \
+        vdd $vdd \
+        sources [join $sources \n] \
+        loads [join $loads \n] \
         ports [join [instance_ports $facts $info]] \
-        points [join $points \n]]
-    set text [xd::deck::fill [file join $xd::home decks arc.sp] $map]
-    return [job $facts $info $id $text "[dict get $info name] [dict get $edge key] ([llength $points] points)"]
+        probes [join $probes] \
+        points [join $lines \n]]
+    set text [xd::deck::fill [file join $xd::home decks $template] $map]
+    return [job $facts $info $id $text $label]
 }
 
 # Wrap a deck as a runner job
@@ -251,13 +335,22 @@ proc xd::char::job {facts info id text label} {
         label "[dict get $facts kit] [dict get $facts corner] $label"]
 }
 
-# Estimate delay and transition from the scout
-proc xd::char::estimate {scout edge load loads} {
+# Estimate delay and transition of a point
+# Once the screen has run, interpolate its four corner runs, which follow the
+# slower transitions at slow input ramps. Before it, take the scout's two
+# loads at the fastest ramp.
+proc xd::char::estimate {scout edge slew load loads} {
     set key [dict get $edge key]
+    set result {}
+    if {[dict exists $scout $key screen]} {
+        foreach name {delay transition} {
+            dict set result $name [expr {abs([xd::table::lookup [dict get $scout $key screen $name] $slew $load])}]
+        }
+        return $result
+    }
     set low [lindex $loads 0]
     set high [lindex $loads end]
     set share [expr {($load - $low) / ($high - $low)}]
-    set result {}
     foreach name {delay transition} {
         set first [dict get $scout $key low $name]
         set last [dict get $scout $key high $name]
@@ -270,11 +363,18 @@ proc xd::char::estimate {scout edge load loads} {
 proc xd::char::window {facts scout edge slew load loads} {
     variable step_share
     variable start_delay
-    set expected [estimate $scout $edge $load $loads]
+    set expected [estimate $scout $edge $slew $load $loads]
     set ramp [ramp $facts $slew [dict get $edge input_edge]]
     set delay [dict get $expected delay]
     set transition [dict get $expected transition]
-    set stop [expr {$start_delay + $ramp + 4.0 * ($delay + $transition)}]
+    # Before the screen the estimate comes from the fastest ramp alone, so
+    # keep the whole ramp in the window then.
+    set crossing $ramp
+    if {[dict exists $scout [dict get $edge key] screen]} {
+        set threshold [dict get $facts header input_threshold_pct_[dict get $edge input_edge]]
+        set crossing [expr {$ramp * max($threshold, 100.0 - $threshold) / 100.0}]
+    }
+    set stop [expr {$start_delay + $crossing + 2.5 * ($delay + $transition)}]
     set step [expr {$step_share * $transition}]
     return [list $stop $step]
 }
@@ -311,60 +411,202 @@ proc xd::char::point_name {edge slew load {suffix ""}} {
     return "[dict get $edge key]@[format %.6g $slew]@[format %.6g $load]$suffix"
 }
 
+# Split points into decks
+# A sky130 process spends about 8 s loading the device models, so its decks
+# carry more points than sg13g2's. Points are dealt out in turn, so that the
+# decks of one batch cost about the same.
+proc xd::char::batch {facts info template name lines} {
+    set count [llength $lines]
+    if {!$count} {
+        return {}
+    }
+    set most [expr {[dict get $facts kit] eq "sky130" ? 400 : 60}]
+    set least [expr {$most / 4}]
+    set workers [xd::deck::workers]
+    set decks [expr {max(($count + $most - 1) / $most, min($workers, ($count + $least - 1) / $least))}]
+    set parts [lrepeat $decks {}]
+    set index 0
+    foreach line $lines {
+        lset parts [expr {$index % $decks}] end+1 $line
+        incr index
+    }
+    set jobs {}
+    set number 0
+    foreach part $parts {
+        set id "[dict get $facts kit]-[dict get $facts corner]-[dict get $info name]-$name-$number"
+        lappend jobs [cell_job $facts $info $template $id $part "[dict get $info name] $name [incr number]/$decks ([llength $part] points)"]
+    }
+    return $jobs
+}
+
 # Scout each edge at both load ends
+# Only the first side state is scouted. The others borrow its estimate for
+# the screen, whose own corner runs then give every state its estimate.
 proc xd::char::scout {facts info edges} {
     variable scout_stop
     variable scout_step
-    set slew [lindex [dict get $info slews] 0]
-    set loads [dict get $info loads]
-    set jobs {}
+    set lines {}
     foreach edge $edges {
-        set lines {}
+        set grid [dict get $info output_grids [dict get $edge output]]
+        set slew [lindex [dict get $grid slews] 0]
+        set loads [dict get $grid loads]
+        set keyed [state_edge $edge 0]
         foreach end {low high} load [list [lindex $loads 0] [lindex $loads end]] {
-            lappend lines [point_lines $facts $edge "[dict get $edge key]@scout@$end" $slew $load $scout_stop $scout_step]
+            lappend lines [point_lines $facts $info $edge [lindex [dict get $edge states] 0] \
+                "[dict get $keyed key]@scout@$end" $slew $load $scout_stop $scout_step]
         }
-        lappend jobs [arc_job $facts $info $edge "[dict get $facts kit]-[dict get $facts corner]-[dict get $info name]-[dict get $edge key]-scout" $lines]
     }
-    lassign [run_jobs $jobs] points failed broken
+    lassign [run_jobs [batch $facts $info arc.sp scout $lines]] points failed broken
     if {[dict size $failed] || [dict size $broken]} {
         error "[dict get $info name]: the scout runs failed: [dict merge $broken $failed]"
     }
     set scout {}
     foreach edge $edges {
-        foreach end {low high} {
-            dict set scout [dict get $edge key] $end [dict get $points "[dict get $edge key]@scout@$end"]
+        set first [dict get [state_edge $edge 0] key]
+        for {set index 0} {$index < [llength [dict get $edge states]]} {incr index} {
+            foreach end {low high} {
+                dict set scout [dict get [state_edge $edge $index] key] $end [dict get $points "$first@scout@$end"]
+            }
         }
     }
     return $scout
 }
 
-# Group the missing points into decks
-proc xd::char::simulate {facts info edges scout wanted round {stretch 1.0}} {
-    set loads [dict get $info loads]
-    set jobs {}
-    foreach edge $edges {
+# Write and run the wanted points
+# Each wanted entry is an edge, a state index, a slew, a load, a step
+# divider and a suffix. A point that fails is run once more with a five
+# times longer window.
+proc xd::char::simulate {facts info scout wanted name} {
+    set result {}
+    set failed {}
+    foreach stretch {1.0 5.0} {
         set lines {}
-        foreach {point slew load step_divider} [dict get $wanted [dict get $edge key]] {
-            lassign [window $facts $scout $edge $slew $load $loads] stop step
-            set stop [expr {$stop * $stretch}]
-            lappend lines [point_lines $facts $edge $point $slew $load $stop [expr {$step / $step_divider}]]
+        set named {}
+        foreach entry $wanted {
+            lassign $entry edge index slew load divider suffix
+            set keyed [state_edge $edge $index]
+            set point [point_name $keyed $slew $load $suffix]
+            set loads [dict get $info output_grids [dict get $edge output] loads]
+            lassign [window $facts $scout $keyed $slew $load $loads] stop step
+            set state [lindex [dict get $edge states] $index]
+            lappend lines [point_lines $facts $info $edge $state $point $slew $load \
+                [expr {$stop * $stretch}] [expr {$step / $divider}]]
+            dict set named $point $entry
         }
-        if {![llength $lines]} {
-            continue
+        set label [expr {$stretch == 1.0 ? $name : "$name-retry"}]
+        lassign [run_jobs [batch $facts $info arc.sp $label $lines]] points failed broken
+        if {[dict size $broken]} {
+            return [list $result {} $broken]
         }
+        set result [dict merge $result $points]
+        if {![dict size $failed]} {
+            break
+        }
+        if {$stretch == 1.0} {
+            puts "xd: [dict get $info name]: retrying [dict size $failed] failed points with a five times longer window"
+            set wanted [lmap point [dict keys $failed] {dict get $named $point}]
+        }
+    }
+    return [list $result $failed {}]
+}
 
-        # Split long decks where the model load is cheap
-        set chunk [expr {[dict get $facts kit] eq "sky130" ? 400 : 40}]
-        for {set first 0} {$first < [llength $lines]} {incr first $chunk} {
-            set part [lrange $lines $first [expr {$first + $chunk - 1}]]
-            set id "[dict get $facts kit]-[dict get $facts corner]-[dict get $info name]-[dict get $edge key]-r$round-$first"
-            lappend jobs [arc_job $facts $info $edge $id $part]
+# Screen every side state at the grid corners and centre
+proc xd::char::screen {facts info edges scout} {
+    set wanted {}
+    foreach edge $edges {
+        set index 0
+        foreach state [dict get $edge states] {
+            foreach {slew load} [screen_points [dict get $info output_grids [dict get $edge output]]] {
+                lappend wanted [list $edge $index $slew $load 1.0 @screen]
+            }
+            incr index
         }
     }
-    if {![llength $jobs]} {
-        return [list {} {} {}]
+    lassign [simulate $facts $info $scout $wanted screen] points failed broken
+    if {[dict size $broken] || [dict size $failed]} {
+        error "[dict get $info name]: the state screen failed: [dict merge $broken $failed]"
     }
-    return [run_jobs $jobs]
+
+    # Keep the states that were slowest anywhere
+    set screened {}
+    foreach edge $edges {
+        set grid [dict get $info output_grids [dict get $edge output]]
+        set results {}
+        foreach {slew load} [screen_points $grid] {
+            set candidates {}
+            for {set index 0} {$index < [llength [dict get $edge states]]} {incr index} {
+                set values [dict get $points [point_name [state_edge $edge $index] $slew $load @screen]]
+                lappend candidates [list $index [dict get $values delay] [dict get $values transition]]
+            }
+            dict set results "$slew $load" $candidates
+        }
+        lassign [xd::logic::screen_choice $results] chosen wins
+        for {set index 0} {$index < [llength [dict get $edge states]]} {incr index} {
+            set keyed [state_edge $edge $index]
+            dict set scout [dict get $keyed key] screen [corner_tables $keyed $grid $points]
+        }
+        dict set edge chosen $chosen
+        lappend screened $edge
+        set states [dict get $edge states]
+        set described [lmap index $chosen {
+            format "%s (slowest at %d of 5)" [xd::logic::state_name [lindex $states $index]] [dict get $wins $index]
+        }]
+        puts "xd: [dict get $info name] screen [dict get $edge key]: [llength $states] states, sweeping [join $described {, }]"
+    }
+    return [list $screened $points $scout]
+}
+
+# Make delay and transition tables of the four screen corners
+proc xd::char::corner_tables {edge grid points} {
+    set slews [list [lindex [dict get $grid slews] 0] [lindex [dict get $grid slews] end]]
+    set loads [list [lindex [dict get $grid loads] 0] [lindex [dict get $grid loads] end]]
+    set tables {}
+    foreach name {delay transition} {
+        set rows [lmap slew $slews {lmap load $loads {dict get $points [point_name $edge $slew $load @screen] $name}}]
+        dict set tables $name [dict create index_1 $slews index_2 $loads values $rows]
+    }
+    return $tables
+}
+
+# List the screen points of a grid
+proc xd::char::screen_points {grid} {
+    set slews [dict get $grid slews]
+    set loads [dict get $grid loads]
+    set middle_slew [lindex $slews [expr {[llength $slews] / 2}]]
+    set middle_load [lindex $loads [expr {[llength $loads] / 2}]]
+    return [list [lindex $slews 0] [lindex $loads 0] [lindex $slews 0] [lindex $loads end] \
+        [lindex $slews end] [lindex $loads 0] [lindex $slews end] [lindex $loads end] \
+        $middle_slew $middle_load]
+}
+
+# Take the slowest swept state at every point
+proc xd::char::merge_states {edges raw} {
+    set values {}
+    foreach edge $edges {
+        set prefix "[dict get $edge key]/s"
+        set points {}
+        foreach index [dict get $edge chosen] {
+            set keyed [dict get [state_edge $edge $index] key]
+            set length [string length $keyed]
+            dict for {point value} $raw {
+                if {[string range $point 0 $length-1] eq $keyed && [string index $point $length] eq "@"} {
+                    set place [string range $point $length end]
+                    if {[string match *@quarter $place]} {
+                        continue
+                    }
+                    dict lappend points $place [list $index [dict get $value delay] [dict get $value transition]]
+                }
+            }
+        }
+        dict for {place candidates} $points {
+            if {[llength $candidates] != [llength [dict get $edge chosen]]} {
+                continue
+            }
+            lassign [xd::logic::slowest $candidates] index delay transition
+            dict set values "[dict get $edge key]$place" [dict create delay $delay transition $transition state $index]
+        }
+    }
+    return $values
 }
 
 # Make a table from simulated points
@@ -502,76 +744,90 @@ proc xd::char::cell {facts cell} {
     set started [clock milliseconds]
     set info [cell_info $facts $cell]
     set edges [edges $info]
-    puts "xd: $cell at [dict get $facts corner]: [llength $edges] arc edges, grid [llength [dict get $info slews]] x [llength [dict get $info loads]]"
+    set state_count 0
+    foreach edge $edges {
+        incr state_count [llength [dict get $edge states]]
+    }
+    puts "xd: $cell at [dict get $facts corner]: [llength [dict get $info arcs]] arcs, [llength $edges] arc edges, $state_count edge states"
 
+    # Scout, then screen the side states
     set scout [scout $facts $info $edges]
-    set slews [dict get $info slews]
-    set loads [dict get $info loads]
-    set values {}
-    set added_slews 0
-    set added_loads 0
-    set check_points {}
+    # Screen runs are not reused in the tables, because they ran with the
+    # scout's rougher step. Mixing the two steps put steps of about 1 ps
+    # into transition tables that the midpoint rule then chased.
+    lassign [screen $facts $info $edges $scout] edges screened scout
+    set raw {}
 
-    for {set round 0} {$round < $refine_rounds} {incr round} {
+    # Give each arc edge its own grid, starting from its output's
+    foreach edge $edges {
+        dict set info grids [dict get $edge key] [dict get $info output_grids [dict get $edge output]]
+    }
+
+    # Refine each grid until every midpoint is met
+    set open {}
+    set arc_of {}
+    foreach edge $edges {
+        lappend open [dict get $edge key]
+        dict set arc_of [dict get $edge key] [dict get $edge arc]
+    }
+    set left_out {}
+    set values {}
+    for {set round 0} {$round < $refine_rounds && [llength $open]} {incr round} {
 
         # List the points not yet simulated
         set wanted {}
+        set first_of_output {}
         foreach edge $edges {
-            set list {}
-            foreach slew [concat $slews [midpoints $slews]] {
-                foreach load [concat $loads [midpoints $loads]] {
-                    set point [point_name $edge $slew $load]
-                    if {![dict exists $values $point]} {
-                        lappend list $point $slew $load 1.0
+            if {[dict get $edge key] ni $open} {
+                continue
+            }
+            set grid [dict get $info grids [dict get $edge key]]
+            set slews [dict get $grid slews]
+            set loads [dict get $grid loads]
+            foreach index [dict get $edge chosen] {
+                set keyed [state_edge $edge $index]
+                foreach slew [concat $slews [midpoints $slews]] {
+                    foreach load [concat $loads [midpoints $loads]] {
+                        if {![dict exists $raw [point_name $keyed $slew $load]]} {
+                            lappend wanted [list $edge $index $slew $load 1.0 ""]
+                        }
                     }
                 }
             }
 
-            # Rerun two corners at a quarter of the step
-            if {$round == 0} {
-                foreach slew [list [lindex $slews 0] [lindex $slews end]] load [list [lindex $loads end] [lindex $loads 0]] {
-                    lappend list [point_name $edge $slew $load @quarter] $slew $load 4.0
-                    lappend check_points [list $edge $slew $load]
+            # Rerun two corners and the centre of each output's first edge at a quarter of the step
+            if {$round == 0 && ![dict exists $first_of_output [dict get $edge output]]} {
+                dict set first_of_output [dict get $edge output] 1
+                set index [lindex [dict get $edge chosen] 0]
+                set middle_slew [lindex $slews [expr {[llength $slews] / 2}]]
+                set middle_load [lindex $loads [expr {[llength $loads] / 2}]]
+                foreach slew [list [lindex $slews 0] [lindex $slews end] $middle_slew] load [list [lindex $loads end] [lindex $loads 0] $middle_load] {
+                    lappend wanted [list $edge $index $slew $load 4.0 @quarter]
                 }
             }
-            dict set wanted [dict get $edge key] $list
         }
-        dict set info loads $loads
-        lassign [simulate $facts $info $edges $scout $wanted $round] points failed broken
+        lassign [simulate $facts $info $scout $wanted r$round] points failed broken
 
-        # Leave the cell out when a whole deck failed
+        # Leave the cell out when a deck or a point failed
         dict for {id reason} $broken {
             return [failed_cell $cell $started "deck $id failed: $reason"]
         }
-
-        # Retry failed points once with a longer window
         if {[dict size $failed]} {
-            set retry {}
-            foreach edge $edges {
-                set list {}
-                foreach {point slew load divider} [dict get $wanted [dict get $edge key]] {
-                    if {[dict exists $failed $point]} {
-                        lappend list $point $slew $load $divider
-                    }
-                }
-                dict set retry [dict get $edge key] $list
-            }
-            puts "xd: $cell: retrying [dict size $failed] failed points with a five times longer window"
-            lassign [simulate $facts $info $edges $scout $retry $round-retry 5.0] again failed broken
-            set points [dict merge $points $again]
-            set failed [dict merge $broken $failed]
-            if {[dict size $failed]} {
-                return [failed_cell $cell $started "[dict size $failed] points failed, first [lindex $failed 0]: [lindex $failed 1]"]
-            }
+            return [failed_cell $cell $started "[dict size $failed] points failed, first [lindex $failed 0]: [lindex $failed 1]"]
         }
-        set values [dict merge $values $points]
+        set raw [dict merge $raw $points]
+        set values [merge_states $edges $raw]
 
-        # Check the step once
+        # Check the step once per output
         if {$round == 0} {
-            foreach check $check_points {
-                lassign $check edge slew load
-                set coarse [dict get $values [point_name $edge $slew $load] delay]
-                set fine [dict get $values [point_name $edge $slew $load @quarter] delay]
+            foreach entry $wanted {
+                lassign $entry edge index slew load divider suffix
+                if {$suffix ne "@quarter"} {
+                    continue
+                }
+                set keyed [state_edge $edge $index]
+                set coarse [dict get $raw [point_name $keyed $slew $load] delay]
+                set fine [dict get $raw [point_name $keyed $slew $load @quarter] delay]
                 lassign [step_check $coarse $fine] change agrees
                 puts [format "xd: %s step check %s slew %g load %g: %.3f %%" $cell [dict get $edge key] $slew $load [expr {100 * $change}]]
                 if {!$agrees} {
@@ -581,41 +837,65 @@ proc xd::char::cell {facts cell} {
         }
 
         # Refine where a midpoint misses
-        set found [misses $edges $slews $loads $values]
-        if {![llength $found]} {
-            break
-        }
-        set worst [worst_miss $found]
-        puts [format "xd: %s round %d: %d midpoints miss, worst by %.3f ps, %.2f times the allowed (%s %s)" \
-            $cell $round [llength $found] [expr {1e12 * [dict get $worst error]}] [dict get $worst excess] \
-            [dict get $worst edge] [dict get $worst table]]
-        if {[info exists ::env(XD_DEBUG)]} {
-            foreach miss $found {
-                puts [format "  miss %s %s %s slew %g load %g by %.3f ps, %.2f times the allowed" [dict get $miss kind] \
-                    [dict get $miss edge] [dict get $miss table] [dict get $miss slew] [dict get $miss load] \
-                    [expr {1e12 * [dict get $miss error]}] [dict get $miss excess]]
+        set still_open {}
+        foreach edge $edges {
+            set key [dict get $edge key]
+            if {$key ni $open} {
+                continue
             }
+            set grid [dict get $info grids $key]
+            set slews [dict get $grid slews]
+            set loads [dict get $grid loads]
+            set found [misses [list $edge] $slews $loads $values]
+            if {![llength $found]} {
+                continue
+            }
+            set worst [worst_miss $found]
+            puts [format "xd: %s %s round %d: %d midpoints miss on a %d x %d grid, worst by %.3f ps, %.2f times the allowed (%s)" \
+                $cell $key $round [llength $found] [llength $slews] [llength $loads] [expr {1e12 * [dict get $worst error]}] \
+                [dict get $worst excess] [dict get $worst table]]
+            if {[info exists ::env(XD_DEBUG)]} {
+                foreach miss $found {
+                    puts [format "  miss %s %s %s slew %g load %g by %.3f ps, %.2f times the allowed" [dict get $miss kind] \
+                        [dict get $miss edge] [dict get $miss table] [dict get $miss slew] [dict get $miss load] \
+                        [expr {1e12 * [dict get $miss error]}] [dict get $miss excess]]
+                }
+            }
+            lassign [split_intervals $found] slew_intervals load_intervals
+            set added_slews [expr {[dict_value $grid added_slews 0] + [llength $slew_intervals]}]
+            set added_loads [expr {[dict_value $grid added_loads 0] + [llength $load_intervals]}]
+
+            # Leave out an arc whose table still misses
+            if {$added_slews > $added_points_limit || $added_loads > $added_points_limit || $round == $refine_rounds - 1} {
+                set reason [format "%s %s misses a midpoint by %.3f ps (%.2f times the allowed) at slew %g load %g on a %d x %d grid" \
+                    $key [dict get $worst table] [expr {1e12 * [dict get $worst error]}] [dict get $worst excess] \
+                    [dict get $worst slew] [dict get $worst load] [llength $slews] [llength $loads]]
+                dict lappend left_out [dict get $edge arc] $reason
+                puts "xd: $cell arc [dict get $edge arc] left out: $reason"
+                continue
+            }
+            set slew_middles [midpoints $slews]
+            set load_middles [midpoints $loads]
+            foreach i $slew_intervals {
+                lappend slews [lindex $slew_middles $i]
+            }
+            foreach j $load_intervals {
+                lappend loads [lindex $load_middles $j]
+            }
+            dict set info grids $key [dict create slews [lsort -real $slews] loads [lsort -real $loads] \
+                added_slews $added_slews added_loads $added_loads]
+            lappend still_open $key
         }
-        lassign [split_intervals $found] slew_intervals load_intervals
-        set slew_middles [midpoints $slews]
-        set load_middles [midpoints $loads]
-        incr added_slews [llength $slew_intervals]
-        incr added_loads [llength $load_intervals]
-        if {$added_slews > $added_points_limit || $added_loads > $added_points_limit} {
-            return [failed_cell $cell $started [format "tables still miss a midpoint by %.3f ps (%.2f times the allowed) after %d added slews and %d added loads" \
-                    [expr {1e12 * [dict get $worst error]}] [dict get $worst excess] [expr {$added_slews - [llength $slew_intervals]}] [expr {$added_loads - [llength $load_intervals]}]]]
-        }
-        foreach i $slew_intervals {
-            lappend slews [lindex $slew_middles $i]
-        }
-        foreach j $load_intervals {
-            lappend loads [lindex $load_middles $j]
-        }
-        set slews [lsort -real $slews]
-        set loads [lsort -real $loads]
+
+        # Stop refining an edge whose arc is left out
+        set open [lmap key $still_open {expr {[dict exists $left_out [dict get $arc_of $key]] ? [continue] : $key}}]
     }
-    if {[llength $found]} {
-        return [failed_cell $cell $started "tables still miss a midpoint after $refine_rounds rounds"]
+    if {[llength $open]} {
+        return [failed_cell $cell $started "grids of [join $open {, }] still open after $refine_rounds rounds"]
+    }
+    set left_out [dict map {arc reasons} $left_out {join $reasons "; "}]
+    if {[dict size $left_out] == [llength [dict get $info arcs]]} {
+        return [failed_cell $cell $started "every arc was left out: [join [dict values $left_out] {; }]"]
     }
 
     # Measure pin capacitance
@@ -624,77 +904,73 @@ proc xd::char::cell {facts cell} {
     # Build the tables
     set tables {}
     foreach edge $edges {
+        if {[dict get $edge arc] in [dict keys $left_out]} {
+            continue
+        }
+        set grid [dict get $info grids [dict get $edge key]]
         set edge_tables [dict create]
-        dict set edge_tables delay [grid_table $edge $slews $loads $values delay]
-        dict set edge_tables transition [grid_table $edge $slews $loads $values transition]
+        dict set edge_tables delay [grid_table $edge [dict get $grid slews] [dict get $grid loads] $values delay]
+        dict set edge_tables transition [grid_table $edge [dict get $grid slews] [dict get $grid loads] $values transition]
         dict set tables [dict get $edge key] $edge_tables
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts [format "xd: %s done, grid %d x %d, %d points, %.1f s, ngspice CPU %.1f s" $cell [llength $slews] \
-        [llength $loads] [dict size $values] $seconds $cpu]
-    return [dict create status ok cell $cell info $info edges $edges slews $slews loads $loads \
-        tables $tables capacitance $capacitance seconds $seconds cpu $cpu points [dict size $values]]
+    set shape [join [lmap edge $edges {
+        set key [dict get $edge key]
+        expr {[dict exists $left_out [dict get $edge arc]] ? [continue] : [format "%s %d x %d" $key [llength [dict get $info grids $key slews]] [llength [dict get $info grids $key loads]]]}
+    }] ", "]
+    puts [format "xd: %s done, grid %s, %d points, %.1f s, ngspice CPU %.1f s" $cell $shape [dict size $raw] $seconds $cpu]
+    return [dict create status ok cell $cell info $info edges $edges grid $shape left_out $left_out \
+        tables $tables capacitance $capacitance seconds $seconds cpu $cpu points [dict size $raw]]
+}
+
+# Read a dict entry with a default
+proc xd::char::dict_value {dictionary key default} {
+    if {[dict exists $dictionary $key]} {
+        return [dict get $dictionary $key]
+    }
+    return $default
 }
 
 # Measure input charge over the swing
 proc xd::char::pin_capacitance {facts info edges scout} {
-    set slews [dict get $info slews]
-    set slew [lindex $slews [expr {[llength $slews] / 2}]]
-    set load [lindex [dict get $info loads] 0]
-    set vdd [dict get $facts vdd]
     variable start_delay
-    set result {}
-    foreach pin [dict keys [dict get $info pins]] {
-        if {[dict get $info pins $pin direction] ne "input"} {
-            continue
-        }
-        set lines {}
-        set edge {}
-        foreach candidate $edges {
-            if {[dict get $candidate related] eq $pin} {
-                lappend edge $candidate
-            }
-        }
-        if {![llength $edge]} {
-            error "[dict get $info name] input $pin drives no arc"
-        }
+    set vdd [dict get $facts vdd]
+    set lines {}
+    foreach pin [dict get $info inputs] {
         foreach input_edge {rise fall} {
             set chosen {}
-            foreach candidate $edge {
-                if {[dict get $candidate input_edge] eq $input_edge} {
-                    set chosen $candidate
+            foreach edge $edges {
+                if {[dict get $edge related] eq $pin && [dict get $edge input_edge] eq $input_edge} {
+                    set chosen $edge
+                    break
                 }
             }
-            lassign [window $facts $scout $chosen $slew $load [dict get $info loads]] stop step
-            set ramp [ramp $facts $slew $input_edge]
-            set levels [expr {$input_edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
+            if {$chosen eq ""} {
+                error "[dict get $info name] input $pin drives no arc on a $input_edge edge"
+            }
+            set grid [dict get $info output_grids [dict get $chosen output]]
+            set slews [dict get $grid slews]
+            set slew [lindex $slews [expr {[llength $slews] / 2}]]
+            set load [lindex [dict get $grid loads] 0]
+            set index [lindex [dict get $chosen chosen] 0]
+            set state [lindex [dict get $chosen states] $index]
+            lassign [window $facts $scout [state_edge $chosen $index] $slew $load [dict get $grid loads]] stop step
+            set stop [expr {$stop + [ramp $facts $slew $input_edge]}]
             lappend lines [join [list \
-                "* input $input_edge" \
-                "alter @vin\[pulse\] = \[ [lindex $levels 0] [lindex $levels 1] $start_delay [format %.6e $ramp] [format %.6e $ramp] 1 2 \]" \
+                "* input $pin $input_edge in [xd::logic::state_name $state]" \
+                {*}[stimulus_lines $facts $info $chosen $state $slew $load] \
                 "tran [format %.4e $step] [format %.6e $stop] 0 [format %.4e $step]" \
                 "let charge = -1e99" \
-                "meas tran charge integ i(vin) from=0 to=[format %.6e $stop]" \
+                "meas tran charge integ i(vin_$pin) from=0 to=[format %.6e $stop]" \
                 "echo \"XD $pin@$input_edge charge \$&charge\""] \n]
         }
-        set output [dict get [lindex $edge 0] output]
-        set map [dict create \
-            cell [dict get $info name] \
-            related_pin $pin \
-            output_pin $output \
-            corner [dict get $facts corner] \
-            model_header [dict get $facts model_header] \
-            temperature [dict get $facts temperature] \
-            vdd $vdd \
-            side_inputs "" \
-            ports [join [instance_ports $facts $info]] \
-            load [format %.6e [expr {$load * [dict get $facts capacitance_scale]}]] \
-            points [join $lines \n]]
-        set text [xd::deck::fill [file join $xd::home decks capacitance.sp] $map]
-        set id "[dict get $facts kit]-[dict get $facts corner]-[dict get $info name]-$pin-capacitance"
-        lassign [run_jobs [list [job $facts $info $id $text "[dict get $info name] $pin capacitance"]]] points failed broken
-        if {[dict size $failed] || [dict size $broken]} {
-            error "[dict get $info name] $pin capacitance failed: [dict merge $broken $failed]"
-        }
+    }
+    lassign [run_jobs [batch $facts $info capacitance.sp capacitance $lines]] points failed broken
+    if {[dict size $failed] || [dict size $broken]} {
+        error "[dict get $info name] pin capacitance failed: [dict merge $broken $failed]"
+    }
+    set result {}
+    foreach pin [dict get $info inputs] {
         foreach input_edge {rise fall} {
             set charge [dict get $points $pin@$input_edge charge]
             dict set result $pin $input_edge [expr {abs($charge) / $vdd / [dict get $facts capacitance_scale]}]
@@ -708,14 +984,22 @@ proc xd::char::number {value} {
     return [format %.6g $value]
 }
 
+# Name an arc edge's table template
+proc xd::char::template_name {cell key} {
+    return "xd_${cell}_[string map {- _} $key]"
+}
+
 # Build one cell group
 proc xd::char::cell_node {facts result} {
     set kit [dict get $facts descriptor]
     set info [dict get $result info]
     set cell [dict get $result cell]
-    set template "xd_${cell}_delay"
     set power [lindex [dict get $kit power_pins] 0]
     set ground [lindex [dict get $kit ground_pins] 0]
+    set slowest 0.0
+    dict for {output grid} [dict get $info output_grids] {
+        set slowest [expr {max($slowest, [lindex [dict get $grid slews] end])}]
+    }
 
     set node [xd::lib::node cell [list $cell] [dict create area [number [dict get $info area]]]]
 
@@ -732,38 +1016,37 @@ proc xd::char::cell_node {facts result} {
     dict for {pin facts_of_pin} [dict get $info pins] {
         set attrs [dict create direction [dict get $facts_of_pin direction] \
             related_power_pin $power related_ground_pin $ground]
-        set pin_node {}
         if {[dict get $facts_of_pin direction] eq "input"} {
             set rise [dict get $result capacitance $pin rise]
             set fall [dict get $result capacitance $pin fall]
             dict set attrs capacitance [number [expr {($rise + $fall) / 2.0}]]
             dict set attrs rise_capacitance [number $rise]
             dict set attrs fall_capacitance [number $fall]
-            dict set attrs max_transition [number [lindex [dict get $result slews] end]]
-            set pin_node [xd::lib::node pin [list $pin] $attrs]
-        } else {
-            dict set attrs function [dict get $facts_of_pin function]
-            dict set attrs max_capacitance [number [lindex [dict get $result loads] end]]
-            set pin_node [xd::lib::node pin [list $pin] $attrs]
-            foreach arc [dict get $info arcs] {
-                if {[dict get $arc output] ne $pin} {
-                    continue
-                }
-                set timing [xd::lib::node timing {} [dict create related_pin [dict get $arc related] \
-                    timing_sense [dict get $arc sense] timing_type [dict get $arc type]]]
-                foreach edge {rise fall} {
-                    set key "[dict get $arc related]-$pin-$edge"
-                    foreach {name group} [list delay cell_$edge transition ${edge}_transition] {
-                        set table [dict get $result tables $key $name]
-                        set rows [lmap row [dict get $table values] {lmap value $row {number [expr {$value / [dict get $facts time_scale]}]}}]
-                        dict set table values $rows
-                        dict set table index_1 [lmap value [dict get $table index_1] {number $value}]
-                        dict set table index_2 [lmap value [dict get $table index_2] {number $value}]
-                        set timing [xd::lib::add_group $timing [xd::lib::table_node $group $template $table]]
-                    }
-                }
-                set pin_node [xd::lib::add_group $pin_node $timing]
+            dict set attrs max_transition [number $slowest]
+            set node [xd::lib::add_group $node [xd::lib::node pin [list $pin] $attrs]]
+            continue
+        }
+        dict set attrs function [dict get $facts_of_pin function]
+        dict set attrs max_capacitance [number [lindex [dict get $info output_grids $pin loads] end]]
+        set pin_node [xd::lib::node pin [list $pin] $attrs]
+        foreach arc [dict get $info arcs] {
+            set name [arc_name $arc]
+            if {[dict get $arc output] ne $pin || [dict exists $result left_out $name]} {
+                continue
             }
+            set timing [xd::lib::node timing {} [dict create related_pin [dict get $arc related] \
+                timing_sense [dict get $arc sense] timing_type [dict get $arc type]]]
+            foreach edge {rise fall} {
+                foreach {kind group} [list delay cell_$edge transition ${edge}_transition] {
+                    set table [dict get $result tables $name-$edge $kind]
+                    set rows [lmap row [dict get $table values] {lmap value $row {number [expr {$value / [dict get $facts time_scale]}]}}]
+                    dict set table values $rows
+                    dict set table index_1 [lmap value [dict get $table index_1] {number $value}]
+                    dict set table index_2 [lmap value [dict get $table index_2] {number $value}]
+                    set timing [xd::lib::add_group $timing [xd::lib::table_node $group [template_name $cell $name-$edge] $table]]
+                }
+            }
+            set pin_node [xd::lib::add_group $pin_node $timing]
         }
         set node [xd::lib::add_group $node $pin_node]
     }
@@ -802,13 +1085,18 @@ proc xd::char::library_node {facts results} {
         [dict create process [dict get $conditions process] voltage [dict get $conditions voltage] \
             temperature [dict get $conditions temperature]]]]
 
-    # Add one template per cell
+    # Add one template per arc edge
     foreach result $results {
-        set template [xd::lib::node lu_table_template [list "xd_[dict get $result cell]_delay"] \
-            [dict create variable_1 input_net_transition variable_2 total_output_net_capacitance]]
-        set template [xd::lib::add_complex $template index_1 [list [join [lmap value [dict get $result slews] {number $value}] {, }]]]
-        set template [xd::lib::add_complex $template index_2 [list [join [lmap value [dict get $result loads] {number $value}] {, }]]]
-        set node [xd::lib::add_group $node $template]
+        dict for {key grid} [dict get $result info grids] {
+            if {![dict exists $result tables $key]} {
+                continue
+            }
+            set template [xd::lib::node lu_table_template [list [template_name [dict get $result cell] $key]] \
+                [dict create variable_1 input_net_transition variable_2 total_output_net_capacitance]]
+            set template [xd::lib::add_complex $template index_1 [list [join [lmap value [dict get $grid slews] {number $value}] {, }]]]
+            set template [xd::lib::add_complex $template index_2 [list [join [lmap value [dict get $grid loads] {number $value}] {, }]]]
+            set node [xd::lib::add_group $node $template]
+        }
     }
     foreach result $results {
         set node [xd::lib::add_group $node [cell_node $facts $result]]
@@ -824,16 +1112,17 @@ proc xd::characterize {args} {
     set options [dict create \
         -cells [dict get $facts descriptor cells] \
         -out [file join $xd::home build liberty xd_${kit}_$corner.lib]]
+    if {[llength $args] % 2} {
+        error "xd::characterize options come in pairs: $args"
+    }
     foreach {option value} $args {
         if {![dict exists $options $option]} {
             error "unknown option $option; use -cells or -out"
         }
         dict set options $option $value
     }
-    if {[llength $args] % 2} {
-        error "xd::characterize options come in pairs: $args"
-    }
     set out [dict get $options -out]
+
     file mkdir [file dirname $out]
 
     # Characterise each cell
@@ -845,9 +1134,12 @@ proc xd::characterize {args} {
         }
         if {[dict get $result status] eq "ok"} {
             lappend passed $result
+            set arcs [llength [dict get $result info arcs]]
             dict set summary $cell [dict create status ok seconds [dict get $result seconds] cpu [dict get $result cpu] \
-                points [dict get $result points] \
-                grid "[llength [dict get $result slews]] x [llength [dict get $result loads]]"]
+                points [dict get $result points] grid [dict get $result grid] \
+                arcs [expr {$arcs - [dict size [dict get $result left_out]]}] \
+                tables [expr {4 * ($arcs - [dict size [dict get $result left_out]])}] \
+                left_out_arcs [dict get $result left_out]]
         } else {
             puts "xd: $cell left out: [dict get $result reason]"
             dict set summary $cell [dict create status failed seconds [dict get $result seconds] cpu [dict get $result cpu] \
@@ -861,7 +1153,7 @@ proc xd::characterize {args} {
             "Generated by xd::characterize (scripts/characterize.tcl) from ngspice runs of the kit netlists." \
             "Kit $kit, corner $corner, [dict get $facts vdd] V, [dict get $facts temperature] C." \
             "Index positions start from the kit Liberty and are refined where bilinear lookup missed a midpoint." \
-            "No table value of a shipped Liberty is copied."]
+            "Each entry is the slowest sensitising side state. No table value of a shipped Liberty is copied."]
         set left_out [xd::pending::left_out_corner [file join $xd::home signoff pending] $kit $corner]
         if {$left_out ne ""} {
             lappend comment "Not signed off. Its pending row reads: $left_out"

@@ -77,6 +77,24 @@ proc xd::pending::unlisted_cells {rows kit corner summary} {
     return $unlisted
 }
 
+# Return the left-out arcs that no row names
+# An arc is named as xd:arc:CELL/ARC/CORNER, or by its whole corner.
+proc xd::pending::unlisted_arcs {rows kit corner summary} {
+    set keys [lmap row $rows {lindex $row 0}]
+    set unlisted {}
+    dict for {cell facts} $summary {
+        if {[dict get $facts status] ne "ok" || ![dict exists $facts left_out_arcs]} {
+            continue
+        }
+        foreach arc [dict keys [dict get $facts left_out_arcs]] {
+            if {"xd:arc:$cell/$arc/$corner" ni $keys && "$kit:liberty:$corner/present" ni $keys} {
+                lappend unlisted $cell/$arc
+            }
+        }
+    }
+    return $unlisted
+}
+
 # Return the present items of a sign-off report that only a wildcard row holds
 proc xd::pending::unnamed_present_items {rows name items cells} {
     set keys [lmap row $rows {lindex $row 0}]
@@ -99,4 +117,29 @@ proc xd::pending::unnamed_present_items {rows name items cells} {
         }
     }
     return $unnamed
+}
+
+# Give the arcs, tables, largest grid and points of a summary line
+proc xd::pending::summary_row {facts} {
+    if {[dict get $facts status] ne "ok"} {
+        return {- - - -}
+    }
+    set slews 0
+    set loads 0
+    foreach {whole n m} [regexp -all -inline {([0-9]+) x ([0-9]+)} [dict get $facts grid]] {
+        set slews [expr {max($slews, $n)}]
+        set loads [expr {max($loads, $m)}]
+    }
+    return [list [dict get $facts arcs] [dict get $facts tables] "${slews}x$loads" [dict get $facts points]]
+}
+
+# Give the note of a summary line
+proc xd::pending::summary_note {facts} {
+    if {[dict exists $facts reason]} {
+        return [dict get $facts reason]
+    }
+    if {[dict exists $facts left_out_arcs] && [dict size [dict get $facts left_out_arcs]]} {
+        return "arcs left out: [join [dict keys [dict get $facts left_out_arcs]] {, }]"
+    }
+    return ""
 }

@@ -20,7 +20,7 @@ proc char_values {edge slews loads body} {
     }
     return $values
 }
-set char_edge [dict create key A-X-rise]
+set char_edge [dict create key A-X-rise arc A-X-pos]
 
 test characterize-1.1 {units read from the header} -body {
     list [xd::char::unit_scale 1ns] [xd::char::unit_scale "\"1ps\""] [xd::char::unit_scale "1 pf"] [xd::char::unit_scale 1ff]
@@ -45,20 +45,43 @@ test characterize-2.2 {the slew derate stretches the ramp} -body {
     dict set char_facts header slew_derate_from_library 1.0
 } -result 5e-10
 
+# A two-input cell with the side input B
+set char_info [dict create name cell_x inputs {A B} outputs {Y Z}]
+
 test characterize-3.1 {a falling output measures its slew from the upper to the lower threshold} -body {
-    set edge [dict create related A output X input_edge rise output_edge fall]
-    set lines [xd::char::point_lines $char_facts $edge p1 0.6 0.01 1e-8 1e-11]
-    list [regexp {trig v\(A\) val=0.6 rise=1 targ v\(X\) val=0.6 fall=1} $lines] \
-        [regexp {trig v\(X\) val=0.96 fall=1 targ v\(X\) val=0.24 fall=1} $lines] \
-        [regexp {alter cload c=1.000000e-14} $lines] \
-        [regexp {alter @vin\[pulse\] = \[ 0 1.2 } $lines]
+    set edge [dict create related A output Y input_edge rise output_edge fall]
+    set lines [xd::char::point_lines $char_facts $char_info $edge {B 1} p1 0.6 0.01 1e-8 1e-11]
+    list [regexp {trig v\(A\) val=0.6 rise=1 targ v\(Y\) val=0.6 fall=1} $lines] \
+        [regexp {trig v\(Y\) val=0.96 fall=1 targ v\(Y\) val=0.24 fall=1} $lines] \
+        [regexp {alter cload_Y c=1.000000e-14} $lines] \
+        [regexp {alter @vin_A\[pulse\] = \[ 0 1.2 } $lines]
 } -result {1 1 1 1}
 
 test characterize-3.2 {a falling input starts at the supply} -body {
     set edge [dict create related A output Y input_edge fall output_edge rise]
-    set lines [xd::char::point_lines $char_facts $edge p1 0.6 0.01 1e-8 1e-11]
+    set lines [xd::char::point_lines $char_facts $char_info $edge {B 1} p1 0.6 0.01 1e-8 1e-11]
     list [regexp {pulse\] = \[ 1.2 0 } $lines] [regexp {trig v\(Y\) val=0.24 rise=1 targ v\(Y\) val=0.96 rise=1} $lines]
 } -result {1 1}
+
+test characterize-3.3 {side inputs sit at their levels and the other output is unloaded} -body {
+    set edge [dict create related B output Z input_edge rise output_edge rise]
+    set lines [xd::char::stimulus_lines $char_facts $char_info $edge {A 0} 0.6 0.01]
+    list [lsearch -inline $lines {alter cload_Y*}] [lsearch -inline $lines {alter cload_Z*}] \
+        [lsearch -inline $lines {alter @vin_A*}]
+} -result {{alter cload_Y c=0.000000e+00} {alter cload_Z c=1.000000e-14} {alter @vin_A[pulse] = [ 0 0 0 1e-12 1e-12 1 2 ]}}
+
+test characterize-3.4 {a side state without a level for a side input fails} -body {
+    set edge [dict create related A output Y input_edge rise output_edge rise]
+    xd::char::stimulus_lines $char_facts $char_info $edge {} 0.6 0.01
+} -returnCodes error -result {cell_x side state "" gives no level for B}
+
+test characterize-3.5 {index positions that differ only in rounding merge} -body {
+    xd::char::merge_index {0.0281727 0.01 0.02817269 5.0 0.01}
+} -result {0.01 0.02817269 5.0}
+
+test characterize-3.6 {an index position that is not positive fails} -body {
+    xd::char::merge_index {0.01 0}
+} -returnCodes error -result {index position 0 is not positive}
 
 test characterize-4.1 {geometric midpoints} -body {
     lmap value [xd::char::midpoints {1 4 16}] {format %g $value}
@@ -125,13 +148,24 @@ test characterize-5.2 {no miss to pick from fails} -body {
     xd::char::worst_miss {}
 } -returnCodes error -result {no miss to pick from}
 
-test characterize-6.1 {the window follows the scout estimate} -body {
+test characterize-6.1 {before the screen, the window follows the scout estimate} -body {
     set scout [dict create A-X-rise [dict create low {delay 1e-10 transition 2e-10} high {delay 1.1e-9 transition 2.2e-9}]]
     set edge [dict create key A-X-rise input_edge rise]
     lassign [xd::char::window $char_facts $scout $edge 0.6 0.5 {0 1}] stop step
-    # Halfway in load the delay is 0.6 ns and the transition 1.2 ns, so the stop is 10 ps + 1 ns + 4 x 1.8 ns
+    # Halfway in load the delay is 0.6 ns and the transition 1.2 ns, so the stop is 10 ps + 1 ns + 2.5 x 1.8 ns
     list [format %.6g $stop] [format %.6g $step]
-} -result {8.21e-09 3e-11}
+} -result {5.51e-09 6e-11}
+
+test characterize-6.1a {after the screen, the window interpolates the four screen corners in slew and load} -body {
+    set corners [dict create \
+        delay [dict create index_1 {0 1} index_2 {0 1} values {{1e-10 3e-10} {5e-10 7e-10}}] \
+        transition [dict create index_1 {0 1} index_2 {0 1} values {{2e-10 4e-10} {1e-9 1.2e-9}}]]
+    set scout [dict create A-X-rise [dict create low {delay 1 transition 1} high {delay 1 transition 1} screen $corners]]
+    set edge [dict create key A-X-rise input_edge rise]
+    lassign [xd::char::window $char_facts $scout $edge 0.6 0.5 {0 1}] stop step
+    # At slew 0.6 and load 0.5 the delay is 0.44 ns and the transition 0.78 ns
+    list [format %.6g $stop] [format %.6g $step]
+} -result {3.56e-09 3.9e-11}
 
 test characterize-6.2 {the quarter-step check passes at 0.49 % and fails at 0.51 %, in both directions} -body {
     set result {}
@@ -155,6 +189,35 @@ test characterize-7.2 {the subcircuit and its ports are read} -body {
     set result [xd::char::subcircuit $file inv_x]
     list [dict get $result ports] [llength [split [string trim [dict get $result text]] \n]]
 } -result {{A Y VDD VSS} 3}
+
+test characterize-7.3 {a non-unate output gives both senses, each with its own states} -body {
+    set info [dict create name mux_x arcs [list \
+        [dict create related S output Y sense positive_unate type combinational states {{A0 1 A1 0}}] \
+        [dict create related S output Y sense negative_unate type combinational states {{A0 0 A1 1}}]]]
+    lmap edge [xd::char::edges $info] {list [dict get $edge key] [dict get $edge input_edge]}
+} -result {{S-Y-pos-rise rise} {S-Y-pos-fall fall} {S-Y-neg-rise fall} {S-Y-neg-fall rise}}
+
+test characterize-7.4 {each entry takes the slowest swept state, and its transition from that state} -body {
+    set edge [dict create key A-Y-neg-rise chosen {0 2}]
+    set raw [dict create \
+        A-Y-neg-rise/s0@1@2 {delay 5 transition 9} \
+        A-Y-neg-rise/s2@1@2 {delay 7 transition 3} \
+        A-Y-neg-rise/s0@4@2 {delay 8 transition 1} \
+        A-Y-neg-rise/s2@4@2 {delay 6 transition 4} \
+        A-Y-neg-rise/s1@4@2 {delay 99 transition 99} \
+        A-Y-neg-rise/s0@4@2@quarter {delay 50 transition 50}]
+    xd::char::merge_states [list $edge] $raw
+} -result {A-Y-neg-rise@1@2 {delay 7 transition 3 state 2} A-Y-neg-rise@4@2 {delay 8 transition 1 state 0}}
+
+test characterize-7.5 {a point that only some swept states reached is left out of the merge} -body {
+    set edge [dict create key A-Y-neg-rise chosen {0 1}]
+    set raw [dict create A-Y-neg-rise/s0@1@2 {delay 5 transition 9}]
+    xd::char::merge_states [list $edge] $raw
+} -result {}
+
+test characterize-7.6 {the screen takes the grid corners and the centre} -body {
+    xd::char::screen_points [dict create slews {1 2 3 4 5} loads {10 20 30 40}]
+} -result {1 10 1 40 5 10 5 40 3 30}
 
 test characterize-8.1 {a deck that fails as a whole is kept apart from failed points} -setup {
     set saved [array get ::env XD_RUN_FOLDER]

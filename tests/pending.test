@@ -62,6 +62,17 @@ test pending-8.2 {a row for the whole corner names every left-out cell of it} -b
         [xd::pending::unlisted_cells [list [list "kit1:liberty:corner2/present" "left out"]] kit1 corner1 $summary]
 } -result {{} cell_a}
 
+test pending-8.2a {a left-out arc needs its own row or its whole corner's} -body {
+    set summary [dict create \
+        cell_a [dict create status ok left_out_arcs {A-Y-neg {misses by 3 ps} B-Y-neg {misses by 4 ps}}] \
+        cell_b [dict create status ok left_out_arcs {}] \
+        cell_c [dict create status failed reason x]]
+    set rows [list [list "xd:arc:*" "an arc left out"] [list "xd:arc:cell_a/B-Y-neg/corner1" "misses by 4 ps"]]
+    list [xd::pending::unlisted_arcs $rows kit1 corner1 $summary] \
+        [xd::pending::unlisted_arcs [list [list "xd:arc:cell_a/B-Y-neg/corner2" x]] kit1 corner1 $summary] \
+        [xd::pending::unlisted_arcs [list [list "kit1:liberty:corner1/present" x]] kit1 corner1 $summary]
+} -result {cell_a/A-Y-neg {cell_a/A-Y-neg cell_a/B-Y-neg} {}}
+
 test pending-8.3 {a summary is read, and a garbled one fails} -body {
     set good [makeFile "cell_a {status ok seconds 1 cpu 2}\ncell_b {status failed reason x}\n" good.summary]
     set bad [makeFile "cell_a {status maybe}\n" bad.summary]

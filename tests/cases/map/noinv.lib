@@ -1,0 +1,110 @@
+/*
+ * Made-up library without an inverting cell
+ */
+library (xdcase_map_noinv) {
+  delay_model : table_lookup ;
+  time_unit : "1ns" ;
+  voltage_unit : "1V" ;
+  current_unit : "1mA" ;
+  pulling_resistance_unit : "1kohm" ;
+  leakage_power_unit : "1nW" ;
+  capacitive_load_unit (1, pf) ;
+  input_threshold_pct_rise : 50 ;
+  input_threshold_pct_fall : 50 ;
+  output_threshold_pct_rise : 50 ;
+  output_threshold_pct_fall : 50 ;
+  slew_lower_threshold_pct_rise : 20 ;
+  slew_lower_threshold_pct_fall : 20 ;
+  slew_upper_threshold_pct_rise : 80 ;
+  slew_upper_threshold_pct_fall : 80 ;
+  slew_derate_from_library : 1.0 ;
+  nom_process : 1.0 ;
+  nom_voltage : 1.20 ;
+  nom_temperature : 25.0 ;
+  default_operating_conditions : typ ;
+  operating_conditions (typ) {
+    process : 1 ;
+    voltage : 1.20 ;
+    temperature : 25.0 ;
+  }
+  lu_table_template (delay_2x2) {
+    variable_1 : input_net_transition ;
+    variable_2 : total_output_net_capacitance ;
+    index_1 ("0.1, 0.5") ;
+    index_2 ("0.005, 0.05") ;
+  }
+  cell (xdcase_buf) {
+    area : 2.5 ;
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0018 ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "A" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        cell_rise (delay_2x2) {
+          values ("0.08, 0.28", "0.14, 0.35") ;
+        }
+        cell_fall (delay_2x2) {
+          values ("0.09, 0.27", "0.16, 0.36") ;
+        }
+        rise_transition (delay_2x2) {
+          values ("0.04, 0.33", "0.05, 0.34") ;
+        }
+        fall_transition (delay_2x2) {
+          values ("0.04, 0.29", "0.05, 0.30") ;
+        }
+      }
+    }
+  }
+  cell (xdcase_and2) {
+    area : 3.0 ;
+    pin (A) {
+      direction : input ;
+      capacitance : 0.0025 ;
+    }
+    pin (B) {
+      direction : input ;
+      capacitance : 0.0024 ;
+    }
+    pin (Y) {
+      direction : output ;
+      function : "(A&B)" ;
+      timing () {
+        related_pin : "A" ;
+        timing_sense : positive_unate ;
+        cell_rise (delay_2x2) {
+          values ("0.06, 0.33", "0.10, 0.39") ;
+        }
+        cell_fall (delay_2x2) {
+          values ("0.07, 0.38", "0.11, 0.44") ;
+        }
+        rise_transition (delay_2x2) {
+          values ("0.07, 0.57", "0.13, 0.60") ;
+        }
+        fall_transition (delay_2x2) {
+          values ("0.08, 0.66", "0.14, 0.70") ;
+        }
+      }
+      timing () {
+        related_pin : "B" ;
+        timing_sense : positive_unate ;
+        cell_rise (delay_2x2) {
+          values ("0.07, 0.34", "0.11, 0.40") ;
+        }
+        cell_fall (delay_2x2) {
+          values ("0.08, 0.39", "0.12, 0.45") ;
+        }
+        rise_transition (delay_2x2) {
+          values ("0.07, 0.58", "0.13, 0.61") ;
+        }
+        fall_transition (delay_2x2) {
+          values ("0.08, 0.67", "0.14, 0.71") ;
+        }
+      }
+    }
+  }
+}

@@ -2,7 +2,7 @@
 
 excess-delay tells you how much timing accuracy you give up when you trust cheap cell and wire delay models at the lowest-supply corner of sky130_fd_sc_hd and sg13g2_stdcell. It is a plain Tcl package, `xd`, that you load into OpenSTA (`sta`). Every reference figure comes from the project's own ngspice 45 runs on the kits' transistor netlists, and the package writes its own Liberty from those runs.
 
-This landing holds the first slice of the method: the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of both kits' buf_8 at every locked corner. The parts not built yet stand in `signoff/pending`.
+The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every combinational cell of the fixed set and of the mapping cells at every locked corner, with a Yosys mapping check on each written Liberty. The parts not built yet, among them the flip-flops and the wire and path studies, stand in `signoff/pending`.
 
 ## Set-up
 
@@ -13,7 +13,7 @@ You need these tools on `PATH`. The CI script installs tcllib and make through a
 | `tclsh` 8.6 with tcllib (tcltest, sha256, json) | the package, its scripts and its tests |
 | `ngspice` 45 | every transistor-level run |
 | `sta` (OpenSTA 3.1.0) | reading the kit Liberty inside `xd::load_kit`, and the package's home |
-| `yosys` | read by `signoff` when it checks the written Liberty |
+| `yosys` | mapping a small design with each written Liberty, and read by `signoff` |
 | `signoff` | the project's sign-off command, which the project needs and never replaces |
 | `make` | the two commands below |
 
@@ -24,9 +24,12 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 | command | what it does |
 |---|---|
 | `make` | characterises every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C), writes `build/liberty/xd_KIT_CORNER.lib` and prints what was measured |
-| `make check` | runs every unit test, the characterisation and both `signoff run`s whole, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner or built cell has no row of its own there |
+| `make check` | runs every unit test and the characterisation, maps `designs/map_KIT.v` with each written Liberty in Yosys, runs both `signoff run`s whole, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
+| `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed |
 
-`.ci/run` calls `make check`. Set `XD_WORKERS` to limit the ngspice processes of one characterisation (the default is the number of cores).
+`.ci/run` calls `make check`. The three corners are characterised side by side, and each one starts as many ngspice processes as the machine has cores. Set `XD_WORKERS` to change that count.
+
+The sign-off compares the committed Liberty in `liberty/` with the one just built (its `[[rebuilt]]` check), so after a change that moves a table you run `make check`, then `make liberty`, and commit both.
 
 A sign-off run ends in one line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, which holds the cells, arcs, parts and faults of the client's statement of work that are not built yet.
 
@@ -52,14 +55,26 @@ xd::characterize -cells sky130_fd_sc_hd__buf_8
 | input | a straight ramp over the full swing whose slew, by the definition above, equals the index value |
 | load | an ideal capacitor on the output |
 | pin capacitance | input charge over the swing, for the rising and the falling input edge, at the middle slew index and the smallest load |
-| grid | the kit's index positions, with an index point added wherever bilinear lookup misses a simulated midpoint (along either axis or in a cell) by more than 2 % or 0.8 ps, whichever is larger, at most 8 added points per axis |
-| transient step | a fixed share (1/40) of the expected output transition, found from two scout runs per arc edge; two grid corners of every arc edge are run again at a quarter step and their delays must agree within 0.5 % |
+| arcs | every input to every output whose function it can change, found by evaluating the Liberty `function` over all input vectors; a non-unate arc is written as two timing groups, one `positive_unate` and one `negative_unate` |
+| side state | each table entry is the slowest sensitising state of the other inputs, and its transition comes from that same state (see Side states below) |
+| grid | one table template per arc edge, starting from the kit's index positions of that output, with an index point added wherever bilinear lookup misses a simulated midpoint (along either axis or in a cell) by more than 2 % or 0.8 ps, whichever is larger, at most 12 added points per axis |
+| transient step | 1/20 of the expected output transition at that point; two grid corners and the grid centre of the first arc edge of every output are run again at a quarter step, and their delays must agree within 0.5 % |
 
-The 0.8 ps floor of the midpoint rule keeps the same ratio to the 2 ps of the arc bound as 2 % keeps to its 5 %. Without it, a sky130 tt_025C_1v80 buf_8 rising delay that passes through zero at slow input ramps (-28 ps at 5 ns) refines without end. The step is tied to the output transition rather than to the input ramp, because the ramp corners are breakpoints and a step tied to a 10 ps ramp over the 280 ns window that a 41 ns output transition at 5 pF needs would take about 10^6 steps. Both choices are recorded in the design review.
+The 0.8 ps floor of the midpoint rule keeps the same ratio to the 2 ps of the arc bound as 2 % keeps to its 5 %. Without it, a sky130 tt_025C_1v80 buf_8 rising delay that passes through zero at slow input ramps refines without end. The step is tied to the output transition rather than to the input ramp, because the ramp corners are breakpoints and a step tied to a 10 ps ramp over the 280 ns window that a 41 ns output transition at 5 pF needs would take about 10^6 steps. The expected transition comes from a scout run at the fastest ramp until the state screen has run, and after it from the screen's four corner runs of that state, interpolated in slew and load. These choices are recorded in the design review.
+
+An arc edge whose table still misses a midpoint after the added-point bound is a failed table. Its arc is left out of the written Liberty, the cell keeps its other arcs, and the arc stands on the pending list as `xd:arc:CELL/ARC/CORNER` with its measured miss.
+
+### Side states
+
+Each arc edge runs every sensitising side state at the four corners and the centre of its grid first. The grid and its midpoints are then swept only in the states that were slowest at one or more of those five points, and each entry takes the slowest of them. The characterisation prints the screen's result per arc edge (for example `screen D1-Y-neg-rise: 3 states, sweeping A1=1 A2=0 B1=0 C1=0 (slowest at 5 of 5)`), so that a state that the sign-off later finds slower can be traced. The screen runs use the scout's rougher step and are not reused in the tables.
 
 A failed ngspice run, a failed `.meas` or a non-finite value fails its point. A point that fails is run once more with a five times longer window, and a cell with a point that still fails is left out of the written Liberty and listed by name with its cause. No point is ever filled from a neighbour, a default or a kit table.
 
-sky130 decks load `libs.tech/combined/sky130.lib.spice` and run a whole arc grid in one ngspice process, because the model load costs about 8 s. sg13g2 decks set `PDK=ihp-sg13g2` and carry the kit's `.spiceinit` beside the deck. Every deck holds only the subcircuit it needs.
+Every input of the cell has its own source and every output its own load, and each point sets all of them with `alter`, so one deck carries the points of every arc, state and edge of a cell. A sky130 deck carries up to 400 points, because loading `libs.tech/combined/sky130.lib.spice` costs about 8 s, and an sg13g2 deck up to 60. sg13g2 decks set `PDK=ihp-sg13g2` and carry the kit's `.spiceinit` beside the deck. Every deck holds only the subcircuit it needs. While one output is measured, the other outputs of the cell carry no load.
+
+## Mapping
+
+`scripts/gate_map.tcl` maps `designs/map_sky130.v` and `designs/map_sg13g2.v` (an adder bit, parity, reductions and a multiplexer) with each written Liberty: `synth`, `dfflibmap` and `abc -liberty`, with sky130_fd_sc_hd__fa_1 as `-dont_use` because ABC warns about a multi-output cell. A run fails when Yosys exits non-zero, prints a warning of its own (lines that it echoes from ABC behind `ABC:` are not its own), leaves an internal cell unmapped or uses a cell that the Liberty does not hold. The designs are combinational until the flip-flops are characterised.
 
 ## Results
 
