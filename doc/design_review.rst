@@ -136,8 +136,18 @@ The figures of the third table come from characterisation runs of the working tr
    * - Scout estimate at slow ramps
      - high
      - The scout runs at the fastest ramp only, where the output transition is shortest. A step and a window taken from it at every slew gave 300 to 2,450 time points a run for sg13g2_mux4_1 (eleven runs took 6.4 s on one core), and when the window was shortened, 42 screen points of sg13g2_a221oi_1 at slow ramps ended before the output crossed and had to be run again.
-     - The screen's four corner runs of each state give the expected delay and transition, interpolated in slew and load, for every later point of that state. The step is 1/20 of that transition, and the window ends 2.5 times the delay plus transition after the input crossing. Before the screen the window keeps the whole ramp.
+     - The scout runs the first state at all four grid corners with a step of at most 2 ns, and the screen's four corner runs of each state then replace that estimate. Either is interpolated in slew and load for every point of its state. The step is 1/20 of that transition, and the window ends twice the delay plus transition after the input crossing.
      - The quarter-step check of each output's first arc edge at two corners and the grid centre, printed in ``make check`` (largest change 0.34 % in the run that the characterisation report names).
+   * - Model load per deck
+     - high
+     - sky130 decks of at most 400 points, split across three workers down to 100 points, took 77 ngspice processes at ss_n40C_1v28 and 103 at tt_025C_1v80, each loading the device models in about 8 s, which was about half of the sky130 ngspice CPU time. A CI run under `taskset -c 0,1` on a clean clone of the commit before the change had finished 6 of the 18 cell characterisations after 30 minutes, and was stopped.
+     - A sky130 deck carries up to 2000 points, and a batch is split across the workers only where each deck keeps 1000. An sg13g2 deck carries up to 200 points and is split down to 50.
+     - tests/characterize.test (characterize-9.1 and 9.2, counts just past each limit), and the CI time in the budget report.
+   * - Scout window
+     - medium
+     - A scout run over 5 us with a 2 ns step cap takes at least 2,500 steps, so the 72 scout runs of sky130_fd_sc_hd__fa_1 at ss_n40C_1v28 took 51 s. A 50 ns cap let ngspice step over a slow ramp: the sky130 nand2_1 delay at ss_n40C_1v28, a 5 ns slew and 0.5 fF came out as 0.17 ns instead of 1.29 ns.
+     - The scout keeps the 2 ns cap and runs 400 ns past the end of the ramp. A scout point whose output has not crossed by then is run again over 5 us.
+     - The scout runs of every characterisation in ``make check``.
    * - Screen runs in the tables
      - high
      - Reusing the screen's corner runs, which had the scout's step, beside sweep runs with the screen's step put steps of about 1.2 ps into the transition table of sky130_fd_sc_hd__mux2i_2 from S to Y, which the midpoint rule then chased down to a 0.16 ps slew interval, and the quarter-step check of sky130_fd_sc_hd__a2111oi_1 at ss_n40C_1v28 compared two steps and failed at 0.51 %.

@@ -13,6 +13,11 @@ namespace eval xd::char {
     variable midpoint_floor 0.8e-12
     variable added_points_limit 12
     variable refine_rounds 6
+    # The scout runs 400 ns past the ramp with a 2 ns step cap, and once
+    # more over 5 us where the output has not crossed by then. A looser cap
+    # lets ngspice step over a slow ramp (a sky130 nand2_1 delay of 0.17 ns
+    # instead of 1.29 ns at a 5 ns slew).
+    variable scout_window 4e-7
     variable scout_stop 5e-6
     variable scout_step 2e-9
     variable start_delay 1e-11
@@ -278,7 +283,8 @@ proc xd::char::point_lines {facts info edge state point slew load stop step} {
         "let transition = -1e99" \
         "meas tran transition trig v($output) val=$lower $output_edge=1 targ v($output) val=$upper $output_edge=1" \
         "echo \"XD $point delay \$&delay\"" \
-        "echo \"XD $point transition \$&transition\""] \n]
+        "echo \"XD $point transition \$&transition\"" \
+        "destroy all"] \n]
 }
 
 # List the instance ports
@@ -336,45 +342,31 @@ proc xd::char::job {facts info id text label} {
 }
 
 # Estimate delay and transition of a point
-# Once the screen has run, interpolate its four corner runs, which follow the
-# slower transitions at slow input ramps. Before it, take the scout's two
-# loads at the fastest ramp.
-proc xd::char::estimate {scout edge slew load loads} {
+# Interpolate the four corner runs of the point's state in slew and load,
+# which follows the slower transitions at slow input ramps.
+proc xd::char::estimate {scout edge slew load} {
     set key [dict get $edge key]
-    set result {}
-    if {[dict exists $scout $key screen]} {
-        foreach name {delay transition} {
-            dict set result $name [expr {abs([xd::table::lookup [dict get $scout $key screen $name] $slew $load])}]
-        }
-        return $result
+    if {![dict exists $scout $key corners]} {
+        error "no corner runs of $key to estimate a window from"
     }
-    set low [lindex $loads 0]
-    set high [lindex $loads end]
-    set share [expr {($load - $low) / ($high - $low)}]
+    set result {}
     foreach name {delay transition} {
-        set first [dict get $scout $key low $name]
-        set last [dict get $scout $key high $name]
-        dict set result $name [expr {abs($first + $share * ($last - $first))}]
+        dict set result $name [expr {abs([xd::table::lookup [dict get $scout $key corners $name] $slew $load])}]
     }
     return $result
 }
 
 # Choose the window and step of a point
-proc xd::char::window {facts scout edge slew load loads} {
+proc xd::char::window {facts scout edge slew load} {
     variable step_share
     variable start_delay
-    set expected [estimate $scout $edge $slew $load $loads]
+    set expected [estimate $scout $edge $slew $load]
     set ramp [ramp $facts $slew [dict get $edge input_edge]]
     set delay [dict get $expected delay]
     set transition [dict get $expected transition]
-    # Before the screen the estimate comes from the fastest ramp alone, so
-    # keep the whole ramp in the window then.
-    set crossing $ramp
-    if {[dict exists $scout [dict get $edge key] screen]} {
-        set threshold [dict get $facts header input_threshold_pct_[dict get $edge input_edge]]
-        set crossing [expr {$ramp * max($threshold, 100.0 - $threshold) / 100.0}]
-    }
-    set stop [expr {$start_delay + $crossing + 2.5 * ($delay + $transition)}]
+    set threshold [dict get $facts header input_threshold_pct_[dict get $edge input_edge]]
+    set crossing [expr {$ramp * max($threshold, 100.0 - $threshold) / 100.0}]
+    set stop [expr {$start_delay + $crossing + 2.0 * ($delay + $transition)}]
     set step [expr {$step_share * $transition}]
     return [list $stop $step]
 }
@@ -412,16 +404,20 @@ proc xd::char::point_name {edge slew load {suffix ""}} {
 }
 
 # Split points into decks
-# A sky130 process spends about 8 s loading the device models, so its decks
-# carry more points than sg13g2's. Points are dealt out in turn, so that the
-# decks of one batch cost about the same.
+# A sky130 process spends about 8 s loading the device models, as long as
+# 100 to 150 of its runs, so a batch is split for the workers only where
+# each deck keeps 1000 runs. sg13g2 loads in about 0.6 s. Points are dealt
+# out in turn, so that the decks of one batch cost about the same.
 proc xd::char::batch {facts info template name lines} {
     set count [llength $lines]
     if {!$count} {
         return {}
     }
-    set most [expr {[dict get $facts kit] eq "sky130" ? 400 : 60}]
-    set least [expr {$most / 4}]
+    if {[dict get $facts kit] eq "sky130"} {
+        lassign {2000 1000} most least
+    } else {
+        lassign {200 50} most least
+    }
     set workers [xd::deck::workers]
     set decks [expr {max(($count + $most - 1) / $most, min($workers, ($count + $least - 1) / $least))}]
     set parts [lrepeat $decks {}]
@@ -439,34 +435,43 @@ proc xd::char::batch {facts info template name lines} {
     return $jobs
 }
 
-# Scout each edge at both load ends
-# Only the first side state is scouted. The others borrow its estimate for
-# the screen, whose own corner runs then give every state its estimate.
+# Scout each edge at its four grid corners
+# Only the first side state is scouted, with a coarse step that leaves the
+# time step to ngspice's own error control. The other states borrow its
+# estimate for the screen, whose corner runs then give every state its own.
 proc xd::char::scout {facts info edges} {
+    variable scout_window
     variable scout_stop
     variable scout_step
-    set lines {}
-    foreach edge $edges {
-        set grid [dict get $info output_grids [dict get $edge output]]
-        set slew [lindex [dict get $grid slews] 0]
-        set loads [dict get $grid loads]
-        set keyed [state_edge $edge 0]
-        foreach end {low high} load [list [lindex $loads 0] [lindex $loads end]] {
-            lappend lines [point_lines $facts $info $edge [lindex [dict get $edge states] 0] \
-                "[dict get $keyed key]@scout@$end" $slew $load $scout_stop $scout_step]
+    set points {}
+    foreach long {0 1} {
+        set lines {}
+        foreach edge $edges {
+            set keyed [state_edge $edge 0]
+            foreach {slew load} [lrange [screen_points [dict get $info output_grids [dict get $edge output]]] 0 7] {
+                set point [point_name $keyed $slew $load @scout]
+                if {[dict exists $points $point]} {
+                    continue
+                }
+                set stop [expr {$long ? $scout_stop : [ramp $facts $slew [dict get $edge input_edge]] + $scout_window}]
+                lappend lines [point_lines $facts $info $edge [lindex [dict get $edge states] 0] \
+                    $point $slew $load $stop $scout_step]
+            }
         }
-    }
-    lassign [run_jobs [batch $facts $info arc.sp scout $lines]] points failed broken
-    if {[dict size $failed] || [dict size $broken]} {
-        error "[dict get $info name]: the scout runs failed: [dict merge $broken $failed]"
+        if {![llength $lines]} {
+            break
+        }
+        lassign [run_jobs [batch $facts $info arc.sp [expr {$long ? "scout-long" : "scout"}] $lines]] found failed broken
+        set points [dict merge $points $found]
+        if {[dict size $broken] || ($long && [dict size $failed])} {
+            error "[dict get $info name]: the scout runs failed: [dict merge $broken $failed]"
+        }
     }
     set scout {}
     foreach edge $edges {
-        set first [dict get [state_edge $edge 0] key]
+        set corners [corner_tables [state_edge $edge 0] [dict get $info output_grids [dict get $edge output]] $points @scout]
         for {set index 0} {$index < [llength [dict get $edge states]]} {incr index} {
-            foreach end {low high} {
-                dict set scout [dict get [state_edge $edge $index] key] $end [dict get $points "$first@scout@$end"]
-            }
+            dict set scout [dict get [state_edge $edge $index] key] corners $corners
         }
     }
     return $scout
@@ -486,8 +491,7 @@ proc xd::char::simulate {facts info scout wanted name} {
             lassign $entry edge index slew load divider suffix
             set keyed [state_edge $edge $index]
             set point [point_name $keyed $slew $load $suffix]
-            set loads [dict get $info output_grids [dict get $edge output] loads]
-            lassign [window $facts $scout $keyed $slew $load $loads] stop step
+            lassign [window $facts $scout $keyed $slew $load] stop step
             set state [lindex [dict get $edge states] $index]
             lappend lines [point_lines $facts $info $edge $state $point $slew $load \
                 [expr {$stop * $stretch}] [expr {$step / $divider}]]
@@ -527,7 +531,7 @@ proc xd::char::screen {facts info edges scout} {
         error "[dict get $info name]: the state screen failed: [dict merge $broken $failed]"
     }
 
-    # Keep the states that were slowest anywhere
+    # Choose the states to sweep
     set screened {}
     foreach edge $edges {
         set grid [dict get $info output_grids [dict get $edge output]]
@@ -543,7 +547,7 @@ proc xd::char::screen {facts info edges scout} {
         lassign [xd::logic::screen_choice $results] chosen wins
         for {set index 0} {$index < [llength [dict get $edge states]]} {incr index} {
             set keyed [state_edge $edge $index]
-            dict set scout [dict get $keyed key] screen [corner_tables $keyed $grid $points]
+            dict set scout [dict get $keyed key] corners [corner_tables $keyed $grid $points @screen]
         }
         dict set edge chosen $chosen
         lappend screened $edge
@@ -553,16 +557,16 @@ proc xd::char::screen {facts info edges scout} {
         }]
         puts "xd: [dict get $info name] screen [dict get $edge key]: [llength $states] states, sweeping [join $described {, }]"
     }
-    return [list $screened $points $scout]
+    return [list $screened $scout]
 }
 
-# Make delay and transition tables of the four screen corners
-proc xd::char::corner_tables {edge grid points} {
+# Make delay and transition tables of four corner runs
+proc xd::char::corner_tables {edge grid points suffix} {
     set slews [list [lindex [dict get $grid slews] 0] [lindex [dict get $grid slews] end]]
     set loads [list [lindex [dict get $grid loads] 0] [lindex [dict get $grid loads] end]]
     set tables {}
     foreach name {delay transition} {
-        set rows [lmap slew $slews {lmap load $loads {dict get $points [point_name $edge $slew $load @screen] $name}}]
+        set rows [lmap slew $slews {lmap load $loads {dict get $points [point_name $edge $slew $load $suffix] $name}}]
         dict set tables $name [dict create index_1 $slews index_2 $loads values $rows]
     }
     return $tables
@@ -583,7 +587,6 @@ proc xd::char::screen_points {grid} {
 proc xd::char::merge_states {edges raw} {
     set values {}
     foreach edge $edges {
-        set prefix "[dict get $edge key]/s"
         set points {}
         foreach index [dict get $edge chosen] {
             set keyed [dict get [state_edge $edge $index] key]
@@ -755,7 +758,7 @@ proc xd::char::cell {facts cell} {
     # Screen runs are not reused in the tables, because they ran with the
     # scout's rougher step. Mixing the two steps put steps of about 1 ps
     # into transition tables that the midpoint rule then chased.
-    lassign [screen $facts $info $edges $scout] edges screened scout
+    lassign [screen $facts $info $edges $scout] edges scout
     set raw {}
 
     # Give each arc edge its own grid, starting from its output's
@@ -954,7 +957,7 @@ proc xd::char::pin_capacitance {facts info edges scout} {
             set load [lindex [dict get $grid loads] 0]
             set index [lindex [dict get $chosen chosen] 0]
             set state [lindex [dict get $chosen states] $index]
-            lassign [window $facts $scout [state_edge $chosen $index] $slew $load [dict get $grid loads]] stop step
+            lassign [window $facts $scout [state_edge $chosen $index] $slew $load] stop step
             set stop [expr {$stop + [ramp $facts $slew $input_edge]}]
             lappend lines [join [list \
                 "* input $pin $input_edge in [xd::logic::state_name $state]" \

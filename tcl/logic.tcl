@@ -47,14 +47,19 @@ proc xd::logic::peek {} {
     return [lindex $tokens $at]
 }
 
-proc xd::logic::parse_or {} {
+# Parse operands joined by one level of operators
+proc xd::logic::parse_chain {operators next joiner} {
     variable at
-    set terms [list [parse_and]]
-    while {[peek] in {| +}} {
+    set terms [list [$next]]
+    while {[peek] in $operators} {
         incr at
-        lappend terms [parse_and]
+        lappend terms [$next]
     }
-    return "([join $terms { || }])"
+    return "([join $terms $joiner])"
+}
+
+proc xd::logic::parse_or {} {
+    return [parse_chain {| +} parse_and " || "]
 }
 
 proc xd::logic::parse_and {} {
@@ -74,13 +79,7 @@ proc xd::logic::parse_and {} {
 }
 
 proc xd::logic::parse_xor {} {
-    variable at
-    set terms [list [parse_unary]]
-    while {[peek] eq "^"} {
-        incr at
-        lappend terms [parse_unary]
-    }
-    return "([join $terms { != }])"
+    return [parse_chain ^ parse_unary " != "]
 }
 
 proc xd::logic::parse_unary {} {

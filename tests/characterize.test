@@ -148,24 +148,20 @@ test characterize-5.2 {no miss to pick from fails} -body {
     xd::char::worst_miss {}
 } -returnCodes error -result {no miss to pick from}
 
-test characterize-6.1 {before the screen, the window follows the scout estimate} -body {
-    set scout [dict create A-X-rise [dict create low {delay 1e-10 transition 2e-10} high {delay 1.1e-9 transition 2.2e-9}]]
-    set edge [dict create key A-X-rise input_edge rise]
-    lassign [xd::char::window $char_facts $scout $edge 0.6 0.5 {0 1}] stop step
-    # Halfway in load the delay is 0.6 ns and the transition 1.2 ns, so the stop is 10 ps + 1 ns + 2.5 x 1.8 ns
-    list [format %.6g $stop] [format %.6g $step]
-} -result {5.51e-09 6e-11}
-
-test characterize-6.1a {after the screen, the window interpolates the four screen corners in slew and load} -body {
+test characterize-6.1 {the window interpolates the four corner runs in slew and load} -body {
     set corners [dict create \
         delay [dict create index_1 {0 1} index_2 {0 1} values {{1e-10 3e-10} {5e-10 7e-10}}] \
         transition [dict create index_1 {0 1} index_2 {0 1} values {{2e-10 4e-10} {1e-9 1.2e-9}}]]
-    set scout [dict create A-X-rise [dict create low {delay 1 transition 1} high {delay 1 transition 1} screen $corners]]
+    set scout [dict create A-X-rise [dict create corners $corners]]
     set edge [dict create key A-X-rise input_edge rise]
-    lassign [xd::char::window $char_facts $scout $edge 0.6 0.5 {0 1}] stop step
-    # At slew 0.6 and load 0.5 the delay is 0.44 ns and the transition 0.78 ns
+    lassign [xd::char::window $char_facts $scout $edge 0.6 0.5] stop step
+    # At slew 0.6 and load 0.5 the delay is 0.44 ns and the transition 0.78 ns, so the stop is 10 ps + 0.5 ns + 2 x 1.22 ns
     list [format %.6g $stop] [format %.6g $step]
-} -result {3.56e-09 3.9e-11}
+} -result {2.95e-09 3.9e-11}
+
+test characterize-6.1a {a state without corner runs has no window} -body {
+    xd::char::window $char_facts {} [dict create key A-X-rise input_edge rise] 0.6 0.5
+} -returnCodes error -result {no corner runs of A-X-rise to estimate a window from}
 
 test characterize-6.2 {the quarter-step check passes at 0.49 % and fails at 0.51 %, in both directions} -body {
     set result {}
@@ -231,5 +227,101 @@ test characterize-8.1 {a deck that fails as a whole is kept apart from failed po
     unset ::env(XD_RUN_FOLDER)
     array set ::env $saved
 } -result {0 0 broken_deck}
+
+# Facts of a loaded kit corner, without reading it into sta
+proc char_kit_facts {kit corner} {
+    set saved $xd::state
+    xd::load_kit $kit -corner $corner
+    set facts [xd::char::corner_facts]
+    set xd::state $saved
+    return $facts
+}
+
+test characterize-9.1 {sky130 points split into decks of at most 2000, and for the workers only past 1000 each} -setup {
+    set saved [array get ::env XD_WORKERS]
+    set ::env(XD_WORKERS) 3
+} -body {
+    set facts [dict create kit sky130 corner c1]
+    set info [dict create name cell_x]
+    proc xd::char::cell_job {facts info template id lines label} {return [llength $lines]}
+    set result {}
+    foreach count {1000 1001 3000 3001 6000 6001} {
+        lappend result [xd::char::batch $facts $info arc.sp r0 [lrepeat $count p]]
+    }
+    set result
+} -cleanup {
+    unset ::env(XD_WORKERS)
+    array set ::env $saved
+    source [file join $::xd_repo tcl characterize.tcl]
+} -result {1000 {501 500} {1000 1000 1000} {1001 1000 1000} {2000 2000 2000} {1501 1500 1500 1500}}
+
+test characterize-9.2 {sg13g2 decks hold at most 200 points, and no points make no deck} -setup {
+    set saved [array get ::env XD_WORKERS]
+    set ::env(XD_WORKERS) 2
+} -body {
+    set facts [dict create kit sg13g2 corner c1]
+    set info [dict create name cell_x]
+    proc xd::char::cell_job {facts info template id lines label} {return [llength $lines]}
+    list [xd::char::batch $facts $info arc.sp r0 [lrepeat 50 p]] [xd::char::batch $facts $info arc.sp r0 [lrepeat 51 p]] \
+        [xd::char::batch $facts $info arc.sp r0 [lrepeat 401 p]] [xd::char::batch $facts $info arc.sp r0 {}]
+} -cleanup {
+    unset ::env(XD_WORKERS)
+    array set ::env $saved
+    source [file join $::xd_repo tcl characterize.tcl]
+} -result {50 {26 25} {134 134 133} {}}
+
+test characterize-10.1 {a kit cell's arcs come from its function, its grid from the kit's index positions} -body {
+    set facts [char_kit_facts sky130 tt_025C_1v80]
+    set info [xd::char::cell_info $facts sky130_fd_sc_hd__mux2i_2]
+    list [dict get $info inputs] [dict get $info outputs] \
+        [lmap arc [dict get $info arcs] {list [xd::char::arc_name $arc] [llength [dict get $arc states]]}] \
+        [llength [dict get $info output_grids Y slews]] [llength [dict get $info output_grids Y loads]]
+} -result {{A0 A1 S} Y {{A0-Y-neg 2} {A1-Y-neg 2} {S-Y-pos 1} {S-Y-neg 1}} 7 7}
+
+test characterize-10.2 {a two-output cell gets a grid per output} -body {
+    set facts [char_kit_facts sky130 tt_025C_1v80]
+    set info [xd::char::cell_info $facts sky130_fd_sc_hd__fa_1]
+    list [dict get $info outputs] [llength [dict get $info arcs]] \
+        [lindex [dict get $info output_grids COUT loads] end] [lindex [dict get $info output_grids SUM loads] end]
+} -result {{COUT SUM} 9 0.156565 0.15565}
+
+# Make a characterised cell with made-up tables
+proc char_result {left_out} {
+    set table [dict create index_1 {1e-11 1e-10} index_2 {1e-15 2e-15} values {{1e-11 2e-11} {3e-11 4e-11}}]
+    set info [dict create name cell_x inputs {A B} outputs Y area 1.5 \
+        pins [dict create A {direction input function ""} B {direction input function ""} Y {direction output function "!(A&B)"}] \
+        arcs [list [dict create related A output Y sense negative_unate type combinational states {{B 1}}] \
+                   [dict create related B output Y sense negative_unate type combinational states {{A 1}}]] \
+        output_grids [dict create Y [dict create slews {0.01 0.1} loads {0.001 0.002}]] \
+        grids [dict create A-Y-neg-rise {slews {0.01 0.1} loads {0.001 0.002}} A-Y-neg-fall {slews {0.01 0.1} loads {0.001 0.002}} \
+                           B-Y-neg-rise {slews {0.01 0.1} loads {0.001 0.002}} B-Y-neg-fall {slews {0.01 0.05 0.1} loads {0.001 0.002}}]]
+    set tables {}
+    foreach key {A-Y-neg-rise A-Y-neg-fall B-Y-neg-rise B-Y-neg-fall} {
+        if {[string match "[lindex [split $left_out -] 0]-*" $key] && $left_out ne ""} {
+            continue
+        }
+        dict set tables $key [dict create delay $table transition $table]
+    }
+    return [dict create cell cell_x info $info tables $tables left_out [expr {$left_out eq "" ? {} : [dict create $left_out "misses by 3 ps"]}] \
+        capacitance {A {rise 0.002 fall 0.003} B {rise 0.002 fall 0.002}}]
+}
+set char_library_facts [dict merge $char_facts [dict create kit kitx corner c1 \
+    descriptor [dict create power_pins VDD ground_pins VSS pg_pins {VDD primary_power VSS primary_ground}]]]
+dict set char_library_facts header time_unit 1ns
+dict set char_library_facts header capacitive_load_unit {1 pf}
+dict set char_library_facts header operating_conditions {process 1 voltage 1.2 temperature 25}
+
+test characterize-11.1 {each arc edge has its own template, and a table is written in the library's time unit} -body {
+    set text [xd::lib::format [xd::char::library_node $char_library_facts [list [char_result ""]]]]
+    list [regexp -all {lu_table_template \("xd_cell_x_[AB]_Y_neg_(rise|fall)"\)} $text] \
+        [regexp {cell_rise \("xd_cell_x_A_Y_neg_rise"\)} $text] [regexp {values \("0.01, 0.02"} $text] \
+        [regexp -all {timing \(\)} $text]
+} -result {4 1 1 2}
+
+test characterize-11.2 {a left-out arc has no timing group and no template} -body {
+    set text [xd::lib::format [xd::char::library_node $char_library_facts [list [char_result B-Y-neg]]]]
+    list [regexp -all {timing \(\)} $text] [regexp {related_pin : "B"} $text] [regexp {xd_cell_x_B_Y} $text] \
+        [regexp {related_pin : "A"} $text]
+} -result {1 0 0 1}
 
 cleanupTests

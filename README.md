@@ -60,17 +60,17 @@ xd::characterize -cells sky130_fd_sc_hd__buf_8
 | grid | one table template per arc edge, starting from the kit's index positions of that output, with an index point added wherever bilinear lookup misses a simulated midpoint (along either axis or in a cell) by more than 2 % or 0.8 ps, whichever is larger, at most 12 added points per axis |
 | transient step | 1/20 of the expected output transition at that point; two grid corners and the grid centre of the first arc edge of every output are run again at a quarter step, and their delays must agree within 0.5 % |
 
-The 0.8 ps floor of the midpoint rule keeps the same ratio to the 2 ps of the arc bound as 2 % keeps to its 5 %. Without it, a sky130 tt_025C_1v80 buf_8 rising delay that passes through zero at slow input ramps refines without end. The step is tied to the output transition rather than to the input ramp, because the ramp corners are breakpoints and a step tied to a 10 ps ramp over the 280 ns window that a 41 ns output transition at 5 pF needs would take about 10^6 steps. The expected transition comes from a scout run at the fastest ramp until the state screen has run, and after it from the screen's four corner runs of that state, interpolated in slew and load. These choices are recorded in the design review.
+The 0.8 ps floor of the midpoint rule keeps the same ratio to the 2 ps of the arc bound as 2 % keeps to its 5 %. Without it, a sky130 tt_025C_1v80 buf_8 rising delay that passes through zero at slow input ramps refines without end. The step is tied to the output transition rather than to the input ramp, because the ramp corners are breakpoints and a step tied to a 10 ps ramp over the 280 ns window that a 41 ns output transition at 5 pF needs would take about 10^6 steps. The expected delay and transition come from four corner runs of the point's side state, interpolated in slew and load: the scout's runs of the first state before the screen, with a step of at most 2 ns over 400 ns past the ramp (5 us where the output has not crossed by then), and the screen's own runs of each state after it. The window ends twice the expected delay plus transition after the input crosses its threshold. These choices are recorded in the design review.
 
 An arc edge whose table still misses a midpoint after the added-point bound is a failed table. Its arc is left out of the written Liberty, the cell keeps its other arcs, and the arc stands on the pending list as `xd:arc:CELL/ARC/CORNER` with its measured miss.
 
 ### Side states
 
-Each arc edge runs every sensitising side state at the four corners and the centre of its grid first. The grid and its midpoints are then swept only in the states that were slowest at one or more of those five points, and each entry takes the slowest of them. The characterisation prints the screen's result per arc edge (for example `screen D1-Y-neg-rise: 3 states, sweeping A1=1 A2=0 B1=0 C1=0 (slowest at 5 of 5)`), so that a state that the sign-off later finds slower can be traced. The screen runs use the scout's rougher step and are not reused in the tables.
+Each arc edge runs every sensitising side state at the four corners and the centre of its grid first. The grid and its midpoints are then swept only in the states that were slowest at one or more of those five points, and each entry takes the slowest of them. The characterisation prints the screen's result per arc edge (for example `screen D1-Y-neg-rise: 3 states, sweeping A1=1 A2=0 B1=0 C1=0 (slowest at 5 of 5)`), so that a state that the sign-off later finds slower can be traced. The screen runs take their step from the scout and are not reused in the tables.
 
 A failed ngspice run, a failed `.meas` or a non-finite value fails its point. A point that fails is run once more with a five times longer window, and a cell with a point that still fails is left out of the written Liberty and listed by name with its cause. No point is ever filled from a neighbour, a default or a kit table.
 
-Every input of the cell has its own source and every output its own load, and each point sets all of them with `alter`, so one deck carries the points of every arc, state and edge of a cell. A sky130 deck carries up to 400 points, because loading `libs.tech/combined/sky130.lib.spice` costs about 8 s, and an sg13g2 deck up to 60. sg13g2 decks set `PDK=ihp-sg13g2` and carry the kit's `.spiceinit` beside the deck. Every deck holds only the subcircuit it needs. While one output is measured, the other outputs of the cell carry no load.
+Every input of the cell has its own source and every output its own load, and each point sets all of them with `alter`, so one deck carries the points of every arc, state and edge of a cell. Loading `libs.tech/combined/sky130.lib.spice` costs about 8 s, as long as 100 to 150 runs, so a sky130 deck carries up to 2000 points and a batch is split across the workers only where each deck keeps 1000. An sg13g2 deck carries up to 200 points and is split down to 50. sg13g2 decks set `PDK=ihp-sg13g2` and carry the kit's `.spiceinit` beside the deck. Every deck holds only the subcircuit it needs. While one output is measured, the other outputs of the cell carry no load.
 
 ## Mapping
 
@@ -95,6 +95,8 @@ These figures come from `.ci/run` on a clean clone of commit 087a676 (2026-12-19
 | `tcl/` | the package |
 | `kits/` | one descriptor per kit |
 | `decks/` | SPICE deck templates |
+| `designs/` | the Yosys mapping designs |
+| `liberty/` | the committed Liberty of each signed-off corner, equal to the rebuilt one |
 | `scripts/` | entry points for `make` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tcltest files (`tclsh tests/all.tcl`), `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere |
