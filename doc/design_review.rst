@@ -138,6 +138,11 @@ The figures of the third table come from characterisation runs of the working tr
      - The scout runs at the fastest ramp only, where the output transition is shortest. A step and a window taken from it at every slew gave 300 to 2,450 time points a run for sg13g2_mux4_1 (eleven runs took 6.4 s on one core), and when the window was shortened, 42 screen points of sg13g2_a221oi_1 at slow ramps ended before the output crossed and had to be run again.
      - The scout runs the first state at all four grid corners with a step of at most 2 ns, and the screen's four corner runs of each state then replace that estimate. Either is interpolated in slew and load for every point of its state. The step is 1/20 of that transition, and the window ends twice the delay plus transition after the input crossing.
      - The quarter-step check of each output's first arc edge at two corners and the grid centre, printed in ``make check`` (largest change 0.34 % in the run that the characterisation report names).
+   * - Near-equal side states
+     - medium
+     - The data inputs of sg13g2_mux4_1 have eight side states that differ only in the unselected inputs. Their delays differ by less than 0.5 % or 0.2 ps at every screen point, and yet a different state was slowest at different points. Sweeping every state that won a point took 8,715 runs and 1,800 s of ngspice CPU for that cell.
+     - A state is swept besides the one slowest at the most screen points only when it beats that one at some point by more than 0.5 % or 0.2 ps, whichever is larger, a tenth of the arc bound. The same cell then took 4,099 runs and 1,085 s.
+     - tests/logic.test (logic-4.1 and logic-4.2a to 4.2c: a win by 0.4 % and by 0.6 %, by 0.19 ps and by 0.21 ps near zero, and the leading state in either order).
    * - Model load per deck
      - high
      - sky130 decks of at most 400 points, split across three workers down to 100 points, took 77 ngspice processes at ss_n40C_1v28 and 103 at tt_025C_1v80, each loading the device models in about 8 s, which was about half of the sky130 ngspice CPU time. A CI run under `taskset -c 0,1` on a clean clone of the commit before the change had finished 6 of the 18 cell characterisations after 30 minutes, and was stopped.
@@ -159,4 +164,4 @@ The figures of the third table come from characterisation runs of the working tr
      - No change to the rule. The two arcs are left out of the written Liberty and stand on the pending list with their measured misses. Timing groups with a ``when`` condition per state would give smooth tables and are not built yet.
      - ``scripts/check_pending.tcl`` in ``make check`` fails when a left-out arc has no row of its own.
 
-The figures of the fourth table come from characterisation runs of the working tree on 2026-12-20 before the commit that added the combinational cells, except the last row, whose misses the characterisation report lists with its run.
+The figures of the fourth table come from characterisation runs of the working tree on 2026-12-20, made while commits 6f64b5b and 2478cae were written, and from the CI run of commit 6f64b5b that was stopped. The misses in the last row are those of the CI run that the characterisation report names.

@@ -78,15 +78,17 @@ Every input of the cell has its own source and every output its own load, and ea
 
 ## Results
 
-Three reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Budget gives the CPU time of the characterisation and of the whole CI run on two cores. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
+Three reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Budget gives the time of the characterisation and of the whole CI run on two cores. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
 
-| kit | corner | cell | grid (slew x load) | median error against the kit tables | in the sign-off |
-|---|---|---|---|---|---|
-| sky130 | ss_n40C_1v28 | sky130_fd_sc_hd__buf_8 | 11 x 9 | 26.2 % (bound 25 %) | no, listed on the pending list |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__buf_8 | 15 x 15 | 14.7 % | yes |
-| sg13g2 | slow_1p08V_125C | sg13g2_buf_8 | 8 x 11 | 6.5 % | yes |
+| kit | corner | cells | arcs | delay and transition tables | median error against the kit tables | in the sign-off |
+|---|---|---|---|---|---|---|
+| sky130 | ss_n40C_1v28 | 6 | 22 | 88 | 29.7 % (bound 25 %) | no, listed on the pending list |
+| sky130 | tt_025C_1v80 | 6 | 20 | 80 | 15.3 % | yes |
+| sg13g2 | slow_1p08V_125C | 6 | 20 | 80 | 3.5 % | yes |
 
-These figures come from `.ci/run` on a clean clone of commit 087a676 (2026-12-19). All three libraries passed `signoff`'s arcs check, which runs ngspice afresh at a grid point and at a point between grid points of each delay and slew table, the ss_n40C_1v28 one in a separate run that the lowest-corner report describes. The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's plain netlists, with the kit's tables the slower. It is the first finding for the client.
+The cells, arcs, tables and the two signed-off medians come from `.ci/run` under `taskset -c 0,1` on a clean clone of commit 2478cae (2026-12-20), whose two `signoff run`s ended in `SIGNOFF OPEN` with only pending rows open (the flip-flops and the lowest sky130 corner). Every delay and slew table of both signed-off libraries passed `signoff`'s arcs check, which runs ngspice afresh at a grid point and at a point between grid points of each table. The ss_n40C_1v28 median and its arcs check come from a separate run on the same code that the lowest-corner report describes. At tt_025C_1v80 two arcs of sky130_fd_sc_hd__fa_1 are left out, because their transition tables step where the slowest side state changes, and they stand on the pending list with their measured misses.
+
+The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's plain netlists, with the kit's tables the slower. It is the first finding for the client.
 
 ## Files
 

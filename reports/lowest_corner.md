@@ -4,7 +4,7 @@ The project's sky130 Liberty at ss_n40C_1v28 (1.28 V, -40 C) agrees with ngspice
 
 ## Figures
 
-The run was made on 2026-12-20 on the working tree of the commit that characterised the combinational cells, after the three corners had been characterised with the code of that commit. A scratch configuration, not committed, included the locked sky130 limits and gave both corners a lib (`build/liberty/xd_sky130_ss_n40C_1v28.lib` and `build/liberty/xd_sky130_tt_025C_1v80.lib`), and `signoff run` was run on it with `--only reference,arcs`. The committed configuration carries no lib for the lowest corner.
+The run was made on 2026-12-20 on the working tree of commit 2478cae before it was committed, with the same code, after the three corners had been characterised side by side on eight cores. Those libraries have the same grids and point counts as the ones that the CI run of that commit built. A scratch configuration, not committed, included the locked sky130 limits and gave both corners a lib (`build/liberty/xd_sky130_ss_n40C_1v28.lib` and `build/liberty/xd_sky130_tt_025C_1v80.lib`), and `signoff run` was run on it with `--only reference,arcs`. The committed configuration carries no lib for the lowest corner.
 
 | corner | median error against the kit tables | entries | cell furthest from the kit | bound (plain netlists) | arcs against ngspice |
 |---|---|---|---|---|---|
