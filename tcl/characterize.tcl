@@ -740,7 +740,6 @@ proc xd::char::failed_cell {cell started reason} {
 
 # Characterise one cell at the loaded corner
 proc xd::char::cell {facts cell} {
-    variable added_points_limit
     variable refine_rounds
     variable cpu
     set cpu 0.0
@@ -865,11 +864,10 @@ proc xd::char::cell {facts cell} {
                 }
             }
             lassign [split_intervals $found] slew_intervals load_intervals
-            set added_slews [expr {[dict_value $grid added_slews 0] + [llength $slew_intervals]}]
-            set added_loads [expr {[dict_value $grid added_loads 0] + [llength $load_intervals]}]
+            lassign [added_points $grid $slew_intervals $load_intervals] added_slews added_loads
 
             # Leave out an arc whose table still misses
-            if {$added_slews > $added_points_limit || $added_loads > $added_points_limit || $round == $refine_rounds - 1} {
+            if {[past_bound $added_slews $added_loads $round]} {
                 set reason [format "%s %s misses a midpoint by %.3f ps (%.2f times the allowed) at slew %g load %g on a %d x %d grid" \
                     $key [dict get $worst table] [expr {1e12 * [dict get $worst error]}] [dict get $worst excess] \
                     [dict get $worst slew] [dict get $worst load] [llength $slews] [llength $loads]]
@@ -924,6 +922,19 @@ proc xd::char::cell {facts cell} {
     puts [format "xd: %s done, grid %s, %d points, %.1f s, ngspice CPU %.1f s" $cell $shape [dict size $raw] $seconds $cpu]
     return [dict create status ok cell $cell info $info edges $edges grid $shape left_out $left_out \
         tables $tables capacitance $capacitance seconds $seconds cpu $cpu points [dict size $raw]]
+}
+
+# Count the points a refinement would have added per axis
+proc xd::char::added_points {grid slew_intervals load_intervals} {
+    return [list [expr {[dict_value $grid added_slews 0] + [llength $slew_intervals]}] \
+        [expr {[dict_value $grid added_loads 0] + [llength $load_intervals]}]]
+}
+
+# Tell whether a refinement goes past the added-point bound or the last round
+proc xd::char::past_bound {added_slews added_loads round} {
+    variable added_points_limit
+    variable refine_rounds
+    return [expr {$added_slews > $added_points_limit || $added_loads > $added_points_limit || $round >= $refine_rounds - 1}]
 }
 
 # Read a dict entry with a default

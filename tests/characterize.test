@@ -324,4 +324,18 @@ test characterize-11.2 {a left-out arc has no timing group and no template} -bod
         [regexp {related_pin : "A"} $text]
 } -result {1 0 0 1}
 
+test characterize-12.1 {twelve added points on either axis are allowed and thirteen are not} -body {
+    set grid [dict create slews {1 2} loads {1 2} added_slews 8 added_loads 10]
+    list [xd::char::added_points $grid {0 1 2 3} {0 1}] [xd::char::past_bound 12 12 0] \
+        [xd::char::past_bound 13 0 0] [xd::char::past_bound 0 13 0]
+} -result {{12 12} 0 1 1}
+
+test characterize-12.2 {a table that still misses in the last round is past the bound} -body {
+    list [xd::char::past_bound 0 0 [expr {$xd::char::refine_rounds - 2}]] [xd::char::past_bound 0 0 [expr {$xd::char::refine_rounds - 1}]]
+} -result {0 1}
+
+test characterize-12.3 {a grid that never grew counts from zero} -body {
+    xd::char::added_points [dict create slews {1 2} loads {1 2}] {} {0}
+} -result {0 1}
+
 cleanupTests
