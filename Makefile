@@ -4,8 +4,16 @@ CORNERS = sky130_ss_n40C_1v28 sky130_tt_025C_1v80 sg13g2_slow_1p08V_125C
 SIGNED_OFF = sky130_tt_025C_1v80 sg13g2_slow_1p08V_125C
 LIBERTY = $(CORNERS:%=build/liberty/xd_%.lib)
 SOURCES = $(wildcard tcl/*.tcl kits/*.tcl decks/*.sp) scripts/characterize.tcl
+CI_SAMPLE = tests/cases/ci_sample.tcl
 
-.PHONY: all characterize check unit map signoff pending liberty clean
+# The corners that the CI sample names
+CI_CORNERS = sky130_tt_025C_1v80 sg13g2_slow_1p08V_125C
+
+# Empty for the whole kit, or a sample list
+SAMPLE ?=
+
+.PHONY: all characterize check unit map constraints signoff pending liberty clean FORCE
+.PRECIOUS: build/liberty/xd_%.scope
 
 all:
 	$(MAKE) -j3 characterize
@@ -13,19 +21,28 @@ all:
 
 characterize: $(LIBERTY)
 
-build/liberty/xd_%.lib: $(SOURCES)
-	$(TCLSH) scripts/characterize.tcl $*
+# Rebuild a corner whenever its scope changes between the whole kit and a sample
+build/liberty/xd_%.scope: FORCE
+	@mkdir -p build/liberty
+	@echo "$(SAMPLE)" | cmp -s - $@ || echo "$(SAMPLE)" > $@
+
+build/liberty/xd_%.lib: $(SOURCES) build/liberty/xd_%.scope $(SAMPLE)
+	$(TCLSH) scripts/characterize.tcl $* $(if $(SAMPLE),-sample $(SAMPLE))
 
 # Characterise the corners side by side, since each waits on its own rounds
 check: unit
-	$(MAKE) -j3 characterize
-	$(MAKE) map signoff pending
+	$(MAKE) -j2 $(CI_CORNERS:%=build/liberty/xd_%.lib) SAMPLE=$(CI_SAMPLE)
+	$(MAKE) map constraints signoff pending SAMPLE=$(CI_SAMPLE) CORNERS="$(CI_CORNERS)"
 
 unit:
 	$(TCLSH) tests/all.tcl
 
 map: characterize
 	$(TCLSH) scripts/gate_map.tcl $(CORNERS)
+
+# Search the signed-off constraint tables again at off-grid slews
+constraints: characterize
+	$(TCLSH) scripts/gate_constraints.tcl $(SIGNED_OFF)
 
 # Run each sign-off whole; SIGNOFF OPEN exits 0 and SIGNOFF FAIL or ERROR does not
 signoff: characterize

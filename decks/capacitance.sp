@@ -2,7 +2,7 @@
 {model_header}
 .include cell.sp
 .temp {temperature}
-.option noinit
+.option noinit{options}
 
 * supplies
 vsupply vdd 0 {vdd}

@@ -4,13 +4,19 @@ module map_sky130 (
     input  wire [3:0] b,
     input  wire       carry_in,
     input  wire       select,
+    input  wire       clk,
     output wire       sum,
     output wire       carry_out,
     output wire       parity,
     output wire       any,
     output wire       chosen,
-    output wire       none
+    output wire       none,
+    output reg        sum_held,
+    output reg        chosen_held,
+    output reg        parity_late
 );
+
+    reg parity_early;
 
     // Add one bit
     assign sum = a[0] ^ b[0] ^ carry_in;
@@ -23,5 +29,17 @@ module map_sky130 (
 
     // Pick between two lanes
     assign chosen = select ? ~a[3] : ~b[3];
+
+    // Register the sum and the choice
+    always @(posedge clk) begin
+        sum_held <= sum;
+        chosen_held <= chosen;
+    end
+
+    // Carry the parity through two stages
+    always @(posedge clk) begin
+        parity_early <= parity;
+        parity_late <= parity_early ^ carry_in;
+    end
 
 endmodule

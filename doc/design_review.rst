@@ -2,7 +2,7 @@ Design review
 =============
 
 excess-delay characterises cells and wires in ngspice and compares cheap delay models with those runs, so most faults of its plan show up as a wrong figure at one node, arc or corner.
-The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, and the fourth those that the combinational cells forced.
+The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, and the fifth those that the flip-flops forced.
 Each row gives the failing case, its severity, the fix or rule adopted and the test or run that covers it, or the part that brings that test where the part is not built yet.
 
 .. list-table:: Findings of the first review
@@ -53,7 +53,7 @@ Each row gives the failing case, its severity, the fix or rule adopted and the t
      - medium
      - A bisection with a fixed count of steps on a bracket that misses the crossing converges to the bracket's end and writes that end as a setup or hold value. The shipped sdfxtp_1 setup ranges from -1.35 ns to 5.83 ns over the slews.
      - Both ends of the bracket are simulated first, and the point fails when they agree. The bracket is sized from the point's two slews (the architecture, section Measurement definitions).
-     - Comes with the flops. A test with a bracket that misses the crossing expects a failed point and no value.
+     - tests/constraint.test: constraint-7.1 runs a sg13g2_dfrbp_1 setup search in ngspice with a bracket of 1 ns to 2 ns, which misses the crossing, and gets a failed point and no value; constraint-1.2 to 1.7 read made-up runs with both ends passing, both failing, a reversed bracket, a step off the middle, a missing step and a garbled verdict.
    * - R9
      - high
      - Running every side state at every grid point costs 10,880 transients for sg13g2_mux4_1 alone and about 81 CPU minutes for the ten cells, against a budget of 25 minutes on 2 cores.
@@ -161,7 +161,54 @@ The figures of the third table come from characterisation runs of the working tr
    * - Transition of the slowest state
      - medium
      - Where two swept states swap places as the slowest, the transition table, which follows the state of the slowest delay, steps from one state's transition to the other's. For sky130_fd_sc_hd__fa_1 at tt_025C_1v80 the CIN to COUT rising transition and the B to SUM falling transition still missed a midpoint by about 2 times the allowed after the added-point bound, on 11 x 13 and 16 x 17 grids.
-     - No change to the rule. The two arcs are left out of the written Liberty and stand on the pending list with their measured misses. Timing groups with a ``when`` condition per state would give smooth tables and are not built yet.
+     - No change to the rule. The two arcs are left out of the written Liberty and stand on the pending list with their measured misses. The flip-flops' clear arcs, where the same happened, now have one timing group per swept state with a ``when`` condition (fifth table); the combinational arcs do not have them yet.
      - ``scripts/check_pending.tcl`` in ``make check`` fails when a left-out arc has no row of its own.
 
 The figures of the fourth table come from characterisation runs of the working tree on 2026-12-20, made while commits 6f64b5b and 2478cae were written, and from the CI run of commit 6f64b5b that was stopped. The misses in the last row are those of the CI run that the characterisation report names.
+
+.. list-table:: Changes found while the flip-flops were characterised
+   :header-rows: 1
+   :widths: 10 7 30 30 23
+
+   * - Case
+     - Severity
+     - Failing case
+     - Rule adopted
+     - Test or run that covers it
+   * - Scout step on a slow clock
+     - high
+     - A sg13g2_dfrbp_1 scout run with the 2 ns step cap at a 2.5074 ns clock slew (a 4.2 ns ramp) and 0.3 pF never captured the new state, so its clock to Q_N delay could not be measured. A 1 ns cap captured it.
+     - A flip-flop scout steps at an eighth of the measured ramp, between 20 ps and 2 ns, and runs 20 ns past the ramp (200 ns when run again).
+     - The scout runs of every flip-flop characterisation in ``make check``.
+   * - Latch nodes and the step
+     - high
+     - With a step of 1/20 of the output transition, the sg13g2_dfrbp_1 clock to Q delay at a 0.0186 ns slew and 0.3 pF moved 1.03 % at a quarter step, past the 0.5 % allowed: 1.5942 ns at a 93 ps step against 1.5785 ns at 2 ps. The latch nodes switch far faster than the loaded output.
+     - Flip-flop and constraint decks set ``trtol=1``, which tightens ngspice's truncation error control where the latches switch. The same point then gave 1.5785 ns at a 93 ps step.
+     - The quarter-step check of each flip-flop output's first arc edge in ``make check``, and the constraint step check of each flip-flop.
+   * - Clear arc side states
+     - high
+     - The slowest clock and data levels during a clear of sg13g2_dfrbp_1 change across the grid, and the merged RESET_B to Q_N rising transition missed a midpoint by 10 to 22 ps (9 to 13 times the allowed) in every round, growing to an 18 x 15 grid. The whole cell took 2,727 s of ngspice CPU before its clear arc was left out.
+     - Each swept state of a clear or preset arc gets its own timing group with a ``when`` condition of its clock and data levels, and its own grid.
+     - tests/constraint.test (constraint-9.1), and the grids printed by the characterisation in ``make check``.
+   * - Printed offsets
+     - medium
+     - ngspice prints a search's offsets with six significant digits, so a bracket end of 1.6237967 ns came back as 1.6238 ns and the check that each run sat at its offset failed every sky130_fd_sc_hd__dfxtp_1 search.
+     - A printed offset matches the intended one within 1e-5 of its size.
+     - tests/constraint.test (constraint-1.5 and 1.7).
+   * - Constraint tables between grid points
+     - high
+     - On the kit's 4 x 4 constraint grid the sg13g2_dfrbp_1 tables missed fine searches at the geometric middles of the first intervals: the D setup for a rising edge by 3.95 ps at slews 1.78 ns and 0.098 ns, and the clock pulse widths by 22 ps and 23 ps at 0.098 ns (2.3 and 2.0 times the 5 % or 2 ps allowed).
+     - The middle of every grid cell is searched, and a table whose lookup misses a middle by more than 3 % or 1.2 ps is left out and listed. The gate searches at points a third into the first interval and two thirds into the last, which neither the grid nor a refinement by middles ever holds.
+     - ``scripts/gate_constraints.tcl`` in ``make check``; tests/constraint.test (constraint-8.1 to 8.7 and 10.1 to 10.6).
+   * - Refining the constraint grid
+     - high
+     - With the arcs' rule (2 % or 1 ps at every middle) and up to 6 added points per axis over 4 rounds, the sg13g2_dfrbp_1 setup, hold, recovery and removal tables still missed by 6 to 11 ps on 8 x 8 to 10 x 10 grids and were left out, and the cell took 3,453 s of ngspice CPU. At 3 % or 1.2 ps over two rounds, 2 of the 23 tables of sg13g2_dfrbp_1 and sky130_fd_sc_hd__sdfxtp_1 were written, and the constraint searches of sg13g2_dfrbp_1 alone took 1,208 s. The misses sit in the first slew interval, where the constraints bend most, and the CI budget has no room for the rows that they need.
+     - The middle rule is three fifths of the gate's bound, because near the 1.1 limit the delay grows slowly with the offset and a search's value moves by a picosecond or two. The kit's grid is checked once and not refined, and every table that misses is left out and listed with its measured miss.
+     - The pending list, and ``scripts/check_pending.tcl`` in ``make check``, which fails when a left-out table has no row of its own.
+   * - Cost of the flip-flops
+     - high
+     - The three flip-flops add about 4,000 s of ngspice CPU over the three corners (sg13g2_dfrbp_1 about 1,800 s, sky130_fd_sc_hd__sdfxtp_1 735 s and __dfxtp_1 227 s at tt_025C_1v80, before the constraint tables were refined), on top of the 3,612 s of the last CI run, which does not fit 60 minutes on two cores.
+     - CI characterises the two signed-off corners whole (``tests/cases/ci_sample.tcl``). sky130 ss_n40C_1v28, which stands outside the sign-off, is characterised by ``make`` alone.
+     - The budget report, with the times of the CI run.
+
+The figures of the fifth table come from characterisation runs of the working tree on 2026-12-20, made while the flip-flops were added.

@@ -22,6 +22,7 @@ dict create \
         sg13g2_mux4_1
         sg13g2_nor3_2
         sg13g2_buf_8
+        sg13g2_dfrbp_1
         sg13g2_inv_1
         sg13g2_nand2_1
     }

@@ -23,6 +23,8 @@ dict create \
         sky130_fd_sc_hd__mux2i_2
         sky130_fd_sc_hd__fa_1
         sky130_fd_sc_hd__buf_8
+        sky130_fd_sc_hd__sdfxtp_1
         sky130_fd_sc_hd__inv_1
         sky130_fd_sc_hd__nand2_1
+        sky130_fd_sc_hd__dfxtp_1
     }

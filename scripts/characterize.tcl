@@ -2,17 +2,36 @@
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
 package require xd
 
-# Split the argument into kit and corner
-if {[llength $argv] != 1 || ![regexp {^([a-z0-9]+)_(.+)$} [lindex $argv 0] -> kit corner]} {
-    puts stderr "usage: tclsh scripts/characterize.tcl KIT_CORNER (for example sky130_ss_n40C_1v28)"
+# Read the corner and the optional sample list
+set usage "usage: tclsh scripts/characterize.tcl KIT_CORNER ?-sample FILE? (for example sky130_ss_n40C_1v28)"
+if {[llength $argv] ni {1 3} || ![regexp {^([a-z0-9]+)_(.+)$} [lindex $argv 0] -> kit corner]} {
+    puts stderr $usage
     exit 2
+}
+set sample ""
+if {[llength $argv] == 3} {
+    if {[lindex $argv 1] ne "-sample"} {
+        puts stderr $usage
+        exit 2
+    }
+    set sample [lindex $argv 2]
 }
 
 # Keep this corner's run folders apart from other corners running at the same time
 set ::env(XD_RUN_FOLDER) [file join $xd::home build runs ${kit}_$corner]
 
 xd::load_kit $kit -corner $corner
-set summary [xd::characterize]
+set cells [dict get [xd::kit::descriptor $kit] cells]
+set chosen $cells
+if {$sample ne ""} {
+    set chosen [xd::char::sample_cells $sample ${kit}_$corner $cells]
+    puts "xd: sample $sample: [llength $chosen] of [llength $cells] cells at $kit $corner"
+}
+if {$chosen eq $cells} {
+    set summary [xd::characterize]
+} else {
+    set summary [xd::characterize -cells $chosen -sample "[llength $chosen] of [llength $cells] cells, from $sample"]
+}
 
 # Write the summary beside the Liberty
 set file [file join $xd::home build liberty xd_${kit}_$corner.summary]

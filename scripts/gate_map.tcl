@@ -21,11 +21,18 @@ foreach argument $argv {
     set liberty [file join $xd::home build liberty xd_${kit}_$corner.lib]
     set design [file join $xd::home designs map_$kit.v]
     set folder [file join $xd::home build map ${kit}_$corner]
-    if {[catch {xd::map::run $liberty $design map_$kit $folder} result]} {
+
+    # Check the files, then look up the kit's flops
+    if {[catch {
+        xd::map::check_inputs $liberty $design
+        set required [xd::map::kit_flops $kit]
+        xd::map::run $liberty $design map_$kit $folder $required
+    } result]} {
         puts "failed: $result"
         incr failed
     } elseif {[dict get $result passed]} {
-        puts "passed, [dict get $result cells] cells"
+        set flops [lmap {cell number} [dict get $result required] {string cat "$number $cell"}]
+        puts "passed, [dict get $result cells] cells, [join $flops {, }]"
     } else {
         puts "failed, log in [dict get $result log]"
         foreach failure [dict get $result failures] {

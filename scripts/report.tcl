@@ -19,16 +19,25 @@ lappend lines "# Characterisation results" ""
 lappend lines "These figures come from $run." ""
 
 # Tabulate each cell
-lappend lines "| kit | corner | cell | status | arcs | tables | largest grid (slew x load) | points | ngspice CPU s | note |"
-lappend lines "|---|---|---|---|---|---|---|---|---|---|"
+lappend lines "| kit | corner | cell | status | arcs | tables | largest grid (slew x load) | points | constraint tables | constraint runs | constraint CPU s | ngspice CPU s | note |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 set totals {}
 foreach name $corners {
     regexp {^([a-z0-9]+)_(.+)$} $name -> kit corner
     dict set totals $name {cells 0 arcs 0 tables 0 cpu 0.0}
     dict for {cell facts} [xd::pending::read_summary [file join $xd::home build liberty xd_$name.summary]] {
         lassign [xd::pending::summary_row $facts] arcs tables grid points
-        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %.1f | %s |" $kit $corner $cell \
-            [dict get $facts status] $arcs $tables $grid $points [dict get $facts cpu] [xd::pending::summary_note $facts]]
+        set constraint_tables -
+        set constraint_runs -
+        set constraint_cpu -
+        if {[dict exists $facts constraint_tables]} {
+            set constraint_tables [dict get $facts constraint_tables]
+            set constraint_runs [dict get $facts constraint_runs]
+            set constraint_cpu [format %.1f [dict get $facts constraint_cpu]]
+        }
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %.1f | %s |" $kit $corner $cell \
+            [dict get $facts status] $arcs $tables $grid $points $constraint_tables $constraint_runs $constraint_cpu \
+            [dict get $facts cpu] [xd::pending::summary_note $facts]]
         dict set totals $name cpu [expr {[dict get $totals $name cpu] + [dict get $facts cpu]}]
         if {[dict get $facts status] eq "ok"} {
             dict set totals $name cells [expr {[dict get $totals $name cells] + 1}]

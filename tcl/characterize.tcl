@@ -120,8 +120,15 @@ proc xd::char::cell_info {facts cell} {
         error "$cell has no output pin"
     }
 
-    # Derive every arc from the output functions
-    foreach output [dict get $info outputs] {
+    # Take a flip-flop's arcs from its ff group
+    set ff [xd::seq::ff_facts $node [dict get $info inputs]]
+    if {[llength $ff]} {
+        dict set info ff $ff
+        dict set info arcs [xd::seq::arcs $info $ff]
+    }
+
+    # Derive every combinational arc from the output functions
+    foreach output [expr {[llength $ff] ? {} : [dict get $info outputs]}] {
         set function [dict get $info pins $output function]
         if {$function eq ""} {
             error "$cell output $output has no function"
@@ -140,7 +147,7 @@ proc xd::char::cell_info {facts cell} {
         }
     }
     if {![llength [dict get $info arcs]]} {
-        error "$cell has no combinational arc"
+        error "$cell has no arc"
     }
 
     # Start each output grid from the kit's index positions
@@ -153,7 +160,7 @@ proc xd::char::cell_info {facts cell} {
         set loads {}
         foreach timing [xd::lib::children $pin timing] {
             set type [xd::lib::attr $timing timing_type combinational]
-            if {$type ne "combinational"} {
+            if {$type ni {combinational rising_edge clear preset}} {
                 error "$cell arc $type to $output is not characterised yet"
             }
             foreach group {cell_rise cell_fall} {
@@ -168,6 +175,29 @@ proc xd::char::cell_info {facts cell} {
             error "$cell output $output has no delay table in the kit Liberty to take index positions from"
         }
         dict set info output_grids $output [dict create slews [merge_index $slews] loads [merge_index $loads]]
+    }
+
+    # Start the constraint grid from the kit's constraint index positions
+    if {[llength $ff]} {
+        set positions {}
+        foreach pin [xd::lib::children $node pin] {
+            foreach timing [xd::lib::children $pin timing] {
+                foreach group {rise_constraint fall_constraint} {
+                    foreach table_node [xd::lib::children $timing $group] {
+                        set table [xd::lib::table $table_node]
+                        foreach axis {index_1 index_2} {
+                            if {[dict exists $table $axis]} {
+                                lappend positions {*}[dict get $table $axis]
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        if {![llength $positions]} {
+            error "$cell has no constraint table in the kit Liberty to take index positions from"
+        }
+        dict set info constraint_slews [merge_index $positions]
     }
     return $info
 }
@@ -190,6 +220,15 @@ proc xd::char::merge_index {values} {
 proc xd::char::edges {info} {
     set edges {}
     foreach arc [dict get $info arcs] {
+        if {[clocked $arc]} {
+            foreach output_edge [dict get $arc output_edges] input_edge [dict get $arc input_edges] {
+                lappend edges [dict merge $arc [dict create \
+                    output_edge $output_edge input_edge $input_edge chosen {} \
+                    states [dict get $arc states $output_edge] preps [dict get $arc preps $output_edge] \
+                    arc [arc_name $arc] key "[arc_name $arc]-$output_edge"]]
+            }
+            continue
+        }
         foreach output_edge {rise fall} {
             switch -- [dict get $arc sense] {
                 positive_unate {set input_edge $output_edge}
@@ -209,12 +248,25 @@ proc xd::char::edges {info} {
 
 # Name an arc by its pins and sense
 proc xd::char::arc_name {arc} {
-    set short [dict get {positive_unate pos negative_unate neg} [dict get $arc sense]]
-    return "[dict get $arc related]-[dict get $arc output]-$short"
+    if {[clocked $arc]} {
+        set name "[dict get $arc related]-[dict get $arc output]-[dict get $arc type]"
+    } else {
+        set short [dict get {positive_unate pos negative_unate neg} [dict get $arc sense]]
+        set name "[dict get $arc related]-[dict get $arc output]-$short"
+    }
+    if {[dict exists $arc suffix]} {
+        append name -[dict get $arc suffix]
+    }
+    return $name
 }
 
 proc xd::char::opposite {edge} {
     return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# Tell a flip-flop's arc edge from a combinational one
+proc xd::char::clocked {edge} {
+    return [expr {[dict exists $edge type] && [dict get $edge type] ne "combinational"}]
 }
 
 # Key an edge in one side state
@@ -236,11 +288,7 @@ proc xd::char::stimulus_lines {facts info edge state slew load} {
     variable start_delay
     set vdd [dict get $facts vdd]
     set input_edge [dict get $edge input_edge]
-    set lines {}
-    foreach output [dict get $info outputs] {
-        set farads [expr {$output eq [dict get $edge output] ? $load * [dict get $facts capacitance_scale] : 0}]
-        lappend lines "alter cload_$output c=[format %.6e $farads]"
-    }
+    set lines [load_lines $facts $info $edge $load]
     foreach input [dict get $info inputs] {
         if {$input eq [dict get $edge related]} {
             set ramp [format %.6e [ramp $facts $slew $input_edge]]
@@ -257,8 +305,18 @@ proc xd::char::stimulus_lines {facts info edge state slew load} {
     return $lines
 }
 
+# Load the measured output and no other
+proc xd::char::load_lines {facts info edge load} {
+    set lines {}
+    foreach output [dict get $info outputs] {
+        set farads [expr {$output eq [dict get $edge output] ? $load * [dict get $facts capacitance_scale] : 0}]
+        lappend lines "alter cload_$output c=[format %.6e $farads]"
+    }
+    return $lines
+}
+
 # Write the control lines of one point
-proc xd::char::point_lines {facts info edge state point slew load stop step} {
+proc xd::char::point_lines {facts info edge state point slew load stop step {settle ""}} {
     set header [dict get $facts header]
     set vdd [dict get $facts vdd]
     set input_edge [dict get $edge input_edge]
@@ -274,14 +332,28 @@ proc xd::char::point_lines {facts info edge state point slew load stop step} {
         lassign [list $upper $lower] lower upper
     }
 
+    # Start a flip-flop's measures at its event
+    set after ""
+    if {![clocked $edge]} {
+        set sources [stimulus_lines $facts $info $edge $state $slew $load]
+    } else {
+        set index [lsearch -exact [dict get $edge states] $state]
+        set fast [ramp $facts [lindex [dict get $info output_grids [dict get $edge output] slews] 0] rise]
+        lassign [xd::seq::stimulus $facts $info $edge $state [lindex [dict get $edge preps] $index] \
+            $slew $fast $settle] sources event
+        set sources [concat [load_lines $facts $info $edge $load] $sources]
+        set stop [expr {$event + $stop}]
+        set after " td=[format %.6e $event]"
+    }
+
     return [join [list \
         "* point $point" \
-        {*}[stimulus_lines $facts $info $edge $state $slew $load] \
+        {*}$sources \
         "tran [format %.4e $step] [format %.6e $stop] 0 [format %.4e $step]" \
         "let delay = -1e99" \
-        "meas tran delay trig v($input) val=$input_level $input_edge=1 targ v($output) val=$output_level $output_edge=1" \
+        "meas tran delay trig v($input) val=$input_level $input_edge=1$after targ v($output) val=$output_level $output_edge=1$after" \
         "let transition = -1e99" \
-        "meas tran transition trig v($output) val=$lower $output_edge=1 targ v($output) val=$upper $output_edge=1" \
+        "meas tran transition trig v($output) val=$lower $output_edge=1$after targ v($output) val=$upper $output_edge=1$after" \
         "echo \"XD $point delay \$&delay\"" \
         "echo \"XD $point transition \$&transition\"" \
         "destroy all"] \n]
@@ -308,7 +380,11 @@ proc xd::char::instance_ports {facts info} {
 # Build one deck of points
 proc xd::char::cell_job {facts info template id lines label} {
     set vdd [dict get $facts vdd]
-    set sources [lmap input [dict get $info inputs] {string cat "vin_$input $input 0 pulse(0 $vdd 0 1p 1p 1 2)"}]
+    if {[dict exists $info ff]} {
+        set sources [lmap input [dict get $info inputs] {string cat "vin_$input $input 0 pwl(0 0 1 0)"}]
+    } else {
+        set sources [lmap input [dict get $info inputs] {string cat "vin_$input $input 0 pulse(0 $vdd 0 1p 1p 1 2)"}]
+    }
     set loads [lmap output [dict get $info outputs] {string cat "cload_$output $output 0 0"}]
     set probes [concat [lmap pin [concat [dict get $info inputs] [dict get $info outputs]] {string cat "v($pin)"}] \
         [lmap input [dict get $info inputs] {string cat "i(vin_$input)"}]]
@@ -322,6 +398,7 @@ proc xd::char::cell_job {facts info template id lines label} {
         loads [join $loads \n] \
         ports [join [instance_ports $facts $info]] \
         probes [join $probes] \
+        options [expr {[dict exists $info ff] ? " $xd::seq::options" : ""}] \
         points [join $lines \n]]
     set text [xd::deck::fill [file join $xd::home decks $template] $map]
     return [job $facts $info $id $text $label]
@@ -368,7 +445,41 @@ proc xd::char::window {facts scout edge slew load} {
     set crossing [expr {$ramp * max($threshold, 100.0 - $threshold) / 100.0}]
     set stop [expr {$start_delay + $crossing + 2.0 * ($delay + $transition)}]
     set step [expr {$step_share * $transition}]
+
     return [list $stop $step]
+}
+
+# Give a flip-flop's phases time to settle
+# The output needs twice the largest delay plus transition that the corner
+# runs of any arc edge expect at the fastest slew and this load, and the
+# latches twice that at the smallest load.
+proc xd::char::settle {scout load {stretch 1.0}} {
+    set output 0.0
+    set latch 0.0
+    dict for {key entry} $scout {
+        set expected 0.0
+        set unloaded 0.0
+        foreach name {delay transition} {
+            set table [dict get $entry corners $name]
+            set slew [lindex [dict get $table index_1] 0]
+            set expected [expr {$expected + abs([xd::table::lookup $table $slew $load])}]
+            set unloaded [expr {$unloaded + abs([xd::table::lookup $table $slew [lindex [dict get $table index_2] 0]])}]
+        }
+        set output [expr {max($output, $expected)}]
+        set latch [expr {max($latch, $unloaded)}]
+    }
+    if {$latch <= 0} {
+        error "no corner runs to size the settling time from"
+    }
+    return [list [expr {2.0 * max($output, $latch) * $stretch}] [expr {2.0 * $latch * $stretch}]]
+}
+
+# Size the settling time of a flip-flop point
+proc xd::char::settle_for {info scout load stretch} {
+    if {![dict exists $info ff]} {
+        return ""
+    }
+    return [settle $scout $load $stretch]
 }
 
 # Run jobs and keep their points
@@ -408,8 +519,8 @@ proc xd::char::point_name {edge slew load {suffix ""}} {
 # 100 to 150 of its runs, so a batch is split for the workers only where
 # each deck keeps 1000 runs. sg13g2 loads in about 0.6 s. Points are dealt
 # out in turn, so that the decks of one batch cost about the same.
-proc xd::char::batch {facts info template name lines} {
-    set count [llength $lines]
+proc xd::char::batch {facts info template name lines {weight 1.0}} {
+    set count [expr {int(ceil([llength $lines] * $weight))}]
     if {!$count} {
         return {}
     }
@@ -419,7 +530,7 @@ proc xd::char::batch {facts info template name lines} {
         lassign {200 50} most least
     }
     set workers [xd::deck::workers]
-    set decks [expr {max(($count + $most - 1) / $most, min($workers, ($count + $least - 1) / $least))}]
+    set decks [expr {min([llength $lines], max(($count + $most - 1) / $most, min($workers, ($count + $least - 1) / $least)))}]
     set parts [lrepeat $decks {}]
     set index 0
     foreach line $lines {
@@ -453,9 +564,17 @@ proc xd::char::scout {facts info edges} {
                 if {[dict exists $points $point]} {
                     continue
                 }
-                set stop [expr {$long ? $scout_stop : [ramp $facts $slew [dict get $edge input_edge]] + $scout_window}]
+                set ramp [ramp $facts $slew [dict get $edge input_edge]]
+                set stop [expr {$long ? $scout_stop : $ramp + $scout_window}]
+                set step $scout_step
+
+                # Keep a flip-flop's scout to a short window and a step below its ramp
+                if {[clocked $edge]} {
+                    set stop [expr {($long ? 10.0 : 1.0) * ($ramp + [lindex $xd::seq::scout_settle 0])}]
+                    set step [expr {max($xd::seq::scout_least_step, min($scout_step, $ramp / 8.0))}]
+                }
                 lappend lines [point_lines $facts $info $edge [lindex [dict get $edge states] 0] \
-                    $point $slew $load $stop $scout_step]
+                    $point $slew $load $stop $step $xd::seq::scout_settle]
             }
         }
         if {![llength $lines]} {
@@ -494,7 +613,7 @@ proc xd::char::simulate {facts info scout wanted name} {
             lassign [window $facts $scout $keyed $slew $load] stop step
             set state [lindex [dict get $edge states] $index]
             lappend lines [point_lines $facts $info $edge $state $point $slew $load \
-                [expr {$stop * $stretch}] [expr {$step / $divider}]]
+                [expr {$stop * $stretch}] [expr {$step / $divider}] [settle_for $info $scout $load $stretch]]
             dict set named $point $entry
         }
         set label [expr {$stretch == 1.0 ? $name : "$name-retry"}]
@@ -558,6 +677,81 @@ proc xd::char::screen {facts info edges scout} {
         puts "xd: [dict get $info name] screen [dict get $edge key]: [llength $states] states, sweeping [join $described {, }]"
     }
     return [list $screened $scout]
+}
+
+# Give each swept state of an arc its own arc
+# Where one arc edge sweeps two states, the slowest of them changes across
+# the grid and the transition with it, so one merged table steps where the
+# state changes. Each state swept by such an arc, and by every clear or
+# preset arc (whose clock and data levels do this), gets a timing group
+# with a when condition instead, whose tables are smooth. An arc whose
+# edges each sweep one state keeps one group.
+proc xd::char::split_states {info edges scout} {
+    # Find the arcs to split and their states
+    set chosen {}
+    set always {}
+    foreach edge $edges {
+        dict lappend chosen [dict get $edge arc] {*}[dict get $edge chosen]
+        if {[llength [dict get $edge chosen]] > 1 || ([clocked $edge] && [dict get $edge type] in {clear preset})} {
+            dict set always [dict get $edge arc] 1
+        }
+    }
+    set split {}
+    dict for {name indices} $chosen {
+        set indices [lsort -integer -unique $indices]
+        if {[dict exists $always $name]} {
+            dict set split $name $indices
+        }
+    }
+
+    # Make the state arcs
+    set kept {}
+    set fresh_arcs {}
+    foreach edge $edges {
+        set name [dict get $edge arc]
+        if {![dict exists $split $name]} {
+            lappend kept $edge
+            continue
+        }
+        foreach index [dict get $split $name] {
+            set state [lindex [dict get $edge states] $index]
+            set suffix [join [lmap {pin level} $state {string cat $pin $level}] ""]
+            set when [join [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}] "&"]
+            set arc [dict create related [dict get $edge related] output [dict get $edge output] \
+                sense [dict get $edge sense] type [dict get $edge type] suffix $suffix when $when]
+            set output_edge [dict get $edge output_edge]
+            if {[clocked $edge]} {
+                set prep [lindex [dict get $edge preps] $index]
+                dict set arc input_edges [list [dict get $edge input_edge]]
+                dict set arc output_edges [list $output_edge]
+                dict set arc states [dict create $output_edge [list $state]]
+                dict set arc preps [dict create $output_edge [list $prep]]
+                set extra [dict create preps [list $prep]]
+            } else {
+                dict set arc states [list $state]
+                set extra {}
+            }
+            set arc_name [arc_name $arc]
+            set fresh [dict merge $edge $extra [dict create states [list $state] chosen {0} \
+                arc $arc_name key $arc_name-$output_edge suffix $suffix when $when]]
+            dict set scout [dict get [state_edge $fresh 0] key] [dict get $scout [dict get [state_edge $edge $index] key]]
+            lappend kept $fresh
+            dict set fresh_arcs $name $arc_name $arc
+        }
+    }
+
+    # Replace each split arc by its state arcs
+    set arcs {}
+    foreach arc [dict get $info arcs] {
+        set name [arc_name $arc]
+        if {![dict exists $fresh_arcs $name]} {
+            lappend arcs $arc
+            continue
+        }
+        lappend arcs {*}[dict values [dict get $fresh_arcs $name]]
+    }
+    dict set info arcs $arcs
+    return [list $info $kept $scout]
 }
 
 # Make delay and transition tables of four corner runs
@@ -758,6 +952,7 @@ proc xd::char::cell {facts cell} {
     # scout's rougher step. Mixing the two steps put steps of about 1 ps
     # into transition tables that the midpoint rule then chased.
     lassign [screen $facts $info $edges $scout] edges scout
+    lassign [split_states $info $edges $scout] info edges scout
     set raw {}
 
     # Give each arc edge its own grid, starting from its output's
@@ -914,14 +1109,28 @@ proc xd::char::cell {facts cell} {
         dict set edge_tables transition [grid_table $edge [dict get $grid slews] [dict get $grid loads] $values transition]
         dict set tables [dict get $edge key] $edge_tables
     }
+    # Search the constraints of a flip-flop
+    set constraints {}
+    if {[dict exists $info ff]} {
+        set before $cpu
+        if {[catch {xd::constraint::characterize $facts $info $tables} constraints]} {
+            return [failed_cell $cell $started "constraints: $constraints"]
+        }
+        dict set constraints cpu [expr {$cpu - $before}]
+    }
+
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set shape [join [lmap edge $edges {
         set key [dict get $edge key]
         expr {[dict exists $left_out [dict get $edge arc]] ? [continue] : [format "%s %d x %d" $key [llength [dict get $info grids $key slews]] [llength [dict get $info grids $key loads]]]}
     }] ", "]
     puts [format "xd: %s done, grid %s, %d points, %.1f s, ngspice CPU %.1f s" $cell $shape [dict size $raw] $seconds $cpu]
-    return [dict create status ok cell $cell info $info edges $edges grid $shape left_out $left_out \
+    set result [dict create status ok cell $cell info $info edges $edges grid $shape left_out $left_out \
         tables $tables capacitance $capacitance seconds $seconds cpu $cpu points [dict size $raw]]
+    if {[dict size $constraints]} {
+        dict set result constraints $constraints
+    }
+    return $result
 }
 
 # Count the points a refinement would have added per axis
@@ -952,6 +1161,17 @@ proc xd::char::pin_capacitance {facts info edges scout} {
     set lines {}
     foreach pin [dict get $info inputs] {
         foreach input_edge {rise fall} {
+            if {[dict exists $info ff]} {
+                set grid [dict get $info output_grids [lindex [dict get $info outputs] 0]]
+                set slews [dict get $grid slews]
+                set slew [lindex $slews [expr {[llength $slews] / 2}]]
+                set load [lindex [dict get $grid loads] 0]
+                set ramp [ramp $facts $slew $input_edge]
+                set wait [lindex [settle $scout $load] 0]
+                lappend lines [xd::seq::capacitance_lines $facts $info $pin $input_edge $slew \
+                    [expr {$start_delay + $ramp + $wait}] [expr {($ramp + $wait) / 400.0}]]
+                continue
+            }
             set chosen {}
             foreach edge $edges {
                 if {[dict get $edge related] eq $pin && [dict get $edge input_edge] eq $input_edge} {
@@ -1017,6 +1237,18 @@ proc xd::char::cell_node {facts result} {
 
     set node [xd::lib::node cell [list $cell] [dict create area [number [dict get $info area]]]]
 
+    # Add the state of a flip-flop
+    if {[dict exists $info ff]} {
+        set ff [dict get $info ff]
+        set attrs [dict create clocked_on [dict get $ff clock] next_state [dict get $ff next_state]]
+        foreach name {clear preset} {
+            if {[dict get $ff $name] ne ""} {
+                dict set attrs $name [dict get $ff $name]
+            }
+        }
+        set node [xd::lib::add_group $node [xd::lib::node ff [list [dict get $ff state] [dict get $ff inverted]] $attrs]]
+    }
+
     # Add the supply pins
     dict for {pin type} [dict get $kit pg_pins] {
         set attrs [dict create pg_type $type voltage_name $pin]
@@ -1037,7 +1269,14 @@ proc xd::char::cell_node {facts result} {
             dict set attrs rise_capacitance [number $rise]
             dict set attrs fall_capacitance [number $fall]
             dict set attrs max_transition [number $slowest]
-            set node [xd::lib::add_group $node [xd::lib::node pin [list $pin] $attrs]]
+            if {[dict exists $info ff] && $pin eq [dict get $info ff clock]} {
+                dict set attrs clock true
+            }
+            set pin_node [xd::lib::node pin [list $pin] $attrs]
+            foreach timing [xd::constraint::groups $facts $result $pin] {
+                set pin_node [xd::lib::add_group $pin_node $timing]
+            }
+            set node [xd::lib::add_group $node $pin_node]
             continue
         }
         dict set attrs function [dict get $facts_of_pin function]
@@ -1048,9 +1287,17 @@ proc xd::char::cell_node {facts result} {
             if {[dict get $arc output] ne $pin || [dict exists $result left_out $name]} {
                 continue
             }
-            set timing [xd::lib::node timing {} [dict create related_pin [dict get $arc related] \
-                timing_sense [dict get $arc sense] timing_type [dict get $arc type]]]
-            foreach edge {rise fall} {
+            set attrs [dict create related_pin [dict get $arc related] \
+                timing_sense [dict get $arc sense] timing_type [dict get $arc type]]
+            if {[dict exists $arc when]} {
+                dict set attrs when [dict get $arc when]
+            }
+            set timing [xd::lib::node timing {} $attrs]
+            set output_edges {rise fall}
+            if {[dict exists $arc output_edges]} {
+                set output_edges [dict get $arc output_edges]
+            }
+            foreach edge $output_edges {
                 foreach {kind group} [list delay cell_$edge transition ${edge}_transition] {
                     set table [dict get $result tables $name-$edge $kind]
                     set rows [lmap row [dict get $table values] {lmap value $row {number [expr {$value / [dict get $facts time_scale]}]}}]
@@ -1113,6 +1360,11 @@ proc xd::char::library_node {facts results} {
         }
     }
     foreach result $results {
+        foreach template [xd::constraint::templates $result] {
+            set node [xd::lib::add_group $node $template]
+        }
+    }
+    foreach result $results {
         set node [xd::lib::add_group $node [cell_node $facts $result]]
     }
     return $node
@@ -1125,13 +1377,14 @@ proc xd::characterize {args} {
     set corner [dict get $facts corner]
     set options [dict create \
         -cells [dict get $facts descriptor cells] \
+        -sample "" \
         -out [file join $xd::home build liberty xd_${kit}_$corner.lib]]
     if {[llength $args] % 2} {
         error "xd::characterize options come in pairs: $args"
     }
     foreach {option value} $args {
         if {![dict exists $options $option]} {
-            error "unknown option $option; use -cells or -out"
+            error "unknown option $option; use -cells, -sample or -out"
         }
         dict set options $option $value
     }
@@ -1152,8 +1405,15 @@ proc xd::characterize {args} {
             dict set summary $cell [dict create status ok seconds [dict get $result seconds] cpu [dict get $result cpu] \
                 points [dict get $result points] grid [dict get $result grid] \
                 arcs [expr {$arcs - [dict size [dict get $result left_out]]}] \
-                tables [expr {4 * ($arcs - [dict size [dict get $result left_out]])}] \
+                tables [expr {2 * [dict size [dict get $result tables]]}] \
                 left_out_arcs [dict get $result left_out]]
+            if {[dict exists $result constraints]} {
+                dict set summary $cell constraint_tables [dict size [dict get $result constraints tables]]
+                dict set summary $cell constraint_runs [dict get $result constraints runs]
+                dict set summary $cell constraint_cpu [dict get $result constraints cpu]
+                dict set summary $cell left_out_arcs [dict merge [dict get $result left_out] \
+                    [dict get $result constraints left_out]]
+            }
         } else {
             puts "xd: $cell left out: [dict get $result reason]"
             dict set summary $cell [dict create status failed seconds [dict get $result seconds] cpu [dict get $result cpu] \
@@ -1168,6 +1428,9 @@ proc xd::characterize {args} {
             "Kit $kit, corner $corner, [dict get $facts vdd] V, [dict get $facts temperature] C." \
             "Index positions start from the kit Liberty and are refined where bilinear lookup missed a midpoint." \
             "Each entry is the slowest sensitising side state. No table value of a shipped Liberty is copied."]
+        if {[dict get $options -sample] ne ""} {
+            lappend comment "A sample, not the whole kit: [dict get $options -sample]."
+        }
         set left_out [xd::pending::left_out_corner [file join $xd::home signoff pending] $kit $corner]
         if {$left_out ne ""} {
             lappend comment "Not signed off. Its pending row reads: $left_out"
@@ -1180,4 +1443,33 @@ proc xd::characterize {args} {
         puts "xd: no cell passed at $kit $corner; $out is not written"
     }
     return $summary
+}
+
+# Read the cells a sample characterises at one corner
+# The sample file is a Tcl dict from KIT_CORNER to a list of cells, or to
+# the word all for every cell of the kit.
+proc xd::char::sample_cells {file name cells} {
+    set text [xd::read_text $file "sample list"]
+    if {[catch {dict size [set sample [eval $text]]}]} {
+        error "the sample list $file is not a dict of corners"
+    }
+    if {![dict exists $sample $name]} {
+        error "the sample list $file names no corner $name"
+    }
+    set chosen [dict get $sample $name]
+    if {$chosen eq "all"} {
+        return $cells
+    }
+    if {![llength $chosen]} {
+        error "the sample list $file gives no cell at $name"
+    }
+    foreach cell $chosen {
+        if {$cell ni $cells} {
+            error "the sample list $file names $cell at $name, which the kit descriptor does not list"
+        }
+    }
+    if {[llength [lsort -unique $chosen]] != [llength $chosen]} {
+        error "the sample list $file names a cell twice at $name"
+    }
+    return [lmap cell $cells {expr {$cell in $chosen ? $cell : [continue]}}]
 }

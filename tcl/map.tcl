@@ -6,6 +6,21 @@ namespace eval xd::map {
     # library makes it warn. The patterns are globs and match no sg13g2 cell.
     variable dont_use {sky130_fd_sc_hd__fa_1}
     variable serial 0
+
+    # Name the flop that each kit's design maps to
+    variable flops {
+        sky130 sky130_fd_sc_hd__dfxtp_1
+        sg13g2 sg13g2_dfrbp_1
+    }
+}
+
+# Look up the flops of a kit
+proc xd::map::kit_flops {kit} {
+    variable flops
+    if {![dict exists $flops $kit]} {
+        error "no flop is listed for kit $kit"
+    }
+    return [dict get $flops $kit]
 }
 
 # Find yosys on PATH
@@ -108,6 +123,45 @@ proc xd::map::judge_cells {types cells} {
     return [list $count $failures]
 }
 
+# Check the names of the required cells
+proc xd::map::check_required {required} {
+    if {[catch {llength $required}]} {
+        error "cannot read the required cells \"$required\""
+    }
+    set seen {}
+    foreach cell $required {
+        if {![regexp {^[A-Za-z0-9_]+$} $cell]} {
+            error "cannot read the required cell \"$cell\""
+        }
+        if {$cell in $seen} {
+            error "the required cell $cell is listed twice"
+        }
+        lappend seen $cell
+    }
+}
+
+# Name the required cells that the Liberty lacks
+proc xd::map::judge_liberty {cells required} {
+    set failures {}
+    foreach cell $required {
+        if {$cell ni $cells} {
+            lappend failures "the Liberty holds no $cell, which the design must map to"
+        }
+    }
+    return $failures
+}
+
+# Name the required cells that the netlist lacks
+proc xd::map::judge_required {types cells required} {
+    set failures {}
+    foreach cell $required {
+        if {$cell in $cells && ![dict exists $types $cell]} {
+            lappend failures "the netlist holds no $cell, which the design must map to"
+        }
+    }
+    return $failures
+}
+
 # Read the cell counts that stat wrote
 proc xd::map::read_stats {file} {
     set text [xd::read_text $file "Yosys statistics"]
@@ -117,16 +171,23 @@ proc xd::map::read_stats {file} {
     return [dict get $stats design num_cells_by_type]
 }
 
-# Map a design with a Liberty
-proc xd::map::run {liberty design top folder} {
-    variable serial
-
-    # Check the inputs
+# Check that the Liberty and the design can be read
+proc xd::map::check_inputs {liberty design} {
     foreach {file what} [list $liberty Liberty $design design] {
         if {![file isfile $file] || ![file readable $file]} {
             error "cannot read the $what $file"
         }
     }
+}
+
+# Map a design with a Liberty
+# Each required cell must appear in the mapped netlist at least once.
+proc xd::map::run {liberty design top folder {required {}}} {
+    variable serial
+
+    # Check the inputs
+    check_inputs $liberty $design
+    check_required $required
     set liberty [file normalize $liberty]
     set design [file normalize $design]
     set cells [liberty_cells $liberty]
@@ -165,7 +226,7 @@ proc xd::map::run {liberty design top folder} {
     }
 
     # Judge the exit status and the log
-    set failures {}
+    set failures [judge_liberty $cells $required]
     if {$status != 0} {
         lappend failures "yosys exited with status $status"
     }
@@ -182,6 +243,7 @@ proc xd::map::run {liberty design top folder} {
 
     # Judge the netlist
     set count 0
+    set counts {}
     if {$status == 0} {
         if {![file isfile $netlist]} {
             lappend failures "yosys wrote no netlist $netlist"
@@ -191,9 +253,13 @@ proc xd::map::run {liberty design top folder} {
         } else {
             lassign [judge_cells $types $cells] count found
             lappend failures {*}$found
+            lappend failures {*}[judge_required $types $cells $required]
+            foreach cell $required {
+                dict set counts $cell [expr {[dict exists $types $cell] ? [dict get $types $cell] : 0}]
+            }
         }
     }
 
     return [dict create passed [expr {![llength $failures]}] failures $failures \
-        cells $count folder $folder log $log netlist $netlist]
+        cells $count required $counts folder $folder log $log netlist $netlist]
 }

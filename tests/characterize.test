@@ -338,4 +338,80 @@ test characterize-12.3 {a grid that never grew counts from zero} -body {
     xd::char::added_points [dict create slews {1 2} loads {1 2}] {} {0}
 } -result {0 1}
 
+# Write a sample list to a temporary file
+proc char_sample {text} {
+    file mkdir [file join [temporaryDirectory] samples-[pid]]
+    set file [file join [temporaryDirectory] samples-[pid] sample-[incr ::char_sample_count].tcl]
+    set channel [open $file w]
+    puts $channel $text
+    close $channel
+    return $file
+}
+
+test characterize-13.1 {a sample keeps the descriptor's order, and all takes every cell} -body {
+    set file [char_sample {dict create k_c1 {c3 c1} k_c2 all}]
+    list [xd::char::sample_cells $file k_c1 {c1 c2 c3}] [xd::char::sample_cells $file k_c2 {c1 c2 c3}]
+} -result {{c1 c3} {c1 c2 c3}}
+
+test characterize-13.2 {a sample that misses the corner, names an unknown cell or a cell twice, or is empty fails} -body {
+    set result {}
+    foreach text {{dict create k_c2 all} {dict create k_c1 {c1 c9}} {dict create k_c1 {c1 c1}} {dict create k_c1 {}}} {
+        catch {xd::char::sample_cells [char_sample $text] k_c1 {c1 c2}} message
+        lappend result [regsub {^the sample list \S+ } $message {}]
+    }
+    set result
+} -result {{names no corner k_c1} {names c9 at k_c1, which the kit descriptor does not list} {names a cell twice at k_c1} {gives no cell at k_c1}}
+
+test characterize-13.3 {a missing or garbled sample list fails} -body {
+    list [catch {xd::char::sample_cells /nonexistent/sample.tcl k_c1 {c1}} one] $one \
+        [catch {xd::char::sample_cells [char_sample {list a b c}] k_c1 {c1}} two] [regsub {^the sample list \S+ } $two {}]
+} -result {1 {cannot read the sample list /nonexistent/sample.tcl} 1 {is not a dict of corners}}
+
+test characterize-13.4 {the CI sample names the corners that make check characterises, with kit cells only} -body {
+    set file [file join $::xd_repo tests cases ci_sample.tcl]
+    set sample [eval [xd::read_text $file sample]]
+    set makefile [xd::read_text [file join $::xd_repo Makefile] Makefile]
+    regexp -line {^CI_CORNERS = (.*)$} $makefile -> corners
+    set result [list [expr {[lsort [dict keys $sample]] eq [lsort $corners]}]]
+    foreach name [dict keys $sample] {
+        regexp {^([a-z0-9]+)_} $name -> kit
+        lappend result [llength [xd::char::sample_cells $file $name [dict get [xd::kit::descriptor $kit] cells]]]
+    }
+    set result
+} -result {1 8 7}
+
+test characterize-14.1 {an arc with two swept states becomes one arc per state, each with both edges and a when} -body {
+    set states {{A 0 B 1} {A 1 B 0}}
+    set arc [dict create related CIN output COUT sense positive_unate type combinational states $states]
+    set other [dict create related A output COUT sense positive_unate type combinational states {{B 1 CIN 0}}]
+    set info [dict create arcs [list $arc $other]]
+    set edges [xd::char::edges $info]
+    set scout {}
+    set marked {}
+    foreach edge $edges {
+        dict set edge chosen [expr {[dict get $edge key] eq "CIN-COUT-pos-rise" ? {0 1} : {0}}]
+        for {set index 0} {$index < [llength [dict get $edge states]]} {incr index} {
+            dict set scout [dict get [xd::char::state_edge $edge $index] key] corners "[dict get $edge key] $index"
+        }
+        lappend marked $edge
+    }
+    lassign [xd::char::split_states $info $marked $scout] info edges scout
+    list [lmap arc [dict get $info arcs] {list [xd::char::arc_name $arc] [expr {[dict exists $arc when] ? [dict get $arc when] : ""}]}] \
+        [lmap edge $edges {dict get $edge key}] [dict get $scout CIN-COUT-pos-A1B0-fall/s0 corners]
+} -result {{{CIN-COUT-pos-A0B1 !A&B} {CIN-COUT-pos-A1B0 A&!B} {A-COUT-pos {}}} {CIN-COUT-pos-A0B1-rise CIN-COUT-pos-A1B0-rise CIN-COUT-pos-A0B1-fall CIN-COUT-pos-A1B0-fall A-COUT-pos-rise A-COUT-pos-fall} {CIN-COUT-pos-fall 1}}
+
+test characterize-14.2 {an arc whose edges each sweep one state, even different ones, keeps one group} -body {
+    set arc [dict create related A0 output Y sense negative_unate type combinational states {{A1 0 S 0} {A1 1 S 0}}]
+    set info [dict create arcs [list $arc]]
+    set marked {}
+    set scout {}
+    foreach edge [xd::char::edges $info] {
+        dict set edge chosen [expr {[dict get $edge output_edge] eq "rise" ? 0 : 1}]
+        lappend marked $edge
+    }
+    lassign [xd::char::split_states $info $marked $scout] info edges scout
+    list [lmap arc [dict get $info arcs] {xd::char::arc_name $arc}] [lmap edge $edges {list [dict get $edge key] [dict get $edge chosen]}]
+} -result {A0-Y-neg {{A0-Y-neg-rise 0} {A0-Y-neg-fall 1}}}
+
+file delete -force [file join [temporaryDirectory] samples-[pid]]
 cleanupTests

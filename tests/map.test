@@ -5,10 +5,10 @@ set map_cases [file join $::xd_repo tests cases map]
 set map_runs [file join [temporaryDirectory] map-runs-[pid]]
 
 # Map a case design with a case library
-proc map_case {library design} {
+proc map_case {library design {required {}}} {
     set top [file rootname $design]
     return [xd::map::run [file join $::map_cases $library] [file join $::map_cases $design] $top \
-        [file join $::map_runs [file rootname $library]_$top]]
+        [file join $::map_runs [file rootname $library]_$top] $required]
 }
 
 # Pick the failures that match a pattern
@@ -153,6 +153,96 @@ test map-5.5 {cell names are read quoted and unquoted} -body {
 } -cleanup {
     removeFile names.lib
 } -result {a_1 b_2}
+
+# Required flops
+
+test map-7.1 {the flop library maps the registered design with both flops required} -body {
+    set result [map_case flop.lib registered.v {xdcase_dff xdcase_dffrn}]
+    list [dict get $result passed] [dict get $result failures] [dict get $result required]
+} -result {1 {} {xdcase_dff 2 xdcase_dffrn 1}}
+
+test map-7.2 {the two required flops pass in the other order} -body {
+    set result [map_case flop.lib registered.v {xdcase_dffrn xdcase_dff}]
+    list [dict get $result passed] [dict get $result failures] [dict get $result required]
+} -result {1 {} {xdcase_dffrn 1 xdcase_dff 2}}
+
+test map-7.3 {a single flop is enough to pass} -body {
+    set result [map_case flop.lib one_flop.v xdcase_dff]
+    set netlist [xd::read_text [dict get $result netlist] netlist]
+    list [dict get $result passed] [dict get $result cells] [dict get $result required] [regexp {xdcase_sdff} $netlist]
+} -result {1 1 {xdcase_dff 1} 0}
+
+test map-7.4 {a design without a flop fails naming the required flop} -body {
+    set result [map_case flop.lib small.v xdcase_dff]
+    list [dict get $result passed] [dict get $result failures] [dict get $result required]
+} -result {0 {{the netlist holds no xdcase_dff, which the design must map to}} {xdcase_dff 0}}
+
+test map-7.5 {a library without a flop fails naming the missing cell} -body {
+    set result [map_case small.lib one_flop.v xdcase_dff]
+    list [dict get $result passed] [lindex [dict get $result failures] 0] \
+        [llength [map_matching $result "yosys exited with status 1"]] [llength [map_matching $result "ERROR: *cannot be legalized*"]]
+} -result {0 {the Liberty holds no xdcase_dff, which the design must map to} 1 1}
+
+test map-7.6 {a library without the cleared flop names that flop only} -body {
+    set result [map_case noclear.lib registered.v {xdcase_dff xdcase_dffrn}]
+    list [dict get $result passed] [map_matching $result "*xdcase_dff*"] \
+        [llength [map_matching $result "ERROR: *\$_DFF_PN0_*cannot be legalized*"]]
+} -result {0 {{the Liberty holds no xdcase_dffrn, which the design must map to}} 1}
+
+test map-7.7 {a missing required flop is named in either order} -body {
+    set types {xdcase_dff 2 xdcase_inv 1}
+    set cells {xdcase_dff xdcase_dffrn xdcase_inv}
+    list [xd::map::judge_required $types $cells {xdcase_dff xdcase_dffrn}] \
+        [xd::map::judge_required $types $cells {xdcase_dffrn xdcase_dff}]
+} -result {{{the netlist holds no xdcase_dffrn, which the design must map to}} {{the netlist holds no xdcase_dffrn, which the design must map to}}}
+
+test map-7.8 {a required cell that the Liberty lacks is named once} -body {
+    set cells {xdcase_dff xdcase_inv}
+    list [xd::map::judge_liberty $cells {xdcase_dffrn xdcase_dff}] [xd::map::judge_required {xdcase_inv 1} $cells {xdcase_dffrn}]
+} -result {{{the Liberty holds no xdcase_dffrn, which the design must map to}} {}}
+
+test map-7.9 {unmapped flops fail} -body {
+    xd::map::judge_cells {xdcase_inv 2 $_DFF_P_ 3 $_DFF_PN0_ 1 $dff 1} {xdcase_inv}
+} -result {2 {{3 unmapped $_DFF_P_ left in the netlist} {1 unmapped $_DFF_PN0_ left in the netlist} {1 unmapped $dff left in the netlist}}}
+
+test map-7.10 {a garbled list of required cells fails before yosys runs} -body {
+    set folder [file join $map_runs garbled-required]
+    set matched {}
+    foreach {required pattern} [list \
+        "xdcase_dff \{xdcase_dffrn" {cannot read the required cells "xdcase_dff \{xdcase_dffrn"} \
+        {xdcase_dff xdcase_*} {cannot read the required cell "xdcase_\*"} \
+        {xdcase_dff xdcase_dff} {the required cell xdcase_dff is listed twice}] {
+        set code [catch {xd::map::run [file join $map_cases flop.lib] [file join $map_cases one_flop.v] one_flop $folder $required} message]
+        lappend matched [expr {$code == 1 && [string match $pattern $message]}]
+    }
+    list {*}$matched [file exists $folder]
+} -result {1 1 1 0}
+
+test map-7.11 {each kit names its flop and an unlisted kit fails} -body {
+    list [xd::map::kit_flops sky130] [xd::map::kit_flops sg13g2] [catch {xd::map::kit_flops nokit} message] $message
+} -result {sky130_fd_sc_hd__dfxtp_1 sg13g2_dfrbp_1 1 {no flop is listed for kit nokit}}
+
+# Kit designs with the case library
+
+test map-8.1 {the sky130 design maps its flops to a plain flop} -body {
+    set result [xd::map::run [file join $map_cases flop.lib] [file join $::xd_repo designs map_sky130.v] map_sky130 \
+        [file join $map_runs flop_map_sky130] {xdcase_dff}]
+    set netlist [xd::read_text [dict get $result netlist] netlist]
+    list [dict get $result passed] [dict get $result failures] [dict get $result required] [regexp {xdcase_dffrn|xdcase_sdff} $netlist]
+} -result {1 {} {xdcase_dff 4} 0}
+
+test map-8.2 {the sg13g2 design maps its flops to a cleared flop} -body {
+    set result [xd::map::run [file join $map_cases flop.lib] [file join $::xd_repo designs map_sg13g2.v] map_sg13g2 \
+        [file join $map_runs flop_map_sg13g2] {xdcase_dffrn}]
+    set netlist [xd::read_text [dict get $result netlist] netlist]
+    list [dict get $result passed] [dict get $result failures] [dict get $result required] [regexp {xdcase_dff |xdcase_sdff} $netlist]
+} -result {1 {} {xdcase_dffrn 3} 0}
+
+test map-8.3 {the sg13g2 design fails with a library without a cleared flop} -body {
+    set result [xd::map::run [file join $map_cases noclear.lib] [file join $::xd_repo designs map_sg13g2.v] map_sg13g2 \
+        [file join $map_runs noclear_map_sg13g2] {xdcase_dffrn}]
+    list [dict get $result passed] [lindex [dict get $result failures] 0]
+} -result {0 {the Liberty holds no xdcase_dffrn, which the design must map to}}
 
 # Gate script
 

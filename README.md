@@ -2,7 +2,7 @@
 
 excess-delay tells you how much timing accuracy you give up when you trust cheap cell and wire delay models at the lowest-supply corner of sky130_fd_sc_hd and sg13g2_stdcell. It is a plain Tcl package, `xd`, that you load into OpenSTA (`sta`). Every reference figure comes from the project's own ngspice 45 runs on the kits' transistor netlists, and the package writes its own Liberty from those runs.
 
-The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every combinational cell of the fixed set and of the mapping cells at every locked corner, with a Yosys mapping check on each written Liberty. The parts not built yet, among them the flip-flops and the wire and path studies, stand in `signoff/pending`.
+The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every cell of the fixed set and of the mapping cells at every locked corner, flip-flops with their setup, hold, recovery, removal and pulse-width tables included, with a Yosys mapping check on each written Liberty and a gate on the constraint tables. The parts not built yet, among them the wire and path studies, stand in `signoff/pending`.
 
 ## Set-up
 
@@ -24,10 +24,12 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 | command | what it does |
 |---|---|
 | `make` | characterises every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C), writes `build/liberty/xd_KIT_CORNER.lib` and prints what was measured |
-| `make check` | runs every unit test and the characterisation, maps `designs/map_KIT.v` with each written Liberty in Yosys, runs both `signoff run`s whole, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
+| `make check` | runs every unit test and the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, searches the signed-off constraint tables again off the grid, runs both `signoff run`s whole, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
 | `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed |
 
 `.ci/run` calls `make check`. The three corners are characterised side by side, and each one starts as many ngspice processes as the machine has cores. Set `XD_WORKERS` to change that count.
+
+The whole characterisation does not fit the 60 minutes that CI may take on two cores, so `make check` characterises the sample that `tests/cases/ci_sample.tcl` names: every cell at the two signed-off corners. sky130 ss_n40C_1v28, which stands outside the sign-off, is characterised by `make` alone, and `make check` maps and checks the two signed-off corners only. The sample list can also name a subset of a corner's cells; a corner that was last built from a sample is built again by `make`. The budget report gives the times.
 
 The sign-off compares the committed Liberty in `liberty/` with the one just built (its `[[rebuilt]]` check), so after a change that moves a table you run `make check`, then `make liberty`, and commit both.
 
@@ -71,6 +73,32 @@ Each arc edge runs every sensitising side state at the four corners and the cent
 A failed ngspice run, a failed `.meas` or a non-finite value fails its point. A point that fails is run once more with a five times longer window, and a cell with a point that still fails is left out of the written Liberty and listed by name with its cause. No point is ever filled from a neighbour, a default or a kit table.
 
 Every input of the cell has its own source and every output its own load, and each point sets all of them with `alter`, so one deck carries the points of every arc, state and edge of a cell. Loading `libs.tech/combined/sky130.lib.spice` costs about 8 s, as long as 100 to 150 runs, so a sky130 deck carries up to 2000 points and a batch is split across the workers only where each deck keeps 1000. An sg13g2 deck carries up to 200 points and is split down to 50. sg13g2 decks set `PDK=ihp-sg13g2` and carry the kit's `.spiceinit` beside the deck. Every deck holds only the subcircuit it needs. While one output is measured, the other outputs of the cell carry no load.
+
+## Flip-flops
+
+The flip-flops (sky130_fd_sc_hd__sdfxtp_1 and __dfxtp_1, sg13g2_dfrbp_1) are written with an `ff` group whose `next_state`, `clocked_on` and `clear` come from the kit's function, and with `clock : true` on the clock pin. Their arcs are found from that group: the rising clock edge reaches every output (`rising_edge`, with a rising and a falling table), and a clear reaches Q as `clear` and Q_N as `preset`, as the kits write them.
+
+Each clock arc point first loads the opposite state with a fast clock edge, then sets the side inputs and makes the measured clock edge. The loaded output is given twice its expected delay plus transition at the fastest slew to settle, and the latches twice that at the smallest load. A clear arc point loads a 1 the same way and then asserts the clear. Its side states are the clock and data levels during the clear, and the slowest of them changes across the grid, so each swept state gets its own timing group with a `when` condition (for example `when : "!CLK&D"`) and a smooth table. Flip-flop decks set `trtol=1`, because their latch nodes switch much faster than a loaded output: with ngspice's default of 7, a sg13g2_dfrbp_1 clock-to-output delay at 0.3 pF moved 1.03 % at a quarter step, and with 1 it moved 0.002 %.
+
+### Constraints
+
+| table | offset searched | a run passes when |
+|---|---|---|
+| setup (`setup_rising`) | data edge before the clock edge | the output ends at the new state |
+| hold (`hold_rising`) | data edge after the clock edge, with the other level loaded first | the output ends at the old state |
+| recovery (`recovery_rising`) | release of the clear before the clock edge | the output ends at the clocked state |
+| removal (`removal_rising`) | release of the clear after the clock edge | the output stays cleared |
+| minimum pulse width (`min_pulse_width`) | width between the two threshold crossings of a clock pulse (high and low) or a clear pulse | the output ends at the captured or cleared state |
+
+An output "ends at" a state when it is within 10 % of the supply from that rail at the end of the run. Where the output changes, its delay from the clock (or clear) edge must also be at most 1.1 times the delay at the relaxed end of the bracket. Each search runs the relaxed end first and then the tight end, and the point fails when the two agree. The bracket spans both ramps and twice the expected delay plus transition on each side of zero (a pulse runs from zero to its ramp and that margin), and the search halves it a fixed number of times, until at most 0.5 ps is left. The table takes the smallest offset that passed. A pulse too short to reach the far rail keeps both ramp slopes and peaks below the rail.
+
+The tables are indexed by clock slew (`related_pin_transition`) and the constrained pin's slew (`constrained_pin_transition`) at the kit's constraint index positions, and a pulse-width table by the pulsed pin's slew. Every entry is the largest value over the pin's sensitising states: the scan select of sdfxtp_1 is searched storing either level. The watched output carries its smallest load index. A search steps at a tenth of the expected clock-to-output delay, and once per cell the first search is repeated at a quarter step and must agree within 2.5 % or 1 ps.
+
+The grid is the kit's constraint index positions, and the geometric middle of every grid cell (of every interval, for a pulse width) is searched too. A table whose bilinear lookup misses a searched middle by more than 3 % or 1.2 ps, whichever is larger, is left out with its timing group and stands on the pending list as `xd:arc:CELL/TABLE/CORNER` (for example `xd:arc:sg13g2_dfrbp_1/D-setup_rising-rise/slow_1p08V_125C`) with its measured miss. The rule is three fifths of the gate below rather than the arcs' 2 % or 0.8 ps, because a search's value moves by a picosecond or two with its step and resolution: near the 1.1 limit the delay grows slowly with the offset. The code can split the intervals that miss and search again, but the grid is not refined today, because the rounds that it would take do not fit the CI budget (see the design review).
+
+A middle is searched in a narrow bracket around the grid table's value (half that table's spread on each side, at least 20 ps), after a reference run at the relaxed end of the full bracket that gives the relaxed delay. Where the narrow bracket misses the crossing, the point is searched again in the full bracket.
+
+`make check` then runs `scripts/gate_constraints.tcl` on the signed-off corners. It searches every written constraint table again at two fixed slew pairs that no grid choice sees: a third of the way into the first interval and two thirds into the last, on a log scale, crossed between the two axes. The searches use the full bracket and a 0.1 ps resolution, and the gate fails when a written value misses its search by more than 5 % or 2 ps, whichever is larger, or when a search fails.
 
 ## Mapping
 
