@@ -205,9 +205,14 @@ The figures of the fourth table come from characterisation runs of the working t
      - With the arcs' rule (2 % or 1 ps at every middle) and up to 6 added points per axis over 4 rounds, the sg13g2_dfrbp_1 setup, hold, recovery and removal tables still missed by 6 to 11 ps on 8 x 8 to 10 x 10 grids and were left out, and the cell took 3,453 s of ngspice CPU. At 3 % or 1.2 ps over two rounds, 2 of the 23 tables of sg13g2_dfrbp_1 and sky130_fd_sc_hd__sdfxtp_1 were written, and the constraint searches of sg13g2_dfrbp_1 alone took 1,208 s. The misses sit in the first slew interval, where the constraints bend most, and the CI budget has no room for the rows that they need.
      - The middle rule is three fifths of the gate's bound, because near the 1.1 limit the delay grows slowly with the offset and a search's value moves by a picosecond or two. The kit's grid is checked once and not refined, and every table that misses is left out and listed with its measured miss.
      - The pending list, and ``scripts/check_pending.tcl`` in ``make check``, which fails when a left-out table has no row of its own.
+   * - Constraint step at the lowest sky130 corner
+     - medium
+     - At ss_n40C_1v28 the sky130_fd_sc_hd__sdfxtp_1 setup search with a step of a tenth of its 1.2 ns clock-to-output delay gave 372.2 ps against 384.9 ps at a quarter step, 12.8 ps apart where 9.6 ps are allowed, and the cell was left out of that corner's Liberty.
+     - No change yet. The corner stands outside the sign-off and outside CI, and its pending row names the left-out cell.
+     - A ``make`` run of commit fc85d6c, and the pending row of ss_n40C_1v28.
    * - Cost of the flip-flops
      - high
-     - The three flip-flops add about 4,000 s of ngspice CPU over the three corners (sg13g2_dfrbp_1 about 1,800 s, sky130_fd_sc_hd__sdfxtp_1 735 s and __dfxtp_1 227 s at tt_025C_1v80, before the constraint tables were refined), on top of the 3,612 s of the last CI run, which does not fit 60 minutes on two cores.
+     - Before their constraint grids were settled, sg13g2_dfrbp_1 took 2,225 s of ngspice CPU, sky130_fd_sc_hd__sdfxtp_1 947 s and __dfxtp_1 227 s at tt_025C_1v80, on top of the 3,612 s of the last CI run, which with the lowest sky130 corner does not fit 60 minutes on two cores.
      - CI characterises the two signed-off corners whole (``tests/cases/ci_sample.tcl``). sky130 ss_n40C_1v28, which stands outside the sign-off, is characterised by ``make`` alone.
      - The budget report, with the times of the CI run.
 

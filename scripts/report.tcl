@@ -22,10 +22,18 @@ lappend lines "These figures come from $run." ""
 lappend lines "| kit | corner | cell | status | arcs | tables | largest grid (slew x load) | points | constraint tables | constraint runs | constraint CPU s | ngspice CPU s | note |"
 lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 set totals {}
+set absent {}
 foreach name $corners {
     regexp {^([a-z0-9]+)_(.+)$} $name -> kit corner
     dict set totals $name {cells 0 arcs 0 tables 0 cpu 0.0}
-    dict for {cell facts} [xd::pending::read_summary [file join $xd::home build liberty xd_$name.summary]] {
+
+    # Note a corner that the run did not characterise
+    set file [file join $xd::home build liberty xd_$name.summary]
+    if {![file exists $file]} {
+        lappend absent $name
+        continue
+    }
+    dict for {cell facts} [xd::pending::read_summary $file] {
         lassign [xd::pending::summary_row $facts] arcs tables grid points
         set constraint_tables -
         set constraint_runs -
@@ -66,6 +74,13 @@ lappend lines "|---|---|---|---|---|---|---|---|---|"
 foreach name $corners {
     regexp {^([a-z0-9]+)_(.+)$} $name -> kit corner
     set left_out [xd::pending::left_out_corner $pending $kit $corner]
+    if {$name in $absent} {
+        if {$left_out eq ""} {
+            error "$kit $corner was not characterised in this run and is not left out of its sign-off"
+        }
+        lappend lines [format "| %s | %s | no, left out with its measured median | - | - | - | not characterised in this run | - | - |" $kit $corner]
+        continue
+    }
     if {$left_out ne ""} {
         set signed "no, left out with its measured median"
         set median "not measured in this run"

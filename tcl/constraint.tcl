@@ -801,8 +801,7 @@ proc xd::constraint::characterize {facts info tables} {
     # Check the step
     set coarse [dict get $values [point_name $first 0 $fastest $fastest]]
     set fine [dict get $values [point_name $first 0 $fastest $fastest @quarter]]
-    set change [expr {abs($coarse - $fine)}]
-    set allowed [expr {max($quarter_limit * abs($fine), $quarter_floor)}]
+    lassign [quarter_check $coarse $fine] change allowed
     puts [format "xd: %s constraint step check %s: %.3f ps against %.3f ps at a quarter step (allowed %.3f ps)" \
         $cell [dict get $first name] [expr {1e12 * $coarse}] [expr {1e12 * $fine}] [expr {1e12 * $allowed}]]
     if {$change > $allowed} {
@@ -932,6 +931,19 @@ proc xd::constraint::characterize {facts info tables} {
             [join [lmap value [concat {*}[dict get $table values]] {format %.1f [expr {1e12 * $value}]}] " "]]
     }
     return [dict create tables $result runs $runs quarter [list $coarse $fine] left_out $left_out]
+}
+
+# Compare a searched value with its quarter-step search
+# Returns the change and what is allowed.
+proc xd::constraint::quarter_check {coarse fine} {
+    variable quarter_limit
+    variable quarter_floor
+    foreach value [list $coarse $fine] {
+        if {![string is double -strict $value]} {
+            error "the step check needs two values, got \"$coarse\" and \"$fine\""
+        }
+    }
+    return [list [expr {abs($coarse - $fine)}] [expr {max($quarter_limit * abs($fine), $quarter_floor)}]]
 }
 
 # Find the relaxed end of a point's full bracket

@@ -357,4 +357,47 @@ test constraint-10.6 {the step count of a bracket, and a bracket of no width fai
     list [xd::constraint::steps_for 6e-9] [xd::constraint::steps_for 4e-11] [catch {xd::constraint::steps_for 0} message] $message
 } -result {14 7 1 {a bracket of width 0 cannot be searched}}
 
+test constraint-11.1 {the quarter-step check allows 2.5 % or 1 ps, just past either limit in both directions} -body {
+    set result {}
+    foreach {coarse fine} {102.6e-12 100e-12 97.4e-12 100e-12 102.4e-12 100e-12 11.1e-12 10e-12 8.9e-12 10e-12 10.9e-12 10e-12} {
+        lassign [xd::constraint::quarter_check $coarse $fine] change allowed
+        lappend result [expr {$change <= $allowed}]
+    }
+    list $result [catch {xd::constraint::quarter_check 1e-10 x} message] $message
+} -result {{0 0 1 0 0 1} 1 {the step check needs two values, got "1e-10" and "x"}}
+
+test constraint-11.2 {near zero a cell middle passes within 1.2 ps and misses just past it} -body {
+    set check [dict create name D-hold_rising-rise kind setup states {a}]
+    set grid [dict create related {1 4} pin {1 9}]
+    set flat [constraint_values $check $grid {expr {1e-13}}]
+    set point [xd::constraint::point_name $check 0 2.0 3.0]
+    list [llength [xd::constraint::misses $check $grid [dict replace $flat $point 1.29e-12]]] \
+        [llength [xd::constraint::misses $check $grid [dict replace $flat $point 1.31e-12]]] \
+        [llength [xd::constraint::misses $check $grid [dict replace $flat $point -1.09e-12]]] \
+        [llength [xd::constraint::misses $check $grid [dict replace $flat $point -1.11e-12]]]
+} -result {0 1 0 1}
+
+test constraint-11.3 {a search is sized from the slowest arc table, whichever comes first} -body {
+    set facts [constraint_kit_facts sg13g2 slow_1p08V_125C]
+    set info [xd::char::cell_info $facts sg13g2_dfrbp_1]
+    set setup [lindex [xd::constraint::checks $info] 0]
+    set slow [dict create index_1 {0.0186 2.5074} index_2 {0.001 0.3} values {{5e-10 5e-10} {5e-10 5e-10}}]
+    set quick [dict create index_1 {0.0186 2.5074} index_2 {0.001 0.3} values {{2e-10 2e-10} {2e-10 2e-10}}]
+    set one [dict create CLK-Q-rising_edge-rise [dict create delay $slow transition $quick] CLK-Q-rising_edge-fall [dict create delay $quick transition $slow]]
+    set two [dict create CLK-Q-rising_edge-fall [dict create delay $quick transition $slow] CLK-Q-rising_edge-rise [dict create delay $slow transition $quick]]
+    list [lmap value [xd::constraint::expected $info $one $setup 0.1 0.001] {format %.3g $value}] \
+        [lmap value [xd::constraint::expected $info $two $setup 0.1 0.001] {format %.3g $value}] \
+        [catch {xd::constraint::expected $info {} $setup 0.1 0.001} message] $message
+} -result {{5e-10 5e-10 1.4e-09} {5e-10 5e-10 1.4e-09} 1 {sg13g2_dfrbp_1 has no arc table CLK-Q-rising_edge-* to size the D-setup_rising-rise search from}}
+
+test constraint-11.4 {the settling times take the slowest corner runs, whichever comes first} -body {
+    set slow [dict create delay [dict create index_1 {0.01 1} index_2 {0.001 0.1} values {{3e-10 9e-10} {4e-10 1e-9}}] \
+        transition [dict create index_1 {0.01 1} index_2 {0.001 0.1} values {{1e-10 5e-10} {2e-10 6e-10}}]]
+    set quick [dict create delay [dict create index_1 {0.01 1} index_2 {0.001 0.1} values {{1e-10 2e-10} {1e-10 2e-10}}] \
+        transition [dict create index_1 {0.01 1} index_2 {0.001 0.1} values {{1e-11 2e-11} {1e-11 2e-11}}]]
+    set one [xd::char::settle [dict create a/s0 [dict create corners $slow] b/s0 [dict create corners $quick]] 0.1]
+    set two [xd::char::settle [dict create b/s0 [dict create corners $quick] a/s0 [dict create corners $slow]] 0.1]
+    list [lmap value $one {format %.3g $value}] [lmap value $two {format %.3g $value}] [catch {xd::char::settle {} 0.1} message] $message
+} -result {{2.8e-09 8e-10} {2.8e-09 8e-10} 1 {no corner runs to size the settling time from}}
+
 cleanupTests

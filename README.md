@@ -70,6 +70,8 @@ An arc edge whose table still misses a midpoint after the added-point bound is a
 
 Each arc edge runs every sensitising side state at the four corners and the centre of its grid first. The grid and its midpoints are then swept only in the states that were slowest at one or more of those five points, and each entry takes the slowest of them. The characterisation prints the screen's result per arc edge (for example `screen D1-Y-neg-rise: 3 states, sweeping A1=1 A2=0 B1=0 C1=0 (slowest at 5 of 5)`), so that a state that the sign-off later finds slower can be traced. The screen runs take their step from the scout and are not reused in the tables.
 
+Where one arc edge sweeps two or more states, the slowest of them changes across the grid and the transition table, which follows the slowest delay's state, would step where it changes. Such an arc is written as one timing group per swept state, each with a `when` condition of that state (for example `when : "!A&B"` for the CIN to COUT arc of sky130_fd_sc_hd__fa_1) and tables of its own, whose grids are refined separately. An arc whose edges sweep one state each keeps one timing group.
+
 A failed ngspice run, a failed `.meas` or a non-finite value fails its point. A point that fails is run once more with a five times longer window, and a cell with a point that still fails is left out of the written Liberty and listed by name with its cause. No point is ever filled from a neighbour, a default or a kit table.
 
 Every input of the cell has its own source and every output its own load, and each point sets all of them with `alter`, so one deck carries the points of every arc, state and edge of a cell. Loading `libs.tech/combined/sky130.lib.spice` costs about 8 s, as long as 100 to 150 runs, so a sky130 deck carries up to 2000 points and a batch is split across the workers only where each deck keeps 1000. An sg13g2 deck carries up to 200 points and is split down to 50. sg13g2 decks set `PDK=ihp-sg13g2` and carry the kit's `.spiceinit` beside the deck. Every deck holds only the subcircuit it needs. While one output is measured, the other outputs of the cell carry no load.
@@ -108,13 +110,17 @@ A middle is searched in a narrow bracket around the grid table's value (half tha
 
 Three reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Budget gives the time of the characterisation and of the whole CI run on two cores. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
 
-| kit | corner | cells | arcs | delay and transition tables | median error against the kit tables | in the sign-off |
-|---|---|---|---|---|---|---|
-| sky130 | ss_n40C_1v28 | 6 | 22 | 88 | 29.7 % (bound 25 %) | no, listed on the pending list |
-| sky130 | tt_025C_1v80 | 6 | 20 | 80 | 15.3 % | yes |
-| sg13g2 | slow_1p08V_125C | 6 | 20 | 80 | 3.5 % | yes |
+| kit | corner | cells | arcs | delay and transition tables | constraint tables written | median error against the kit tables | in the sign-off |
+|---|---|---|---|---|---|---|---|
+| sky130 | ss_n40C_1v28 | 6 | 22 | 88 | - | 29.7 % (bound 25 %) | no, listed on the pending list |
+| sky130 | tt_025C_1v80 | 8 | 26 | 104 | 0 of 20 | 15.9 % | yes |
+| sg13g2 | slow_1p08V_125C | 7 | 26 | 96 | 0 of 9 | 3.3 % | yes |
 
-The cells, arcs, tables and the two signed-off medians come from `.ci/run` under `taskset -c 0,1` on a clean clone of commit 2478cae (2026-12-20), whose two `signoff run`s ended in `SIGNOFF OPEN` with only pending rows open (the flip-flops and the lowest sky130 corner). Every delay and slew table of both signed-off libraries passed `signoff`'s arcs check, which runs ngspice afresh at a grid point and at a point between grid points of each table. The ss_n40C_1v28 median and its arcs check come from a separate run on the same code that the lowest-corner report describes. At tt_025C_1v80 two arcs of sky130_fd_sc_hd__fa_1 are left out, because their transition tables step where the slowest side state changes, and they stand on the pending list with their measured misses.
+The tt_025C_1v80 and slow_1p08V_125C rows come from `.ci/run` under `taskset -c 0,1` on a clean clone of commit fc85d6c (2026-12-20). Its sg13g2 `signoff run` ended in `SIGNOFF PASS`, and its sky130 run in `SIGNOFF OPEN` with only the lowest corner open. Every delay and slew table of both signed-off libraries, the flip-flops' clock and clear arcs included, passed `signoff`'s arcs check, which runs ngspice afresh at a grid point and at a point between grid points of each table. The arcs of sky130_fd_sc_hd__fa_1 that were left out before now pass as one timing group per side state.
+
+No constraint table is written yet. Every setup, hold, recovery, removal and pulse-width table of the three flip-flops missed a searched cell middle of the kit's grid by 1.4 to 8.2 times the allowed 3 % or 1.2 ps (3.2 ps to 30 ps), mostly in the first slew interval, where the constraints bend most. Each stands on the pending list with its measured miss, and the signed-off libraries carry the flip-flops with their functions, arcs and pin capacitances only.
+
+The ss_n40C_1v28 row comes from the run that the lowest-corner report describes, with the six combinational cells of that time. CI no longer characterises that corner.
 
 The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's plain netlists, with the kit's tables the slower. It is the first finding for the client.
 

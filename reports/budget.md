@@ -1,19 +1,32 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 2478cae on 2026-12-20, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. The three corners were characterised side by side, each with two ngspice workers of one thread. A cell's wall time is the time its characterisation took inside its corner's process, and its ngspice CPU time is the user and system time of every ngspice process of that cell, as bash's `time` reports it around each run.
+The figures below come from one run of `.ci/run` on a clean clone of commit fc85d6c on 2026-12-20, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. The two CI corners were characterised side by side, each with two ngspice workers of one thread. A corner's wall time is the sum of its cells' characterisation times inside its own process, and its ngspice CPU time is the user and system time of every ngspice process of its cells, as bash's `time` reports it around each run.
 
 | step | wall time | CPU time |
 |---|---|---|
-| whole `.ci/run` | 2021 s (33 min 41 s) | 3612 s |
-| sky130 ss_n40C_1v28, six cells | 1548 s | 903 s of ngspice |
-| sky130 tt_025C_1v80, six cells | 1968 s | 1361 s of ngspice |
-| sg13g2 slow_1p08V_125C, six cells | 1519 s | 1075 s of ngspice |
-| unit tests, Yosys mapping, both `signoff run`s and the pending check | about 55 s | |
+| whole `.ci/run` | 2792 s (46 min 32 s) | 5318 s |
+| sky130 tt_025C_1v80, eight cells | 2712 s | 2164 s of ngspice |
+| sg13g2 slow_1p08V_125C, seven cells | 2482 s | 2829 s of ngspice |
+| unit tests, Yosys mapping, constraint gate, both `signoff run`s and the pending check | about 80 s | |
 
-The cells that cost most are sg13g2_mux4_1 (737 s of ngspice CPU, 128 state and edge runs at each screen point) and sky130_fd_sc_hd__fa_1 at tt_025C_1v80 (705 s, where two arcs refine up to the added-point bound before they are left out). The characterisation report gives every cell's figures from the same run.
+The CI budget of 60 minutes on two cores is met with 13 minutes to spare. The characterisation alone took about 45 minutes, more than the 25 minutes that the architecture's budget table sets for it.
 
-The CI budget of 60 minutes on two cores is met with 26 minutes to spare. The characterisation alone took about 33 minutes, which is more than the 25 minutes that the architecture's budget table sets for it, and the flip-flops and their constraint searches still have to fit into what is left. No cell was dropped and no grid coarsened to reach this figure. The cost came down through the method, as the design review's fourth table records: the scout runs all four grid corners so that every step follows the transition at its own slew, a sky130 deck carries up to 2000 points so that the 8 s model load is paid less often, and the window is shorter.
+## CI sample
 
-An earlier run of the same check on commit 6f64b5b, before those changes, had characterised 6 of the 18 cells after 30 minutes and was stopped.
+CI no longer characterises sky130 ss_n40C_1v28. That corner stands outside the sign-off, and with the flip-flops the three corners together did not fit: the combinational cells alone had taken 33 min 41 s of a two-core CI run (commit 2478cae), and in runs on this machine before their constraint grids were settled sg13g2_dfrbp_1 alone took 2,225 s of ngspice CPU and sky130_fd_sc_hd__sdfxtp_1 947 s at tt_025C_1v80. `tests/cases/ci_sample.tcl` names what CI characterises, the two signed-off corners whole, and `make` still characterises every cell at every corner. A `make` run of commit fc85d6c on six cores wrote ss_n40C_1v28 with seven of its eight cells, sky130_fd_sc_hd__sdfxtp_1 being left out there, as its pending row says.
 
-The largest process of each characterisation (ngspice or the Tcl process itself) held 106 MB at most, by `/usr/bin/time -v` around the three corner runs on eight cores from the same code, against the 300 MB allowed for one ngspice process. The largest process of the whole CI run held 368 MB. That run did not record which program it was.
+## Constraint searches
+
+Each search runs its relaxed and tight ends and then a fixed count of halvings (a middle first runs a relaxed reference and then a narrow bracket). The run counts and CPU times below come from the same CI run, and are part of each cell's ngspice CPU time in the characterisation report.
+
+| kit | corner | cell | checks | grid searches | runs | ngspice CPU s |
+|---|---|---|---|---|---|---|
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__sdfxtp_1 | 14 | 229 | 4683 | 427.0 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 6 | 49 | 1013 | 77.3 |
+| sg13g2 | slow_1p08V_125C | sg13g2_dfrbp_1 | 9 | 117 | 2792 | 579.6 |
+
+The grid searches count each state of a check at every grid point, with one repeat at a quarter step. Every cell middle is then searched once more in each state, which the run counts include. The constraint gate searched no table in this run, because every constraint table was left out.
+
+The cells that cost most are sg13g2_dfrbp_1 (1560 s of ngspice CPU, of which about 980 s went to its clock and clear arcs) and sg13g2_mux4_1 (855 s, 128 state and edge runs at each screen point). The characterisation report gives every cell's figures from the same run.
+
+The largest process of the whole CI run held 368 MB (`/usr/bin/time -v`). That run did not record which program it was.
