@@ -220,11 +220,11 @@ proc xd::seq::pwl {pin points} {
 # The clock first loads the opposite state with a fast edge. Then every
 # input moves to the point's side state, and the related pin makes its
 # edge. SETTLE holds the time the loaded output needs and the time the
-# latches need at no load: the inputs move once the latches have settled
-# (and at the latest when the output's time less theirs has passed), and
-# the related pin moves once they have settled again, so that the output
-# has its whole time. Returns the source lines and the time at which the
-# related pin's ramp starts.
+# latches need at no load. The inputs move once the latches have settled
+# and the output's time less theirs has passed, and the related pin moves
+# once the latches have settled again, so that the output has its whole
+# time. Returns the source lines and the time at which the related pin's
+# ramp starts.
 proc xd::seq::stimulus {facts info edge state prep slew fast settle} {
     set vdd [dict get $facts vdd]
     set ff [dict get $info ff]
