@@ -104,7 +104,7 @@ A middle is searched in a narrow bracket around the grid table's value (half tha
 
 ## Mapping
 
-`scripts/gate_map.tcl` maps `designs/map_sky130.v` and `designs/map_sg13g2.v` (an adder bit, parity, reductions and a multiplexer) with each written Liberty: `synth`, `dfflibmap` and `abc -liberty`, with sky130_fd_sc_hd__fa_1 as `-dont_use` because ABC warns about a multi-output cell. A run fails when Yosys exits non-zero, prints a warning of its own (lines that it echoes from ABC behind `ABC:` are not its own), leaves an internal cell unmapped or uses a cell that the Liberty does not hold. The designs are combinational until the flip-flops are characterised.
+`scripts/gate_map.tcl` maps `designs/map_sky130.v` and `designs/map_sg13g2.v` (an adder bit, parity, reductions, a multiplexer and a few registers) with each written Liberty: `synth`, `dfflibmap` and `abc -liberty`, with sky130_fd_sc_hd__fa_1 as `-dont_use` because ABC warns about a multi-output cell. The sky130 registers have no reset and must map to sky130_fd_sc_hd__dfxtp_1, and the sg13g2 registers clear on `reset_n` and must map to sg13g2_dfrbp_1. A run fails when Yosys exits non-zero, prints a warning of its own (lines that it echoes from ABC behind `ABC:` are not its own), leaves an internal cell unmapped, uses a cell that the Liberty does not hold, or maps no register to the kit's flip-flop.
 
 ## Results
 
