@@ -25,13 +25,11 @@ namespace eval xd::constraint {
     # picosecond or two with its step and resolution, because the delay
     # grows slowly near the 1.1 limit, so the arcs' 2 % or 0.8 ps would
     # chase that noise. The kit's grid is checked once and not refined: two
-    # rounds of refinement wrote 2 more of the 23 tables of the three
-    # flip-flops and cost about 1,200 s of ngspice CPU, which CI cannot
-    # carry.
+    # rounds of refinement wrote 2 of the 23 tables of sg13g2_dfrbp_1 and
+    # sky130_fd_sc_hd__sdfxtp_1, and the searches of sg13g2_dfrbp_1 alone
+    # then took 1,208 s of ngspice CPU, which CI cannot carry.
     variable midpoint_limit 0.03
     variable midpoint_floor 1.2e-12
-    variable added_points_limit 3
-    variable refine_rounds 1
 
     # A midpoint search spans at least this much on each side of the table
     variable narrow_floor 2e-11
@@ -231,8 +229,8 @@ proc xd::constraint::pulse_source {pin prefix from to start ramp first second} {
 # The relaxed end runs first, then the tight end; the point fails there
 # when both ends agree. Each step then halves the bracket. Every run
 # prints its offset and verdict, and xd::constraint::outcome reads them.
-# OPTIONS may set lo, hi and steps of the bracket, its resolution and a
-# step divider.
+# OPTIONS may set lo, hi and steps of the bracket, its resolution, a
+# step divider and a relaxed reference offset to run first.
 proc xd::constraint::search {facts info check state point related_slew pin_slew load estimate {options {}}} {
     variable rail_share
     variable pushout
@@ -746,7 +744,7 @@ proc xd::constraint::narrow {check grid values index related pin full_hi} {
     set table [check_table $check $grid $values $index]
     set centre [look_up $table $related $pin]
     set all [concat {*}[dict get $table values]]
-    set spread [expr {[largest $all] + [largest [lmap value $all {expr {-$value}}]]}]
+    set spread [expr {[largest $all] - [tcl::mathfunc::min {*}$all]}]
     set half [expr {max($narrow_floor, $spread / 2.0)}]
     set lo [expr {$centre - $half}]
     set hi [expr {$centre + $half}]
@@ -754,22 +752,18 @@ proc xd::constraint::narrow {check grid values index related pin full_hi} {
 }
 
 # Characterise every constraint of a flip-flop
-# The grid starts from the kit's constraint index positions and gains the
-# midpoints of the intervals where bilinear lookup misses a searched
-# midpoint, as the arc tables do. Each entry takes the largest value over
-# the check's states. Returns the tables by check name, the number of runs,
-# the step check and the checks left out with their misses.
+# The grid is the kit's constraint index positions, and a table whose
+# bilinear lookup misses a searched cell middle is left out. Each entry
+# takes the largest value over the check's states. Returns the tables by
+# check name, the number of runs, the step check and the checks left out
+# with their misses.
 proc xd::constraint::characterize {facts info tables} {
-    variable quarter_limit
-    variable quarter_floor
-    variable added_points_limit
-    variable refine_rounds
     set cell [dict get $info name]
     set slews [dict get $info constraint_slews]
     set checks [checks $info]
     set grids {}
     foreach check $checks {
-        dict set grids [dict get $check name] [dict create related $slews pin $slews added_related 0 added_pin 0]
+        dict set grids [dict get $check name] [dict create related $slews pin $slews]
     }
     lassign [watched $info] output polarity
     set load [lindex [dict get $info output_grids $output loads] 0]
@@ -809,113 +803,62 @@ proc xd::constraint::characterize {facts info tables} {
             [expr {1e12 * $change}] [expr {1e12 * $allowed}]]
     }
 
-    # Refine each grid until every cell middle is met
-    # A new grid point or middle is searched in a narrow bracket around the
-    # table of the last fully searched grid.
-    set open [lmap check $checks {dict get $check name}]
-    set tabled $grids
-    set left_out {}
-    for {set round 0} {$round < $refine_rounds && [llength $open]} {incr round} {
-        set wanted {}
-        foreach check $checks {
-            set name [dict get $check name]
-            if {$name ni $open} {
-                continue
-            }
-            set grid [dict get $grids $name]
-            for {set index 0} {$index < [llength [dict get $check states]]} {incr index} {
-                foreach {related pin} [concat [grid_points $check $grid] [grid_points $check $grid 1]] {
-                    if {[dict exists $values [point_name $check $index $related $pin]]} {
-                        continue
-                    }
-                    set full [bracket_for $facts $info $tables $check $related $pin $load]
-                    set options [narrow $check [dict get $tabled $name] $values $index $related $pin $full]
-                    lappend wanted [list $check $index $related $pin $options ""]
-                }
+    # Search the cell middles in narrow brackets around each state's table
+    set wanted {}
+    foreach check $checks {
+        set grid [dict get $grids [dict get $check name]]
+        for {set index 0} {$index < [llength [dict get $check states]]} {incr index} {
+            foreach {related pin} [grid_points $check $grid 1] {
+                set full [bracket_for $facts $info $tables $check $related $pin $load]
+                set options [narrow $check $grid $values $index $related $pin $full]
+                lappend wanted [list $check $index $related $pin $options ""]
             }
         }
-        lassign [run $facts $info $tables $wanted c$round] results count
-        incr runs $count
+    }
+    lassign [run $facts $info $tables $wanted c0] results count
+    incr runs $count
 
-        # Search again at the full bracket where the narrow one missed
-        set again {}
-        foreach entry $wanted {
-            lassign $entry check index related pin
-            set point [point_name $check $index $related $pin]
-            set result [dict get $results $point]
-            if {[dict get $result status] eq "ok"} {
-                dict set values $point [dict get $result value]
-            } elseif {[string match "both bracket ends*" [dict get $result reason]]} {
-                lappend again [list $check $index $related $pin {} ""]
-            } else {
+    # Search again at the full bracket where the narrow one missed
+    set again {}
+    foreach entry $wanted {
+        lassign $entry check index related pin
+        set point [point_name $check $index $related $pin]
+        set result [dict get $results $point]
+        if {[dict get $result status] eq "ok"} {
+            dict set values $point [dict get $result value]
+        } elseif {[string match "both bracket ends*" [dict get $result reason]]} {
+            lappend again [list $check $index $related $pin {} ""]
+        } else {
+            error "constraint search $point failed: [dict get $result reason]"
+        }
+    }
+    if {[llength $again]} {
+        puts "xd: $cell constraints: [llength $again] of [llength $wanted] narrow brackets missed, searching them at full brackets"
+        lassign [run $facts $info $tables $again c0-full] results count
+        incr runs $count
+        dict for {point result} $results {
+            if {[dict get $result status] ne "ok"} {
                 error "constraint search $point failed: [dict get $result reason]"
             }
+            dict set values $point [dict get $result value]
         }
-        if {[llength $again]} {
-            puts "xd: $cell constraints round $round: [llength $again] of [llength $wanted] narrow brackets missed, searching them at full brackets"
-            lassign [run $facts $info $tables $again c$round-full] results count
-            incr runs $count
-            dict for {point result} $results {
-                if {[dict get $result status] ne "ok"} {
-                    error "constraint search $point failed: [dict get $result reason]"
-                }
-                dict set values $point [dict get $result value]
-            }
-        }
-        set tabled $grids
-
-        # Split the intervals whose midpoints miss
-        set still_open {}
-        foreach check $checks {
-            set name [dict get $check name]
-            if {$name ni $open} {
-                continue
-            }
-            set grid [dict get $grids $name]
-            set found [misses $check $grid $values]
-            if {![llength $found]} {
-                continue
-            }
-            set worst [xd::char::worst_miss $found]
-            puts [format "xd: %s %s round %d: %d middles miss on a %s grid, worst by %.3f ps, %.2f times the allowed" \
-                $cell $name $round [llength $found] [grid_shape $check $grid] \
-                [expr {1e12 * [dict get $worst error]}] [dict get $worst excess]]
-            lassign [xd::char::split_intervals $found] related_intervals pin_intervals
-            if {[dict get $check kind] eq "pulse"} {
-                set related_intervals [lsort -integer -unique [concat $related_intervals [lmap miss $found {dict get $miss slew_interval}]]]
-                set pin_intervals {}
-            }
-            set added_related [expr {[dict get $grid added_related] + [llength $related_intervals]}]
-            set added_pin [expr {[dict get $grid added_pin] + [llength $pin_intervals]}]
-            if {$added_related > $added_points_limit || $added_pin > $added_points_limit || $round >= $refine_rounds - 1} {
-                set reason [format "misses a cell middle by %.3f ps (%.2f times the allowed 3 %% or 1.2 ps) at slews %g and %g ns on a %s grid" \
-                    [expr {1e12 * [dict get $worst error]}] [dict get $worst excess] [dict get $worst slew] [dict get $worst load] \
-                    [grid_shape $check $grid]]
-                dict set left_out $name $reason
-                puts "xd: $cell constraint $name left out: $reason"
-                continue
-            }
-            set related_middles [xd::char::midpoints [dict get $grid related]]
-            set pin_middles [xd::char::midpoints [dict get $grid pin]]
-            set related [dict get $grid related]
-            set pin [dict get $grid pin]
-            foreach i $related_intervals {
-                lappend related [lindex $related_middles $i]
-            }
-            foreach j $pin_intervals {
-                lappend pin [lindex $pin_middles $j]
-            }
-            if {[dict get $check kind] eq "pulse"} {
-                set pin $related
-            }
-            dict set grids $name [dict create related [lsort -real $related] pin [lsort -real $pin] \
-                added_related $added_related added_pin $added_pin]
-            lappend still_open $name
-        }
-        set open $still_open
     }
-    foreach name $open {
-        dict set left_out $name "still misses after $refine_rounds rounds"
+
+    # Leave out each table that misses a middle
+    set left_out {}
+    foreach check $checks {
+        set name [dict get $check name]
+        set grid [dict get $grids $name]
+        set found [misses $check $grid $values]
+        if {![llength $found]} {
+            continue
+        }
+        set worst [xd::char::worst_miss $found]
+        set reason [format "misses a cell middle by %.3f ps (%.2f times the allowed 3 %% or 1.2 ps) at slews %g and %g ns on a %s grid" \
+            [expr {1e12 * [dict get $worst error]}] [dict get $worst excess] [dict get $worst slew] [dict get $worst load] \
+            [grid_shape $check $grid]]
+        dict set left_out $name $reason
+        puts "xd: $cell constraint $name left out ([llength $found] middles miss): $reason"
     }
 
     # Take the largest value over the states
@@ -960,19 +903,12 @@ proc xd::constraint::largest {values} {
     if {![llength $values]} {
         error "no value to pick the largest from"
     }
-    set best [lindex $values 0]
-    foreach value [lrange $values 1 end] {
+    foreach value $values {
         if {![string is double -strict $value]} {
             error "\"$value\" is not a number"
         }
-        if {$value > $best} {
-            set best $value
-        }
     }
-    if {![string is double -strict $best]} {
-        error "\"$best\" is not a number"
-    }
-    return $best
+    return [tcl::mathfunc::max {*}$values]
 }
 
 # Build the timing groups of one input pin

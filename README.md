@@ -96,7 +96,7 @@ An output "ends at" a state when it is within 10 % of the supply from that rail 
 
 The tables are indexed by clock slew (`related_pin_transition`) and the constrained pin's slew (`constrained_pin_transition`) at the kit's constraint index positions, and a pulse-width table by the pulsed pin's slew. Every entry is the largest value over the pin's sensitising states: the scan select of sdfxtp_1 is searched storing either level. The watched output carries its smallest load index. A search steps at a tenth of the expected clock-to-output delay, and once per cell the first search is repeated at a quarter step and must agree within 2.5 % or 1 ps.
 
-The grid is the kit's constraint index positions, and the geometric middle of every grid cell (of every interval, for a pulse width) is searched too. A table whose bilinear lookup misses a searched middle by more than 3 % or 1.2 ps, whichever is larger, is left out with its timing group and stands on the pending list as `xd:arc:CELL/TABLE/CORNER` (for example `xd:arc:sg13g2_dfrbp_1/D-setup_rising-rise/slow_1p08V_125C`) with its measured miss. The rule is three fifths of the gate below rather than the arcs' 2 % or 0.8 ps, because a search's value moves by a picosecond or two with its step and resolution: near the 1.1 limit the delay grows slowly with the offset. The code can split the intervals that miss and search again, but the grid is not refined today, because the rounds that it would take do not fit the CI budget (see the design review).
+The grid is the kit's constraint index positions, and the geometric middle of every grid cell (of every interval, for a pulse width) is searched too. A table whose bilinear lookup misses a searched middle by more than 3 % or 1.2 ps, whichever is larger, is left out with its timing group and stands on the pending list as `xd:arc:CELL/TABLE/CORNER` (for example `xd:arc:sg13g2_dfrbp_1/D-setup_rising-rise/slow_1p08V_125C`) with its measured miss. The rule is three fifths of the gate below rather than the arcs' 2 % or 0.8 ps, because a search's value moves by a picosecond or two with its step and resolution: near the 1.1 limit the delay grows slowly with the offset. The grid is not refined, because the rounds that refinement would take do not fit the CI budget (see the design review).
 
 A middle is searched in a narrow bracket around the grid table's value (half that table's spread on each side, at least 20 ps), after a reference run at the relaxed end of the full bracket that gives the relaxed delay. Where the narrow bracket misses the crossing, the point is searched again in the full bracket.
 
