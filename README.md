@@ -80,7 +80,7 @@ Every input of the cell has its own source and every output its own load, and ea
 
 The flip-flops (sky130_fd_sc_hd__sdfxtp_1 and __dfxtp_1, sg13g2_dfrbp_1) are written with an `ff` group whose `next_state`, `clocked_on` and `clear` come from the kit's function, and with `clock : true` on the clock pin. Their arcs are found from that group: the rising clock edge reaches every output (`rising_edge`, with a rising and a falling table), and a clear reaches Q as `clear` and Q_N as `preset`, as the kits write them.
 
-Each clock arc point first loads the opposite state with a fast clock edge, then sets the side inputs and makes the measured clock edge. The loaded output is given twice its expected delay plus transition at the fastest slew to settle, and the latches twice that at the smallest load. A clear arc point loads a 1 the same way and then asserts the clear. Its side states are the clock and data levels during the clear, and the slowest of them changes across the grid, so each swept state gets its own timing group with a `when` condition (for example `when : "!CLK&D"`) and a smooth table. Flip-flop decks set `trtol=1`, because their latch nodes switch much faster than a loaded output: with ngspice's default of 7, a sg13g2_dfrbp_1 clock-to-output delay at 0.3 pF moved 1.03 % at a quarter step, and with 1 it moved 0.002 %.
+Each clock arc point first loads the opposite state with a fast clock edge, then sets the side inputs and makes the measured clock edge. The loaded output is given twice its expected delay plus transition at the fastest slew to settle, and the latches twice that at the smallest load. A clear arc point loads a 1 the same way and then asserts the clear. Its side states are the clock and data levels during the clear, and the slowest of them changes across the grid, so each swept state gets its own timing group with a `when` condition (for example `when : "!CLK&D"`) and a smooth table. Flip-flop decks set `trtol=1`, because their latch nodes switch much faster than a loaded output: with ngspice's default of 7, a sg13g2_dfrbp_1 clock-to-output delay at 0.3 pF moved 1.03 % at a quarter step, and with 1 it moved 0.002 %, in the runs of 2026-12-20 that the design review's fifth table records.
 
 ### Constraints
 
