@@ -6,18 +6,23 @@ LIBERTY = $(CORNERS:%=build/liberty/xd_%.lib)
 SOURCES = $(wildcard tcl/*.tcl kits/*.tcl decks/*.sp) scripts/characterize.tcl
 CI_SAMPLE = tests/cases/ci_sample.tcl
 
-# The corners that the CI sample names
+# The corners that CI maps and checks, and every corner that the CI sample names
 CI_CORNERS = sky130_tt_025C_1v80 sg13g2_slow_1p08V_125C
+CI_SAMPLED = sky130_tt_025C_1v80 sg13g2_slow_1p08V_125C sky130_ss_n40C_1v28
+
+# The lowest-supply corners that the playback sample runs at
+PLAYBACK_CORNERS = sky130_ss_n40C_1v28 sg13g2_slow_1p08V_125C
 
 # Empty for the whole kit, or a sample list
 SAMPLE ?=
 
-.PHONY: all characterize check unit map constraints signoff pending liberty clean FORCE
+.PHONY: all characterize check unit map constraints signoff pending playback study liberty clean FORCE
 .PRECIOUS: build/liberty/xd_%.scope
 
 all:
 	$(MAKE) -j3 characterize
 	$(TCLSH) scripts/summary.tcl $(CORNERS)
+	$(MAKE) study
 
 characterize: $(LIBERTY)
 
@@ -31,8 +36,8 @@ build/liberty/xd_%.lib: $(SOURCES) build/liberty/xd_%.scope $(SAMPLE)
 
 # Characterise the corners side by side, since each waits on its own rounds
 check: unit
-	$(MAKE) -j2 $(CI_CORNERS:%=build/liberty/xd_%.lib) SAMPLE=$(CI_SAMPLE)
-	$(MAKE) map constraints signoff pending SAMPLE=$(CI_SAMPLE) CORNERS="$(CI_CORNERS)"
+	$(MAKE) -j2 $(CI_SAMPLED:%=build/liberty/xd_%.lib) SAMPLE=$(CI_SAMPLE)
+	$(MAKE) map constraints signoff playback pending SAMPLE=$(CI_SAMPLE) CORNERS="$(CI_CORNERS)"
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -48,6 +53,14 @@ constraints: characterize
 signoff: characterize
 	signoff run signoff/sky130.toml
 	signoff run signoff/sg13g2.toml
+
+# Fit and play back the CI sample arcs inside sta
+playback: $(PLAYBACK_CORNERS:%=build/liberty/xd_%.lib)
+	sta -no_splash -exit scripts/playback_sample.tcl
+
+# Fit and play back every delay arc of the study cells
+study: characterize
+	$(TCLSH) scripts/study_cells.tcl
 
 pending: characterize
 	$(TCLSH) scripts/check_pending.tcl signoff/pending $(CORNERS)

@@ -488,6 +488,9 @@ proc xd::char::run_jobs {jobs} {
     if {[info exists ::env(XD_RUN_FOLDER)]} {
         lappend options -folder $::env(XD_RUN_FOLDER)
     }
+    if {[info exists ::env(XD_CACHE)] && $::env(XD_CACHE) ne ""} {
+        lappend options -cache $::env(XD_CACHE)
+    }
     variable cpu
     set results [xd::deck::run $jobs {*}$options]
     set points {}
@@ -1406,7 +1409,8 @@ proc xd::characterize {args} {
                 points [dict get $result points] grid [dict get $result grid] \
                 arcs [expr {$arcs - [dict size [dict get $result left_out]]}] \
                 tables [expr {2 * [dict size [dict get $result tables]]}] \
-                left_out_arcs [dict get $result left_out]]
+                left_out_arcs [dict get $result left_out] \
+                swept [xd::char::swept [dict get $result edges]]]
             if {[dict exists $result constraints]} {
                 dict set summary $cell constraint_tables [dict size [dict get $result constraints tables]]
                 dict set summary $cell constraint_runs [dict get $result constraints runs]
@@ -1443,6 +1447,21 @@ proc xd::characterize {args} {
         puts "xd: no cell passed at $kit $corner; $out is not written"
     }
     return $summary
+}
+
+# List the swept states of every combinational arc edge
+# The playback of the cell study runs the same states.
+proc xd::char::swept {edges} {
+    set result {}
+    foreach edge $edges {
+        if {[clocked $edge]} {
+            continue
+        }
+        set states [lmap index [dict get $edge chosen] {lindex [dict get $edge states] $index}]
+        lappend result [dict create related [dict get $edge related] output [dict get $edge output] \
+            sense [dict get $edge sense] output_edge [dict get $edge output_edge] states $states]
+    }
+    return $result
 }
 
 # Read the cells a sample characterises at one corner

@@ -371,14 +371,14 @@ test characterize-13.4 {the CI sample names the corners that make check characte
     set file [file join $::xd_repo tests cases ci_sample.tcl]
     set sample [eval [xd::read_text $file sample]]
     set makefile [xd::read_text [file join $::xd_repo Makefile] Makefile]
-    regexp -line {^CI_CORNERS = (.*)$} $makefile -> corners
+    regexp -line {^CI_SAMPLED = (.*)$} $makefile -> corners
     set result [list [expr {[lsort [dict keys $sample]] eq [lsort $corners]}]]
     foreach name [dict keys $sample] {
         regexp {^([a-z0-9]+)_} $name -> kit
         lappend result [llength [xd::char::sample_cells $file $name [dict get [xd::kit::descriptor $kit] cells]]]
     }
     set result
-} -result {1 8 7}
+} -result {1 8 7 1}
 
 test characterize-14.1 {an arc with two swept states becomes one arc per state, each with both edges and a when} -body {
     set states {{A 0 B 1} {A 1 B 0}}

@@ -2,7 +2,7 @@
 
 excess-delay tells you how much timing accuracy you give up when you trust cheap cell and wire delay models at the lowest-supply corner of sky130_fd_sc_hd and sg13g2_stdcell. It is a plain Tcl package, `xd`, that you load into OpenSTA (`sta`). Every reference figure comes from the project's own ngspice 45 runs on the kits' transistor netlists, and the package writes its own Liberty from those runs.
 
-The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every cell of the fixed set and of the mapping cells at every locked corner, flip-flops with their setup, hold, recovery, removal and pulse-width tables included, with a Yosys mapping check on each written Liberty and a gate on the constraint tables. The parts not built yet, among them the wire and path studies, stand in `signoff/pending`.
+The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every cell of the fixed set and of the mapping cells at every locked corner, flip-flops with their setup, hold, recovery, removal and pulse-width tables included, with a Yosys mapping check on each written Liberty and a gate on the constraint tables. It also holds the linear cell fit, `xd::cell_fit`, with its ngspice playback and the cell-model study. The parts not built yet, among them the wire and path studies, stand in `signoff/pending`.
 
 ## Set-up
 
@@ -23,13 +23,14 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 
 | command | what it does |
 |---|---|
-| `make` | characterises every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C), writes `build/liberty/xd_KIT_CORNER.lib` and prints what was measured |
-| `make check` | runs every unit test and the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, searches the signed-off constraint tables again off the grid, runs both `signoff run`s whole, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
+| `make` | characterises every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C), writes `build/liberty/xd_KIT_CORNER.lib`, prints what was measured, then runs the cell-model study and writes `reports/cell_models.md` |
+| `make check` | runs every unit test and the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, searches the signed-off constraint tables again off the grid, runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
+| `make study` | fits and plays back every delay arc of the cell-model study (see Cell models) |
 | `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed |
 
 `.ci/run` calls `make check`. The three corners are characterised side by side, and each one starts as many ngspice processes as the machine has cores. Set `XD_WORKERS` to change that count.
 
-The whole characterisation does not fit the 60 minutes that CI may take on two cores, so `make check` characterises the sample that `tests/cases/ci_sample.tcl` names: every cell at the two signed-off corners. sky130 ss_n40C_1v28, which stands outside the sign-off, is characterised by `make` alone, and `make check` maps and checks the two signed-off corners only. The sample list can also name a subset of a corner's cells; a corner that was last built from a sample is built again by `make`. The budget report gives the times.
+The whole characterisation does not fit the 60 minutes that CI may take on two cores, so `make check` characterises the sample that `tests/cases/ci_sample.tcl` names: every cell at the two signed-off corners, and at sky130 ss_n40C_1v28, which stands outside the sign-off, only sky130_fd_sc_hd__a2111oi_1, whose arc the playback sample runs there. `make` characterises every cell at that corner, and `make check` maps and checks the two signed-off corners only. The sample list can also name a subset of a corner's cells; a corner that was last built from a sample is built again by `make`. The budget report gives the times.
 
 The sign-off compares the committed Liberty in `liberty/` with the one just built (its `[[rebuilt]]` check), so after a change that moves a table you run `make check`, then `make liberty`, and commit both.
 
@@ -47,6 +48,13 @@ xd::characterize -cells sky130_fd_sc_hd__buf_8
 `xd::load_kit` scans the kit's shipped Liberty files (the `_ccsnoise` ones are skipped), takes the one whose `operating_conditions` carry the lowest supply, reads its thresholds, slew derate and units with the project's own reader, and reads it into `sta`. You can also name a corner, such as `-corner tt_025C_1v80`. An unknown kit, an unknown corner, two files tied at the lowest supply, a header without a threshold and unbalanced braces are errors, and nothing is set or read when one occurs.
 
 `xd::characterize` runs ngspice over the cells at the loaded corner and writes the project's Liberty. It also works in plain `tclsh`, where no library is read into `sta`.
+
+```tcl
+xd::cell_fit sky130_fd_sc_hd__a2111oi_1 -arc {D1 Y rise} -home_slew 2
+xd::cell_fit sky130_fd_sc_hd__a2111oi_1 -arc {D1 Y rise} -home_slew 2 -playback
+```
+
+`xd::cell_fit` fits the linear cell models to one arc of the loaded corner's shipped table and prints their error, and with `-playback` it runs the arc in ngspice as well (see Cell models).
 
 ## Measurement
 
@@ -106,9 +114,51 @@ A middle is searched in a narrow bracket around the grid table's value (half tha
 
 `scripts/gate_map.tcl` maps `designs/map_sky130.v` and `designs/map_sg13g2.v` (an adder bit, parity, reductions, a multiplexer and a few registers) with each written Liberty: `synth`, `dfflibmap` and `abc -liberty`, with sky130_fd_sc_hd__fa_1 as `-dont_use` because ABC warns about a multi-output cell. The sky130 registers have no reset and must map to sky130_fd_sc_hd__dfxtp_1, and the sg13g2 registers clear on `reset_n` and must map to sg13g2_dfrbp_1. A run fails when Yosys exits non-zero, prints a warning of its own (lines that it echoes from ABC behind `ABC:` are not its own), leaves an internal cell unmapped, uses a cell that the Liberty does not hold, or maps no register to the kit's flip-flop.
 
+## Cell models
+
+`xd::cell_fit CELL -arc {PIN OUTPUT rise|fall ?SENSE?} -home_slew N ?-loads {I J}? ?-slope_row M? ?-playback?` fits the two cheap models of the statement of work to the `cell_rise` or `cell_fall` table of one arc of the loaded corner's shipped Liberty:
+
+| model | delay |
+|---|---|
+| linear | D(C) = D0 + k (C - C0), through loads I and J of the home slew row N |
+| linear with slope term | D(S, C) = D0 + k (C - C0) + s (S - S0), where s comes from row N and row M at load C0 |
+
+N, I, J and M are 0-based index positions. The loads default to the first and last of the row, and the slope row to N+1 (N-1 when N is the last row). The table is read with the project's Liberty reader from the arc's unconditional timing group, and its slew and load axes are taken from the template's `variable_1` and `variable_2`, never from their order. Where a pin has two unconditional groups to one output, as sky130_fd_sc_hd__mux2i_2 S to Y has, you give the sense as a fourth word, for example `{S Y rise negative_unate}`.
+
+The command prints D0 in ps, k in ps/fF and s, and then, per slew row, the worst and median error of each variant against bilinear lookup of the shipped table at every grid load and at the geometric midpoint of every pair of adjacent loads. An error is the model minus the reference. The worst is the signed error of largest magnitude, picked in % and in ps apart, and the median is taken of the magnitudes. The rows that a variant saw are marked, and its summary covers only the rows it never saw. The same figures are returned as a dict. No kit loaded, an unknown cell, a pin or output without the arc, an edge word other than rise or fall, an index past the last one (the last one itself works), two equal loads and a table with a single load point are errors, and nothing is printed when one occurs.
+
+### Playback
+
+OpenSTA ignores the slope terms of a `generic_cmos` Liberty and propagates a zero slew, and Yosys reads no delays, so no tool times these models. With `-playback` the command runs the arc in ngspice instead, through the characterisation's deck template (`decks/arc.sp`), runner and cache, at the load midpoints of every slew row of the shipped table. Each point runs every side state that the characterisation swept for that arc edge, as the summary beside the written Liberty records them, and takes the slowest, just as a table entry does. A kit's `non_unate` group is played back in the states of both senses. Per variant and row, the command prints the worst error against ngspice of four models:
+
+| column | model |
+|---|---|
+| shipped fit | the fit of the shipped table, which is what you give up by trusting it at this corner |
+| own fit | the same fit through the project's own ngspice points at the same slews and loads |
+| shipped table | bilinear lookup of the shipped table |
+| own table | bilinear lookup of the project's Liberty, `build/liberty/xd_KIT_CORNER.lib` |
+
+A run that fails is run once more with a five times longer window, as in the characterisation. A point whose run still fails is listed with its cause and gets no figure. On sky130 one arc's playback is one ngspice process. The corner must have been characterised first (`make`), and the command says so when the project's Liberty of the corner stands outside the sign-off.
+
+`make check` plays back sky130_fd_sc_hd__a2111oi_1 `{D1 Y rise}` at ss_n40C_1v28 and sg13g2_a221oi_1 `{A1 Y fall}` at slow_1p08V_125C inside `sta`, prints their tables, and fails on an error or a failed point.
+
+### Cell-model study
+
+`make` runs `scripts/study_cells.tcl`, which fits and plays back every delay arc of the fixed combinational cells and both buf_8 cells (38 arcs on sky130, 30 on sg13g2) at sky130 ss_n40C_1v28 and tt_025C_1v80 and at sg13g2 slow_1p08V_125C, with home slew index 2. It writes `reports/cell_models.md`: per kit, corner and model the median and worst error, a histogram of the errors in 5 % bins and the five worst arcs. These errors are findings and are not gated.
+
+The median error magnitudes against ngspice below come from the run that `reports/cell_models.md` names. The fits count the rows they never saw, and the tables every row.
+
+| kit | corner | linear fit of the shipped table | with slope term | linear fit of the own points | with slope term | shipped table | own table |
+|---|---|---|---|---|---|---|---|
+| sky130 | ss_n40C_1v28 | 56.6 % | 51.3 % | 23.3 % | 3.8 % | 50.0 % | 0.1 % |
+| sky130 | tt_025C_1v80 | 26.0 % | 26.0 % | 22.4 % | 6.2 % | 24.4 % | 0.1 % |
+| sg13g2 | slow_1p08V_125C | 18.4 % | 6.3 % | 17.6 % | 3.9 % | 2.7 % | 0.0 % |
+
+Without the slope term the linear fits miss ngspice by 18 % to 57 % at a median point. Fitted to the project's own points with the slope term, the model comes within 3.8 % to 6.2 % at a median point, but its worst errors pass 80 % at every corner. A fit of the shipped table carries the table's own gap to ngspice, which at sky130 ss_n40C_1v28 is 50 % at a median point. The project's Liberty of that corner stands outside the sign-off, as the report says beside its figures.
+
 ## Results
 
-Three reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Budget gives the time of the characterisation and of the whole CI run on two cores. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
+Four reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Budget gives the time of the characterisation, of the cell study and of the whole CI run on two cores. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
 
 | kit | corner | cells | arcs | delay and transition tables | constraint tables written | median error against the kit tables | in the sign-off |
 |---|---|---|---|---|---|---|---|
