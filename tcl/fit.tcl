@@ -8,9 +8,6 @@ namespace eval xd::fit {
     # position, because the written Liberty rounds its index to six digits.
     variable snap 1e-5
 
-    # Where the project's own Liberty and summary of a corner are found
-    variable own_folder ""
-
     # Cells already read, keyed by file, modification time and cell
     variable read_cache [dict create]
 }
@@ -376,10 +373,9 @@ proc xd::fit::against_table {fit table} {
     return [dict create rows $rows summary $summary]
 }
 
-# Read the project's own summary of a corner
+# Name the project's own Liberty and summary of a corner
 proc xd::fit::own_files {facts} {
-    variable own_folder
-    set folder [expr {$own_folder eq "" ? [file join $xd::home build liberty] : $own_folder}]
+    set folder [file join $xd::home build liberty]
     set name xd_[dict get $facts kit]_[dict get $facts corner]
     return [list [file join $folder $name.lib] [file join $folder $name.summary]]
 }
@@ -726,7 +722,6 @@ proc xd::fit::prepare {cell arc home args} {
 
 # Plan the playback of a prepared arc
 proc xd::fit::prepare_playback {prepared} {
-    variable senses
     set facts [dict get $prepared facts]
     lassign [dict get $prepared arc] pin output edge sense
     set cell [dict get $prepared cell]

@@ -380,6 +380,14 @@ test characterize-13.4 {the CI sample names the corners that make check characte
     set result
 } -result {1 8 7 1}
 
+test characterize-13.5 {the summary records the swept states of each combinational arc edge, and no clocked one} -body {
+    set edges [list \
+        [dict create related A output Y sense negative_unate type combinational output_edge rise chosen {0 2} states {{B 0} {B 1} {B 2}}] \
+        [dict create related A output Y sense negative_unate type combinational output_edge fall chosen {1} states {{B 0} {B 1}}] \
+        [dict create related CLK output Q sense non_unate type rising_edge output_edge rise chosen {0} states {{D 1}}]]
+    lmap entry [xd::char::swept $edges] {list [dict get $entry output_edge] [dict get $entry states]}
+} -result {{rise {{B 0} {B 2}}} {fall {{B 1}}}}
+
 test characterize-14.1 {an arc with two swept states becomes one arc per state, each with both edges and a when} -body {
     set states {{A 0 B 1} {A 1 B 0}}
     set arc [dict create related CIN output COUT sense positive_unate type combinational states $states]

@@ -28,7 +28,7 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 | `make study` | fits and plays back every delay arc of the cell-model study (see Cell models) |
 | `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed |
 
-`.ci/run` calls `make check`. The three corners are characterised side by side, and each one starts as many ngspice processes as the machine has cores. Set `XD_WORKERS` to change that count.
+`.ci/run` calls `make check`. The three corners are characterised side by side, and each one starts as many ngspice processes as the machine has cores. Set `XD_WORKERS` to change that count, and `XD_CACHE` to keep the result cache in another folder than `build/cache` (an empty one makes every run afresh).
 
 The whole characterisation does not fit the 60 minutes that CI may take on two cores, so `make check` characterises the sample that `tests/cases/ci_sample.tcl` names: every cell at the two signed-off corners, and at sky130 ss_n40C_1v28, which stands outside the sign-off, only sky130_fd_sc_hd__a2111oi_1, whose arc the playback sample runs there. `make` characterises every cell at that corner, and `make check` maps and checks the two signed-off corners only. The sample list can also name a subset of a corner's cells; a corner that was last built from a sample is built again by `make`. The budget report gives the times.
 
