@@ -10,6 +10,9 @@ namespace eval xd::fit {
 
     # Cells already read, keyed by file, modification time and cell
     variable read_cache [dict create]
+
+    # Cell facts for the decks, keyed by kit, corner and cell
+    variable info_cache [dict create]
 }
 
 # Read one cell with its library's templates
@@ -197,23 +200,24 @@ proc xd::fit::snapped {index x} {
     return $x
 }
 
-# Look up the largest value of several tables
-proc xd::fit::largest {tables slew load} {
+# Look up several tables at one point
+proc xd::fit::lookups {tables slew load} {
     if {![llength $tables]} {
         error "no table to look up"
     }
-    set values [lmap table $tables {
+    return [lmap table $tables {
         xd::table::lookup $table [snapped [dict get $table index_1] $slew] [snapped [dict get $table index_2] $load]
     }]
-    return [tcl::mathfunc::max {*}$values]
+}
+
+# Look up the largest value of several tables
+proc xd::fit::largest {tables slew load} {
+    return [tcl::mathfunc::max {*}[lookups $tables $slew $load]]
 }
 
 # Look up the smallest value of several tables
 proc xd::fit::smallest {tables slew load} {
-    set values [lmap table $tables {
-        xd::table::lookup $table [snapped [dict get $table index_1] $slew] [snapped [dict get $table index_2] $load]
-    }]
-    return [tcl::mathfunc::min {*}$values]
+    return [tcl::mathfunc::min {*}[lookups $tables $slew $load]]
 }
 
 # Fit a line through three points
@@ -488,7 +492,14 @@ proc xd::fit::playback_jobs {facts info edges scout points name {stretch 1.0} {o
 
 # Plan the playback of one arc
 proc xd::fit::playback_plan {facts cell pin output edge sense own states points} {
-    set info [xd::char::cell_info $facts $cell]
+    variable info_cache
+
+    # Read each cell's facts once, since every arc of the cell needs them
+    set key [list [dict get $facts kit] [dict get $facts corner] $cell]
+    if {![dict exists $info_cache $key]} {
+        dict set info_cache $key [xd::char::cell_info $facts $cell]
+    }
+    set info [dict get $info_cache $key]
     set edges [playback_edges $cell $pin $output $edge $states]
     set scout [window_tables $facts $own $edges]
     set name "playback-$pin-$output-[string map {_unate ""} $sense]-$edge"

@@ -220,6 +220,10 @@ test fit-5.3 {the largest and smallest of two tables, off the grid and in the la
         [format %.4f [xd::fit::largest [list $two $one] 3 30]] [format %.4f [xd::fit::smallest [list $two $one] 3 30]]
 } -result {6.75 4.4444 6.7500 4.4444}
 
+test fit-5.3a {no table to look up fails for the largest and the smallest} -body {
+    list [catch {xd::fit::largest {} 1 1} one] $one [catch {xd::fit::smallest {} 1 1} two] $two
+} -result {1 {no table to look up} 1 {no table to look up}}
+
 test fit-5.4 {a point that rounding moved takes the index position} -body {
     list [xd::fit::snapped {0.0707107 0.2} 0.070710678] [xd::fit::snapped {0.0707107 0.2} 0.0708]
 } -result {0.0707107 0.0708}
