@@ -1,4 +1,6 @@
 # sg13g2 kit descriptor
+# Tree sinks take their pin capacitances from the committed Liberty of
+# sink_corner, because a corner outside the sign-off has none.
 dict create \
     name sg13g2 \
     signoff_kit ihp-sg13g2 \
@@ -14,6 +16,9 @@ dict create \
     power_pins {VDD} \
     ground_pins {VSS} \
     pg_pins {VDD primary_power VSS primary_ground} \
+    driver sg13g2_buf_8 \
+    routing {ihp-sg13g2 Metal2} \
+    sink_corner slow_1p08V_125C \
     corners {
         slow_1p08V_125C {section mos_ss}
     } \

@@ -1,4 +1,6 @@
 # sky130 kit descriptor
+# Tree sinks take their pin capacitances from the committed Liberty of
+# sink_corner, because a corner outside the sign-off has none.
 dict create \
     name sky130 \
     signoff_kit sky130hd \
@@ -14,6 +16,9 @@ dict create \
     power_pins {VPWR VPB} \
     ground_pins {VGND VNB} \
     pg_pins {VPWR primary_power VGND primary_ground VPB nwell VNB pwell} \
+    driver sky130_fd_sc_hd__buf_8 \
+    routing {sky130hd met1} \
+    sink_corner tt_025C_1v80 \
     corners {
         ss_n40C_1v28 {section ss}
         tt_025C_1v80 {section tt}

@@ -27,16 +27,22 @@ proc meets_ln2 {delay resistance capacitance} {
 proc section_job {id resistance capacitance {output_fraction 0.5}} {
     set vdd 1.0
     set tau [expr {$resistance * $capacitance}]
+    set net [xd::spef::ladder 1 $resistance $capacitance]
+    set input [format %.6g [expr {0.5 * $vdd}]]
+    set output [format %.6g [expr {$output_fraction * $vdd}]]
+    set measures [join [list \
+        "let delay = -1e99" \
+        "meas tran delay trig v(n0) val=$input rise=1 targ v(n1) val=$output rise=1" \
+        "echo XD $id delay \$&delay"] \n]
     set map [list \
-        point $id \
-        r $resistance \
-        c $capacitance \
+        net "section $id" \
+        network [xd::spef::spice_network $net] \
         vdd $vdd \
+        probes "v(n0) v(n1)" \
         ramp [format %.6g [expr {$tau / 1000}]] \
         step [format %.6g [expr {$tau / 2000}]] \
         stop [format %.6g [expr {5 * $tau}]] \
-        input_level [format %.6g [expr {0.5 * $vdd}]] \
-        output_level [format %.6g [expr {$output_fraction * $vdd}]]]
+        measures $measures]
     return [dict create id $id text [xd::deck::fill $::template $map] label "rc_net $id"]
 }
 

@@ -1,0 +1,59 @@
+# Moment engine benchmark
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] tcl]
+package require xd
+
+set folder [file join $xd::home build nets bench]
+
+# Find the smallest sink count whose tree reaches a node count
+proc tree_of {target folder} {
+    set low 1
+    set high $xd::spef::sink_limit
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        set net [xd::spef::find_net [xd::net tree -seed 1 -sinks $middle -kit sg13g2 -dir $folder]]
+        if {[llength [dict get $net nodes]] >= $target} {
+            set high $middle
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+    return [xd::spef::find_net [xd::net tree -seed 1 -sinks $low -kit sg13g2 -dir $folder]]
+}
+
+# Time the recursion on one net
+proc time_net {class net} {
+    set nodes [llength [dict get $net nodes]]
+    set repeats [expr {max(5, 200000 / $nodes)}]
+    set microseconds [lindex [time {xd::moments::compute $net} $repeats] 0]
+    puts [format "bench: %s of %d nodes: %.3f ms per call over %d calls" $class $nodes \
+        [expr {$microseconds / 1000.0}] $repeats]
+    return [list $class $nodes $microseconds]
+}
+
+# Time trees and ladders of about 10^2, 10^3 and 10^4 nodes
+# A ladder visits its nodes in memory order and a tree does not, which
+# shows how much of any rise in the time per node is the memory cache.
+set rows {}
+foreach target {100 1000 10000} {
+    lappend rows [time_net tree [tree_of $target $folder]]
+}
+foreach target {100 1000 10000} {
+    set ladder [xd::spef::ladder [expr {$target - 1}] 1000.0 1e-12]
+    dict set ladder name ladder
+    lappend rows [time_net ladder $ladder]
+}
+
+# Print the table with the ratios
+puts [format "\n%-8s %-8s %12s %12s %12s %12s" net nodes "ms per call" "us per node" "node ratio" "time ratio"]
+set previous {}
+foreach row $rows {
+    lassign $row class nodes microseconds
+    set ratios {- -}
+    if {[llength $previous] && [lindex $previous 0] eq $class} {
+        set ratios [list [format %.2f [expr {double($nodes) / [lindex $previous 1]}]] \
+            [format %.2f [expr {$microseconds / [lindex $previous 2]}]]]
+    }
+    puts [format "%-8s %-8d %12.3f %12.3f %12s %12s" $class $nodes [expr {$microseconds / 1000.0}] \
+        [expr {$microseconds / $nodes}] {*}$ratios]
+    set previous $row
+}
