@@ -2,7 +2,7 @@ Design review
 =============
 
 excess-delay characterises cells and wires in ngspice and compares cheap delay models with those runs, so most faults of its plan show up as a wrong figure at one node, arc or corner.
-The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, and the fifth those that the flip-flops forced.
+The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, the fifth those that the flip-flops forced, and the sixth those that the nets forced.
 Each row gives the failing case, its severity, the fix or rule adopted and the test or run that covers it, or the part that brings that test where the part is not built yet.
 
 .. list-table:: Findings of the first review
@@ -43,7 +43,7 @@ Each row gives the failing case, its severity, the fix or rule adopted and the t
      - high
      - The recommended model was chosen from the training nets in the same run that gated it. A planted fault (slew dilution dropped, 38.27 ps against 50.00 ps) only moved the recommendation to another model, and the gate still passed.
      - The recommended model is a committed choice stored with the run that made it, and the gate checks that model. Each fault also has a direct test (the architecture, sections Wire models and Verification).
-     - Comes with the wire study and the four faults, each fault added with the part it tests. The direct tests are the ladder closed forms, the ratio delay at the slow-input ladder node within 1 %, and OpenSTA's total net capacitance against the tree's own sum.
+     - The subtree-capacitance and fF-as-pF faults are ``[[fault]]`` entries of ``signoff/sky130.toml``, caught by the ladder closed forms (tests/moments.test, moments-2.1) and by OpenSTA's total net capacitance against the net's own sum (tests/spef.test, spef-6.1). The committed model with its gate, and the two ratio faults with their direct test (the ratio delay at the slow-input ladder node within 1 %), come with the wire models and the wire study.
    * - R7
      - medium
      - The guard "mu3 not positive" never fires inside a tree. In a tree with 200 ohm from the root to s (20 fF) and 5 kohm on to f (200 fF), t0 is -9.55 ps at s and the gamma3 delay is -9.5 ps, while ngspice gives about 2.8 ps.
@@ -217,3 +217,30 @@ The figures of the fourth table come from characterisation runs of the working t
      - The budget report, with the times of the CI run.
 
 The figures of the fifth table come from characterisation runs of the working tree on 2026-12-20, made while the flip-flops were added.
+
+.. list-table:: Changes found while the nets were built
+   :header-rows: 1
+   :widths: 10 7 30 30 23
+
+   * - Case
+     - Severity
+     - Failing case
+     - Rule adopted
+     - Test or run that covers it
+   * - Inner node names
+     - high
+     - OpenSTA 3.1.0 reads an inner SPEF node only as ``net:number``. A node ``n0:j7`` gave warning 1654 ("not a pin or net:number") on every line that named it, and a file without ``*L_UNIT`` stopped with error 1670 at its first ``*D_NET``.
+     - Every node other than the root is a zero-load output port named after the node, or a receiver cell's pin, so that no inner node needs a number and OpenSTA can report any node. Every file carries ``*L_UNIT 1 HENRY``.
+     - The SPEF gate in ``make check`` (``scripts/gate_spef.tcl``), which fails on any line of ``sta`` it cannot classify.
+   * - Cell sinks
+     - medium
+     - With a receiver cell's input pin as a sink, ``report_net`` prints the pin and total capacitance as a range from the Liberty's ``rise_capacitance`` and ``fall_capacitance`` (0.30081 pF to 0.30128 pF for the sg13g2 tree of seed 7 with five cell sinks, whose own sum is 0.30104 pF), so no single total can be compared.
+     - Where the sinks are cell pins, the SPEF carries the wire capacitance alone and the range must hold the net's own sum, whose sink loads are the pins' ``capacitance``. Where they are ports, the SPEF carries the receiver capacitance and the total must equal the sum within 1e-6.
+     - tests/spef.test (spef-5.3, spef-5.4 and spef-6.1) and the SPEF gate.
+   * - Sink corner of sky130
+     - medium
+     - The sink pins come from the project's own Liberty, but the sky130 lowest-supply corner stands outside the sign-off and has no committed Liberty, and a Liberty in ``build/`` would make the committed trees depend on the last build.
+     - A kit descriptor names the corner whose committed Liberty gives the sink pins: tt_025C_1v80 for sky130 and slow_1p08V_125C for sg13g2.
+     - tests/spef.test (spef-3.1 and spef-3.4).
+
+The figures of the sixth table come from ``sta`` runs of the working tree on 2026-12-20, made while commit a4cc976 was written.

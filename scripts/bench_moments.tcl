@@ -21,23 +21,30 @@ proc tree_of {target folder} {
 }
 
 # Time the recursion on one net
+# Take the fastest of five batches, since other work on the machine only
+# ever slows a batch down.
 proc time_net {class net} {
     set nodes [llength [dict get $net nodes]]
     set repeats [expr {max(5, 200000 / $nodes)}]
-    set microseconds [lindex [time {xd::moments::compute $net} $repeats] 0]
-    puts [format "bench: %s of %d nodes: %.3f ms per call over %d calls" $class $nodes \
-        [expr {$microseconds / 1000.0}] $repeats]
+    set microseconds Inf
+    for {set batch 1} {$batch <= 5} {incr batch} {
+        set microseconds [expr {min($microseconds, [lindex [time {xd::moments::compute $net} $repeats] 0])}]
+    }
+    puts [format "bench: %s of %d nodes: %.3f ms per call, the fastest of 5 batches of %d calls" \
+        $class $nodes [expr {$microseconds / 1000.0}] $repeats]
     return [list $class $nodes $microseconds]
 }
 
 # Time trees and ladders of about 10^2, 10^3 and 10^4 nodes
-# A ladder visits its nodes in memory order and a tree does not, which
-# shows how much of any rise in the time per node is the memory cache.
+# The largest tree is the one of the most sinks the generator allows. A
+# ladder visits its nodes in memory order and a tree does not.
 set rows {}
-foreach target {100 1000 10000} {
+foreach target {100 1000} {
     lappend rows [time_net tree [tree_of $target $folder]]
 }
-foreach target {100 1000 10000} {
+lappend rows [time_net tree [xd::spef::find_net [xd::net tree -seed 1 -sinks $xd::spef::sink_limit \
+    -kit sg13g2 -dir $folder]]]
+foreach target [list 100 1000 $xd::spef::node_limit] {
     set ladder [xd::spef::ladder [expr {$target - 1}] 1000.0 1e-12]
     dict set ladder name ladder
     lappend rows [time_net ladder $ladder]

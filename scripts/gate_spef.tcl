@@ -24,6 +24,10 @@ foreach kit {sky130 sg13g2} {
     lappend nets [xd::spef::find_net [xd::net ladder -sections 4 -r 2k -c 40f -kit $kit -driver none \
         -name open4 -dir $kit_folder]]
 
+    # Write the deepest ladder the node limit allows
+    lappend nets [xd::spef::find_net [xd::net ladder -sections [expr {$xd::spef::node_limit - 1}] \
+        -r 2k -c 40f -kit $kit -name deepest -dir $kit_folder]]
+
     # Write the committed trees again and compare them
     foreach command $xd_net_cases {
         if {[dict get [lrange $command 2 end] -kit] ne $kit} {
@@ -45,7 +49,7 @@ foreach kit {sky130 sg13g2} {
     # Read them all into one child sta
     set pins [xd::spef::kit_pins [xd::kit::descriptor $kit]]
     puts "spef gate: reading [llength $nets] $kit nets into sta with [dict get $pins file]"
-    set result [xd::spef::sta_read [dict get $pins file] $nets $kit_folder]
+    set result [xd::spef::sta_read [list "read_liberty [list [dict get $pins file]]"] $nets $kit_folder]
     if {[dict get $result stopped] ne ""} {
         fail "$kit: [dict get $result stopped]"
     }
@@ -64,6 +68,50 @@ foreach kit {sky130 sg13g2} {
             fail "$kit: $problem"
         } else {
             puts [format "spef gate: %-24s read with no warning, %s pF in all" $name \
+                [join [lsort -unique [dict get $result nets $name total]] " to "]]
+        }
+    }
+}
+
+# Run the client's commands inside sta
+# The child loads the kit's lowest-supply corner, so its shipped Liberty is
+# the one library read, and writes the two nets of the statement of work.
+foreach kit {sky130 sg13g2} {
+    set inside [file join $folder inside_$kit]
+    set outside [file join $folder outside_$kit]
+    set commands [list "xd::net ladder -sections 4 -r 2k -c 40f" "xd::net tree -seed 7 -sinks 5"]
+    set nets {}
+    foreach command $commands {
+        set net [xd::spef::find_net [{*}$command -kit $kit -dir $outside]]
+        dict set net spef [file join $inside [file tail [dict get $net spef]]]
+        dict set net verilog [file join $inside [file tail [dict get $net verilog]]]
+        lappend nets $net
+    }
+    set prelude [list "lappend auto_path [list [file join $xd::home tcl]]" "package require xd" \
+        "xd::load_kit $kit -corner lowest_vdd"]
+    foreach command $commands {
+        lappend prelude "$command -dir [list $inside]"
+    }
+    puts "spef gate: running [join $commands { and }] inside sta after xd::load_kit $kit"
+    set result [xd::spef::sta_read $prelude $nets $inside]
+    if {[dict get $result stopped] ne ""} {
+        fail "$kit inside sta: [dict get $result stopped]"
+    }
+    foreach problem [dict get $result problems] {
+        fail "$kit inside sta: $problem"
+    }
+    foreach net $nets {
+        set name [dict get $net name]
+        foreach extension {spef v} {
+            set file [file join $inside $name.$extension]
+            if {[catch {xd::read_text $file "net file"} text]} {
+                fail $text
+            } elseif {$text ne [xd::read_text [file join $outside $name.$extension] "net file"]} {
+                fail "$file written inside sta differs from the one written in tclsh"
+            }
+        }
+        if {[dict exists $result nets $name done]} {
+            puts [format "spef gate: %-24s written and read inside sta with no warning, %s pF in all" $name \
                 [join [lsort -unique [dict get $result nets $name total]] " to "]]
         }
     }

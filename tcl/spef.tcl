@@ -1,8 +1,14 @@
 # RC nets and SPEF
 namespace eval xd::spef {
     # Size limits
-    variable node_limit 50000
-    variable sink_limit 5000
+    # OpenSTA 3.1.0 read a 10,000-node ladder in 3 s, a 20,000-node one in
+    # 9 s, and crashed in report_net on ladders of 25,000 nodes and more.
+    variable node_limit 10000
+    variable sink_limit 2500
+
+    # Ladder totals in ohm and F
+    variable resistance_range {1e-3 1e9}
+    variable capacitance_range {1e-18 1e-6}
 
     # Tree ranges, lengths in um
     variable trunk_segments {1 3}
@@ -22,6 +28,22 @@ namespace eval xd::spef {
     # SPICE scale suffixes
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 
+    # Words that OpenSTA's Verilog reader or SPEF takes as its own
+    variable reserved {
+        always and assign automatic begin buf bufif0 bufif1 case casex casez cell cmos config
+        deassign default defparam design disable edge else end endcase endconfig endfunction
+        endgenerate endmodule endprimitive endspecify endtable endtask event for force forever
+        fork function generate genvar highz0 highz1 if ifnone incdir include initial inout input
+        instance integer join large liblist library localparam macromodule medium module nand
+        negedge nmos nor noshowcancelled not notif0 notif1 or output parameter pmos posedge
+        primitive pull0 pull1 pulldown pullup pulsestyle_ondetect pulsestyle_onevent rcmos real
+        realtime reg release repeat rnmos rpmos rtran rtranif0 rtranif1 scalared showcancelled
+        signed small specify specparam strong0 strong1 supply0 supply1 table task time tran
+        tranif0 tranif1 tri tri0 tri1 triand trior trireg unsigned use uwire vectored wait wand
+        weak0 weak1 while wire wor xnor xor
+        n0 in driver
+    }
+
     # SPEF units of every written file
     variable spef_capacitance 1e-12
     variable spef_resistance 1.0
@@ -38,12 +60,23 @@ proc xd::spef::value {text option} {
     if {$suffix ne ""} {
         set scale [dict get $suffixes [string tolower $suffix]]
     }
-    if {[catch {expr {double($number) * $scale}} result] || $result != $result
-        || abs($result) > 1e300} {
+    # Scan the number, since expr reads a leading zero as octal
+    if {[scan $number %f mantissa] != 1 || [catch {expr {$mantissa * $scale}} result]
+        || $result != $result || abs($result) > 1e300} {
         error "$option: \"$text\" is not a finite value"
     }
     if {$result <= 0} {
         error "$option must be positive, not $text"
+    }
+    return $result
+}
+
+# Read a value within bounds
+proc xd::spef::bounded {text option range unit} {
+    set result [value $text $option]
+    lassign $range low high
+    if {$result < $low || $result > $high} {
+        error "$option must lie from [format %g $low] to [format %g $high] $unit, not $text"
     }
     return $result
 }
@@ -128,7 +161,9 @@ proc xd::spef::add_segment {net_name start length routing end_name inner_name} {
     set created {}
     set node $start
     for {set index 1} {$index <= $pieces} {incr index} {
+        # Take the list out of the dict, so that lset need not copy it
         set capacitances [dict get $net capacitance]
+        dict set net capacitance {}
         lset capacitances $node [expr {[lindex $capacitances $node] + $c / 2}]
         dict set net capacitance $capacitances
         if {$index == $pieces && $end_name ne ""} {
@@ -356,15 +391,25 @@ proc xd::spef::number {value} {
     return [format %.10g $value]
 }
 
+# Map each sink node to its position in the sink list
+proc xd::spef::sink_positions {net} {
+    set positions [dict create]
+    set position 0
+    foreach node [dict get $net sinks] {
+        dict set positions $node $position
+        incr position
+    }
+    return $positions
+}
+
 # Name the SPEF node of a net node
-proc xd::spef::node_name {net index} {
+proc xd::spef::node_name {net index positions} {
     set name [lindex [dict get $net nodes] $index]
     if {$index == 0 && [dict get $net driver] ne ""} {
         return driver:[lindex [dict get $net driver] 2]
     }
-    set position [lsearch -exact [dict get $net sinks] $index]
-    if {$position >= 0 && [dict get $net receivers_as] eq "cells"} {
-        return $name:[lindex [dict get $net receivers] $position 1]
+    if {[dict exists $positions $index] && [dict get $net receivers_as] eq "cells"} {
+        return $name:[lindex [dict get $net receivers] [dict get $positions $index] 1]
     }
     return $name
 }
@@ -377,6 +422,7 @@ proc xd::spef::spef_text {net} {
     variable spef_resistance
     set name [dict get $net name]
     set cells [expr {[dict get $net receivers_as] eq "cells"}]
+    set positions [sink_positions $net]
     set lines [list "// Written by [dict get $net command]" \
         "// excess-delay tcl/spef.tcl; every value comes from the generator" \
         {*SPEF "IEEE 1481-1998"} \
@@ -408,18 +454,17 @@ proc xd::spef::spef_text {net} {
     # List the connections
     lappend lines *CONN
     if {[dict get $net driver] ne ""} {
-        lappend lines "*I [node_name $net 0] O *D [lindex [dict get $net driver] 0]"
+        lappend lines "*I [node_name $net 0 $positions] O *D [lindex [dict get $net driver] 0]"
     } else {
         lappend lines "*P n0 I"
     }
     set count [llength [dict get $net nodes]]
     for {set index 1} {$index < $count} {incr index} {
-        set position [lsearch -exact [dict get $net sinks] $index]
-        if {$cells && $position >= 0} {
-            set cell [lindex [dict get $net receivers] $position 0]
-            lappend lines "*I [node_name $net $index] I *D $cell"
+        if {$cells && [dict exists $positions $index]} {
+            set cell [lindex [dict get $net receivers] [dict get $positions $index] 0]
+            lappend lines "*I [node_name $net $index $positions] I *D $cell"
         } else {
-            lappend lines "*P [node_name $net $index] O"
+            lappend lines "*P [node_name $net $index $positions] O"
         }
     }
 
@@ -429,7 +474,7 @@ proc xd::spef::spef_text {net} {
     for {set index 0} {$index < $count} {incr index} {
         set value [lindex $written $index]
         if {$value > 0} {
-            lappend lines "[incr entry] [node_name $net $index] [number [expr {$value / $spef_capacitance}]]"
+            lappend lines "[incr entry] [node_name $net $index $positions] [number [expr {$value / $spef_capacitance}]]"
         }
     }
     lappend lines *RES
@@ -437,7 +482,7 @@ proc xd::spef::spef_text {net} {
     for {set index 1} {$index < $count} {incr index} {
         set parent [lindex [dict get $net parent] $index]
         set value [expr {[lindex [dict get $net resistance] $index] / $spef_resistance}]
-        lappend lines "[incr entry] [node_name $net $parent] [node_name $net $index] [number $value]"
+        lappend lines "[incr entry] [node_name $net $parent $positions] [node_name $net $index $positions] [number $value]"
     }
     lappend lines *END ""
     return [join $lines \n]
@@ -466,7 +511,7 @@ proc xd::spef::spice_network {net} {
 proc xd::spef::verilog_text {net} {
     set name [dict get $net name]
     set cells [expr {[dict get $net receivers_as] eq "cells"}]
-    set sinks [dict get $net sinks]
+    set positions [sink_positions $net]
     set ports {}
     set inputs {}
     set outputs {}
@@ -483,9 +528,8 @@ proc xd::spef::verilog_text {net} {
     set count [llength [dict get $net nodes]]
     for {set index 1} {$index < $count} {incr index} {
         set node [lindex [dict get $net nodes] $index]
-        set position [lsearch -exact $sinks $index]
-        if {$cells && $position >= 0} {
-            lassign [lindex [dict get $net receivers] $position] cell pin
+        if {$cells && [dict exists $positions $index]} {
+            lassign [lindex [dict get $net receivers] [dict get $positions $index]] cell pin
             lappend body "  $cell $node (.${pin}(n0));"
         } else {
             lappend ports $node
@@ -507,8 +551,8 @@ proc xd::spef::check_name {name} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         error "-name: \"$name\" must be a plain identifier (letters, digits, _)"
     }
-    if {$name in {n0 in driver module input output wire assign endmodule}} {
-        error "-name: \"$name\" is a word that the written netlist uses itself"
+    if {$name in $xd::spef::reserved} {
+        error "-name: \"$name\" is a word of Verilog or of the written netlist"
     }
     return $name
 }
@@ -581,10 +625,13 @@ proc xd::net {class args} {
     }
     if {$class eq "ladder"} {
         set sections [xd::spef::count [dict get $options -sections] -sections 1 [expr {$xd::spef::node_limit - 1}]]
-        set resistance [xd::spef::value [dict get $options -r] -r]
-        set capacitance [xd::spef::value [dict get $options -c] -c]
+        set resistance [xd::spef::bounded [dict get $options -r] -r $xd::spef::resistance_range ohm]
+        set capacitance [xd::spef::bounded [dict get $options -c] -c $xd::spef::capacitance_range F]
         set name ladder$sections
         set command "xd::net ladder -sections $sections -r [dict get $options -r] -c [dict get $options -c]"
+        if {$kit ne ""} {
+            append command " -kit $kit"
+        }
     } else {
         set seed [xd::spef::count [dict get $options -seed] -seed 1 2147483646]
         set sinks [xd::spef::count [dict get $options -sinks] -sinks 1 $xd::spef::sink_limit]
@@ -640,15 +687,34 @@ proc xd::net {class args} {
     dict set net command $command
 
     # Write the files
-    set spef_text [xd::spef::spef_text $net]
-    set verilog_text [xd::spef::verilog_text $net]
-    file mkdir $folder
-    set spef [file join $folder $name.spef]
-    set verilog [file join $folder $name.v]
-    xd::deck::write_file $spef $spef_text
-    xd::deck::write_file $verilog $verilog_text
+    # Write both files under temporary names first, so that a failed write
+    # leaves neither
+    set texts [list [xd::spef::spef_text $net] [xd::spef::verilog_text $net]]
+    set files [list [file join $folder $name.spef] [file join $folder $name.v]]
+    set temporary [lmap file $files {format %s.%d.tmp $file [pid]}]
+    try {
+        file mkdir $folder
+        foreach file $files {
+            if {[file isdirectory $file]} {
+                error "$file is a folder"
+            }
+        }
+        foreach file $temporary text $texts {
+            xd::deck::write_file $file $text
+        }
+        foreach file $files from $temporary {
+            file rename -force $from $file
+        }
+    } on error {message} {
+        file delete -force {*}$temporary
+        error "cannot write net $name into $folder: $message"
+    }
+    lassign $files spef verilog
     dict set net spef $spef
     dict set net verilog $verilog
+    if {[dict exists $state nets $name]} {
+        puts "xd: net $name replaces the net of that name written before"
+    }
     dict set state nets $name $net
     dict set state net $name
 
@@ -673,6 +739,9 @@ proc xd::spef::sta_output {output names} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set range "($number)(?:-($number))?"
     set known [list \
+        {^xd: (sky130|sg13g2) \S+ [0-9.]+ V -?[0-9.]+ C from \S+$} \
+        {^xd: net [A-Za-z0-9_]+: .* written to \S+$} \
+        {^xd: net [A-Za-z0-9_]+ replaces the net of that name written before$} \
         {^Net n0$} {^ Number of (drivers|loads|pins): [0-9]+$} {^$} {^(Driver|Load) pins$} \
         {^ [A-Za-z_][A-Za-z0-9_]* (input|output) port$} \
         {^ driver/[A-Za-z0-9_]+ output \([A-Za-z0-9_]+\)$} \
@@ -707,7 +776,7 @@ proc xd::spef::sta_output {output names} {
         }
         set matched 0
         foreach pattern $known {
-            if {$current ne "" && [regexp -- $pattern $line]} {
+            if {($current ne "" || [string match "xd: *" $line]) && [regexp -- $pattern $line]} {
                 set matched 1
                 break
             }
@@ -727,12 +796,13 @@ proc xd::spef::sta_output {output names} {
 }
 
 # Read written nets into a child sta
-# The child reads exactly one Liberty, so no other library can bind a cell.
-proc xd::spef::sta_read {liberty nets folder} {
+# The prelude reads exactly one Liberty, so no other library can bind a
+# cell, and may run the package's own commands first.
+proc xd::spef::sta_read {prelude nets folder} {
     if {![llength [auto_execok sta]]} {
         error "sta is not on PATH"
     }
-    set lines [list "read_liberty [list $liberty]"]
+    set lines $prelude
     set names {}
     foreach net $nets {
         set name [dict get $net name]
@@ -741,17 +811,19 @@ proc xd::spef::sta_read {liberty nets folder} {
             "read_verilog [list [dict get $net verilog]]" \
             "link_design $name" \
             "read_spef [list [dict get $net spef]]" \
-            "report_net -digits 10 n0" \
+            "report_net -digits 15 n0" \
             "puts {XD done $name}"
     }
     file mkdir $folder
     set script [file join $folder read_nets.tcl]
     xd::deck::write_file $script "[join $lines \n]\n"
-    if {[catch {exec sta -no_splash -exit $script 2>@1} output options]} {
-        set problem "sta stopped: [lindex [dict get $options -errorcode] 0]"
-        return [dict merge [sta_output $output $names] [dict create stopped $problem]]
+    set stopped ""
+    # Feed the script on standard input, because sta takes a script name
+    # apart at its spaces
+    if {[catch {exec sta -no_splash -exit <$script 2>@1} output options]} {
+        set stopped "sta stopped: [lindex [dict get $options -errorcode] 0]"
     }
-    return [dict merge [sta_output $output $names] [dict create stopped ""]]
+    return [dict merge [sta_output $output $names] [dict create stopped $stopped]]
 }
 
 # Compare OpenSTA's total capacitance of a net with the net's own sum

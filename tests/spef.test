@@ -30,6 +30,12 @@ test spef-1.1 {values take SPICE suffixes in either case} -body {
     }
 } -result {2000 4e-14 1.5e-12 1e+06 1e+06 2000 0.001 3e-06 5e-09 1e+09 1e+12 3.3e-15 5e-10 7}
 
+test spef-1.1a {a leading zero is a decimal digit, as SPICE reads it} -body {
+    lmap text {010 08 0100 040f 00.5k} {
+        format %.6g [xd::spef::value $text -r]
+    }
+} -result {10 8 100 4e-14 500}
+
 test spef-1.2 {a garbled or empty value fails naming the option} -body {
     lmap text {2kk abc {} {2 k} 1e 40ff k 1x} {
         list [catch {xd::spef::value $text -c} message] [string match "-c: cannot read*" $message]
@@ -40,6 +46,20 @@ test spef-1.3 {a value that is not positive or not finite fails} -body {
     list [catch {xd::spef::value 0 -r} one] $one [catch {xd::spef::value -2k -r} two] $two \
         [catch {xd::spef::value 1e400 -r} three] $three
 } -result {1 {-r must be positive, not 0} 1 {-r must be positive, not -2k} 1 {-r: "1e400" is not a finite value}}
+
+test spef-1.3a {ladder totals outside their ranges fail just past each bound} -body {
+    lmap arguments {
+        {-r 1m -c 1p} {-r 0.99m -c 1p} {-r 1g -c 1p} {-r 1.01g -c 1p} {-r 1e40 -c 1p} {-r 1e-320 -c 1p}
+        {-r 1k -c 1e-18} {-r 1k -c 0.99e-18} {-r 1k -c 1u} {-r 1k -c 1.01u} {-r 1k -c 1e290}
+    } {
+        lassign [net_into $spef_work ladder -sections 2 -driver none {*}$arguments] code message written
+        list $code [llength $written]
+    }
+} -result {{0 2} {1 0} {0 2} {1 0} {1 0} {1 0} {0 2} {1 0} {0 2} {1 0} {1 0}}
+
+test spef-1.3b {a value outside its range names the option and its bounds} -body {
+    lindex [net_into $spef_work ladder -sections 2 -driver none -r 1k -c 1e290] 1
+} -result {-c must lie from 1e-18 to 1e-06 F, not 1e290}
 
 test spef-1.4 {counts fail outside their bounds and on a garbled number} -body {
     list [xd::spef::count 1 -sinks 1 9] [xd::spef::count 9 -sinks 1 9] \
@@ -63,7 +83,7 @@ test spef-2.2 {the ladder SPEF carries every section in ohm and pF} -body {
         [regexp {\n\*D_NET n0 0.04\n} $text] \
         [section_lines $text *CAP *RES] [section_lines $text *RES *END] \
         [section_lines $text *CONN *CAP]
-} -result {0 ladder4 {ladder4.spef ladder4.v} {// Written by xd::net ladder -sections 4 -r 2k -c 40f} 1 1 {{1 n1 0.01} {2 n2 0.01} {3 n3 0.01} {4 n4 0.01}} {{1 driver:X n1 500} {2 n1 n2 500} {3 n2 n3 500} {4 n3 n4 500}} {{*I driver:X O *D sky130_fd_sc_hd__buf_8} {*P n1 O} {*P n2 O} {*P n3 O} {*P n4 O}}}
+} -result {0 ladder4 {ladder4.spef ladder4.v} {// Written by xd::net ladder -sections 4 -r 2k -c 40f -kit sky130} 1 1 {{1 n1 0.01} {2 n2 0.01} {3 n3 0.01} {4 n4 0.01}} {{1 driver:X n1 500} {2 n1 n2 500} {3 n2 n3 500} {4 n3 n4 500}} {{*I driver:X O *D sky130_fd_sc_hd__buf_8} {*P n1 O} {*P n2 O} {*P n3 O} {*P n4 O}}}
 
 test spef-2.3 {an undriven ladder has an input port at its root} -body {
     lassign [net_into $spef_work ladder -sections 2 -r 1k -c 10f -driver none -name open2] code name written
@@ -96,7 +116,7 @@ test spef-2.5 {ladder errors name the option and write nothing} -body {
         lassign [net_into $spef_work ladder {*}$arguments] code message written
         list $code [lindex [split $message :] 0] $written
     }
-} -result {{1 {-sections must lie from 1 to 49999, not 0} {}} {1 -r {}} {1 -c {}} {1 -c {}} {1 {-r must be positive, not -1k} {}} {1 {ladder needs -r} {}} {1 {unknown option -colour for a ladder} {}} {1 {option -driver has no value} {}} {1 -name {}}}
+} -result {{1 {-sections must lie from 1 to 9999, not 0} {}} {1 -r {}} {1 -c {}} {1 -c {}} {1 {-r must be positive, not -1k} {}} {1 {ladder needs -r} {}} {1 {unknown option -colour for a ladder} {}} {1 {option -driver has no value} {}} {1 -name {}}}
 
 test spef-2.6 {a driven net needs a kit, and a wrong kit or driver fails} -setup {
     set xd::state {}
@@ -108,6 +128,29 @@ test spef-2.6 {a driven net needs a kit, and a wrong kit or driver fails} -setup
 } -cleanup {
     set xd::state $spef_saved_state
 } -match glob -result {{no kit loaded; run xd::load_kit, give -kit, or give -driver none for an undriven ladder} {unknown kit nokit; kits on this machine: sg13g2, sky130} {-driver: sky130_fd_sc_hd__nand2_1 is not a cell of one input and one output in *} 0}
+
+test spef-2.7 {a name that Verilog or the netlist takes as its own fails} -body {
+    lmap name {reg supply0 tri wand parameter inout specify module n0 in driver} {
+        lassign [net_into $spef_work ladder -sections 2 -r 1k -c 1p -driver none -name $name] code message written
+        list $code $written
+    }
+} -result {{1 {}} {1 {}} {1 {}} {1 {}} {1 {}} {1 {}} {1 {}} {1 {}} {1 {}} {1 {}} {1 {}}}
+
+test spef-2.8 {a failed write leaves neither file} -body {
+    file delete -force $spef_work
+    file mkdir [file join $spef_work blocked.v]
+    set code [catch {xd::net ladder -sections 2 -r 1k -c 1p -driver none -name blocked -dir $spef_work} message]
+    list $code [string match "cannot write net blocked into *" $message] \
+        [lsort [glob -nocomplain -tails -directory $spef_work *]]
+} -result {1 1 blocked.v}
+
+test spef-2.9 {a ladder records its kit and a later net of the same name says that it replaces it} -body {
+    set name [xd::net ladder -sections 3 -r 1k -c 1p -kit sg13g2 -dir $spef_work]
+    set first [lindex [split [xd::read_text [file join $spef_work $name.spef] SPEF] \n] 0]
+    xd::net ladder -sections 3 -r 1k -c 1p -kit sky130 -dir $spef_work
+    set first
+} -output "*xd: net ladder3 replaces the net of that name written before*" -match glob \
+    -result {// Written by xd::net ladder -sections 3 -r 1k -c 1p -kit sg13g2}
 
 # Tree
 
@@ -218,8 +261,8 @@ test spef-3.6 {tree errors fail just past each limit and write nothing} -body {
         list $code [lindex [split $message \n] 0] $written
     }
 } -result [list \
-    {1 {-sinks must lie from 1 to 5000, not 0} {}} \
-    [list 1 "-sinks must lie from 1 to 5000, not [expr {$xd::spef::sink_limit + 1}]" {}] \
+    {1 {-sinks must lie from 1 to 2500, not 0} {}} \
+    [list 1 "-sinks must lie from 1 to 2500, not [expr {$xd::spef::sink_limit + 1}]" {}] \
     {1 {-seed must lie from 1 to 2147483646, not 0} {}} \
     {1 {-seed: cannot read "x" as a whole number} {}} \
     {1 {tree needs -sinks: should be} {}} \
@@ -308,6 +351,9 @@ test spef-4.4 {resistance units are read with their prefix, and a garbled one fa
 
 test spef-5.1 {the reading check passes report_net lines and flags every other line} -body {
     set output [join {
+        {xd: sky130 ss_n40C_1v28 1.28 V -40 C from /opt/x.lib}
+        {xd: net ladder4: 4 sections, 5 nodes, 40 fF in all, written to /tmp/ladder4.spef}
+        {xd: something else}
         {XD net a} {Net n0} { Pin capacitance: 0.0000000000} { Wire capacitance: 0.0400000000}
         { Total capacitance: 0.0400000000} { Number of drivers: 1} {} {Driver pins}
         { driver/X output (sky130_fd_sc_hd__buf_8)} {Load pins} { n1 output port}
@@ -317,7 +363,7 @@ test spef-5.1 {the reading check passes report_net lines and flags every other l
     } \n]
     set result [xd::spef::sta_output $output {a b c}]
     list [dict get $result nets a total] [dict exists $result nets b done] [dict get $result problems]
-} -result {{0.0400000000 0.0400000000} 1 {{unclassified line from sta: "Warning 1654: b.spef line 27, node n0:j7 not a pin or net:number"} {sta did not finish net c}}}
+} -result {{0.0400000000 0.0400000000} 1 {{unclassified line from sta: "xd: something else"} {unclassified line from sta: "Warning 1654: b.spef line 27, node n0:j7 not a pin or net:number"} {sta did not finish net c}}}
 
 test spef-5.2 {a net without its figures or cut off fails} -body {
     set output "XD net a\nNet n0\n Total capacitance: 0.04\nXD done a\nXD net b\nNet n0"
@@ -343,14 +389,18 @@ test spef-5.4 {a cell range must hold the sum, and a missing total fails} -body 
 
 test spef-6.1 {OpenSTA's total capacitance of a ladder and a tree equals the nets' own sums} -constraints sta -body {
     set problems {}
+    # Write into a folder whose name holds a space
+    set folder [file join $spef_work "with space"]
     foreach {kit command} {
         sky130 {xd::net ladder -sections 4 -r 2k -c 40f -kit sky130}
         sg13g2 {xd::net tree -seed 7 -sinks 5 -kit sg13g2}
         sg13g2 {xd::net tree -seed 1 -sinks 6 -kit sg13g2 -receivers cells}
+        sky130 {xd::net ladder -sections 3 -r 1k -c 0.0123456789f -kit sky130 -name tiny}
     } {
-        set net [xd::spef::find_net [{*}$command -dir $spef_work]]
+        set net [xd::spef::find_net [{*}$command -dir $folder]]
         set pins [xd::spef::kit_pins [xd::kit::descriptor $kit]]
-        set result [xd::spef::sta_read [dict get $pins file] [list $net] [file join $spef_work sta_$kit]]
+        set result [xd::spef::sta_read [list "read_liberty [list [dict get $pins file]]"] [list $net] \
+            [file join $folder sta_$kit]]
         lappend problems {*}[dict get $result problems] {*}[dict get $result stopped]
         set name [dict get $net name]
         if {[dict exists $result nets $name]} {

@@ -2,7 +2,7 @@
 
 excess-delay tells you how much timing accuracy you give up when you trust cheap cell and wire delay models at the lowest-supply corner of sky130_fd_sc_hd and sg13g2_stdcell. It is a plain Tcl package, `xd`, that you load into OpenSTA (`sta`). Every reference figure comes from the project's own ngspice 45 runs on the kits' transistor netlists, and the package writes its own Liberty from those runs.
 
-The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every cell of the fixed set and of the mapping cells at every locked corner, flip-flops with their setup, hold, recovery, removal and pulse-width tables included, with a Yosys mapping check on each written Liberty and a gate on the constraint tables. It also holds the linear cell fit, `xd::cell_fit`, with its ngspice playback and the cell-model study. The parts not built yet, among them the wire and path studies, stand in `signoff/pending`.
+The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every cell of the fixed set and of the mapping cells at every locked corner, flip-flops with their setup, hold, recovery, removal and pulse-width tables included, with a Yosys mapping check on each written Liberty and a gate on the constraint tables. It also holds the linear cell fit, `xd::cell_fit`, with its ngspice playback and the cell-model study, and the RC nets that the wire models will run on: `xd::net`, which writes a uniform ladder or a seeded tree as SPEF, and the moment engine, `xd::moments`. The parts not built yet, among them the wire models and the wire and path studies, stand in `signoff/pending`.
 
 ## Set-up
 
@@ -24,9 +24,10 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 | command | what it does |
 |---|---|
 | `make` | characterises every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C), writes `build/liberty/xd_KIT_CORNER.lib`, prints what was measured, then runs the cell-model study and writes `reports/cell_models.md` |
-| `make check` | runs every unit test and the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, searches the signed-off constraint tables again off the grid, runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
+| `make check` | runs every unit test and the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, searches the signed-off constraint tables again off the grid, reads every SPEF of the SPEF gate into `sta` (see Nets), runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
 | `make study` | fits and plays back every delay arc of the cell-model study (see Cell models) |
 | `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed |
+| `make bench` | times the moment engine on trees and ladders of about 10^2, 10^3 and 10^4 nodes (see Nets) |
 
 `.ci/run` calls `make check`. The three corners are characterised side by side, and each one starts as many ngspice processes as the machine has cores. Set `XD_WORKERS` to change that count, and `XD_CACHE` to keep the result cache in another folder than `build/cache` (an empty one makes every run afresh).
 
@@ -55,6 +56,14 @@ xd::cell_fit sky130_fd_sc_hd__a2111oi_1 -arc {D1 Y rise} -home_slew 2 -playback
 ```
 
 `xd::cell_fit` fits the linear cell models to one arc of the loaded corner's shipped table and prints their error, and with `-playback` it runs the arc in ngspice as well (see Cell models).
+
+```tcl
+xd::net ladder -sections 4 -r 2k -c 40f
+xd::net tree -seed 7 -sinks 5
+xd::moments
+```
+
+`xd::net` writes an RC net as SPEF with a Verilog netlist beside it, and `xd::moments` prints the moments of the net written last or of the one it names (see Nets).
 
 ## Measurement
 
@@ -156,6 +165,73 @@ The median error magnitudes against ngspice below come from the run that `report
 
 Without the slope term the linear fits miss ngspice by 18 % to 57 % at a median point. Fitted to the project's own points with the slope term, the model comes within 3.8 % to 6.2 % at a median point, but its worst errors pass 80 % at every corner. A fit of the shipped table carries the table's own gap to ngspice, which at sky130 ss_n40C_1v28 is 50 % at a median point. The project's Liberty of that corner stands outside the sign-off, as the report says beside its figures.
 
+## Nets
+
+A net is a rooted RC tree. The root `n0` is the driver pin, every other node has one resistor to its parent and a capacitance to ground, and the sinks are the receiver pins. `xd::net` builds the net in memory, where `xd::moments` and the wire models find it by name, and writes `NAME.spef` and `NAME.v` into `build/nets` or the folder that `-dir` names.
+
+| option | meaning |
+|---|---|
+| `-sections M` | a ladder of M equal sections of R/M and C/M, from `n0` to the far end `nM` |
+| `-r R`, `-c C` | the ladder's total resistance (1 mohm to 1 Gohm) and capacitance (1 aF to 1 uF), with SPICE suffixes (`2k`, `40f`, `1.5p`, `1meg`, and `m` for milli); a leading zero is a decimal digit |
+| `-seed S` | the tree's seed, 1 to 2147483646 |
+| `-sinks K` | the tree's sink count, 1 to 2500 |
+| `-kit KIT` | sky130 or sg13g2, by default the loaded kit |
+| `-driver CELL` | the cell that drives the root, any cell of one input and one output in the kit's committed Liberty (the kit's buf_8 by default), or `none` for an input port |
+| `-receivers ports` or `cells` | a tree's sinks as output ports that carry their receiver's capacitance in the SPEF (the default), or as the receiver cells' input pins, whose capacitance OpenSTA takes from the Liberty |
+| `-name NAME` | the net's design and file name, by default `ladderM` or `tree_KIT_S_K`; a Verilog keyword and the netlist's own names (`n0`, `in`, `driver`) are refused |
+| `-dir DIR` | the folder written to |
+
+A garbled value (`2kk`, `abc`, an empty string), a value that is not positive or outside its range, a count outside its range, a missing value, an unknown option, kit or driver cell, and a node count above 10,000 are errors. Each names its option, and nothing is written when one occurs. The node limit keeps every net readable by OpenSTA 3.1.0, which read a ladder of 10,000 nodes in 3 s and one of 20,000 in 9 s, and crashed in `report_net` on ladders of 25,000 nodes and more, in runs of the working tree on 2026-12-20. A net of the name of an earlier one replaces it, and `xd::net` says so.
+
+### Trees
+
+`xd::net tree` draws every length from Tcl's own generator after `srand` of the seed, so the same seed gives the same tree on every machine. A trunk runs from the root, and each sink hangs at the end of a branch from a node of the trunk or of an earlier branch. With three or more sinks, about half the seeds also draw a long branch from the trunk into a cluster of sinks, whose wire and loads shield the sinks near the root. Such a tree is printed as shielded. The ranges are constants in `tcl/spef.tcl`.
+
+| part | range |
+|---|---|
+| trunk | 1 to 3 segments of 20 to 200 um |
+| branch to one sink | 1 to 3 segments of 20 to 200 um |
+| long branch of a shielded tree | one segment of 500 to 1500 um into 2 to 4 sinks on stubs of 5 to 30 um each |
+| section | a segment is split into equal pi sections of at most 100 um, each with half its capacitance at either end |
+| sink load | one input pin of a combinational cell of the kit's committed Liberty, drawn at random |
+
+Each segment is a length of the kit's signal layer, sky130hd met1 or ihp-sg13g2 Metal2, with the resistance and capacitance per um that the flow platform's `setRC.tcl` under `$FLOW_HOME/platforms` gives. The file is read at run time in the platform's Liberty units (kohm and pF per um), and a value outside 0.01 to 100 ohm or 0.01 to 1 fF per um fails as a misread unit. The sink pins and their capacitance come from the committed Liberty of sky130 tt_025C_1v80 and of sg13g2 slow_1p08V_125C, because the sky130 lowest-supply corner stands outside the sign-off and has no committed Liberty.
+
+`tests/cases/nets/` holds the SPEF of four trees, written by `tclsh scripts/net_cases.tcl`: `xd::net tree -seed 7 -sinks 5` for each kit, and a shielded tree of seed 1 with six cell sinks for each kit. Each file names its command in its first line, and a test and the SPEF gate write each again and compare it byte for byte. You run the script again only after a change that is meant to move the trees, and commit the files with it.
+
+### SPEF
+
+Every file is written with `*T_UNIT 1 NS`, `*C_UNIT 1 PF` and `*R_UNIT 1 OHM`, and holds one `*D_NET n0` with its total capacitance, its `*CONN`, `*CAP` and `*RES` sections and a first line that names the command. The Verilog netlist beside it drives `n0` from the driver cell (instance `driver`, input port `in`) or from an input port `n0`. Every other node is a zero-load output port of the same name, so that OpenSTA can report any node, except a sink that is a cell pin, which is an instance of its receiver cell named after the node.
+
+`make check` runs `scripts/gate_spef.tcl`. For each kit it writes the ladders of 1 to 8 sections (2 kohm and 40 fF, driven by buf_8), an undriven 4-section ladder, the deepest ladder that the node limit allows and the committed trees, compares the trees with their committed files, and reads every net into one child `sta` that reads the kit's committed Liberty and nothing else. The gate fails on a line of `sta` that it cannot classify, a warning or an error among them, on a net that `sta` did not finish, and on a total capacitance from `report_net` that differs from the net's own sum by more than 1e-6 relative. Where the sinks are cell pins, OpenSTA gives a range from the pins' rise and fall capacitance, which must hold the sum.
+
+The gate then runs the client's two commands, `xd::net ladder -sections 4 -r 2k -c 40f` and `xd::net tree -seed 7 -sinks 5`, inside a child `sta` after `xd::load_kit KIT`, and reads both nets into that `sta`, which holds the kit's shipped lowest-supply Liberty. The same line rules apply, and the files written there must equal those written in `tclsh`.
+
+### Moments
+
+`xd::moments ?NET?` gives, at every node, the moments m1, m2 and m3 of the step response (the coefficients of the transfer function, so that the response's mean is m1, its mean square 2 m2 and its mean cube 6 m3), the central moments mu2 = 2 m2 - m1^2 and mu3 = 6 m3 - 6 m1 m2 + 2 m1^3, and kappa = mu2 / m1^2. Each order takes one post-order pass of subtree sums and one pre-order pass of path sums, as the RAPID paper gives in section 3.3, Algorithm 1, and the first pass sums the subtree capacitance. A resistor that is not positive, a capacitance that is negative or garbled and a node listed before its parent are errors that name the net and node.
+
+The constants of the ratio model are computed by `xd::moments::anchors` from the RAPID paper, section 3.2, before any figure uses them.
+
+| constant | definition | value |
+|---|---|---|
+| lambda_L | -ln(ln 2), the lumped anchor (equation 53) | 0.36651 |
+| lambda_D | -(3/2) ln((8/pi^2) ln(8/pi)), the distributed anchor (equation 54) | 0.41630 |
+| lambda* | the least-squares rate over both anchors (equation 57) | 0.38183 |
+| c2 | the paper's slew scale (equation 58) | 0.7515 |
+| c1 | lambda* c2 (equation 58) | 0.28695 |
+
+The paper prints c1 as 0.2870, which the computed 0.28695 meets to three digits. tests/moments.test checks the engine four ways: the closed forms of the ladder for 1 to 8 sections within 1e-9 relative (the paper's equations 28 to 30), a hand calculation of one section and of a two-node chain, a second computation from the path-resistance matrix on a shielded tree to the third order, and an ngspice step response of that tree, whose integrals give m1, m2 and m3 at all six sinks within 1 %. In the two-core CI run of commit a4cc976 the ngspice figures differed from the recursion by at most 0.0008 %. The test also recomputes the ladder's dominant-mode rate (equations 37 and 44), which equals lambda_L at one section and rises towards lambda_D.
+
+Two faults of the statement of work are `[[fault]]` entries of `signoff/sky130.toml`, each a patch in `tests/faults/` that the sign-off applies to a copy.
+
+| fault | patch | caught by |
+|---|---|---|
+| node capacitance in place of subtree capacitance in the first pass | `subtree_capacitance.patch` | the ladder closed forms, moments-2.1 |
+| the SPEF writer emitting fF under `*C_UNIT 1 PF` | `spef_ff_as_pf.patch` | OpenSTA's total capacitance of a ladder and two trees, spef-6.1 |
+
+`make bench` times `xd::moments::compute` on trees and ladders of about 10^2, 10^3 and 10^4 nodes and prints the ratios. It is not a timed test, and the budget report gives its figures.
+
 ## Results
 
 Four reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Budget gives the time of the characterisation, of the cell study and of the whole CI run on two cores. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
@@ -185,7 +261,7 @@ The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's p
 | `liberty/` | the committed Liberty of each signed-off corner, equal to the rebuilt one |
 | `scripts/` | entry points for `make` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tcltest files (`tclsh tests/all.tcl`), `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere |
+| `tests/` | tcltest files (`tclsh tests/all.tcl`), `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for the deliberate-bug patches |
 | `doc/` | the design review |
 | `reports/` | short committed reports |
 | `build/` | everything generated, never committed |
