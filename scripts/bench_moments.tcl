@@ -35,7 +35,7 @@ proc time_net {class net} {
     return [list $class $nodes $microseconds]
 }
 
-# Time trees and ladders of about 10^2, 10^3 and 10^4 nodes
+# Time trees and ladders of about 10^2 to 10^4 nodes
 # The largest tree is the one of the most sinks the generator allows. A
 # ladder visits its nodes in memory order and a tree does not.
 set rows {}
@@ -44,7 +44,10 @@ foreach target {100 1000} {
 }
 lappend rows [time_net tree [xd::spef::find_net [xd::net tree -seed 1 -sinks $xd::spef::sink_limit \
     -kit sg13g2 -dir $folder]]]
-foreach target [list 100 1000 $xd::spef::node_limit] {
+# The node limit serves OpenSTA, which never sees these nets, so it is
+# raised here to time a ladder of 10^5 nodes as well.
+set xd::spef::node_limit 100000
+foreach target {100 1000 10000 100000} {
     set ladder [xd::spef::ladder [expr {$target - 1}] 1000.0 1e-12]
     dict set ladder name ladder
     lappend rows [time_net ladder $ladder]
