@@ -234,7 +234,7 @@ Two faults of the statement of work are `[[fault]]` entries of `signoff/sky130.t
 
 ## Results
 
-Four reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Budget gives the time of the characterisation, of the cell study and of the whole CI run on two cores. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
+Four reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Budget gives the time of the characterisation, of the cell study, of the whole CI run on two cores and of the moment engine. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
 
 | kit | corner | cells | arcs | delay and transition tables | constraint tables written | median error against the kit tables | in the sign-off |
 |---|---|---|---|---|---|---|---|

@@ -1,16 +1,21 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 18122eb on 2026-12-20, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. The CI corners were characterised side by side, each with two ngspice workers of one thread. A corner's wall time is the sum of its cells' characterisation times inside its own process, and its ngspice CPU time is the user and system time of every ngspice process of its cells, as bash's `time` reports it around each run. For six of its 39 minutes the cell-model study below ran on two other cores of the machine.
+The figures below come from one run of `.ci/run` on a clean clone of commit a4cc976 on 2026-12-20, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. The CI corners were characterised side by side, each with two ngspice workers of one thread. A corner's wall time is the sum of its cells' characterisation times inside its own process, and its ngspice CPU time is the user and system time of every ngspice process of its cells, as bash's `time` reports it around each run. During the run other work shared the machine's other cores.
 
 | step | wall time | CPU time |
 |---|---|---|
-| whole `.ci/run` | 2325 s (38 min 45 s) | 4476 s |
-| sky130 tt_025C_1v80, eight cells | 2230 s | 1778 s of ngspice |
-| sg13g2 slow_1p08V_125C, seven cells | 2014 s | 2308 s of ngspice |
-| sky130 ss_n40C_1v28, sky130_fd_sc_hd__a2111oi_1 alone | 90 s | 95 s of ngspice |
-| unit tests, Yosys mapping, constraint gate, both `signoff run`s, the playback sample and the pending check | about 95 s | |
+| whole `.ci/run` | 1921 s of `make check`, 32 min 1 s in all | 3598 s |
+| sky130 tt_025C_1v80, eight cells | 1819 s | 1490 s of ngspice |
+| sg13g2 slow_1p08V_125C, seven cells | 1558 s | 1767 s of ngspice |
+| sky130 ss_n40C_1v28, sky130_fd_sc_hd__a2111oi_1 alone | 72 s | 76 s of ngspice |
+| the two faults of the sky130 `signoff run` | 16 s | |
+| SPEF gate | under 1 s | |
 
-The CI budget of 60 minutes on two cores is met with 21 minutes to spare. The characterisation alone took about 37 minutes, more than the 25 minutes that the architecture's budget table sets for it. The run before it, of commit fc85d6c without the playback sample, took 46 min 32 s (5318 s of CPU) and still carried the constraint refinement rounds that commit c98aeca removed.
+## Scaling to the slowest machine
+
+The slowest run on record is the CI run of commit 18122eb on 2026-12-20: 38 min 45 s of wall time and 4476 s of CPU on two cores. Its characterisation of the same sample took 4181 s of ngspice CPU (1778 s, 2308 s and 95 s for the three corners), against 3333 s in the run above, so that machine was 1.25 times slower. Scaled by that ratio, the run above takes about 40 minutes and 4510 s of CPU there, which keeps CI inside 60 minutes on two cores with about 20 minutes to spare. The nets and moments that commit a4cc976 adds cost under 30 s of it: the SPEF gate, two unit-test files of about 7 s and the two faults. Commit e0cc571 adds the deepest ladder to the SPEF gate, which took 6.6 s for both kits on this machine.
+
+The characterisation alone took about 31 minutes, more than the 25 minutes that the architecture's budget table sets for it.
 
 ## CI sample
 
@@ -31,7 +36,7 @@ Its largest process held 119 MB. The study is not part of CI, which plays back t
 
 ## Constraint searches
 
-Each search runs its relaxed and tight ends and then a fixed count of halvings (a middle first runs a relaxed reference and then a narrow bracket). The run counts and CPU times below come from the same CI run, and are part of each cell's ngspice CPU time in the characterisation report.
+Each search runs its relaxed and tight ends and then a fixed count of halvings (a middle first runs a relaxed reference and then a narrow bracket). The run counts and CPU times below come from the CI run of commit 18122eb, and are part of each cell's ngspice CPU time in the characterisation report.
 
 | kit | corner | cell | checks | grid searches | runs | ngspice CPU s |
 |---|---|---|---|---|---|---|
@@ -41,6 +46,22 @@ Each search runs its relaxed and tight ends and then a fixed count of halvings (
 
 The grid searches count each state of a check at every grid point, with one repeat at a quarter step. Every cell middle is then searched once more in each state, which the run counts include. The constraint gate searched no table in this run, because every constraint table was left out.
 
-The cells that cost most are sg13g2_dfrbp_1 (1560 s of ngspice CPU, of which about 980 s went to its clock and clear arcs) and sg13g2_mux4_1 (855 s, 128 state and edge runs at each screen point). The characterisation report gives every cell's figures from the same run.
+The cells that cost most are sg13g2_dfrbp_1 (1560 s of ngspice CPU, of which about 980 s went to its clock and clear arcs) and sg13g2_mux4_1 (855 s, 128 state and edge runs at each screen point). The characterisation report gives every cell's figures from the CI run of commit fc85d6c.
 
-The largest process of the whole CI run held 368 MB (`/usr/bin/time -v`). That run did not record which program it was.
+The largest process of the CI run of commit a4cc976 held 367 MB (`/usr/bin/time -v`). That run did not record which program it was.
+
+## Moment engine
+
+`make bench` runs `scripts/bench_moments.tcl`, which times `xd::moments::compute` on sg13g2 trees of seed 1 and on ladders. Each figure is the fastest of five batches. The figures below come from one run on commit b307e93 on 2026-12-20 under `taskset -c 2`, while the rest of the machine was idle. It took 46 s and held 81 MB.
+
+| net | nodes | ms per call | us per node | node ratio | time ratio |
+|---|---|---|---|---|---|
+| tree | 102 | 0.282 | 2.76 | - | - |
+| tree | 1002 | 3.004 | 3.00 | 9.82 | 10.66 |
+| tree | 7715 | 40.889 | 5.30 | 7.70 | 13.61 |
+| ladder | 100 | 0.290 | 2.90 | - | - |
+| ladder | 1000 | 5.150 | 5.15 | 10.00 | 17.75 |
+| ladder | 10000 | 47.604 | 4.76 | 10.00 | 9.24 |
+| ladder | 100000 | 381.066 | 3.81 | 10.00 | 8.00 |
+
+The largest tree is the one of 2500 sinks, the most that the generator allows, and the ladder of 10^5 nodes is built with the node limit raised, since OpenSTA never reads it. The time per node stays between 2.8 and 5.3 us from 10^2 to 10^5 nodes with no rising trend, so the cost grows linearly with the node count. A single ratio of times moves a good deal between runs. Four earlier runs of the benchmark on the same day, two of them before its last two changes and all while a CI run or a probe held other cores, gave ratios from 5.7 to 20.8 for a tenfold step, with the time per node between 2.7 and 9.4 us.
