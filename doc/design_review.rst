@@ -243,4 +243,15 @@ The figures of the fifth table come from characterisation runs of the working tr
      - A kit descriptor names the corner whose committed Liberty gives the sink pins: tt_025C_1v80 for sky130 and slow_1p08V_125C for sg13g2.
      - tests/spef.test (spef-3.1 and spef-3.4).
 
-The figures of the sixth table come from ``sta`` runs of the working tree on 2026-12-20, made while commit a4cc976 was written.
+   * - Deep ladders
+     - medium
+     - OpenSTA 3.1.0 read a ladder of 10,000 nodes in 3 s and one of 20,000 in 9 s, and crashed (a segmentation violation in ``report_net``) on a ladder of 25,000 nodes, which the first node limit of 50,000 allowed.
+     - The node limit is 10,000 nodes and the sink limit 2,500 sinks. A count past either is an error that names its option.
+     - The SPEF gate reads the deepest ladder that the limit allows for each kit. tests/spef.test (spef-2.4, spef-3.6 and spef-3.7) tries each limit and one past it.
+   * - Leading zeros
+     - medium
+     - Tcl's ``expr`` read ``-r 010`` as octal, so the ladder was written with 8 ohm while its first line recorded ``-r 010``, and ``08`` failed as not finite.
+     - A value's number is scanned in decimal, as SPICE reads it.
+     - tests/spef.test (spef-1.1a).
+
+The figures of the sixth table come from ``sta`` runs of the working tree on 2026-12-20, made while commits a4cc976 and e0cc571 were written.

@@ -13,6 +13,16 @@ proc fail {message} {
     incr ::failures
 }
 
+# Report what sta could not read
+proc fail_reading {label result} {
+    if {[dict get $result stopped] ne ""} {
+        fail "$label: [dict get $result stopped]"
+    }
+    foreach problem [dict get $result problems] {
+        fail "$label: $problem"
+    }
+}
+
 foreach kit {sky130 sg13g2} {
     set kit_folder [file join $folder $kit]
     set nets {}
@@ -50,12 +60,7 @@ foreach kit {sky130 sg13g2} {
     set pins [xd::spef::kit_pins [xd::kit::descriptor $kit]]
     puts "spef gate: reading [llength $nets] $kit nets into sta with [dict get $pins file]"
     set result [xd::spef::sta_read [list "read_liberty [list [dict get $pins file]]"] $nets $kit_folder]
-    if {[dict get $result stopped] ne ""} {
-        fail "$kit: [dict get $result stopped]"
-    }
-    foreach problem [dict get $result problems] {
-        fail "$kit: $problem"
-    }
+    fail_reading $kit $result
 
     # Compare the total capacitance
     foreach net $nets {
@@ -94,12 +99,7 @@ foreach kit {sky130 sg13g2} {
     }
     puts "spef gate: running [join $commands { and }] inside sta after xd::load_kit $kit"
     set result [xd::spef::sta_read $prelude $nets $inside]
-    if {[dict get $result stopped] ne ""} {
-        fail "$kit inside sta: [dict get $result stopped]"
-    }
-    foreach problem [dict get $result problems] {
-        fail "$kit inside sta: $problem"
-    }
+    fail_reading "$kit inside sta" $result
     foreach net $nets {
         set name [dict get $net name]
         foreach extension {spef v} {

@@ -60,6 +60,7 @@ proc xd::spef::value {text option} {
     if {$suffix ne ""} {
         set scale [dict get $suffixes [string tolower $suffix]]
     }
+
     # Scan the number, since expr reads a leading zero as octal
     if {[scan $number %f mantissa] != 1 || [catch {expr {$mantissa * $scale}} result]
         || $result != $result || abs($result) > 1e300} {
@@ -271,13 +272,13 @@ proc xd::spef::total_capacitance {net} {
 }
 
 # Read a resistance unit in ohms
+# Liberty allows 1ohm, 10ohm, 100ohm and 1kohm.
 proc xd::spef::resistance_unit {text} {
     set text [string trim [string tolower $text] "\" "]
-    if {![regexp {^([0-9.]+)\s*(m|k|)ohm$} $text -> number prefix]
-        || ![string is double -strict $number]} {
+    if {![regexp {^(1|10|100)\s*(k?)ohm$} $text -> number prefix]} {
         error "cannot read the resistance unit \"$text\""
     }
-    return [expr {$number * [dict get {m 1e6 k 1e3 {} 1.0} $prefix]}]
+    return [expr {$number * ($prefix eq "k" ? 1e3 : 1.0)}]
 }
 
 # Read the routing layer of a kit
@@ -295,10 +296,13 @@ proc xd::spef::routing {descriptor units} {
     set text [xd::read_text $file "flow platform RC file"]
 
     # Find the layer line
+    # Take the last line of the layer, since each one overrides the ones
+    # before it when the flow sources the file.
     set found {}
     set number 0
+    set line_number 0
     foreach line [split $text \n] {
-        incr number
+        incr line_number
         set words [regexp -inline -all {\S+} $line]
         if {[lindex $words 0] ne "set_layer_rc" || [llength $words] % 2 == 0} {
             continue
@@ -306,7 +310,7 @@ proc xd::spef::routing {descriptor units} {
         set options [lrange $words 1 end]
         if {[dict exists $options -layer] && [dict get $options -layer] eq $layer} {
             set found $options
-            break
+            set number $line_number
         }
     }
     if {![llength $found]} {

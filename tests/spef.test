@@ -342,10 +342,16 @@ test spef-4.3 {the kits' own layers come from the flow platforms} -body {
     }
 } -result {{sky130hd met1 1 1} {ihp-sg13g2 Metal2 1 1}}
 
-test spef-4.4 {resistance units are read with their prefix, and a garbled one fails} -body {
+test spef-4.4 {the resistance units of Liberty are read, and any other fails} -body {
     list [xd::spef::resistance_unit 1kohm] [xd::spef::resistance_unit {"1ohm"}] \
-        [xd::spef::resistance_unit 1Mohm] [catch {xd::spef::resistance_unit 1kilo}]
-} -result {1000.0 1.0 1000000.0 1}
+        [xd::spef::resistance_unit 100ohm] [catch {xd::spef::resistance_unit 1Mohm}] \
+        [catch {xd::spef::resistance_unit 1kilo}] [catch {xd::spef::resistance_unit 2kohm}]
+} -result {1000.0 1.0 100.0 1 1 1}
+
+test spef-4.5 {the last line of a layer counts, as when the flow sources the file} -body {
+    set text "set_layer_rc -layer met1 -resistance 1e-3 -capacitance 1e-4\nset_layer_rc -layer met1 -resistance 2e-3 -capacitance 1e-4"
+    format %.6g [dict get [case_routing $text met1] resistance]
+} -result 2
 
 # OpenSTA reading
 
