@@ -59,7 +59,7 @@ proc dense_moments {net} {
     return $result
 }
 
-# Build a small net by hand
+# Build a small net from listed values
 proc hand_net {parents resistances capacitances} {
     set nodes {}
     for {set index 0} {$index < [llength $parents]} {incr index} {
