@@ -17,7 +17,7 @@ You need these tools on `PATH`. The CI script installs tcllib and make through a
 | `signoff` | the project's sign-off command, which the project needs and never replaces |
 | `make` | the two commands below |
 
-The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky130_fd_sc_hd` and `ihp-sg13g2/libs.ref/sg13g2_stdcell`.
+The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky130_fd_sc_hd` and `ihp-sg13g2/libs.ref/sg13g2_stdcell`. The routing layers of the generated trees are read from the flow platforms under `$FLOW_HOME` (default `/opt/orfs/flow`): `platforms/sky130hd/setRC.tcl` and `platforms/ihp-sg13g2/setRC.tcl`.
 
 ## Commands
 
