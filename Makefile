@@ -66,7 +66,7 @@ playback: $(PLAYBACK_CORNERS:%=build/liberty/xd_%.lib)
 study: characterize
 	$(TCLSH) scripts/study_cells.tcl
 
-# Time the moment engine on trees and ladders of 10^2 to 10^4 nodes
+# Time the moment engine on trees and ladders of 10^2 to 10^5 nodes
 bench:
 	$(TCLSH) scripts/bench_moments.tcl
 

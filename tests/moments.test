@@ -189,6 +189,10 @@ test moments-3.4 {lists of unequal length and a net without a second node fail} 
         [catch {xd::moments::compute [hand_net {-1} {0.0} {0.0}]} two] $two
 } -result {1 {net hand lists 1 values of load for 2 nodes} 1 {net hand needs a root n0 and at least one more node}}
 
+test moments-3.5 {the command fails on an unknown net} -body {
+    xd::moments no_such_net
+} -returnCodes error -result {unknown net no_such_net; run xd::net first}
+
 test moments-3.6 {the command prints every node in ps units and returns the same figures} -body {
     # Two sections of 500 ohm and 1 pF: m1 is 1000 ps and 1500 ps, and m2 at
     # n1 is 500 (1p 1000p + 1p 1500p) = 1.25e6 ps^2
@@ -202,10 +206,6 @@ test moments-3.6 {the command prints every node in ps units and returns the same
         [expr {[dict get $table n1 kappa] == [lindex [dict get $result kappa] 1]}]
 } -match regexp -output {xd: moments of net pair in ps, ps\^2 and ps\^3\nnode +m1 +m2 +m3 +mu2 +mu3 +kappa\nn1 +1000 +1\.25e\+06 +1\.625e\+09 +1\.5e\+06 +4\.25e\+09 +1\.5000\nn2 +1500 +2e\+06 +2\.625e\+09 +1\.75e\+06 +4\.5e\+09 +0\.7778\n$} \
     -result {n0 n1 n2 1 1 1 1 1}
-
-test moments-3.5 {the command fails on an unknown net} -body {
-    xd::moments no_such_net
-} -returnCodes error -result {unknown net no_such_net; run xd::net first}
 
 # Constants of the ratio model
 

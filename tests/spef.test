@@ -93,7 +93,7 @@ test spef-2.3 {an undriven ladder has an input port at its root} -body {
         [section_lines $text *CONN *CAP] [lindex [section_lines $text *RES *END] 0]
 } -result {0 {open2.spef open2.v} 1 {{*P n0 I} {*P n1 O} {*P n2 O}} {1 n0 n1 500}}
 
-test spef-2.4 {a ladder of one node below the limit is written and one at the limit fails} -body {
+test spef-2.4 {a ladder at the node limit is written and one node past it fails} -body {
     set limit $xd::spef::node_limit
     lassign [net_into $spef_work ladder -sections [expr {$limit - 1}] -r 1k -c 1p -driver none -name big] code
     set nodes [llength [dict get [xd::spef::find_net big] nodes]]
@@ -276,6 +276,22 @@ test spef-3.7 {the largest sink count stays within the node limit} -body {
     expr {$nodes > $xd::spef::sink_limit && $nodes <= $xd::spef::node_limit}
 } -result 1
 
+test spef-3.7a {a drawn tree past the node limit fails, and one at the limit passes} -body {
+    set pins [xd::spef::kit_pins [xd::kit::descriptor sky130]]
+    set routing [xd::spef::routing [xd::kit::descriptor sky130] [dict get $pins units]]
+    set nodes [llength [dict get [xd::spef::tree 7 5 $routing [dict get $pins receivers]] nodes]]
+    set saved $xd::spef::node_limit
+    try {
+        set xd::spef::node_limit $nodes
+        set at [llength [dict get [xd::spef::tree 7 5 $routing [dict get $pins receivers]] nodes]]
+        set xd::spef::node_limit [expr {$nodes - 1}]
+        set code [catch {xd::spef::tree 7 5 $routing [dict get $pins receivers]} message]
+    } finally {
+        set xd::spef::node_limit $saved
+    }
+    list [expr {$at == $nodes}] $code [string match "tree of seed 7 with 5 sinks has $nodes nodes, more than the limit of [expr {$nodes - 1}]" $message]
+} -result {1 1 1}
+
 test spef-3.8 {a tree with one sink works} -body {
     set net [xd::spef::find_net [xd::net tree -seed 7 -sinks 1 -kit sky130 -dir $spef_work]]
     list [llength [dict get $net sinks]] [dict get $net shielded]
@@ -407,7 +423,10 @@ test spef-6.1 {OpenSTA's total capacitance of a ladder and a tree equals the net
         set pins [xd::spef::kit_pins [xd::kit::descriptor $kit]]
         set result [xd::spef::sta_read [list "read_liberty [list [dict get $pins file]]"] [list $net] \
             [file join $folder sta_$kit]]
-        lappend problems {*}[dict get $result problems] {*}[dict get $result stopped]
+        lappend problems {*}[dict get $result problems]
+        if {[dict get $result stopped] ne ""} {
+            lappend problems [dict get $result stopped]
+        }
         set name [dict get $net name]
         if {[dict exists $result nets $name]} {
             set problem [xd::spef::total_problem $net [dict get $result nets $name] [dict get $pins units capacitance]]

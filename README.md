@@ -27,7 +27,7 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 | `make check` | runs every unit test and the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, searches the signed-off constraint tables again off the grid, reads every SPEF of the SPEF gate into `sta` (see Nets), runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
 | `make study` | fits and plays back every delay arc of the cell-model study (see Cell models) |
 | `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed |
-| `make bench` | times the moment engine on trees and ladders of about 10^2, 10^3 and 10^4 nodes (see Nets) |
+| `make bench` | times the moment engine on trees and ladders of about 10^2 to 10^5 nodes (see Nets) |
 
 `.ci/run` calls `make check`. The three corners are characterised side by side, and each one starts as many ngspice processes as the machine has cores. Set `XD_WORKERS` to change that count, and `XD_CACHE` to keep the result cache in another folder than `build/cache` (an empty one makes every run afresh).
 
@@ -181,7 +181,7 @@ A net is a rooted RC tree. The root `n0` is the driver pin, every other node has
 | `-name NAME` | the net's design and file name, by default `ladderM` or `tree_KIT_S_K`; a Verilog keyword and the netlist's own names (`n0`, `in`, `driver`) are refused |
 | `-dir DIR` | the folder written to |
 
-A garbled value (`2kk`, `abc`, an empty string), a value that is not positive or outside its range, a count outside its range, a missing value, an unknown option, kit or driver cell, and a node count above 10,000 are errors. Each names its option, and nothing is written when one occurs. The node limit keeps every net readable by OpenSTA 3.1.0, which read a ladder of 10,000 nodes in 3 s and one of 20,000 in 9 s, and crashed in `report_net` on ladders of 25,000 nodes and more, in runs of the working tree on 2026-12-20. A net of the name of an earlier one replaces it, and `xd::net` says so.
+A garbled value (`2kk`, `abc`, an empty string), a value that is not positive or outside its range, a count outside its range, a missing value, an unknown option, kit or driver cell, and a node count above 10,000 are errors. Each names its option, and nothing is written when one occurs. The node limit keeps every net readable by OpenSTA 3.1.0. In runs of the working tree on 2026-12-20 it read a sky130 ladder of 10,000 nodes in 3 s and one of 20,000 in 9 s, and crashed in `report_net` on one of 25,000 nodes, as it did on ladders of 30,000 to 50,000 nodes in a probe of commit a4cc976. A net of the name of an earlier one replaces it, and `xd::net` says so.
 
 ### Trees
 
@@ -230,7 +230,7 @@ Two faults of the statement of work are `[[fault]]` entries of `signoff/sky130.t
 | node capacitance in place of subtree capacitance in the first pass | `subtree_capacitance.patch` | the ladder closed forms, moments-2.1 |
 | the SPEF writer emitting fF under `*C_UNIT 1 PF` | `spef_ff_as_pf.patch` | OpenSTA's total capacitance of a ladder and two trees, spef-6.1 |
 
-`make bench` times `xd::moments::compute` on trees and ladders of about 10^2, 10^3 and 10^4 nodes and prints the ratios. It is not a timed test, and the budget report gives its figures.
+`make bench` times `xd::moments::compute` on trees of about 10^2 to 10^4 nodes and on ladders of 10^2 to 10^5 nodes, and prints the ratios. It is not a timed test, and the budget report gives its figures.
 
 ## Results
 
