@@ -16,7 +16,7 @@ PLAYBACK_CORNERS = sky130_ss_n40C_1v28 sg13g2_slow_1p08V_125C
 # Empty for the whole kit, or a sample list
 SAMPLE ?=
 
-.PHONY: all characterize check unit map constraints formats signoff pending playback study bench liberty clean FORCE
+.PHONY: all characterize check unit map constraints formats wires signoff pending playback study bench liberty clean FORCE
 .PRECIOUS: build/liberty/xd_%.scope
 
 all:
@@ -37,7 +37,7 @@ build/liberty/xd_%.lib: $(SOURCES) build/liberty/xd_%.scope $(SAMPLE)
 # Characterise the corners side by side, since each waits on its own rounds
 check: unit
 	$(MAKE) -j2 $(CI_SAMPLED:%=build/liberty/xd_%.lib) SAMPLE=$(CI_SAMPLE)
-	$(MAKE) map constraints formats signoff playback pending SAMPLE=$(CI_SAMPLE) CORNERS="$(CI_CORNERS)"
+	$(MAKE) map constraints formats wires signoff playback pending SAMPLE=$(CI_SAMPLE) CORNERS="$(CI_CORNERS)"
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -53,6 +53,10 @@ constraints: characterize
 formats:
 	$(TCLSH) scripts/gate_spef.tcl
 
+# Give n3 of the client's ladder a figure by every wire model inside sta
+wires:
+	sta -no_splash -exit scripts/wire_sample.tcl
+
 # Run each sign-off whole; SIGNOFF OPEN exits 0 and SIGNOFF FAIL or ERROR does not
 signoff: characterize
 	signoff run signoff/sky130.toml
@@ -66,9 +70,10 @@ playback: $(PLAYBACK_CORNERS:%=build/liberty/xd_%.lib)
 study: characterize
 	$(TCLSH) scripts/study_cells.tcl
 
-# Time the moment engine on trees and ladders of 10^2 to 10^5 nodes
+# Time the moment engine and the wire models on trees of 10^2 to 10^4 nodes
 bench:
 	$(TCLSH) scripts/bench_moments.tcl
+	$(TCLSH) scripts/bench_wires.tcl
 
 pending: characterize
 	$(TCLSH) scripts/check_pending.tcl signoff/pending $(CORNERS)

@@ -1,6 +1,6 @@
 RC net {net} driven by a ramp
-* Keep the ramp at or below a thousandth of the smallest first moment, so that
-* the input acts as a step.
+* The ramp is the input's full swing; a ramp of a thousandth of the smallest
+* first moment acts as a step.
 vin n0 0 pwl(0 0 {ramp} {vdd})
 {network}
 

@@ -2,7 +2,7 @@ Design review
 =============
 
 excess-delay characterises cells and wires in ngspice and compares cheap delay models with those runs, so most faults of its plan show up as a wrong figure at one node, arc or corner.
-The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, the fifth those that the flip-flops forced, and the sixth those that the nets forced.
+The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, the fifth those that the flip-flops forced, the sixth those that the nets forced, the seventh the findings of the review of the krylov wire model, and the eighth the changes that the wire models forced.
 Each row gives the failing case, its severity, the fix or rule adopted and the test or run that covers it, or the part that brings that test where the part is not built yet.
 
 .. list-table:: Findings of the first review
@@ -18,12 +18,12 @@ Each row gives the failing case, its severity, the fix or rule adopted and the t
      - high
      - With arnoldi set, ``report_dcalc`` prints no wire arc. The delay at n3 of a 4-section ladder (500 ohm and 10 fF per section) therefore could not be read for ``xd::wire_delay n3 -model arnoldi``.
      - The arnoldi wire delay is the node's arrival minus the driver pin's arrival, and its slew is the node's pin slew (the architecture, section Wire models).
-     - Comes with the wire models. A test reads the arnoldi delay of that ladder driven by a kit buf_8 and compares it with an ngspice run of the same driver and net.
+     - tests/driven.test: driven-4.1 and driven-4.2 compare the arnoldi delay at n3 of that ladder, driven by each kit's buf_8 at the lowest-supply corner, with an ngspice run of the same driver and net, within 15 %. The two kits gave 45.31 ps against 45.74 ps (sky130) and 39.79 ps against 40.03 ps (sg13g2).
    * - R2
      - high
      - With an input port as the root, OpenSTA's arnoldi gives 34.66 ps at n4 of that ladder (0.693 times m1) for every input slew. ngspice gives 37.67 ps, 47.83 ps and 50.00 ps at 0.1 ps, 100 ps and 1.5 ns.
      - Arnoldi figures belong to the driven class only, and the ramp-driven class has no arnoldi column (the architecture, section Wire models).
-     - Comes with the wire models. A test checks that the ramp-driven report holds no arnoldi figure and that ``-model arnoldi`` without a driver cell is an error.
+     - tests/driven.test: driven-3.1 makes ``-model arnoldi`` on a net written with ``-driver none`` an error. The test that the ramp-driven report holds no arnoldi figure comes with the wire study.
    * - R3
      - high
      - When the shipped ss_n40C_1v28 Liberty is read and then a second Liberty with the same cell names, the design stays bound to the first and ``report_dcalc`` mixes the two under one library name. ``define_corners`` after a read fails with error 482.
@@ -38,17 +38,17 @@ Each row gives the failing case, its severity, the fix or rule adopted and the t
      - medium
      - The client defines gamma3 as the median of the fitted shifted Gamma, but the plan passed the input ramp through it and so hid the slew loss. At n4 of the ladder the median is 37.4 ps, while ngspice gives 37.7 ps, 47.8 ps and 50.0 ps at 1 ps, 100 ps and 1 ns.
      - gamma3 is the step median found by numerical inversion. The ramp form is a separate variant, labelled ``gamma3_ramp`` (the architecture, section Wire models).
-     - Comes with the wire models. A test compares gamma3 at that node with a hand inversion and checks that it does not change with the input slew.
+     - tests/wire.test: wire-3.2 compares gamma3 at n4 with a bisection of tcllib's Gamma distribution at 1 ps, 100 ps and 1.5 ns. All three give 37.42 ps.
    * - R6
      - high
      - The recommended model was chosen from the training nets in the same run that gated it. A planted fault (slew dilution dropped, 38.27 ps against 50.00 ps) only moved the recommendation to another model, and the gate still passed.
      - The recommended model is a committed choice stored with the run that made it, and the gate checks that model. Each fault also has a direct test (the architecture, sections Wire models and Verification).
-     - The subtree-capacitance and fF-as-pF faults are ``[[fault]]`` entries of ``signoff/sky130.toml``, caught by the ladder closed forms (tests/moments.test, moments-2.1) and by OpenSTA's total net capacitance against the net's own sum (tests/spef.test, spef-6.1). The committed model with its gate, and the two ratio faults with their direct test (the ratio delay at the slow-input ladder node within 1 %), come with the wire models and the wire study.
+     - The subtree-capacitance and fF-as-pF faults are ``[[fault]]`` entries of ``signoff/sky130.toml``, caught by the ladder closed forms (tests/moments.test, moments-2.1) and by OpenSTA's total net capacitance against the net's own sum (tests/spef.test, spef-6.1). The two ratio faults are ``[[fault]]`` entries too, caught by the ratio hand calculation (tests/wire.test, wire-4.1) and by the ratio delay at the slow-input ladder node within 1 % of ngspice (wire-6.1). The committed model with its gate comes with the wire study.
    * - R7
      - medium
      - The guard "mu3 not positive" never fires inside a tree. In a tree with 200 ohm from the root to s (20 fF) and 5 kohm on to f (200 fF), t0 is -9.55 ps at s and the gamma3 delay is -9.5 ps, while ngspice gives about 2.8 ps.
      - A node without a usable gamma3 median has no figure. It is counted in every histogram and counts as a miss in a gate (the architecture, section Wire models). The second table gives the rule that decides which nodes these are.
-     - Comes with the wire models. A test on that tree expects no figure at s and a count of one.
+     - tests/wire.test: wire-3.3 expects no figure at s (t0 -9.552 ps) and a figure at f, so one node of the tree is withheld. The count in the histograms comes with the wire study.
    * - R8
      - medium
      - A bisection with a fixed count of steps on a bracket that misses the crossing converges to the bracket's end and writes that end as a setup or hold value. The shipped sdfxtp_1 setup ranges from -1.35 ns to 5.83 ns over the slews.
@@ -88,7 +88,7 @@ Each row gives the failing case, its severity, the fix or rule adopted and the t
      - medium
      - Refusing every node with a negative t0 also refuses nodes whose median is within the bound. On the 4-section ladder of 500 ohm and 10 fF per section, n1 has t0 = -1.90 ps and a median of 6.83 ps against 5.59 ps in ngspice, and n2 has t0 = -0.89 ps and a median of 21.85 ps against 20.47 ps. Both would count as misses.
      - gamma3 is withheld only when mu2 or mu3 is not positive or the median is not positive, and a figure whose t0 is negative is marked. Node s of the tree in R7 still has no figure, because its median is -9.55 ps.
-     - Comes with the wire models.
+     - tests/wire.test: wire-3.4 (marked figures at n1 and n2, unmarked ones at n3 and n4) and wire-3.5 (no fit where mu2 or mu3 is not positive).
 
 The ladder and tree figures of the second table come from one ngspice run per circuit (a 0.1 ps step, ``reltol=1e-6``) and an mpmath inversion of the regularised incomplete Gamma function, made in a scratch folder on 2026-12-19 and not kept in the project.
 
@@ -255,3 +255,70 @@ The figures of the fifth table come from characterisation runs of the working tr
      - tests/spef.test (spef-1.1a).
 
 The figures of the sixth table come from ``sta`` runs of the working tree on 2026-12-20, made while commits a4cc976 and e0cc571 were written.
+
+.. list-table:: Findings of the review of the krylov wire model
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+   * - K1
+     - medium
+     - A two-sink star with 1 kohm and 10 fF on each branch, and a chain of 1 kohm with no capacitance then 1 kohm with 10 fF, span no second basis vector. The plan called that rank loss an error, although the reduced model is then exact, and a gate would count it as a miss.
+     - The build stops when a new vector keeps less than 1e-10 of its norm after orthonormalisation, and uses and reports the order reached.
+     - tests/wire.test: wire-5.3 (both stop at order 1), wire-6.5 (their delays and slews at every node within 0.1 % of ngspice with a 20 ps slew) and wire-5.7 (the 1e-10 rule just past and just inside its limit).
+   * - K2
+     - medium
+     - tcllib's ``eigenvectorsSVD`` takes an unsymmetric matrix and ``choleski`` zeroes a non-positive pivot, both without an error. On the 4-section ladder with a 40 fF sink at q = 2, Cr^-1 Gr gives 6.49 ps and 218.4 ps instead of 7.04 ps and 118.7 ps.
+     - The basis is orthonormal in the capacitance inner product, so only the symmetric Gr goes to the eigensolver. Symmetry is checked first, and every eigenpair's residual (at most 1e-9 relative) and sign after.
+     - tests/wire.test: wire-5.1 (7.04 ps and 118.69 ps against a 2 by 2 hand calculation), wire-5.5 (an unsymmetric and an indefinite matrix are refused) and wire-5.6 (a residual just past 1e-9 is refused and one just inside it kept).
+   * - K3
+     - medium
+     - q was picked again on every run, so editing the generator's range constants or adding a harsh training seed after a held-out miss would change the held-out result or the order without a committed choice.
+     - q is committed with the recommended model and the sha256 of the seed lists and of the range constants, which the gate recomputes. The held-out seed list only grows.
+     - Comes with the wire study and its gate. Until then ``-order`` defaults to 6.
+   * - K4
+     - medium
+     - A wire run whose stop time follows the expected delay ends at 4.67 ns for the 4-section ladder at a 5 ns slew, while the far end crosses 80 % at 6.72 ns, so the slew measure fails and the point is lost.
+     - A wire run stops at the end of the ramp plus ten times the net's largest m1.
+     - tests/wire.test: wire-6.2 (the 1.5 ns and 5 ns runs keep their slew at n1 and n4) and wire-6.3 (the 5 ns run stops at 8.833 ns, and a copy stopped at 6.70 ns loses the slew and fails).
+   * - K5
+     - low
+     - The command table and the file list named four wire models, so ``-model krylov`` was not a documented option and nothing set the order.
+     - The command takes ``-model krylov`` and ``-order``, whose default is the committed order.
+     - tests/wire.test: wire-7.1 (``-model krylov -order 2``) and wire-7.2 (orders 0, 11 and 2.5 are errors that print nothing).
+
+.. list-table:: Changes found while the wire models were built
+   :header-rows: 1
+   :widths: 10 7 30 30 23
+
+   * - Case
+     - Severity
+     - Failing case
+     - Rule adopted
+     - Test or run that covers it
+   * - Krylov start vector
+     - high
+     - A basis that starts at the final value (all ones) loses the definiteness of the capacitance inner product where a node has no capacitance. On the chain of K1 it stops at order 1 with one time constant of 10 ps at both nodes, while the net's is 20 ps and its uncharged node follows the input half way at once, so the model is not exact there.
+     - The basis spans m1 to mq, the deviation of every node from its final value, which leaves the final value exact and keeps m1 to mq at every node. On the ladder of K2 this basis gives the review's 7.04 ps and 118.7 ps.
+     - tests/wire.test: wire-5.2 (m1 to mq at every node of a branched tree within 1e-9 of dense solves at q = 2, 4 and 6) and wire-6.5.
+   * - Order 1
+     - low
+     - tcllib's ``eigenvectorsSVD`` refuses a 1 by 1 matrix ("Expected a square matrix"), which every order-1 model gives.
+     - A 1 by 1 reduced matrix is its own eigenvalue.
+     - tests/wire.test: wire-5.3 and wire-6.5.
+   * - Ratio slew
+     - low
+     - The RAPID paper's equation 60 writes the slew as sqrt(Tin^2 + 2 pi R^2 mu2), with 2 pi fitted to its own slew definition, while the kits' headers give 20 % and 80 % thresholds.
+     - The ratio variant keeps the coefficient of the header's thresholds, ks = ln(4)^2 for 20 % and 80 %, and scales mu2 by R^2.
+     - tests/wire.test: wire-1.4 and wire-4.1.
+   * - OpenSTA pin figures
+     - medium
+     - ``get_property`` of a pin's ``arrival_max_rise`` stopped OpenSTA 3.1.0 with a segmentation violation when timing had not been updated, and ports have no arrival property.
+     - The arnoldi figures are read from ``report_arrival`` and ``report_slews`` of the driver pin and the node, which update timing themselves, and every other line of the child ``sta`` fails the run.
+     - tests/driven.test: driven-1.1 to driven-1.6 on made-up output, and driven-4.1 and driven-4.2 on the kits.
+
+The failing cases of the seventh table are those that the review reported. The figures in its last column come from tests/wire.test as it ran on the working tree on 2026-12-20, while the wire models were written, and so do those of the eighth table, apart from the OpenSTA crash, which came from a probe of the arnoldi reading on the same day.

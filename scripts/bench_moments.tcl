@@ -4,22 +4,6 @@ package require xd
 
 set folder [file join $xd::home build nets bench]
 
-# Find the smallest sink count whose tree reaches a node count
-proc tree_of {target folder} {
-    set low 1
-    set high $xd::spef::sink_limit
-    while {$low < $high} {
-        set middle [expr {($low + $high) / 2}]
-        set net [xd::spef::find_net [xd::net tree -seed 1 -sinks $middle -kit sg13g2 -dir $folder]]
-        if {[llength [dict get $net nodes]] >= $target} {
-            set high $middle
-        } else {
-            set low [expr {$middle + 1}]
-        }
-    }
-    return [xd::spef::find_net [xd::net tree -seed 1 -sinks $low -kit sg13g2 -dir $folder]]
-}
-
 # Time the recursion on one net
 # Take the fastest of five batches, since other work on the machine only
 # ever slows a batch down.
@@ -40,7 +24,7 @@ proc time_net {class net} {
 # ladder visits its nodes in memory order and a tree does not.
 set rows {}
 foreach target {100 1000} {
-    lappend rows [time_net tree [tree_of $target $folder]]
+    lappend rows [time_net tree [xd::spef::tree_reaching $target 1 sg13g2 $folder]]
 }
 lappend rows [time_net tree [xd::spef::find_net [xd::net tree -seed 1 -sinks $xd::spef::sink_limit \
     -kit sg13g2 -dir $folder]]]

@@ -38,10 +38,33 @@ proc xd::moments::check {net} {
     }
 }
 
+# Solve G v = q on a tree whose root is held at zero
+# A post-order pass sums the charge of each subtree and a pre-order pass
+# adds the voltage drops along each path. Nodes are stored parent first,
+# so the post-order pass runs the list backwards.
+proc xd::moments::solve {parents resistances charges} {
+    set count [llength $parents]
+
+    # Sum each subtree
+    set sums $charges
+    for {set index [expr {$count - 1}]} {$index > 0} {incr index -1} {
+        set parent [lindex $parents $index]
+        lset sums $parent [expr {[lindex $sums $parent] + [lindex $sums $index]}]
+    }
+
+    # Sum along each path
+    set voltages [lrepeat $count 0.0]
+    for {set index 1} {$index < $count} {incr index} {
+        lset voltages $index [expr {[lindex $voltages [lindex $parents $index]]
+            + [lindex $resistances $index] * [lindex $sums $index]}]
+    }
+    return $voltages
+}
+
 # Compute the moments at every node
-# Each order takes one post-order pass of subtree sums and one pre-order
-# pass of path sums (the RAPID paper, section 3.3, Algorithm 1). Nodes are
-# stored parent first, so a post-order pass runs the list backwards.
+# Each order is one tree solve with the charges of the order before, one
+# post-order pass of subtree sums and one pre-order pass of path sums (the
+# RAPID paper, section 3.3, Algorithm 1).
 proc xd::moments::compute {net} {
     check $net
     set parents [dict get $net parent]
@@ -54,21 +77,9 @@ proc xd::moments::compute {net} {
     set previous [lrepeat $count 1.0]
     set orders {}
     foreach order {1 2 3} {
-        # Sum each subtree
-        set sums [lmap capacitance $capacitances moment $previous {expr {$capacitance * $moment}}]
-        for {set index [expr {$count - 1}]} {$index > 0} {incr index -1} {
-            set parent [lindex $parents $index]
-            lset sums $parent [expr {[lindex $sums $parent] + [lindex $sums $index]}]
-        }
-
-        # Sum along each path
-        set moments [lrepeat $count 0.0]
-        for {set index 1} {$index < $count} {incr index} {
-            lset moments $index [expr {[lindex $moments [lindex $parents $index]]
-                + [lindex $resistances $index] * [lindex $sums $index]}]
-        }
-        lappend orders $moments
-        set previous $moments
+        set charges [lmap capacitance $capacitances moment $previous {expr {$capacitance * $moment}}]
+        set previous [solve $parents $resistances $charges]
+        lappend orders $previous
     }
 
     # Form the central moments

@@ -262,6 +262,23 @@ proc xd::spef::tree {seed sinks routing receivers} {
     return $net
 }
 
+# Write the tree of the fewest sinks that reaches a node count
+proc xd::spef::tree_reaching {target seed kit folder} {
+    variable sink_limit
+    set low 1
+    set high $sink_limit
+    while {$low < $high} {
+        set middle [expr {($low + $high) / 2}]
+        set net [find_net [xd::net tree -seed $seed -sinks $middle -kit $kit -dir $folder]]
+        if {[llength [dict get $net nodes]] >= $target} {
+            set high $middle
+        } else {
+            set low [expr {$middle + 1}]
+        }
+    }
+    return [find_net [xd::net tree -seed $seed -sinks $low -kit $kit -dir $folder]]
+}
+
 # Return the total capacitance of a net in farads
 proc xd::spef::total_capacitance {net} {
     set total 0.0

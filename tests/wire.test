@@ -1,0 +1,532 @@
+# Wire model tests
+source [file join [file dirname [info script]] common.tcl]
+package require math::linearalgebra
+package require math::statistics
+
+set wire_work [exec mktemp -d -t xd_wire.XXXXXX]
+set wire_saved_state $xd::state
+set levels_2080 [dict create input 0.5 output 0.5 lower 0.2 upper 0.8 derate 1.0]
+
+# Build a net from node lines of name, parent, ohms and farads
+proc case_net {name lines} {
+    set net [xd::spef::new_net tree]
+    xd::spef::add_node net n0 -1 0.0 0.0
+    foreach {node parent resistance capacitance} $lines {
+        set index [lsearch -exact [dict get $net nodes] $parent]
+        xd::spef::add_node net $node $index $resistance $capacitance
+    }
+    dict set net name $name
+    return $net
+}
+
+# Build the 4-section ladder, with an optional load at its far end
+proc ladder_net {{load 0.0}} {
+    set net [xd::spef::ladder 4 2000 40e-15]
+    dict set net name ladder4
+    set loads [dict get $net load]
+    lset loads 4 $load
+    dict set net load $loads
+    return $net
+}
+
+# Give the conductance and capacitance matrices of the non-root nodes
+proc dense {net} {
+    set parents [dict get $net parent]
+    set count [expr {[llength $parents] - 1}]
+    set row [lrepeat $count 0.0]
+    set conductance [lrepeat $count $row]
+    set capacitance [lrepeat $count $row]
+    for {set node 1} {$node <= $count} {incr node} {
+        set g [expr {1.0 / [lindex [dict get $net resistance] $node]}]
+        set i [expr {$node - 1}]
+        set j [expr {[lindex $parents $node] - 1}]
+        lset conductance $i $i [expr {[lindex $conductance $i $i] + $g}]
+        if {$j >= 0} {
+            lset conductance $j $j [expr {[lindex $conductance $j $j] + $g}]
+            lset conductance $i $j [expr {[lindex $conductance $i $j] - $g}]
+            lset conductance $j $i [expr {[lindex $conductance $j $i] - $g}]
+        }
+        lset capacitance $i $i [expr {[lindex [dict get $net capacitance] $node] + [lindex [dict get $net load] $node]}]
+    }
+    return [list $conductance $capacitance]
+}
+
+# Give m1 to mK of every non-root node by dense solves of G m = C m'
+proc dense_moments {net count} {
+    lassign [dense $net] conductance capacitance
+    set vector [lrepeat [llength $conductance] 1.0]
+    set moments {}
+    for {set order 1} {$order <= $count} {incr order} {
+        set vector [math::linearalgebra::solveGauss $conductance [math::linearalgebra::matmul $capacitance $vector]]
+        lappend moments $vector
+    }
+    return $moments
+}
+
+# Give m1, mu2 and mu3 of one node from the dense moments
+proc dense_central {net node} {
+    set index [expr {[lsearch -exact [dict get $net nodes] $node] - 1}]
+    lassign [lmap vector [dense_moments $net 3] {lindex $vector $index}] m1 m2 m3
+    return [list $m1 [expr {2 * $m2 - $m1 ** 2}] [expr {6 * $m3 - 6 * $m1 * $m2 + 2 * $m1 ** 3}]]
+}
+
+# Invert tcllib's Gamma distribution function by bisection
+proc hand_quantile {shape p} {
+    set low 0.0
+    set high [expr {10.0 * $shape + 10}]
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[math::statistics::cdf-gamma $shape 1.0 $middle] < $p} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Convolve the fitted step response with a ramp by Simpson's rule
+proc hand_ramp_response {shape scale shift ramp time} {
+    set intervals 400
+    set width [expr {$ramp / $intervals}]
+    set sum 0.0
+    for {set index 0} {$index <= $intervals} {incr index} {
+        set x [expr {($time - $ramp + $index * $width - $shift) / $scale}]
+        set value [expr {$x > 0 ? [math::statistics::cdf-gamma $shape 1.0 $x] : 0.0}]
+        set weight [expr {$index == 0 || $index == $intervals ? 1 : ($index % 2 ? 4 : 2)}]
+        set sum [expr {$sum + $weight * $value}]
+    }
+    return [expr {$sum * $width / 3 / $ramp}]
+}
+
+# Bisect the hand convolution for a level
+proc hand_crossing {shape scale shift ramp level low high} {
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[hand_ramp_response $shape $scale $shift $ramp $middle] < $level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# Give one node's figure of a net and model
+proc figure_at {net node model slew args} {
+    set settings [dict merge [dict create levels $::levels_2080 slew $slew order 6 \
+        c1 0.28695 c2 0.7515] $args]
+    set index [lsearch -exact [dict get $net nodes] $node]
+    return [xd::wire::figure [xd::wire::prepare $net $model $settings] $index]
+}
+
+proc close_to {value reference tolerance} {
+    foreach number [list $value $reference] {
+        if {![string is double -strict $number]} {
+            error "not a number: \"$number\""
+        }
+    }
+    expr {abs($value - $reference) <= $tolerance * abs($reference)}
+}
+
+# Thresholds and slew coefficient
+test wire-1.1 {the slew coefficient is ln(4)^2 for 20 % and 80 % and follows other thresholds and the derate} -body {
+    set other [dict replace $levels_2080 lower 0.1 upper 0.9 derate 0.5]
+    list [format %.6f [xd::wire::slew_coefficient $levels_2080]] [format %.6f [expr {log(4) ** 2}]] \
+        [format %.6f [xd::wire::slew_coefficient $other]] [format %.6f [expr {(log(9) / 0.5) ** 2}]]
+} -result {1.921812 1.921812 19.311183 19.311183}
+
+test wire-1.2 {a 60 ps slew by 20 % and 80 % is a 100 ps ramp, and a derate of 0.5 halves it} -body {
+    list [format %.6g [expr {[xd::wire::ramp_time $levels_2080 60e-12] * 1e12}]] \
+        [format %.6g [expr {[xd::wire::ramp_time [dict replace $levels_2080 derate 0.5] 60e-12] * 1e12}]]
+} -result {100 50}
+
+test wire-1.3 {the header thresholds are read, and a missing, garbled or out-of-range one fails} -body {
+    set header [dict create input_threshold_pct_rise 50 output_threshold_pct_rise 50 \
+        slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80 slew_derate_from_library 1.0]
+    set results [list [xd::wire::levels $header]]
+    foreach change {
+        {input_threshold_pct_rise ""} {output_threshold_pct_rise 5O} {slew_upper_threshold_pct_rise 100}
+        {slew_lower_threshold_pct_rise 0} {slew_lower_threshold_pct_rise 80} {slew_derate_from_library 0}
+    } {
+        lappend results [catch {xd::wire::levels [dict replace $header {*}$change]}]
+    }
+    lappend results [catch {xd::wire::levels [dict remove $header slew_derate_from_library]}]
+    lappend results [format %.4f [dict get [xd::wire::levels [dict replace $header slew_lower_threshold_pct_rise 79.99]] lower]]
+} -result {{input 0.5 output 0.5 lower 0.2 upper 0.8 derate 1.0} 1 1 1 1 1 1 1 0.7999}
+
+test wire-1.4 {slew propagation matches its hand calculation, and the ratio variant scales mu2 by the squared ratio} -body {
+    set mu2 [expr {(30e-12) ** 2}]
+    set hand [expr {sqrt((100e-12) ** 2 + log(4) ** 2 * $mu2)}]
+    set scaled [expr {sqrt((100e-12) ** 2 + log(4) ** 2 * 0.5 ** 2 * $mu2)}]
+    list [close_to [xd::wire::propagated_slew $levels_2080 100e-12 $mu2] $hand 1e-12] \
+        [close_to [xd::wire::propagated_slew $levels_2080 100e-12 $mu2 0.5] $scaled 1e-12] \
+        [format %.4f [expr {$hand * 1e12}]]
+} -result {1 1 108.3034}
+
+# Special functions
+test wire-2.1 {the incomplete Gamma function agrees with tcllib's Gamma distribution in the series and fraction ranges} -body {
+    set misses {}
+    foreach {shape x} {4.0 3.6 0.5 0.2 0.5 3.0 2.7 1.0 50.0 45.0 50.0 60.0 1e3 980.0} {
+        set ours [xd::wire::gamma_p $shape $x]
+        set theirs [math::statistics::cdf-gamma $shape 1.0 $x]
+        puts [format "wire: P(%g, %g) = %.12f, tcllib %.12f" $shape $x $ours $theirs]
+        if {abs($ours - $theirs) > 1e-8} {
+            lappend misses "$shape $x"
+        }
+    }
+    set misses
+} -result {}
+
+test wire-2.2 {the Gamma quantile inverts P to 1e-12, and p outside 0 to 1 fails} -body {
+    set results {}
+    foreach shape {0.7 4.0 37.5} {
+        set x [xd::wire::gamma_quantile $shape 0.5]
+        lappend results [expr {abs([xd::wire::gamma_p $shape $x] - 0.5) < 1e-12}]
+    }
+    lappend results [catch {xd::wire::gamma_quantile 4.0 0}] [catch {xd::wire::gamma_quantile 4.0 1}] \
+        [catch {xd::wire::gamma_p 0 1.0}]
+} -result {1 1 1 1 1 1}
+
+test wire-2.3 {ln Gamma matches factorials and the half-integer value} -body {
+    list [format %.12f [xd::wire::ln_gamma 5]] [format %.12f [expr {log(24)}]] \
+        [format %.12f [xd::wire::ln_gamma 0.5]] [format %.12f [expr {0.5 * log(acos(-1))}]]
+} -result {3.178053830348 3.178053830348 0.572364942925 0.572364942925}
+
+# Elmore and gamma3
+test wire-3.1 {elmore gives m1 at every ladder node: 20, 35, 45 and 50 ps} -body {
+    set net [ladder_net]
+    lmap node {n1 n2 n3 n4} {format %.6f [expr {[dict get [figure_at $net $node elmore 1e-10] delay] * 1e12}]}
+} -result {20.000000 35.000000 45.000000 50.000000}
+
+test wire-3.2 {R5: gamma3 at n4 equals a hand inversion of the fitted Gamma and does not move with the input slew} -body {
+    set net [ladder_net]
+    lassign [dense_central $net n4] m1 mu2 mu3
+    set shape [expr {4 * $mu2 ** 3 / $mu3 ** 2}]
+    set scale [expr {$mu3 / (2 * $mu2)}]
+    set hand [expr {$m1 - $shape * $scale + $scale * [hand_quantile $shape 0.5]}]
+    set delays [lmap slew {1e-12 1e-10 1.5e-9} {dict get [figure_at $net n4 gamma3 $slew] delay}]
+    puts [format "wire: gamma3 at n4: k %.5f, theta %.5f ps, t0 %.5f ps, hand %.5f ps, model %s ps" \
+        $shape [expr {$scale * 1e12}] [expr {($m1 - $shape * $scale) * 1e12}] [expr {$hand * 1e12}] \
+        [lmap delay $delays {format %.5f [expr {$delay * 1e12}]}]]
+    list [lmap delay $delays {close_to $delay $hand 1e-9}] [format %.1f [expr {$hand * 1e12}]]
+} -result {{1 1 1} 37.4}
+
+test wire-3.3 {R7: the shielded tree has no gamma3 figure at s, where t0 is -9.55 ps, and one withheld node in all} -body {
+    set net [case_net r7 {s n0 200 20e-15 f s 5000 200e-15}]
+    set at_s [figure_at $net s gamma3 1e-10]
+    set at_f [figure_at $net f gamma3 1e-10]
+    lassign [dense_central $net s] m1 mu2 mu3
+    set shift [expr {$m1 - 4 * $mu2 ** 3 / $mu3 ** 2 * $mu3 / (2 * $mu2)}]
+    list [dict get $at_s figure] [dict get $at_s delay] [format %.2f [expr {$shift * 1e12}]] \
+        [dict get $at_f figure] [expr {[dict get $at_s figure] + [dict get $at_f figure]}] \
+        [dict get $at_s reason]
+} -result {0 {} -9.55 1 1 {delay -9.552 ps is not positive (t0 -9.552 ps)}}
+
+test wire-3.4 {R7: the negative-t0 ladder nodes n1 and n2 get marked figures, n3 and n4 unmarked ones} -body {
+    set net [ladder_net]
+    lmap node {n1 n2 n3 n4} {
+        set result [figure_at $net $node gamma3 1e-10]
+        list [dict get $result figure] [dict get $result marked]
+    }
+} -result {{1 1} {1 1} {1 0} {1 0}}
+
+test wire-3.5 {gamma3 is withheld where mu2 or mu3 is not positive} -body {
+    list [dict get [xd::wire::gamma_fit 1e-11 0.0 1e-33] fit] [dict get [xd::wire::gamma_fit 1e-11 -1e-24 1e-33] fit] \
+        [dict get [xd::wire::gamma_fit 1e-11 1e-24 0.0] fit] [dict get [xd::wire::gamma_fit 1e-11 1e-24 1e-37] fit]
+} -result {0 0 0 1}
+
+test wire-3.6 {gamma3_ramp crosses 20, 50 and 80 % where a numerical convolution of the fitted response does} -body {
+    set net [ladder_net]
+    lassign [dense_central $net n4] m1 mu2 mu3
+    set shape [expr {4 * $mu2 ** 3 / $mu3 ** 2}]
+    set scale [expr {$mu3 / (2 * $mu2)}]
+    set shift [expr {$m1 - $shape * $scale}]
+    set slew 60e-12
+    set ramp 100e-12
+    set result [figure_at $net n4 gamma3_ramp $slew]
+    set middle [expr {[dict get $result delay] + $ramp / 2}]
+    set span [dict get $result slew]
+    set values {}
+    foreach level {0.2 0.5 0.8} {
+        set time [hand_crossing $shape $scale $shift $ramp $level [expr {$middle - 2 * $span}] [expr {$middle + 2 * $span}]]
+        lappend values [format %.3f [expr {$time * 1e12}]]
+    }
+    puts [format "wire: gamma3_ramp at n4 with a 100 ps ramp: delay %.4f ps, slew %.4f ps; hand crossings %s ps" \
+        [expr {[dict get $result delay] * 1e12}] [expr {[dict get $result slew] * 1e12}] $values]
+    lassign $values lower output upper
+    list [format %.2f [expr {$output - 50}]] [format %.2f [expr {$upper - $lower}]] \
+        [format %.2f [expr {[dict get $result delay] * 1e12}]] [format %.2f [expr {$span * 1e12}]]
+} -result {44.75 78.40 44.75 78.40}
+
+# Ratio
+test wire-4.1 {the ratio delay at n2 with a 10 ps slew equals its hand calculation with c1 0.28695 and c2 0.7515} -body {
+    set net [ladder_net]
+    lassign [dense_central $net n2] m1 mu2
+    set kappa [expr {$mu2 / $m1 ** 2}]
+    set eta [expr {10e-12 / sqrt($mu2)}]
+    set ratio [expr {exp(-0.28695 * $kappa / ($eta + 0.7515))}]
+    set hand [expr {$m1 * $ratio}]
+    set anchors [xd::moments::anchors]
+    set settings [dict create levels $levels_2080 slew 10e-12 c1 [dict get $anchors c1] c2 [dict get $anchors c2]]
+    set result [xd::wire::figure [xd::wire::prepare $net ratio $settings] 2]
+    puts [format "wire: ratio at n2: kappa %.6f, eta %.6f, hand %.6f ps, model %.6f ps" \
+        $kappa $eta [expr {$hand * 1e12}] [expr {[dict get $result delay] * 1e12}]]
+    list [close_to [dict get $result delay] $hand 1e-4] \
+        [close_to [dict get $result slew] [expr {sqrt((10e-12) ** 2 + log(4) ** 2 * $ratio ** 2 * $mu2)}] 1e-4]
+} -result {1 1}
+
+test wire-4.2 {without a slew the ratio at n4 falls to m1 exp(-lambda* kappa), 38.27 ps} -body {
+    format %.2f [expr {[dict get [figure_at [ladder_net] n4 ratio 0.0] delay] * 1e12}]
+} -result 38.27
+
+test wire-4.3 {a refitted c2 takes c1 as lambda* times c2} -body {
+    set anchors [xd::moments::anchors 0.9]
+    list [expr {abs([dict get $anchors c1] / 0.9 - [dict get $anchors lambda]) < 1e-12}] \
+        [format %.4f [dict get $anchors c1]]
+} -result {1 0.3436}
+
+# Krylov
+test wire-5.1 {K2: the loaded ladder at q = 2 has the time constants of a 2 by 2 hand calculation, 7.04 and 118.69 ps} -body {
+    set net [ladder_net 40e-15]
+    lassign [dense $net] conductance capacitance
+    lassign [dense_moments $net 2] first second
+    set basis [list $first $second]
+    foreach name {g c} matrix [list $conductance $capacitance] {
+        foreach i {0 1} {
+            foreach j {0 1} {
+                set ${name}$i$j [math::linearalgebra::dotproduct [lindex $basis $i] \
+                    [math::linearalgebra::matmul $matrix [lindex $basis $j]]]
+            }
+        }
+    }
+    # Solve det(C - tau G) = 0 for the two time constants
+    set a [expr {$g00 * $g11 - $g01 * $g10}]
+    set b [expr {-($c00 * $g11 + $c11 * $g00 - $c01 * $g10 - $c10 * $g01)}]
+    set c [expr {$c00 * $c11 - $c01 * $c10}]
+    set root [expr {sqrt($b ** 2 - 4 * $a * $c)}]
+    set hand [lsort -real [list [expr {(-$b - $root) / (2 * $a)}] [expr {(-$b + $root) / (2 * $a)}]]]
+    set model [lsort -real [dict get [xd::wire::krylov_model $net 2] taus]]
+    puts "wire: K2 time constants hand [lmap tau $hand {format %.4f [expr {$tau * 1e12}]}] ps, model [lmap tau $model {format %.4f [expr {$tau * 1e12}]}] ps"
+    list [close_to [lindex $model 0] [lindex $hand 0] 1e-9] [close_to [lindex $model 1] [lindex $hand 1] 1e-9] \
+        [lmap tau $model {format %.2f [expr {$tau * 1e12}]}]
+} -result {1 1 {7.04 118.69}}
+
+test wire-5.2 {the reduced model keeps m1 to mq of every node to 1e-9 at q = 2, 4 and 6} -body {
+    set net [case_net branched {
+        a n0 150 4e-15  b a 300 6e-15  c b 250 3e-15  d c 400 9e-15
+        e b 500 2e-15  f e 120 12e-15 g a 800 5e-15  h g 60 7e-15  i h 900 1e-15  j i 200 8e-15
+    }]
+    set worst 0.0
+    foreach order {2 4 6} {
+        set model [xd::wire::krylov_model $net $order]
+        set reference [dense_moments $net $order]
+        for {set index 1} {$index < [llength [dict get $net nodes]]} {incr index} {
+            set weights [lindex [dict get $model weights] $index]
+            for {set k 1} {$k <= $order} {incr k} {
+                set value 0.0
+                foreach tau [dict get $model taus] weight $weights {
+                    set value [expr {$value + $weight * $tau ** $k}]
+                }
+                set expected [lindex $reference [expr {$k - 1}] [expr {$index - 1}]]
+                set worst [expr {max($worst, abs($value / $expected - 1))}]
+            }
+        }
+        lappend reached [dict get $model reached]
+    }
+    puts [format "wire: worst moment error of the reduced models %.3g" $worst]
+    list $reached [expr {$worst < 1e-9}]
+} -result {{2 4 6} 1}
+
+test wire-5.3 {K1: a star of equal branches and a chain with an uncharged middle node stop at order 1} -body {
+    set star [case_net star {a n0 1000 10e-15 b n0 1000 10e-15}]
+    set chain [case_net chain {a n0 1000 0.0 b a 1000 10e-15}]
+    list [dict get [xd::wire::krylov_model $star 6] reached] [dict get [xd::wire::krylov_model $chain 6] reached]
+} -result {1 1}
+
+test wire-5.4 {a subtree without capacitance and a resistor that is not positive are errors naming net and node} -body {
+    set dry [case_net dry {a n0 1000 10e-15 b a 1000 0.0}]
+    set short [case_net short {a n0 1000 10e-15 b a 0.0 10e-15}]
+    list [catch {xd::wire::krylov_model $dry 4} one] $one [catch {xd::wire::krylov_model $short 4} two] $two
+} -result {1 {net dry: node b has no capacitance anywhere below it} 1 {net short: the resistor into node b is not positive (0.0)}}
+
+test wire-5.5 {the reduced eigensolver refuses an unsymmetric or indefinite matrix} -body {
+    list [catch {xd::wire::modes case {{2.0 1.0} {0.5 3.0}}} one] [string match "*not symmetric*" $one] \
+        [catch {xd::wire::modes case {{1.0 2.0} {2.0 1.0}}} two] [string match "*rate -1*" $two] \
+        [lmap rate [dict get [xd::wire::modes case {{2.0 1.0} {1.0 2.0}}] rates] {format %.6f $rate}]
+} -result {1 1 1 1 {3.000000 1.000000}}
+
+test wire-5.6 {an eigenpair is refused just past a residual of 1e-9 and kept just inside it} -body {
+    set matrix {{2.0 0.0} {0.0 1.0}}
+    list [catch {xd::wire::pair_residual case $matrix 2.0 {1.0 1.01e-9} 1.0}] \
+        [catch {xd::wire::pair_residual case $matrix 2.0 {1.0 0.99e-9} 1.0}]
+} -result {1 0}
+
+test wire-5.7 {a new basis vector is dropped just below 1e-10 of its norm and kept just above it} -body {
+    list [xd::wire::spans_more 1.0 1.01e-10] [xd::wire::spans_more 1.0 0.99e-10] [xd::wire::spans_more 1e-30 1.01e-40]
+} -result {1 0 1}
+
+# ngspice reference runs
+set ngspice_ok [expr {![catch {xd::deck::executable}]}]
+testConstraint ngspice $ngspice_ok
+set reference_results {}
+if {$ngspice_ok} {
+    set ladder [ladder_net]
+    set section [case_net section {n1 n0 1000 100e-15}]
+    set star [case_net star {a n0 1000 10e-15 b n0 1000 10e-15}]
+    set chain [case_net chain {a n0 1000 0.0 b a 1000 10e-15}]
+    set branched [case_net branched {
+        a n0 150 4e-15  b a 300 6e-15  c b 250 3e-15  d c 400 9e-15
+        e b 500 2e-15  f e 120 12e-15 g a 800 5e-15  h g 60 7e-15  i h 900 1e-15
+    }]
+    set reference_cases [list \
+        slow $ladder {n1 n2 n3 n4} 1.5e-9 \
+        slower $ladder {n1 n2 n3 n4} 5e-9 \
+        section $section n1 1e-14 \
+        star $star {a b} 20e-12 \
+        chain $chain {a b} 20e-12 \
+        branched $branched {a b c d e f g h i} 30e-12]
+    set jobs {}
+    foreach {id net nodes slew} $reference_cases {
+        lappend jobs [xd::wire::reference_job $net $nodes $slew $levels_2080 $id]
+    }
+    set reference_results [xd::deck::run $jobs -workers 2 -cache [file join $wire_work cache] \
+        -folder [file join $wire_work runs]]
+}
+
+# Give the reference figures of one case
+proc reference {id} {
+    foreach {case net nodes slew} $::reference_cases {
+        if {$case eq $id} {
+            return [xd::wire::reference_figures [dict get $::reference_results $id] $nodes $::levels_2080 $id]
+        }
+    }
+    error "no reference case $id"
+}
+
+test wire-6.1 {ratio at n4 with a 1.5 ns slew lies within 1 % of ngspice's 50.00 ps} -constraints ngspice -body {
+    set simulated [dict get [reference slow] n4 delay]
+    set model [dict get [figure_at $ladder n4 ratio 1.5e-9] delay]
+    puts [format "wire: n4 at 1.5 ns: ngspice %.4f ps, ratio %.4f ps" [expr {$simulated * 1e12}] [expr {$model * 1e12}]]
+    list [format %.2f [expr {$simulated * 1e12}]] [close_to $model $simulated 0.01]
+} -result {50.00 1}
+
+test wire-6.2 {K4: the slow-input ladder runs at 1.5 ns and 5 ns keep their slew at every node} -constraints ngspice -body {
+    set slews {}
+    foreach id {slow slower} {
+        foreach node {n1 n4} {
+            lappend slews [format %.1f [expr {[dict get [reference $id] $node slew] * 1e12}]]
+        }
+    }
+    set slews
+} -result {1500.0 1500.0 5000.0 5000.0}
+
+test wire-6.3 {K4: a run that stops before the far end's upper crossing at 5 ns loses its slew and fails} -constraints ngspice -body {
+    set job [xd::wire::reference_job $ladder n4 5e-9 $levels_2080 short]
+    regsub {tran (\S+) (\S+) 0} [dict get $job text] {tran \1 6.70e-09 0} text
+    set results [xd::deck::run [list [dict replace $job text $text]] -workers 1 \
+        -cache [file join $wire_work cache] -folder [file join $wire_work runs]]
+    list [regexp {tran \S+ 8.833\d*e-09 0} [dict get $job text]] \
+        [catch {xd::wire::reference_figures [dict get $results short] n4 $levels_2080 short} message] \
+        $message
+} -result {1 1 {the reference run short failed: span_n4: measure failed (value -1E+99)}}
+
+test wire-6.4 {elmore slew propagation into one RC section matches ngspice's RC ln 4 within 0.5 %} -constraints ngspice -body {
+    set simulated [dict get [reference section] n1 slew]
+    set model [dict get [figure_at $section n1 elmore 1e-14] slew]
+    puts [format "wire: one section slew: ngspice %.4f ps, model %.4f ps, RC ln 4 %.4f ps" \
+        [expr {$simulated * 1e12}] [expr {$model * 1e12}] [expr {100 * log(4)}]]
+    close_to $model $simulated 0.005
+} -result 1
+
+test wire-6.5 {K1: the order-1 star and chain give ngspice's delay and slew at every node within 0.1 %} -constraints ngspice -body {
+    set misses {}
+    foreach id {star chain} {
+        set net [set $id]
+        dict for {node simulated} [reference $id] {
+            set model [figure_at $net $node krylov 20e-12]
+            puts [format "wire: %s %s: ngspice %.4f and %.4f ps, krylov %.4f and %.4f ps at order %d" $id $node \
+                [expr {[dict get $simulated delay] * 1e12}] [expr {[dict get $simulated slew] * 1e12}] \
+                [expr {[dict get $model delay] * 1e12}] [expr {[dict get $model slew] * 1e12}] [dict get $model reached]]
+            foreach key {delay slew} {
+                if {![close_to [dict get $model $key] [dict get $simulated $key] 0.001]} {
+                    lappend misses "$id $node $key"
+                }
+            }
+        }
+    }
+    set misses
+} -result {}
+
+test wire-6.6 {krylov at full order reproduces ngspice on a branched tree within 0.1 %} -constraints ngspice -body {
+    set misses {}
+    set reached {}
+    dict for {node simulated} [reference branched] {
+        set model [figure_at $branched $node krylov 30e-12 order 9]
+        lappend reached [dict get $model reached]
+        foreach key {delay slew} {
+            if {![close_to [dict get $model $key] [dict get $simulated $key] 0.001]} {
+                lappend misses [format "%s %s %.4f against %.4f ps" $node $key \
+                    [expr {[dict get $model $key] * 1e12}] [expr {[dict get $simulated $key] * 1e12}]]
+            }
+        }
+    }
+    list [lsort -unique $reached] $misses
+} -result {9 {}}
+
+# Command
+set wire_kit_ok [expr {![catch {xd::load_kit sg13g2 -corner lowest_vdd} message]}]
+testConstraint kit $wire_kit_ok
+if {$wire_kit_ok} {
+    xd::net ladder -sections 4 -r 2k -c 40f -dir [file join $wire_work nets]
+}
+
+test wire-7.1 {each model prints one line and returns the figure with its settings} -constraints kit -body {
+    set results {}
+    foreach model {elmore gamma3 gamma3_ramp ratio krylov} {
+        set result [xd::wire_delay n4 -model $model -slew 1.5n]
+        lappend results [format "%s %.2f %.4g" $model [expr {[dict get $result delay] * 1e12}] [dict get $result input_slew]]
+    }
+    lappend results [dict get [xd::wire_delay n4 -model krylov -order 2 -slew 1p] reached]
+    lappend results [format %.5f [dict get [xd::wire_delay n3 -model ratio -c2 0.9 -slew 1p] c1]]
+    set results
+} -output {*xd: net ladder4 node n4 elmore at input slew 1500 ps: delay 50.0000 ps, slew 1501.1206 ps
+xd: net ladder4 node n4 gamma3 at input slew 1500 ps: delay 37.4207 ps, slew 1501.1206 ps
+*} -match glob -result {{elmore 50.00 1.5e-09} {gamma3 37.42 1.5e-09} {gamma3_ramp 50.00 1.5e-09} {ratio 49.73 1.5e-09} {krylov 50.00 1.5e-09} 2 0.34365}
+
+test wire-7.2 {an unknown node, model or option, a missing value and a bad number are errors that print nothing} -constraints kit -body {
+    set results {}
+    foreach call {
+        {n9 -model elmore}
+        {n0 -model elmore}
+        {n3 -model spline}
+        {n3}
+        {n3 -model elmore -slope 1p}
+        {n3 -model elmore -slew}
+        {n3 -model elmore -slew 1x}
+        {n3 -model elmore -slew -1p}
+        {n3 -model elmore -slew 1.01u}
+        {n3 -model krylov -order 0}
+        {n3 -model krylov -order 11}
+        {n3 -model krylov -order 2.5}
+        {n3 -model ratio -c2 0}
+        {n3 -model ratio -c2 abc}
+        {n3 -model elmore -c2 0.9}
+        {n3 -model elmore -order 4}
+        {n3 -model elmore -driver sg13g2_buf_8}
+        {n3 -model elmore -net nonet}
+    } {
+        lappend results [catch {xd::wire_delay {*}$call}]
+    }
+    lsort -unique $results
+} -output {} -result 1
+
+test wire-7.3 {a slew of zero is a step, and a slew just inside 1 us is taken} -constraints kit -body {
+    list [dict get [xd::wire_delay n4 -model gamma3_ramp -slew 0] input_slew] \
+        [dict get [xd::wire_delay n4 -model elmore -slew 0.99u] input_slew]
+} -match glob -result {0.0 9.9e-7*}
+
+# Clean up
+set xd::state $wire_saved_state
+file delete -force $wire_work
+cleanupTests

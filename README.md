@@ -2,7 +2,7 @@
 
 excess-delay tells you how much timing accuracy you give up when you trust cheap cell and wire delay models at the lowest-supply corner of sky130_fd_sc_hd and sg13g2_stdcell. It is a plain Tcl package, `xd`, that you load into OpenSTA (`sta`). Every reference figure comes from the project's own ngspice 45 runs on the kits' transistor netlists, and the package writes its own Liberty from those runs.
 
-The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every cell of the fixed set and of the mapping cells at every locked corner, flip-flops with their setup, hold, recovery, removal and pulse-width tables included, with a Yosys mapping check on each written Liberty and a gate on the constraint tables. It also holds the linear cell fit, `xd::cell_fit`, with its ngspice playback and the cell-model study, and the RC nets that the wire models will run on: `xd::net`, which writes a uniform ladder or a seeded tree as SPEF, and the moment engine, `xd::moments`. The parts not built yet, among them the wire models and the wire and path studies, stand in `signoff/pending`.
+The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every cell of the fixed set and of the mapping cells at every locked corner, flip-flops with their setup, hold, recovery, removal and pulse-width tables included, with a Yosys mapping check on each written Liberty and a gate on the constraint tables. It also holds the linear cell fit, `xd::cell_fit`, with its ngspice playback and the cell-model study, the RC net writer `xd::net`, which writes a uniform ladder or a seeded tree as SPEF, the moment engine `xd::moments`, and the wire models of `xd::wire_delay`. The parts not built yet, among them the wire and path studies, stand in `signoff/pending`.
 
 ## Set-up
 
@@ -24,10 +24,10 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 | command | what it does |
 |---|---|
 | `make` | characterises every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C), writes `build/liberty/xd_KIT_CORNER.lib`, prints what was measured, then runs the cell-model study and writes `reports/cell_models.md` |
-| `make check` | runs every unit test and the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, searches the signed-off constraint tables again off the grid, reads every SPEF of the SPEF gate into `sta` (see Nets), runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
+| `make check` | runs every unit test and the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, searches the signed-off constraint tables again off the grid, reads every SPEF of the SPEF gate into `sta` (see Nets), asks every wire model for a node of the client's ladder inside `sta` (see Wire models), runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
 | `make study` | fits and plays back every delay arc of the cell-model study (see Cell models) |
 | `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed |
-| `make bench` | times the moment engine on trees and ladders of about 10^2 to 10^5 nodes (see Nets) |
+| `make bench` | times the moment engine on trees and ladders of about 10^2 to 10^5 nodes and the wire models on trees of about 10^2 to 10^4 nodes (see Nets and Wire models) |
 
 `.ci/run` calls `make check`. The three corners are characterised side by side, and each one starts as many ngspice processes as the machine has cores. Set `XD_WORKERS` to change that count, and `XD_CACHE` to keep the result cache in another folder than `build/cache` (an empty one makes every run afresh).
 
@@ -231,6 +231,96 @@ Two faults of the statement of work are `[[fault]]` entries of `signoff/sky130.t
 | the SPEF writer emitting fF under `*C_UNIT 1 PF` | `spef_ff_as_pf.patch` | OpenSTA's total capacitance of a ladder and two trees, spef-6.1 |
 
 `make bench` times `xd::moments::compute` on trees of about 10^2 to 10^4 nodes and on ladders of 10^2 to 10^5 nodes, and prints the ratios. It is not a timed test, and the budget report gives its figures.
+
+## Wire models
+
+`xd::wire_delay NODE -model MODEL` gives the delay and slew at one node of the net that `xd::net` wrote last, or of the one that `-net` names, by one wire model. It prints one line and returns a dict with the delay and slew in seconds, the input slew, the model and its settings, and `figure`, `marked` and `reason`.
+
+```tcl
+xd::load_kit sky130 -corner lowest_vdd
+xd::net ladder -sections 4 -r 2k -c 40f
+xd::wire_delay n3 -model ratio -slew 100p
+xd::wire_delay n3 -model krylov -order 4
+xd::wire_delay n3 -model arnoldi
+```
+
+| option | meaning |
+|---|---|
+| `-model M` | `elmore`, `gamma3`, `gamma3_ramp`, `ratio`, `krylov` or `arnoldi` |
+| `-net NET` | a net that `xd::net` wrote in this session, by default the last one |
+| `-slew T` | the input slew by the loaded kit header's slew thresholds and derate, from 0 (a step) to 1 us, with SPICE suffixes (`100p`, `1.5n`); by default the middle entry of index_1 of the kit driver's `cell_rise` table in the loaded Liberty (223.6 ps for sky130 ss_n40C_1v28, 329.4 ps for sg13g2 slow_1p08V_125C) |
+| `-c2 C2` | the ratio model's slew scale, with c1 = lambda* C2 (`-model ratio` only); the figure is labelled "ratio, c2 refitted" |
+| `-order Q` | the krylov order, 1 to 10, by default 6 until the wire study commits its choice (`-model krylov` only) |
+| `-driver CELL` | the driver cell of the arnoldi run, any cell of one input and one output in the loaded Liberty, by default the net's own (`-model arnoldi` only) |
+
+An unknown node or the root, an unknown model or option, a missing value, a garbled or out-of-range number and an option of another model are errors, and nothing is printed when one occurs.
+
+A net is linear, so every model measures the rising edge with the header's rising thresholds, and the input is a straight ramp from 0 whose slew by the header's definition equals `-slew`.
+
+| model | delay | slew |
+|---|---|---|
+| `elmore` | m1 | sqrt(Tin^2 + ks mu2) |
+| `gamma3` | the median of the shifted Gamma response matched to m1, mu2 and mu3 (k = 4 mu2^3 / mu3^2, theta = mu3 / (2 mu2), t0 = m1 - k theta), found by bisection of the regularised incomplete Gamma function; a step delay that does not depend on the input slew | sqrt(Tin^2 + ks mu2) |
+| `gamma3_ramp` | the same response driven by the input ramp, in closed form through the integral of the incomplete Gamma function; labelled, and never reported as gamma3 | from the ramp response |
+| `ratio` | m1 exp(-c1 kappa / (eta + c2)), with kappa = mu2 / m1^2 and eta = Tin / sqrt(mu2) (the RAPID paper, section 3.1, equation 27) | sqrt(Tin^2 + ks R^2 mu2), with R the delay ratio (section 3.4, equation 60) |
+| `krylov` | the project's reduced-order model at order Q, driven by the ramp | from the ramp response |
+| `arnoldi` | OpenSTA's own calculator in a child `sta`: the node's arrival minus the driver pin's arrival | the node's slew in that `sta` |
+
+ks comes from the header's thresholds: a step into one RC section crosses a fraction f at -RC ln(1 - f), so ks = (ln((1 - lower) / (1 - upper)) / derate)^2, which is ln(4)^2 = 1.922 for 20 % and 80 %. The paper's equation 60 writes 2 pi in place of ks for its own slew definition, and the project keeps the header's ks there too. Crossings of a response are found by sampling its window and bisecting the first crossing to 1e-4 ps.
+
+gamma3 and gamma3_ramp give no figure where mu2 or mu3 is not positive, or where the delay is not positive, and mark a figure whose t0 is negative. The tree with 200 ohm from the root to s (20 fF) and 5 kohm on to f (200 fF) has no gamma3 figure at s (t0 = -9.552 ps), and n1 and n2 of the 4-section ladder get marked figures.
+
+### Krylov model
+
+The krylov model projects the net's conductance and capacitance matrices by congruence onto the Krylov space of m1, m2, ..., mQ, the deviation of every node from its final value. Each basis vector comes from the one before by one tree solve, a post-order pass of charges and a pre-order pass of voltage drops as in the moment recursion, and is orthonormalised twice against the earlier ones in the capacitance inner product. Because the space starts at m1 rather than at the final value, that inner product stays definite where a node has no capacitance, and the reduced model keeps m1 to mQ at every node. The reduced capacitance matrix is then the identity, so only the symmetric reduced conductance matrix goes to tcllib's `math::linearalgebra` eigensolver. Symmetry is checked first, because that solver takes an unsymmetric matrix without a word, and every eigenpair must have a residual of at most 1e-9 relative and a positive rate.
+
+When a new vector keeps less than 1e-10 of its norm after orthonormalisation, the space is invariant and the model is already exact, so the build stops at the order reached, which the command prints. A two-sink star of equal branches stops at order 1, and so does a chain whose first node has no capacitance. A net with fewer charged nodes than Q uses them all. A node with no capacitance anywhere below it and a resistor that is not positive are errors that name the net and node. The response of each mode to the ramp is closed-form.
+
+### Arnoldi and the driven class
+
+`-model arnoldi` runs one child `sta` that reads exactly the loaded kit Liberty, the net's Verilog with its driver cell and its SPEF, sets `set_delay_calculator arnoldi` and `set_input_transition` on the driver's input, and reads the arrivals and slews of the driver's output pin and of the node. The delay calculator is set only inside that child. OpenSTA has no driver model at an input port (it gives 0.693 m1 there at every slew), so a net written with `-driver none` is an error unless `-driver` names a cell. If the child cannot report the node or prints a line that the package does not know, the command fails with that line and gives no other model's figure.
+
+OpenSTA's figures are read with `report_arrival` and `report_slews`, because `get_property` of a pin's arrival stopped OpenSTA 3.1.0 with a segmentation violation when timing had not been updated. An unconstrained input port starts at arrival 0, so the child needs no clock.
+
+`xd::driven::simulate` is the ngspice reference of the driven class (`decks/driven_net.sp`). It drives the net from the kit's driver subcircuit at the loaded corner with a straight input ramp and measures each node's delay from the driver pin's middle crossing, with the node's slew and the driver pin's delay and slew. The run stops after the ramp, twice the driver's delay plus transition from the loaded Liberty at the net's total capacitance, and ten times the net's largest m1, and its step is 1/50 of the smaller of the ramp and the smallest m1 of the measured nodes.
+
+tests/driven.test compares the arnoldi delay at n3 of the 4-section ladder driven by each kit's buf_8, at the default input slew, with that ngspice run. The bound is 15 %, enough to catch a factor of 2 or a swapped edge, and the accuracy itself is a finding of the wire study.
+
+| kit and corner | input slew | arnoldi delay | ngspice delay | arnoldi slew | ngspice slew |
+|---|---|---|---|---|---|
+| sky130 ss_n40C_1v28 | 223.6 ps | 45.31 ps | 45.74 ps | 562.97 ps | 388.26 ps |
+| sg13g2 slow_1p08V_125C | 329.4 ps | 39.79 ps | 40.03 ps | 99.85 ps | 86.23 ps |
+
+The delays agree within 1 %, while OpenSTA's slews are 45 % and 16 % slower than ngspice's, because they come from the kits' shipped tables, which at sky130's lowest corner are far slower than ngspice (see Results). The figures come from tests/driven.test as it ran on the working tree on 2026-12-20.
+
+### Reference runs
+
+`xd::wire::reference_job` builds the ngspice run of a ramp-driven net from `decks/rc_net.sp`, and `xd::wire::reference_figures` reads its delays and slews. The run stops at the end of the ramp plus ten times the net's largest m1, because at a slow ramp the far end's upper slew crossing trails the input's middle crossing by most of the ramp (6.72 ns for n4 of the 4-section ladder at a 5 ns slew). Its maximum step is 1/200 of the smallest m1 among the measured nodes. A failed measure fails the run, and no figure is read from it.
+
+tests/wire.test compares every kind of figure with a hand calculation or an ngspice run. All of its figures below come from that file as CI runs it.
+
+| case | test | figure |
+|---|---|---|
+| gamma3 at n4 of the ladder (500 ohm and 10 fF per section) against a hand inversion through tcllib's Gamma distribution, at 1 ps, 100 ps and 1.5 ns | wire-3.2 | 37.42 ps at every slew |
+| the R7 tree and the marked ladder nodes | wire-3.3, wire-3.4 | no figure at s, marks at n1 and n2 |
+| gamma3_ramp at n4 with a 100 ps ramp against a Simpson convolution of the fitted response | wire-3.6 | 44.75 ps, slew 78.40 ps |
+| ratio at n2 with a 10 ps slew against a hand calculation with c1 0.28695 and c2 0.7515 | wire-4.1 | 24.23 ps |
+| ratio at n4 without a slew, m1 exp(-lambda* kappa) | wire-4.2 | 38.27 ps |
+| ratio at n4 with a 1.5 ns slew against ngspice | wire-6.1 | 49.73 ps against 50.00 ps, within the 1 % required |
+| the slow-input runs at 1.5 ns and 5 ns keep their slew, and a run stopped at 6.70 ns loses it and fails | wire-6.2, wire-6.3 | |
+| elmore slew into one RC section against ngspice | wire-6.4 | 138.63 ps, RC ln 4, within 0.5 % |
+| krylov time constants of the ladder with 40 fF at n4 at order 2 against a 2 by 2 hand calculation | wire-5.1 | 7.04 ps and 118.69 ps |
+| krylov moments m1 to mQ at every node against dense solves, at Q = 2, 4 and 6 | wire-5.2 | within 1e-9 |
+| krylov on the order-1 star and chain, and at full order on a branched tree, against ngspice | wire-5.3, wire-6.5, wire-6.6 | within 0.1 % |
+
+Two more faults of the statement of work are `[[fault]]` entries of `signoff/sky130.toml`.
+
+| fault | patch | caught by |
+|---|---|---|
+| c1 and c2 exchanged in the ratio model | `c1_c2_exchanged.patch` | the ratio hand calculation, wire-4.1 |
+| the slew-dilution term dropped | `slew_dilution_dropped.patch` | the slow-input ladder node against ngspice, wire-6.1, where the model falls to 38.27 ps |
+
+`make check` also runs `scripts/wire_sample.tcl` inside `sta`. For each kit it loads the lowest-supply corner, writes `xd::net ladder -sections 4 -r 2k -c 40f` and asks every model for n3, and it fails when a model errs or gives no figure. `make bench` times each model on trees of about 10^2, 10^3 and 10^4 nodes, as a ratio to elmore's time per net, and one arnoldi child `sta`. It is not a timed test, and the budget report gives its figures.
 
 ## Results
 
