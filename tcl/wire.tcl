@@ -16,8 +16,8 @@ namespace eval xd::wire {
     # orthonormalisation spans nothing new
     variable invariant 1e-10
 
-    # Largest relative residual of an eigenpair, and of the basis against
-    # an orthonormal one
+    # Largest relative residual of an eigenpair, and largest asymmetry of
+    # the reduced conductance matrix
     variable residual_limit 1e-9
 
     # Steps of a reference run per smallest measured m1

@@ -366,6 +366,46 @@ test wire-5.7 {a new basis vector is dropped just below 1e-10 of its norm and ke
     list [xd::wire::spans_more 1.0 1.01e-10] [xd::wire::spans_more 1.0 0.99e-10] [xd::wire::spans_more 1e-30 1.01e-40]
 } -result {1 0 1}
 
+test wire-2.4 {the Gamma series and fraction fail past their term count rather than give a value} -body {
+    set saved $xd::wire::series_limit
+    set xd::wire::series_limit 3
+    try {
+        list [catch {xd::wire::gamma_p 50.0 45.0} one] [string match "*did not converge in 3 terms*" $one] \
+            [catch {xd::wire::gamma_p 50.0 60.0} two] [string match "*did not converge in 3 terms*" $two]
+    } finally {
+        set xd::wire::series_limit $saved
+    }
+} -result {1 1 1 1}
+
+test wire-6.7 {a reference run stops after the net's largest m1 and steps by the smallest measured m1, in either node order} -body {
+    set net [case_net branched {
+        a n0 150 4e-15  b a 300 6e-15  c b 250 3e-15  d c 400 9e-15
+        e b 500 2e-15  f e 120 12e-15 g a 800 5e-15  h g 60 7e-15  i h 900 1e-15
+    }]
+    set m1 [dict get [xd::moments::compute $net] m1]
+    set largest [tcl::mathfunc::max {*}$m1]
+    set smallest [expr {min([lindex $m1 1], [lindex $m1 6])}]
+    set results [list [expr {[lsearch -exact $m1 $largest] < [llength $m1] - 1}]]
+    foreach nodes {{a f} {f a}} {
+        set text [dict get [xd::wire::reference_job $net $nodes 60e-12 $levels_2080 order] text]
+        regexp {tran (\S+) (\S+) 0} $text -> step stop
+        lappend results [close_to $stop [expr {100e-12 + 10 * $largest}] 1e-5] [close_to $step [expr {$smallest / 200}] 1e-5]
+    }
+    set results
+} -result {1 1 1 1 1}
+
+test wire-6.8 {a reference run that failed, lost a measure or is missing a node gives no figure} -body {
+    set broken [dict create status error error "ngspice reported \"Error: no such vector\"" points {} failed {}]
+    set partial [dict create status ok error "" points {case {delay_n1 1e-11}} failed {}]
+    set results {}
+    foreach result [list $broken $partial] {
+        lappend results [catch {xd::wire::reference_figures $result n1 $levels_2080 case} message] $message
+    }
+    lappend results [catch {xd::wire::reference_job [ladder_net] {n9} 60e-12 $levels_2080 case}] \
+        [catch {xd::wire::reference_job [ladder_net] {n0} 60e-12 $levels_2080 case}] \
+        [catch {xd::wire::reference_job [ladder_net] {n1} 0.0 $levels_2080 case}]
+} -result {1 {the reference run case failed: ngspice reported "Error: no such vector"} 1 {the reference run case measured no span_n1} 1 1 1}
+
 # ngspice reference runs
 set ngspice_ok [expr {![catch {xd::deck::executable}]}]
 testConstraint ngspice $ngspice_ok
@@ -510,6 +550,8 @@ test wire-7.2 {an unknown node, model or option, a missing value and a bad numbe
         {n3 -model krylov -order 11}
         {n3 -model krylov -order 2.5}
         {n3 -model ratio -c2 0}
+        {n3 -model ratio -c2 0.0009}
+        {n3 -model ratio -c2 1001}
         {n3 -model ratio -c2 abc}
         {n3 -model elmore -c2 0.9}
         {n3 -model elmore -order 4}
@@ -521,10 +563,14 @@ test wire-7.2 {an unknown node, model or option, a missing value and a bad numbe
     lsort -unique $results
 } -output {} -result 1
 
-test wire-7.3 {a slew of zero is a step, and a slew just inside 1 us is taken} -constraints kit -body {
+test wire-7.3 {a slew of zero is a step, and a slew, order and c2 just inside their ranges are taken} -constraints kit -body {
     list [dict get [xd::wire_delay n4 -model gamma3_ramp -slew 0] input_slew] \
-        [dict get [xd::wire_delay n4 -model elmore -slew 0.99u] input_slew]
-} -match glob -result {0.0 9.9e-7*}
+        [dict get [xd::wire_delay n4 -model elmore -slew 0.99u] input_slew] \
+        [dict get [xd::wire_delay n4 -model krylov -order 1 -slew 1p] reached] \
+        [dict get [xd::wire_delay n4 -model krylov -order 10 -slew 1p] reached] \
+        [dict get [xd::wire_delay n4 -model ratio -c2 0.001 -slew 1p] c2] \
+        [dict get [xd::wire_delay n4 -model ratio -c2 1000 -slew 1p] c2]
+} -match glob -result {0.0 9.9e-7* 1 4 0.001 1000.0}
 
 # Clean up
 set xd::state $wire_saved_state
