@@ -321,4 +321,4 @@ The figures of the sixth table come from ``sta`` runs of the working tree on 202
      - The arnoldi figures are read from ``report_arrival`` and ``report_slews`` of the driver pin and the node, which update timing themselves, and every other line of the child ``sta`` fails the run.
      - tests/driven.test: driven-1.1 to driven-1.6 on made-up output, and driven-4.1 and driven-4.2 on the kits.
 
-The failing cases of the seventh table are those that the review reported. The figures in its last column come from tests/wire.test as it ran on the working tree on 2026-12-20, while the wire models were written, and so do those of the eighth table, apart from the OpenSTA crash, which came from a probe of the arnoldi reading on the same day.
+The failing cases of the seventh table are those that the review reported. The figures in its last column, and those of R1 and R5 in the first table, are those that tests/wire.test and tests/driven.test printed in the CI run of commit d5f6abf. In the eighth table the chain's time constants of 10 ps and 20 ps are a hand calculation, and the OpenSTA crash came from a probe of the arnoldi reading on the working tree on 2026-12-20.

@@ -291,13 +291,13 @@ tests/driven.test compares the arnoldi delay at n3 of the 4-section ladder drive
 | sky130 ss_n40C_1v28 | 223.6 ps | 45.31 ps | 45.74 ps | 562.97 ps | 388.26 ps |
 | sg13g2 slow_1p08V_125C | 329.4 ps | 39.79 ps | 40.03 ps | 99.85 ps | 86.23 ps |
 
-The delays agree within 1 %, while OpenSTA's slews are 45 % and 16 % slower than ngspice's, because they come from the kits' shipped tables, which at sky130's lowest corner are far slower than ngspice (see Results). The figures come from tests/driven.test as it ran on the working tree on 2026-12-20.
+The delays agree within 1 %, while OpenSTA's slews are 45 % and 16 % slower than ngspice's, because they come from the kits' shipped tables, which at sky130's lowest corner are far slower than ngspice (see Results). The figures are those that tests/driven.test printed in the CI run of commit d5f6abf.
 
 ### Reference runs
 
 `xd::wire::reference_job` builds the ngspice run of a ramp-driven net from `decks/rc_net.sp`, and `xd::wire::reference_figures` reads its delays and slews. The run stops at the end of the ramp plus ten times the net's largest m1, because at a slow ramp the far end's upper slew crossing trails the input's middle crossing by most of the ramp (6.72 ns for n4 of the 4-section ladder at a 5 ns slew). Its maximum step is 1/200 of the smallest m1 among the measured nodes. A failed measure fails the run, and no figure is read from it.
 
-tests/wire.test compares every kind of figure with a hand calculation or an ngspice run. All of its figures below come from that file as CI runs it.
+tests/wire.test compares every kind of figure with a hand calculation or an ngspice run. The figures below are those it printed in the CI run of commit d5f6abf.
 
 | case | test | figure |
 |---|---|---|
@@ -324,7 +324,7 @@ Two more faults of the statement of work are `[[fault]]` entries of `signoff/sky
 
 ## Results
 
-Four reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Budget gives the time of the characterisation, of the cell study, of the whole CI run on two cores and of the moment engine. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
+Four reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Budget gives the time of the characterisation, of the cell study, of the whole CI run on two cores, of the moment engine and of the wire models. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
 
 | kit | corner | cells | arcs | delay and transition tables | constraint tables written | median error against the kit tables | in the sign-off |
 |---|---|---|---|---|---|---|---|

@@ -1,21 +1,23 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a4cc976 on 2026-12-20, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. The CI corners were characterised side by side, each with two ngspice workers of one thread. A corner's wall time is the sum of its cells' characterisation times inside its own process, and its ngspice CPU time is the user and system time of every ngspice process of its cells, as bash's `time` reports it around each run. During the run other work shared the machine's other cores.
+The figures below come from one run of `.ci/run` on a clean clone of commit d5f6abf on 2026-12-20, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. The CI corners were characterised side by side, each with two ngspice workers of one thread. A corner's wall time is the sum of its cells' characterisation times inside its own process, and its ngspice CPU time is the user and system time of every ngspice process of its cells, as bash's `time` reports it around each run. During the run a benchmark held one of the machine's other cores.
 
 | step | wall time | CPU time |
 |---|---|---|
-| whole `.ci/run` | 1921 s of `make check`, 32 min 1 s in all | 3598 s |
-| sky130 tt_025C_1v80, eight cells | 1819 s | 1490 s of ngspice |
-| sg13g2 slow_1p08V_125C, seven cells | 1558 s | 1767 s of ngspice |
-| sky130 ss_n40C_1v28, sky130_fd_sc_hd__a2111oi_1 alone | 72 s | 76 s of ngspice |
-| the two faults of the sky130 `signoff run` | 16 s | |
-| SPEF gate | under 1 s | |
+| whole `.ci/run` | 1704 s of `make check`, 28 min 24 s in all | 3248 s |
+| sky130 tt_025C_1v80, eight cells | 1605 s | 1316 s of ngspice |
+| sg13g2 slow_1p08V_125C, seven cells | 1435 s | 1616 s of ngspice |
+| sky130 ss_n40C_1v28, sky130_fd_sc_hd__a2111oi_1 alone | 73 s | 71 s of ngspice |
+| the four faults of the sky130 `signoff run` | 7 s | |
+| unit tests, 463 of them | about 35 s | |
+
+The unit-test time was measured apart from that run, on commit d5f6abf under `taskset -c 0,1` with two workers (34.5 s). tests/wire.test and tests/driven.test, which the wire models add, take about 2 s and 15 s of it, most of the latter in two sky130 ngspice processes that load the ss device models. The wire sample inside `sta` takes about 3 s.
 
 ## Scaling to the slowest machine
 
-The slowest run on record is the CI run of commit 18122eb on 2026-12-20: 38 min 45 s of wall time and 4476 s of CPU on two cores. Its characterisation of the same sample took 4181 s of ngspice CPU (1778 s, 2308 s and 95 s for the three corners), against 3333 s in the run above, so that machine was 1.25 times slower. Scaled by that ratio, the run above takes about 40 minutes and 4510 s of CPU there, which keeps CI inside 60 minutes on two cores with about 20 minutes to spare. The nets and moments that commit a4cc976 adds cost under 30 s of it: the SPEF gate, two unit-test files of about 7 s and the two faults. Commit e0cc571 adds the deepest ladder to the SPEF gate, which took 6.6 s for both kits on this machine.
+The slowest run on record is the CI run of commit 18122eb on 2026-12-20: 38 min 45 s of wall time and 4476 s of CPU on two cores. Its characterisation of the same sample took 4181 s of ngspice CPU (1778 s, 2308 s and 95 s for the three corners), against 3003 s in the run above, so that machine was 1.39 times slower. Scaled by that ratio, the run above takes about 40 minutes (1704 s of `make check` becomes about 2370 s) and 4520 s of CPU there, which keeps CI inside 60 minutes on two cores with about 20 minutes to spare. The nets, moments and wire models cost under a minute of it: the SPEF gate, the wire sample, four unit-test files of about 25 s and the four faults.
 
-The characterisation alone took about 31 minutes, more than the 25 minutes that the architecture's budget table sets for it.
+The characterisation alone took about 27 minutes, more than the 25 minutes that the architecture's budget table sets for it.
 
 ## CI sample
 
@@ -48,7 +50,7 @@ The grid searches count each state of a check at every grid point, with one repe
 
 The cells that cost most are sg13g2_dfrbp_1 (1560 s of ngspice CPU, of which about 980 s went to its clock and clear arcs) and sg13g2_mux4_1 (855 s, 128 state and edge runs at each screen point). The characterisation report gives every cell's figures from the CI run of commit fc85d6c.
 
-The largest process of the CI run of commit a4cc976 held 367 MB (`/usr/bin/time -v`). That run did not record which program it was.
+The largest process of the CI run of commit d5f6abf held 368 MB (`/usr/bin/time -v`). That run did not record which program it was.
 
 ## Moment engine
 
@@ -65,3 +67,15 @@ The largest process of the CI run of commit a4cc976 held 367 MB (`/usr/bin/time 
 | ladder | 100000 | 381.066 | 3.81 | 10.00 | 8.00 |
 
 The largest tree is the one of 2500 sinks, the most that the generator allows, and the ladder of 10^5 nodes is built with the node limit raised, since OpenSTA never reads it. The time per node stays between 2.8 and 5.3 us from 10^2 to 10^5 nodes with no rising trend, so the cost grows linearly with the node count. A single ratio of times moves a good deal between runs. Four earlier runs of the benchmark on the same day, two of them before its last two changes and all while a CI run or a probe held other cores, gave ratios from 5.7 to 20.8 for a tenfold step, with the time per node between 2.7 and 9.4 us.
+
+## Wire models
+
+`make bench` also runs `scripts/bench_wires.tcl`, which times each wire model on the sg13g2 trees of seed 1 with the fewest sinks that reach about 10^2, 10^3 and 10^4 nodes, giving every sink of the net its figure at the kit's middle input slew (329.4 ps), and times one arnoldi child `sta` on each tree. Each model's figure is the fastest of three batches. The figures below come from one run on commit d5f6abf on 2026-12-20 under `taskset -c 5`, while a CI run held cores 0 and 1. It took 6 min 17 s and held 63 MB.
+
+| nodes | sinks | elmore, ms per net | gamma3 | gamma3_ramp | ratio | krylov at order 6 | one arnoldi `sta`, ms |
+|---|---|---|---|---|---|---|---|
+| 102 | 28 | 0.39 | 45.8 | 289.0 | 1.0 | 87.0 | 139 |
+| 1002 | 316 | 3.96 | 60.4 | 499.0 | 1.3 | 73.7 | 184 |
+| 7715 | 2500 | 34.3 | 50.7 | 372.8 | 1.2 | 72.7 | 1123 |
+
+The columns between elmore and arnoldi are ratios to elmore's time per net. The largest tree is the one of 2500 sinks, the most that the generator allows, so it stops at 7715 nodes. ratio costs about what elmore costs, because both read the same moments. gamma3 inverts the incomplete Gamma function at every sink, and gamma3_ramp bisects three crossings of the ramp response, each step four incomplete Gamma functions. krylov builds its basis and weights once per net and bisects three crossings at every sink. An arnoldi figure is one child `sta` per node, whose cost is mostly reading the Liberty and the net.
