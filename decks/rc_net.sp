@@ -1,6 +1,6 @@
 RC net {net} driven by a ramp
-* The ramp is the input's full swing; a ramp of a thousandth of the smallest
-* first moment acts as a step.
+* The ramp spans the input's full swing. A ramp of a thousandth of the
+* smallest first moment acts as a step.
 vin n0 0 pwl(0 0 {ramp} {vdd})
 {network}
 

@@ -576,14 +576,14 @@ proc xd::wire::figure {context index} {
             dict set result slew [propagated_slew $levels $slew $mu2 $ratio]
         }
         krylov {
-            set model [dict get $context krylov]
-            set weights [lindex [dict get $model weights] $index]
-            set taus [dict get $model taus]
+            set reduced [dict get $context krylov]
+            set weights [lindex [dict get $reduced weights] $index]
+            set taus [dict get $reduced taus]
             set span [expr {$ramp + 10 * [tcl::mathfunc::max {*}$taus]}]
             set measured [measure [list xd::wire::krylov_response $taus $weights $ramp] $levels $ramp 0.0 $span]
             dict set result delay [dict get $measured delay]
             dict set result slew [dict get $measured slew]
-            dict set result reached [dict get $model reached]
+            dict set result reached [dict get $reduced reached]
         }
         default {
             error "model $model has no figure here"

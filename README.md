@@ -248,8 +248,8 @@ xd::wire_delay n3 -model arnoldi
 |---|---|
 | `-model M` | `elmore`, `gamma3`, `gamma3_ramp`, `ratio`, `krylov` or `arnoldi` |
 | `-net NET` | a net that `xd::net` wrote in this session, by default the last one |
-| `-slew T` | the input slew by the loaded kit header's slew thresholds and derate, from 0 (a step) to 1 us, with SPICE suffixes (`100p`, `1.5n`); by default the middle entry of index_1 of the kit driver's `cell_rise` table in the loaded Liberty (223.6 ps for sky130 ss_n40C_1v28, 329.4 ps for sg13g2 slow_1p08V_125C) |
-| `-c2 C2` | the ratio model's slew scale, with c1 = lambda* C2 (`-model ratio` only); the figure is labelled "ratio, c2 refitted" |
+| `-slew T` | the input slew by the loaded kit header's slew thresholds and derate, from 0 (a step) to 1 us, with SPICE suffixes (`100p`, `1.5n`). By default it is the middle entry of index_1 of the kit driver's `cell_rise` table in the loaded Liberty (223.6 ps for sky130 ss_n40C_1v28, 329.4 ps for sg13g2 slow_1p08V_125C) |
+| `-c2 C2` | the ratio model's slew scale, with c1 = lambda* C2, for `-model ratio` only. The figure is labelled "ratio, c2 refitted" |
 | `-order Q` | the krylov order, 1 to 10, by default 6 until the wire study commits its choice (`-model krylov` only) |
 | `-driver CELL` | the driver cell of the arnoldi run, any cell of one input and one output in the loaded Liberty, by default the net's own (`-model arnoldi` only) |
 
@@ -260,8 +260,8 @@ A net is linear, so every model measures the rising edge with the header's risin
 | model | delay | slew |
 |---|---|---|
 | `elmore` | m1 | sqrt(Tin^2 + ks mu2) |
-| `gamma3` | the median of the shifted Gamma response matched to m1, mu2 and mu3 (k = 4 mu2^3 / mu3^2, theta = mu3 / (2 mu2), t0 = m1 - k theta), found by bisection of the regularised incomplete Gamma function; a step delay that does not depend on the input slew | sqrt(Tin^2 + ks mu2) |
-| `gamma3_ramp` | the same response driven by the input ramp, in closed form through the integral of the incomplete Gamma function; labelled, and never reported as gamma3 | from the ramp response |
+| `gamma3` | the median of the shifted Gamma response matched to m1, mu2 and mu3 (k = 4 mu2^3 / mu3^2, theta = mu3 / (2 mu2), t0 = m1 - k theta), found by bisection of the regularised incomplete Gamma function. It is a step delay and does not depend on the input slew | sqrt(Tin^2 + ks mu2) |
+| `gamma3_ramp` | the same response driven by the input ramp, in closed form through the integral of the incomplete Gamma function. It is labelled and never reported as gamma3 | from the ramp response |
 | `ratio` | m1 exp(-c1 kappa / (eta + c2)), with kappa = mu2 / m1^2 and eta = Tin / sqrt(mu2) (the RAPID paper, section 3.1, equation 27) | sqrt(Tin^2 + ks R^2 mu2), with R the delay ratio (section 3.4, equation 60) |
 | `krylov` | the project's reduced-order model at order Q, driven by the ramp | from the ramp response |
 | `arnoldi` | OpenSTA's own calculator in a child `sta`: the node's arrival minus the driver pin's arrival | the node's slew in that `sta` |
