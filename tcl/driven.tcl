@@ -388,8 +388,7 @@ proc xd::driven::simulate {net nodes slew {driver ""}} {
 
     # Size the input ramp
     set input_edge [dict get $cell input_edge]
-    set span [expr {[dict get $header slew_upper_threshold_pct_$input_edge] - [dict get $header slew_lower_threshold_pct_$input_edge]}]
-    set ramp [expr {$slew * [dict get $header slew_derate_from_library] * 100.0 / $span}]
+    set ramp [xd::char::ramp $facts [expr {$slew / $time_scale}] $input_edge]
     set levels [expr {$input_edge eq "rise" ? [list 0 $vdd] : [list $vdd 0]}]
     set ramp_end [expr {$start_delay + $ramp}]
 

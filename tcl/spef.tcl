@@ -77,7 +77,7 @@ proc xd::spef::bounded {text option range unit} {
     set result [value $text $option]
     lassign $range low high
     if {$result < $low || $result > $high} {
-        error "$option must lie from [format %g $low] to [format %g $high] $unit, not $text"
+        error "$option must lie from [string trimright "[format %g $low] to [format %g $high] $unit"], not $text"
     }
     return $result
 }

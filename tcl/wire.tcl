@@ -86,6 +86,8 @@ proc xd::wire::propagated_slew {levels slew mu2 {ratio 1.0}} {
 }
 
 # Compute ln Gamma by the Lanczos series
+# tcllib's math::ln_Gamma holds only about ten digits, against about
+# fifteen here.
 proc xd::wire::ln_gamma {x} {
     if {!($x > 0)} {
         error "ln Gamma needs a positive argument, not $x"
@@ -224,50 +226,68 @@ proc xd::wire::gamma_ramp_response {fit ramp t} {
     return [expr {$scale * ($now - $before) / $ramp}]
 }
 
-# Find the first time a rising response reaches a level
-# A response that need not be monotone is sampled over its window first,
-# so that its first crossing is the one bisected.
-proc xd::wire::crossing {response level start span {monotone 0}} {
+# Find the first times a rising response reaches each level
+# The window grows until the response reaches the highest level. A response
+# that need not be monotone is sampled over that window once, so that the
+# first crossing of each level is the one bisected.
+proc xd::wire::crossings {response levels start span {monotone 0}} {
     variable resolution
     variable bisection_limit
-    if {[{*}$response $start] >= $level} {
-        error "the response already stands at [{*}$response $start] at the start of its window"
+    set first [{*}$response $start]
+    if {$first >= [tcl::mathfunc::min {*}$levels]} {
+        error "the response already stands at $first at the start of its window"
     }
+    set highest [tcl::mathfunc::max {*}$levels]
     set end [expr {$start + $span}]
     set count 0
-    while {[{*}$response $end] < $level} {
+    while {[set last [{*}$response $end]] < $highest} {
         set end [expr {$start + 2 * ($end - $start)}]
         if {[incr count] > 60} {
-            error "the response never reaches [format %.4g $level]"
+            error "the response never reaches [format %.4g $highest]"
         }
     }
+
+    # Sample the window up to the highest level
+    set times [list $start]
+    set values [list $first]
     set samples [expr {$monotone ? 1 : 256}]
-    set low $start
-    for {set index 1} {$index <= $samples} {incr index} {
+    for {set index 1} {$index < $samples && [lindex $values end] < $highest} {incr index} {
         set time [expr {$start + ($end - $start) * $index / double($samples)}]
-        if {[{*}$response $time] >= $level} {
-            set high $time
-            break
-        }
-        set low $time
+        lappend times $time
+        lappend values [{*}$response $time]
     }
-    for {set count 0} {$count < $bisection_limit && $high - $low > $resolution} {incr count} {
-        set middle [expr {($low + $high) / 2}]
-        if {[{*}$response $middle] < $level} {
-            set low $middle
-        } else {
-            set high $middle
+    lappend times $end
+    lappend values $last
+
+    # Bisect each level's first crossing
+    set results {}
+    foreach level $levels {
+        set low $start
+        foreach time $times value $values {
+            if {$value >= $level} {
+                set high $time
+                break
+            }
+            set low $time
         }
+        for {set count 0} {$count < $bisection_limit && $high - $low > $resolution} {incr count} {
+            set middle [expr {($low + $high) / 2}]
+            if {[{*}$response $middle] < $level} {
+                set low $middle
+            } else {
+                set high $middle
+            }
+        }
+        lappend results [expr {($low + $high) / 2}]
     }
-    return [expr {($low + $high) / 2}]
+    return $results
 }
 
 # Measure delay and slew of a response to the input ramp
 proc xd::wire::measure {response levels ramp start span {monotone 0}} {
     set input [expr {$ramp * [dict get $levels input]}]
-    set output [crossing $response [dict get $levels output] $start $span $monotone]
-    set lower [crossing $response [dict get $levels lower] $start $span $monotone]
-    set upper [crossing $response [dict get $levels upper] $start $span $monotone]
+    lassign [crossings $response [list [dict get $levels output] [dict get $levels lower] \
+        [dict get $levels upper]] $start $span $monotone] output lower upper
     return [dict create delay [expr {$output - $input}] \
         slew [expr {($upper - $lower) / [dict get $levels derate]}]]
 }
@@ -734,10 +754,7 @@ proc xd::wire_delay {args} {
     if {$model eq "ratio"} {
         set anchors [xd::moments::anchors]
         if {[dict exists $options -c2]} {
-            set c2 [xd::spef::value [dict get $options -c2] -c2]
-            if {$c2 < 1e-3 || $c2 > 1e3} {
-                error "-c2 must lie from 0.001 to 1000, not [dict get $options -c2]"
-            }
+            set c2 [xd::spef::bounded [dict get $options -c2] -c2 {1e-3 1e3} ""]
             set anchors [xd::moments::anchors $c2]
             set label "ratio, c2 refitted"
         }

@@ -193,6 +193,31 @@ test wire-2.3 {ln Gamma matches factorials and the half-integer value} -body {
         [format %.12f [xd::wire::ln_gamma 0.5]] [format %.12f [expr {0.5 * log(acos(-1))}]]
 } -result {3.178053830348 3.178053830348 0.572364942925 0.572364942925}
 
+# Rise to 0.7, fall back to 0.2 and rise again, all in picoseconds
+proc dipping_response {t} {
+    set t [expr {$t * 1e12}]
+    if {$t < 2} {
+        return 0.0
+    } elseif {$t < 4} {
+        return [expr {0.35 * ($t - 2)}]
+    } elseif {$t < 6} {
+        return [expr {0.7 - 0.25 * ($t - 4)}]
+    }
+    return [expr {min(1.0, 0.2 + 0.8 * ($t - 6) / 14)}]
+}
+
+test wire-2.5 {sampling finds the first crossing of a response that dips, where bisection alone finds a later one} -body {
+    set sampled [xd::wire::crossings dipping_response {0.5 0.8} 0.0 4e-11]
+    set bisected [xd::wire::crossings dipping_response {0.5} 0.0 4e-11 1]
+    set ramp [xd::wire::crossings {apply {{t} {expr {min(1.0, $t / 1e-10)}}}} {0.2 0.5 0.8} 0.0 1e-11 1]
+    lmap times [list $sampled $bisected $ramp] {lmap time $times {format %.3f [expr {$time * 1e12}]}}
+} -result {{3.429 16.500} 11.250 {20.000 50.000 80.000}}
+
+test wire-2.6 {a response that never reaches a level or starts past one fails} -body {
+    list [catch {xd::wire::crossings {apply {{t} {expr {0.4}}}} {0.5} 0.0 1e-11} one] $one \
+        [catch {xd::wire::crossings {apply {{t} {expr {0.6}}}} {0.5 0.7} 0.0 1e-11} two] $two
+} -result {1 {the response never reaches 0.5} 1 {the response already stands at 0.6 at the start of its window}}
+
 # Elmore and gamma3
 test wire-3.1 {elmore gives m1 at every ladder node: 20, 35, 45 and 50 ps} -body {
     set net [ladder_net]
@@ -571,6 +596,10 @@ test wire-7.3 {a slew of zero is a step, and a slew, order and c2 just inside th
         [dict get [xd::wire_delay n4 -model ratio -c2 0.001 -slew 1p] c2] \
         [dict get [xd::wire_delay n4 -model ratio -c2 1000 -slew 1p] c2]
 } -match glob -result {0.0 9.9e-7* 1 4 0.001 1000.0}
+
+test wire-7.4 {a c2 out of range names its bounds without a unit} -constraints kit -body {
+    list [catch {xd::wire_delay n3 -model ratio -c2 1001} message] $message
+} -result {1 {-c2 must lie from 0.001 to 1000, not 1001}}
 
 # Clean up
 set xd::state $wire_saved_state
