@@ -16,13 +16,13 @@ PLAYBACK_CORNERS = sky130_ss_n40C_1v28 sg13g2_slow_1p08V_125C
 # Empty for the whole kit, or a sample list
 SAMPLE ?=
 
-.PHONY: all characterize check unit map constraints formats wires signoff pending playback study bench liberty clean FORCE
+.PHONY: all characterize check unit map constraints formats wires signoff pending playback study study-wires recommend bench liberty clean FORCE
 .PRECIOUS: build/liberty/xd_%.scope
 
 all:
 	$(MAKE) -j3 characterize
 	$(TCLSH) scripts/summary.tcl $(CORNERS)
-	$(MAKE) study
+	$(MAKE) study study-wires
 
 characterize: $(LIBERTY)
 
@@ -53,9 +53,14 @@ constraints: characterize
 formats:
 	$(TCLSH) scripts/gate_spef.tcl
 
-# Give n3 of the client's ladder a figure by every wire model inside sta
+# Give n3 of the client's ladder a figure by every wire model inside sta,
+# gate the committed wire model on the held-out nets, run the CI sample of
+# the wire study and print its histograms inside sta
 wires:
 	sta -no_splash -exit scripts/wire_sample.tcl
+	$(TCLSH) scripts/gate_wires.tcl
+	$(TCLSH) scripts/study_wires.tcl -sample
+	sta -no_splash -exit scripts/histograms.tcl
 
 # Run each sign-off whole; SIGNOFF OPEN exits 0 and SIGNOFF FAIL or ERROR does not
 signoff: characterize
@@ -69,6 +74,14 @@ playback: $(PLAYBACK_CORNERS:%=build/liberty/xd_%.lib)
 # Fit and play back every delay arc of the study cells
 study: characterize
 	$(TCLSH) scripts/study_cells.tcl
+
+# Run every wire model on the whole net set, and write reports/wires.md
+study-wires:
+	$(TCLSH) scripts/study_wires.tcl
+
+# Choose the wire model again and write tests/cases/recommended.tcl
+recommend:
+	$(TCLSH) scripts/study_wires.tcl -recommend
 
 # Time the moment engine and the wire models on trees of 10^2 to 10^4 nodes
 bench:

@@ -2,7 +2,7 @@ Design review
 =============
 
 excess-delay characterises cells and wires in ngspice and compares cheap delay models with those runs, so most faults of its plan show up as a wrong figure at one node, arc or corner.
-The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, the fifth those that the flip-flops forced, the sixth those that the nets forced, the seventh the findings of the review of the krylov wire model, and the eighth the changes that the wire models forced.
+The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, the fifth those that the flip-flops forced, the sixth those that the nets forced, the seventh the findings of the review of the krylov wire model, the eighth the changes that the wire models forced, and the ninth those that the wire study forced.
 Each row gives the failing case, its severity, the fix or rule adopted and the test or run that covers it, or the part that brings that test where the part is not built yet.
 
 .. list-table:: Findings of the first review
@@ -322,3 +322,39 @@ The figures of the sixth table come from ``sta`` runs of the working tree on 202
      - tests/driven.test: driven-1.1 to driven-1.6 on made-up output, and driven-4.1 and driven-4.2 on the kits.
 
 The failing cases of the seventh table are those that the review reported. The figures in its last column, and those of R1 and R5 in the first table, are those that tests/wire.test and tests/driven.test printed in the CI run of commit d5f6abf. In the eighth table the chain's time constants of 10 ps and 20 ps are a hand calculation, and the OpenSTA crash came from a probe of the arnoldi reading on the working tree on 2026-12-20.
+
+.. list-table:: Changes found while the wire study was built
+   :header-rows: 1
+   :widths: 10 7 30 30 23
+
+   * - Case
+     - Severity
+     - Failing case
+     - Rule adopted
+     - Test or run that covers it
+   * - Reference step
+     - medium
+     - The ramp-driven reference stepped by 1/200 of the smallest measured m1 alone. At the kit's fastest ramp (10 ps at sky130, a 16.7 ps full swing) a sink whose m1 is larger than the ramp would be stepped more coarsely than the ramp itself.
+     - The maximum step is 1/200 of the smaller of the ramp and the smallest sink m1.
+     - tests/wire.test: wire-6.7, with the ramp the smaller and the larger.
+   * - One point per sink
+     - medium
+     - Every measure of a reference run was echoed under the run's own name, and the deck runner fails a whole point when one of its measures fails, so one lost sink would have lost every sink of the net.
+     - Each sink is its own point. A failed sink is listed with its cause and never filled, and the others keep their figures.
+     - tests/wire.test: wire-6.3 and wire-6.8; tests/study.test: study-1.3.
+   * - Driven step
+     - medium
+     - A driven run steps by a share of the smallest sink m1, and tree_sky130_3_5 has a sink with m1 of 0.34 ps. At the 5 ns ramp its window is about 20 ns, so a step of 1/200 of 0.34 ps means about ten million steps of the buf_8 transistor netlist, and four such runs had not ended after six minutes.
+     - The driven run takes a node's m1 as at least 2 ps when it sizes the step, which still resolves a crossing to 10 fs, far inside the 2 ps floor of the bound. The driven class gates nothing. The ramp-driven reference keeps its rule, and its slowest run took about 40 s.
+     - tests/driven.test: driven-2.6, just below and just above 2 ps.
+   * - Arnoldi per net
+     - low
+     - One child ``sta`` per sink would start more than a thousand ``sta`` processes for the driven class.
+     - One child ``sta`` reads the driver pin and every sink of a net, and the figures are keyed by pin.
+     - tests/driven.test: driven-1.7 on made-up output, and the study's driven class.
+   * - Driven Liberty
+     - medium
+     - The project's Liberty of sky130 ss_n40C_1v28 is not signed off, and the CI build of that corner holds sky130_fd_sc_hd__a2111oi_1 alone, so it cannot time buf_8.
+     - In the driven class OpenSTA reads the kit's shipped Liberty of the lowest-supply corner, as ``xd::wire_delay -model arnoldi`` does, and the report says so.
+     - tests/driven.test: driven-4.5, which checks the Liberty that each child read.
+

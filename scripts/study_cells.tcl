@@ -10,6 +10,7 @@ set study_cells {
 set corners {{sky130 lowest_vdd} {sky130 tt_025C_1v80} {sg13g2 lowest_vdd}}
 set home_slew 2
 set out [file join $xd::home reports cell_models.md]
+set results_file [file join $xd::home build study cells.tsv]
 
 # The variants of the report
 # Each is a name, the model, what it is compared with, and which figure
@@ -55,23 +56,6 @@ proc arc_errors {result kind figure} {
         }
     }
     return $errors
-}
-
-# Count errors in 5 % bins
-# The two end bins are open, below -50 % and from +50 % up.
-proc bin_of {percent} {
-    set bin [expr {int(floor($percent / 5.0))}]
-    return [expr {max(-11, min(10, $bin))}]
-}
-
-proc bin_name {bin} {
-    if {$bin == -11} {
-        return "below -50 %"
-    }
-    if {$bin == 10} {
-        return "+50 % and up"
-    }
-    return [format "%+d to %+d %%" [expr {5 * $bin}] [expr {5 * $bin + 5}]]
 }
 
 # Study each corner
@@ -133,6 +117,7 @@ lappend lines ""
 lappend lines "| kit | corner | model | compared with | arcs | points | median of magnitudes | worst | reference delay there, ps | worst in ps | the five worst arcs |"
 lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
 set histograms {}
+set result_rows {}
 foreach finding $findings {
     set kit [dict get $finding kit]
     set corner [dict get $finding corner]
@@ -167,7 +152,19 @@ foreach finding $findings {
             [llength $per_arc] [dict get $summary count] [dict get $summary median_pct] [dict get $summary worst_pct] \
             $at [dict get $summary worst_ps] $named]
         foreach error $all {
-            dict incr counts [list $key [bin_of [lindex $error 1]]]
+            dict incr counts [list $key [xd::study::bin_of [lindex $error 1] 5.0]]
+        }
+
+        # Keep every error for xd::report
+        foreach entry [dict get $finding results] {
+            lassign $entry name result
+            lassign $name cell
+            set arc [lrange $name 1 end]
+            foreach error [arc_errors $result $kind $figure] {
+                lassign $error error_ps - reference_ps
+                lappend result_rows [list $kit $corner [expr {$reference eq "ngspice" ? "ngspice" : "table"}] unseen $key \
+                    $cell $arc - - [format %.6g [expr {$reference_ps + $error_ps}]] [format %.6g $reference_ps] - - ""]
+            }
         }
     }
     dict set histograms "$kit $corner" $counts
@@ -196,7 +193,7 @@ foreach finding $findings {
             set key [list [lindex $variant 0] $bin]
             expr {[dict exists $counts $key] ? [dict get $counts $key] : 0}
         }]
-        lappend lines "| [bin_name $bin] | [join $cells { | }] |"
+        lappend lines "| [xd::study::bin_name $bin 5.0 %] | [join $cells { | }] |"
     }
 }
 
@@ -223,3 +220,7 @@ set channel [open $out w]
 puts $channel [join $lines \n]
 close $channel
 puts [format "xd: study: wrote %s, ngspice CPU %.1f s, %d misses" $out $total_cpu [llength $misses]]
+
+# Print the histograms through xd::report
+xd::study::write_results $results_file "cell study" [dict create run $run] $result_rows
+xd::report $results_file

@@ -2,12 +2,18 @@
 namespace eval xd::driven {
     # The transient step is this share of the smaller of the input ramp and
     # the smallest first moment of the measured nodes.
-    variable step_share 0.02
+    variable step_share 0.005
 
     # The driver's part of the window is this many times its Liberty delay
     # plus transition at the net's total capacitance, since the kit tables
     # may be faster or slower than ngspice at a corner.
     variable driver_margin 2.0
+
+    # A node whose first moment lies under this is stepped as if it were
+    # this long, because a sub-ps sink on a slow window would take millions
+    # of transistor steps; its crossing is still resolved to 10 fs, far
+    # inside the 2 ps floor of the wire bound.
+    variable moment_floor 2e-12
 
     # The window runs this many largest first moments past the driver
     variable moment_span 10.0
@@ -135,9 +141,9 @@ proc xd::driven::arc_table {facts driver group} {
 }
 
 # Write the child sta script
-proc xd::driven::sta_script {liberty verilog spef design transition driver_pin node_pin} {
+proc xd::driven::sta_script {liberty verilog spef design transition driver_pin node_pins} {
     variable digits
-    return [join [list \
+    set lines [list \
         "read_liberty [list $liberty]" \
         "read_verilog [list $verilog]" \
         "link_design $design" \
@@ -148,24 +154,27 @@ proc xd::driven::sta_script {liberty verilog spef design transition driver_pin n
         "report_units" \
         "puts {XD pin driver}" \
         "report_arrival -digits $digits [list $driver_pin]" \
-        "report_slews -digits $digits [list $driver_pin]" \
-        "puts {XD pin node}" \
-        "report_arrival -digits $digits [list $node_pin]" \
-        "report_slews -digits $digits [list $node_pin]" \
-        "puts {XD done}" \
-        ""] \n]
+        "report_slews -digits $digits [list $driver_pin]"]
+    foreach pin $node_pins {
+        lappend lines \
+            "puts [list "XD pin node $pin"]" \
+            "report_arrival -digits $digits [list $pin]" \
+            "report_slews -digits $digits [list $pin]"
+    }
+    lappend lines "puts {XD done}" ""
+    return [join $lines \n]
 }
 
 # Read the figures that the child sta printed
 # Every line must be a marker, a unit line or the arrival or slew line of
 # the pin being read; any other line, a warning or an error among them, is
-# a problem, and so is a stopped sta.
-proc xd::driven::sta_figures {output stopped driver_pin node_pin time_scale} {
+# a problem, and so is a stopped sta. The nodes' figures are keyed by pin.
+proc xd::driven::sta_figures {output stopped driver_pin node_pins time_scale} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    set pins [dict create driver $driver_pin node $node_pin]
     set figures [dict create]
     set problems {}
     set section ""
+    set pin ""
     set done 0
     foreach line [split [string trimright $output \n] \n] {
         set line [string trimright $line \r]
@@ -173,7 +182,14 @@ proc xd::driven::sta_figures {output stopped driver_pin node_pin time_scale} {
             set section units
             continue
         }
-        if {[regexp {^XD pin (driver|node)$} $line -> section]} {
+        if {$line eq "XD pin driver"} {
+            set section driver
+            set pin $driver_pin
+            continue
+        }
+        if {[regexp {^XD pin node (\S+)$} $line -> name] && $name in $node_pins} {
+            set section $name
+            set pin $name
             continue
         }
         if {$line eq "XD done"} {
@@ -187,15 +203,14 @@ proc xd::driven::sta_figures {output stopped driver_pin node_pin time_scale} {
             }
             continue
         }
-        if {$section in {driver node}} {
-            set pin [dict get $pins $section]
+        if {$section ni {"" units}} {
             if {[regexp "^ r ($number):($number) f ($number):($number)\$" $line -> - rise]} {
-                dict set figures ${section}_arrival $rise
+                dict set figures $section arrival $rise
                 continue
             }
             set quoted [regsub -all {[][\\.*+?(){}^$|]} $pin {\\&}]
             if {[regexp "^$quoted \\^ ($number):($number) v ($number):($number)\$" $line -> - rise]} {
-                dict set figures ${section}_slew $rise
+                dict set figures $section slew $rise
                 continue
             }
         }
@@ -214,13 +229,17 @@ proc xd::driven::sta_figures {output stopped driver_pin node_pin time_scale} {
             || abs($scale / $time_scale - 1) > 1e-6} {
         lappend problems "sta's time unit [dict get $figures unit] is not the Liberty header's [format %g $time_scale] s"
     }
-    set result [dict create]
-    foreach {key what} [list driver_arrival "rising arrival of $driver_pin" driver_slew "rising slew of $driver_pin" \
-            node_arrival "rising arrival of $node_pin" node_slew "rising slew of $node_pin"] {
-        if {![dict exists $figures $key]} {
-            lappend problems "sta reported no $what"
-        } else {
-            dict set result $key [expr {[dict get $figures $key] * $time_scale}]
+    set result [dict create nodes [dict create]]
+    foreach section [concat driver $node_pins] {
+        set pin [expr {$section eq "driver" ? $driver_pin : $section}]
+        foreach {key what} {arrival "rising arrival" slew "rising slew"} {
+            if {![dict exists $figures $section $key]} {
+                lappend problems "sta reported no $what of $pin"
+            } elseif {$section eq "driver"} {
+                dict set result driver_$key [expr {[dict get $figures $section $key] * $time_scale}]
+            } else {
+                dict set result nodes $pin $key [expr {[dict get $figures $section $key] * $time_scale}]
+            }
         }
     }
     if {[llength $problems]} {
@@ -245,8 +264,20 @@ proc xd::driven::node_pin {net index} {
 # The wire delay is the node's rising arrival minus the driver pin's, as
 # OpenSTA prints no wire arc in report_dcalc.
 proc xd::driven::arnoldi {net node slew {driver ""}} {
+    set result [arnoldi_nodes $net [list $node] $slew $driver]
+    set figures [dict get $result nodes $node]
+    dict unset result nodes
+    return [dict merge [dict create delay [dict get $figures delay] slew [dict get $figures slew] \
+        node_arrival [dict get $figures arrival]] $result]
+}
+
+# Time several nodes of a driven net in one child sta
+proc xd::driven::arnoldi_nodes {net nodes slew {driver ""}} {
     lassign [choose_driver $net $driver "-model arnoldi"] facts cell
-    set index [check_node $net $node]
+    set indexes [lmap node $nodes {check_node $net $node}]
+    if {![llength $nodes] || [llength [lsort -unique $nodes]] != [llength $nodes]} {
+        error "arnoldi needs distinct nodes to time, not \"$nodes\""
+    }
     set slew [check_slew $slew]
     if {![llength [auto_execok sta]]} {
         error "arnoldi: sta is not on PATH"
@@ -270,11 +301,11 @@ proc xd::driven::arnoldi {net node slew {driver ""}} {
     # Run one child sta
     set time_scale [dict get $facts time_scale]
     set driver_pin driver/[dict get $cell output]
-    set node_pin [node_pin $net $index]
+    set pins [lmap index $indexes {node_pin $net $index}]
     set transition [format %.9g [expr {$slew / $time_scale}]]
     set script [file join $folder arnoldi.tcl]
     xd::deck::write_file $script [sta_script [dict get $facts liberty] $verilog $spef \
-        [dict get $net name] $transition $driver_pin $node_pin]
+        [dict get $net name] $transition $driver_pin $pins]
     set stopped ""
     # Feed the script on standard input, because sta takes a script name
     # apart at its spaces
@@ -286,18 +317,23 @@ proc xd::driven::arnoldi {net node slew {driver ""}} {
             default {set stopped "sta stopped: $output"}
         }
     }
-    set figures [sta_figures $output $stopped $driver_pin $node_pin $time_scale]
+    set figures [sta_figures $output $stopped $driver_pin $pins $time_scale]
 
-    return [dict create \
-        delay [expr {[dict get $figures node_arrival] - [dict get $figures driver_arrival]}] \
-        slew [dict get $figures node_slew] \
-        driver_arrival [dict get $figures driver_arrival] \
-        node_arrival [dict get $figures node_arrival] \
+    # Key the figures by node
+    set driver_arrival [dict get $figures driver_arrival]
+    set result [dict create nodes [dict create]]
+    foreach node $nodes pin $pins {
+        set arrival [dict get $figures nodes $pin arrival]
+        dict set result nodes $node [dict create delay [expr {$arrival - $driver_arrival}] \
+            slew [dict get $figures nodes $pin slew] arrival $arrival]
+    }
+    return [dict merge $result [dict create \
+        driver_arrival $driver_arrival \
         driver_slew [dict get $figures driver_slew] \
         edge rise \
         driver [dict get $cell name] \
         liberty [dict get $facts liberty] \
-        calculator arnoldi]
+        calculator arnoldi]]
 }
 
 # Map the driver's subcircuit ports to the deck's nodes
@@ -353,25 +389,27 @@ proc xd::driven::measure_lines {facts cell nodes} {
 # The window runs from the start of the input ramp to its end, then the
 # driver's expected delay and transition with a margin, then ten times the
 # net's largest first moment. The step is a share of the smaller of the
-# ramp and the smallest first moment of the measured nodes.
+# ramp and the smallest first moment of the measured nodes, that moment
+# taken as at least the moment floor.
 proc xd::driven::window {ramp expected net_moments measured_moments} {
     variable step_share
     variable driver_margin
     variable moment_span
+    variable moment_floor
     set largest [tcl::mathfunc::max {*}$net_moments]
     set smallest [tcl::mathfunc::min {*}$measured_moments]
     if {!($smallest > 0) || !($ramp > 0)} {
         error "cannot size the window from a ramp of $ramp s and a smallest first moment of $smallest s"
     }
     set stop [expr {$ramp + $driver_margin * $expected + $moment_span * $largest}]
-    set step [expr {$step_share * min($ramp, $smallest)}]
+    set step [expr {$step_share * min($ramp, max($smallest, $moment_floor))}]
     return [list $stop $step]
 }
 
-# Simulate a driven net in ngspice
+# Build the ngspice run of a driven net
 # The kit's driver subcircuit drives the net's RC network from a straight
 # input ramp, and each receiver is an ideal capacitor at its sink.
-proc xd::driven::simulate {net nodes slew {driver ""}} {
+proc xd::driven::job {net nodes slew {driver ""} {id ""}} {
     variable start_delay
     lassign [choose_driver $net $driver "xd::driven::simulate"] facts cell
     set slew [check_slew $slew]
@@ -424,8 +462,66 @@ proc xd::driven::simulate {net nodes slew {driver ""}} {
         measures [join [measure_lines $facts $cell $nodes] \n]]
     set text [xd::deck::fill [file join $xd::home decks driven_net.sp] $map]
     set info [dict create name [dict get $cell name] subcircuit [dict get $subcircuit text]]
-    set id [string map {. _} "driven_[dict get $net name]_[dict get $cell name]"]
+    if {$id eq ""} {
+        set id [string map {. _} "driven_[dict get $net name]_[dict get $cell name]"]
+    }
     set job [xd::char::job $facts $info $id $text "driven [dict get $net name] [dict get $cell name]"]
+    set context [dict create net [dict get $net name] nodes $nodes \
+        derate [dict get $header slew_derate_from_library] \
+        result [dict create driver [dict get $cell name] edge rise input_edge $input_edge \
+            ramp $ramp stop $stop step $step]]
+    return [dict create job $job context $context]
+}
+
+# Read the figures of a driven run
+# A node whose measures failed is listed under failed with its cause and
+# has no figure; a failed run or a failed driver pin is an error.
+proc xd::driven::figures {context run} {
+    set name [dict get $context net]
+    if {[dict get $run status] ne "ok"} {
+        error "ngspice run of net $name failed: [dict get $run error] (log [dict get $run log])"
+    }
+    set derate [dict get $context derate]
+    set result [dict merge [dict get $context result] [dict create cpu [dict get $run cpu] \
+        cached [dict get $run cached] nodes {} failed {}]]
+    foreach point [concat driver [dict get $context nodes]] {
+        if {[dict exists $run failed $point]} {
+            set cause [dict get $run failed $point]
+        } elseif {![dict exists $run points $point delay] || ![dict exists $run points $point transition]} {
+            set cause "no delay and transition printed"
+        } else {
+            set delay [dict get $run points $point delay]
+            set slew_out [expr {[dict get $run points $point transition] / $derate}]
+            if {$point eq "driver"} {
+                dict set result driver_delay $delay
+                dict set result driver_slew $slew_out
+            } else {
+                dict set result nodes $point [dict create delay $delay slew $slew_out]
+            }
+            continue
+        }
+        dict set result failed $point $cause
+    }
+    if {[dict exists $result failed driver]} {
+        error [failure_text $name [dict get $result failed] [dict get $run log]]
+    }
+    return $result
+}
+
+# Name the failed measures of a driven run
+proc xd::driven::failure_text {name failed log} {
+    set failures [lmap {point cause} $failed {
+        format "%s (%s)" [expr {$point eq "driver" ? "the driver pin" : "node $point"}] $cause
+    }]
+    return "ngspice measures of net $name failed at [join $failures {, }]; log $log"
+}
+
+# Simulate a driven net in ngspice
+# Every node must be measured; a failed node is an error here.
+proc xd::driven::simulate {net nodes slew {driver ""}} {
+    set built [job $net $nodes $slew $driver]
+    set job [dict get $built job]
+    set id [dict get $job id]
 
     # Run it on one worker
     set options [list -workers 1 -folder [file join [folder] runs]]
@@ -433,35 +529,10 @@ proc xd::driven::simulate {net nodes slew {driver ""}} {
         lappend options -cache $::env(XD_CACHE)
     }
     set run [dict get [xd::deck::run [list $job] {*}$options] $id]
-    if {[dict get $run status] ne "ok"} {
-        error "ngspice run of net [dict get $net name] failed: [dict get $run error] (log [dict get $run log])"
+    set result [figures [dict get $built context] $run]
+    if {[dict size [dict get $result failed]]} {
+        error [failure_text [dict get $built context net] [dict get $result failed] [dict get $run log]]
     }
-
-    # Collect the figures
-    set derate [dict get $header slew_derate_from_library]
-    set result [dict create driver [dict get $cell name] edge rise input_edge $input_edge \
-        ramp $ramp stop $stop step $step cpu [dict get $run cpu] cached [dict get $run cached] nodes {}]
-    set failures {}
-    foreach point [concat driver $nodes] {
-        set what [expr {$point eq "driver" ? "the driver pin" : "node $point"}]
-        if {[dict exists $run failed $point]} {
-            lappend failures "$what ([dict get $run failed $point])"
-        } elseif {![dict exists $run points $point delay] || ![dict exists $run points $point transition]} {
-            lappend failures "$what (no delay and transition printed)"
-        }
-    }
-    if {[llength $failures]} {
-        error "ngspice measures of net [dict get $net name] failed at [join $failures {, }]; log [dict get $run log]"
-    }
-    foreach point [concat driver $nodes] {
-        set delay [dict get $run points $point delay]
-        set slew_out [expr {[dict get $run points $point transition] / $derate}]
-        if {$point eq "driver"} {
-            dict set result driver_delay $delay
-            dict set result driver_slew $slew_out
-        } else {
-            dict set result nodes $point [dict create delay $delay slew $slew_out]
-        }
-    }
+    dict unset result failed
     return $result
 }

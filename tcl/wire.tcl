@@ -2,8 +2,7 @@
 namespace eval xd::wire {
     variable models {elmore gamma3 gamma3_ramp ratio arnoldi krylov}
 
-    # Krylov order until the wire study commits its choice
-    variable order 6
+    # Krylov orders that -order takes
     variable order_range {1 10}
 
     # Input slews from a step up to 1 us
@@ -615,8 +614,10 @@ proc xd::wire::figure {context index} {
 # Build the ngspice run of a ramp-driven net
 # The run stops at the end of the ramp plus ten times the net's largest m1,
 # because at a slow ramp the far end's upper slew crossing trails the
-# input's middle crossing by most of the ramp. The step is a fixed share of
-# the smallest m1 among the measured nodes.
+# input's middle crossing by most of the ramp. The largest step is a fixed
+# share of the smaller of the ramp and the smallest m1 among the measured
+# nodes. Each node is its own point, so a failed measure loses that node
+# alone.
 proc xd::wire::reference_job {net nodes slew levels id} {
     variable reference_steps
     if {!($slew > 0)} {
@@ -639,7 +640,7 @@ proc xd::wire::reference_job {net nodes slew levels id} {
     }
     set ramp [ramp_time $levels $slew]
     set stop [expr {$ramp + 10 * $largest}]
-    set step [expr {$smallest / $reference_steps}]
+    set step [expr {min($ramp, $smallest) / $reference_steps}]
 
     # Measure each node
     set input [format %.6g [dict get $levels input]]
@@ -653,8 +654,8 @@ proc xd::wire::reference_job {net nodes slew levels id} {
             "meas tran delay_$node trig v(n0) val=$input rise=1 targ v($node) val=$output rise=1" \
             "let span_$node = -1e99" \
             "meas tran span_$node trig v($node) val=$lower rise=1 targ v($node) val=$upper rise=1" \
-            "echo \"XD $id delay_$node \$&delay_$node\"" \
-            "echo \"XD $id span_$node \$&span_$node\""
+            "echo \"XD $node delay \$&delay_$node\"" \
+            "echo \"XD $node span \$&span_$node\""
     }
     set map [list net [dict get $net name] network [xd::spef::spice_network $net] vdd 1 \
         probes [join [lmap node [concat n0 $nodes] {format v(%s) $node}]] \
@@ -664,26 +665,53 @@ proc xd::wire::reference_job {net nodes slew levels id} {
     return [dict create id $id text $text label "wire reference $id"]
 }
 
-# Read the figures of a reference run
-proc xd::wire::reference_figures {result nodes levels id} {
+# Read the figures of a reference run node by node
+# A node whose measure failed or is missing is listed under failed with its
+# cause and has no figure. A failed run is an error.
+proc xd::wire::reference_points {result nodes levels id} {
     if {[dict get $result status] ne "ok"} {
         error "the reference run $id failed: [dict get $result error]"
     }
-    if {[dict exists $result failed $id]} {
-        error "the reference run $id failed: [dict get $result failed $id]"
-    }
     set figures [dict create]
+    set failed [dict create]
     foreach node $nodes {
-        foreach name [list delay_$node span_$node] {
-            if {![dict exists $result points $id $name]} {
-                error "the reference run $id measured no $name"
+        if {[dict exists $result failed $node]} {
+            dict set failed $node [dict get $result failed $node]
+            continue
+        }
+        set missing {}
+        foreach name {delay span} {
+            if {![dict exists $result points $node $name]} {
+                lappend missing $name
             }
         }
+        if {[llength $missing]} {
+            dict set failed $node "measured no [join $missing { and no }]"
+            continue
+        }
         dict set figures $node [dict create \
-            delay [dict get $result points $id delay_$node] \
-            slew [expr {[dict get $result points $id span_$node] / [dict get $levels derate]}]]
+            delay [dict get $result points $node delay] \
+            slew [expr {[dict get $result points $node span] / [dict get $levels derate]}]]
     }
-    return $figures
+    return [dict create figures $figures failed $failed]
+}
+
+# Read the figures of a reference run, every node measured
+proc xd::wire::reference_figures {result nodes levels id} {
+    set points [reference_points $result $nodes $levels $id]
+    dict for {node cause} [dict get $points failed] {
+        error "the reference run $id failed at $node: $cause"
+    }
+    return [dict get $points figures]
+}
+
+# Give the krylov order that the wire study committed
+proc xd::wire::committed_order {} {
+    set file [file join $xd::home tests cases recommended.tcl]
+    if {![file exists $file]} {
+        error "no krylov order is committed in $file; give -order"
+    }
+    return [dict get [xd::study::read_recommended $file] order]
 }
 
 # Read a time with a SPICE suffix, where zero means a step
@@ -762,7 +790,7 @@ proc xd::wire_delay {args} {
         dict set settings c2 [dict get $anchors c2]
     }
     if {$model eq "krylov"} {
-        dict set settings order $xd::wire::order
+        dict set settings order [committed_order]
         if {[dict exists $options -order]} {
             dict set settings order [xd::spef::count [dict get $options -order] -order {*}$xd::wire::order_range]
         }

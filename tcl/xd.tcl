@@ -18,7 +18,7 @@ proc xd::read_text {file what} {
 }
 
 # Load the parts
-foreach part {kit liberty table deck logic sequential constraint characterize pending map fit spef moments driven wire} {
+foreach part {kit liberty table deck logic sequential constraint characterize pending map fit spef moments driven wire study} {
     source [file join $xd::home tcl $part.tcl]
 }
 unset part

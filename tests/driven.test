@@ -33,7 +33,7 @@ proc sta_lines {args} {
             { current 1mA} { power 1nW} { distance 1um}} \
         driver {{XD pin driver} { r 0.842407346:0.842407346 f 1.063383579:1.063383579}
             {driver/X ^ 0.559557498:0.559557498 v 0.194279253:0.194279253}} \
-        node {{XD pin node} { r 0.887662709:0.887662709 f 1.106382251:1.106382251}
+        node {{XD pin node n3} { r 0.887662709:0.887662709 f 1.106382251:1.106382251}
             {n3 ^ 0.563954234:0.563954234 v 0.207887694:0.207887694}} \
         done {{XD done}}]
     foreach {key value} $args {
@@ -44,10 +44,12 @@ proc sta_lines {args} {
 
 # Read made-up output as the child's, and return the figures or the error
 proc figures_of {output {stopped ""}} {
-    if {[catch {xd::driven::sta_figures $output $stopped driver/X n3 1e-9} result]} {
+    if {[catch {xd::driven::sta_figures $output $stopped driver/X {n3} 1e-9} result]} {
         return [list error $result]
     }
-    return [lmap {key value} $result {list $key [format %.6f [expr {$value * 1e9}]]}]
+    set flat [list driver_arrival [dict get $result driver_arrival] driver_slew [dict get $result driver_slew] \
+        node_arrival [dict get $result nodes n3 arrival] node_slew [dict get $result nodes n3 slew]]
+    return [lmap {key value} $flat {list $key [format %.6f [expr {$value * 1e9}]]}]
 }
 
 # Child sta output
@@ -57,7 +59,7 @@ test driven-1.1 {a full output gives both pins' rising arrivals and slews in sec
 } -result {{driver_arrival 0.842407} {driver_slew 0.559557} {node_arrival 0.887663} {node_slew 0.563954}}
 
 test driven-1.2 {an unknown line fails, naming the line} -body {
-    figures_of [sta_lines node {{XD pin node} { r 0.88:0.88 f 1.10:1.10} {n3 ^ 0.56:0.56 v 0.20:0.20} {Startpoint: in}}]
+    figures_of [sta_lines node {{XD pin node n3} { r 0.88:0.88 f 1.10:1.10} {n3 ^ 0.56:0.56 v 0.20:0.20} {Startpoint: in}}]
 } -result {error {arnoldi: unclassified line from sta: "Startpoint: in"}}
 
 test driven-1.3 {a warning line fails, even with every figure printed} -body {
@@ -65,7 +67,7 @@ test driven-1.3 {a warning line fails, even with every figure printed} -body {
 } -result {error {arnoldi: unclassified line from sta: "Warning 1140: ladder4.spef line 20, net n9 not found."}}
 
 test driven-1.4 {a missing node fails, whether sta errs on it or prints nothing} -body {
-    list [figures_of [sta_lines node {{XD pin node} {Error 130: pin n9 not found.}}]] \
+    list [figures_of [sta_lines node {{XD pin node n3} {Error 130: pin n9 not found.}}]] \
         [figures_of [sta_lines node {}]]
 } -result {{error {arnoldi: unclassified line from sta: "Error 130: pin n9 not found."; sta reported no rising arrival of n3; sta reported no rising slew of n3}} {error {arnoldi: sta reported no rising arrival of n3; sta reported no rising slew of n3}}}
 
@@ -74,10 +76,19 @@ test driven-1.5 {a stopped sta fails with its cause, and so does an output cut s
 } -result {{error {arnoldi: sta was killed by SIGSEGV}} {error {arnoldi: sta did not reach the end of its script}}}
 
 test driven-1.6 {another pin's slew line, an unread arrival and a time unit not the header's fail} -body {
-    list [figures_of [sta_lines node {{XD pin node} { r 0.88:0.88 f 1.10:1.10} {n4 ^ 0.56:0.56 v 0.20:0.20}}]] \
+    list [figures_of [sta_lines node {{XD pin node n3} { r 0.88:0.88 f 1.10:1.10} {n4 ^ 0.56:0.56 v 0.20:0.20}}]] \
         [figures_of [sta_lines driver {{XD pin driver} { r ---:--- f ---:---} {driver/X ^ 0.5:0.5 v 0.1:0.1}}]] \
         [figures_of [sta_lines units {{XD units} { time 1ps}}]]
 } -result {{error {arnoldi: unclassified line from sta: "n4 ^ 0.56:0.56 v 0.20:0.20"; sta reported no rising slew of n3}} {error {arnoldi: unclassified line from sta: " r ---:--- f ---:---"; sta reported no rising arrival of driver/X}} {error {arnoldi: sta's time unit 1ps is not the Liberty header's 1e-09 s}}}
+
+test driven-1.7 {several nodes are read in one output and keyed by pin, and a node left out fails} -body {
+    set second {{XD pin node s2} { r 0.901:0.901 f 1.2:1.2} {s2 ^ 0.6:0.6 v 0.21:0.21}}
+    set output [sta_lines done [concat $second {{XD done}}]]
+    set figures [xd::driven::sta_figures $output "" driver/X {n3 s2} 1e-9]
+    list [lmap pin {n3 s2} {format %.3f [expr {[dict get $figures nodes $pin arrival] * 1e9}]}] \
+        [format %.3f [expr {[dict get $figures nodes s2 slew] * 1e9}]] \
+        [catch {xd::driven::sta_figures [sta_lines] "" driver/X {n3 s2} 1e-9} message] $message
+} -result {{0.888 0.901} 0.600 1 {arnoldi: sta reported no rising arrival of s2; sta reported no rising slew of s2}}
 
 # Checks and sizing
 
@@ -98,7 +109,13 @@ test driven-2.2 {the window takes the largest first moment, and the step the sma
     lmap case $cases {
         lmap value [xd::driven::window {*}$case] {format %.4g $value}
     }
-} -result {{6e-09 1e-12} {6e-09 1e-12} {5.04e-09 8e-13} {5.04e-09 8e-13}}
+} -result {{6e-09 2.5e-13} {6e-09 2.5e-13} {5.04e-09 2e-13} {5.04e-09 2e-13}}
+
+test driven-2.6 {a node under the 2 ps moment floor is stepped as if it were 2 ps, and one just above by its own moment} -body {
+    lmap smallest {5e-13 1.999e-12 2.001e-12} {
+        format %.5g [lindex [xd::driven::window 1e-9 0 {5e-11} [list $smallest]] 1]
+    }
+} -result {1e-14 1e-14 1.0005e-14}
 
 test driven-2.3 {a window without a positive moment or ramp fails} -body {
     list [catch {xd::driven::window 1e-9 0 {5e-11} {0.0}}] [catch {xd::driven::window 0 0 {5e-11} {5e-11}}]

@@ -402,7 +402,7 @@ test wire-2.4 {the Gamma series and fraction fail past their term count rather t
     }
 } -result {1 1 1 1}
 
-test wire-6.7 {a reference run stops after the net's largest m1 and steps by the smallest measured m1, in either node order} -body {
+test wire-6.7 {a reference run stops after the net's largest m1 and steps by the smaller of the ramp and the smallest measured m1, in either node order} -body {
     set net [case_net branched {
         a n0 150 4e-15  b a 300 6e-15  c b 250 3e-15  d c 400 9e-15
         e b 500 2e-15  f e 120 12e-15 g a 800 5e-15  h g 60 7e-15  i h 900 1e-15
@@ -416,12 +416,17 @@ test wire-6.7 {a reference run stops after the net's largest m1 and steps by the
         regexp {tran (\S+) (\S+) 0} $text -> step stop
         lappend results [close_to $stop [expr {100e-12 + 10 * $largest}] 1e-5] [close_to $step [expr {$smallest / 200}] 1e-5]
     }
-    set results
-} -result {1 1 1 1 1}
+
+    # Take the ramp where it is the smaller
+    set ramp [expr {$smallest / 2}]
+    set text [dict get [xd::wire::reference_job $net {f a} [expr {0.6 * $ramp}] $levels_2080 order] text]
+    regexp {tran (\S+) (\S+) 0} $text -> step stop
+    lappend results [close_to $step [expr {$ramp / 200}] 1e-5] [expr {$smallest < 100e-12}]
+} -result {1 1 1 1 1 1 1}
 
 test wire-6.8 {a reference run that failed, lost a measure or is missing a node gives no figure} -body {
     set broken [dict create status error error "ngspice reported \"Error: no such vector\"" points {} failed {}]
-    set partial [dict create status ok error "" points {case {delay_n1 1e-11}} failed {}]
+    set partial [dict create status ok error "" points {n1 {delay 1e-11}} failed {}]
     set results {}
     foreach result [list $broken $partial] {
         lappend results [catch {xd::wire::reference_figures $result n1 $levels_2080 case} message] $message
@@ -429,7 +434,7 @@ test wire-6.8 {a reference run that failed, lost a measure or is missing a node 
     lappend results [catch {xd::wire::reference_job [ladder_net] {n9} 60e-12 $levels_2080 case}] \
         [catch {xd::wire::reference_job [ladder_net] {n0} 60e-12 $levels_2080 case}] \
         [catch {xd::wire::reference_job [ladder_net] {n1} 0.0 $levels_2080 case}]
-} -result {1 {the reference run case failed: ngspice reported "Error: no such vector"} 1 {the reference run case measured no span_n1} 1 1 1}
+} -result {1 {the reference run case failed: ngspice reported "Error: no such vector"} 1 {the reference run case failed at n1: measured no span} 1 1 1}
 
 # ngspice reference runs
 set ngspice_ok [expr {![catch {xd::deck::executable}]}]
@@ -494,7 +499,7 @@ test wire-6.3 {K4: a run that stops before the far end's upper crossing at 5 ns 
     list [regexp {tran \S+ 8.833\d*e-09 0} [dict get $job text]] \
         [catch {xd::wire::reference_figures [dict get $results short] n4 $levels_2080 short} message] \
         $message
-} -result {1 1 {the reference run short failed: span_n4: measure failed (value -1E+99)}}
+} -result {1 1 {the reference run short failed at n4: span: measure failed (value -1E+99)}}
 
 test wire-6.4 {elmore slew propagation into one RC section matches ngspice's RC ln 4 within 0.5 %} -constraints ngspice -body {
     set simulated [dict get [reference section] n1 slew]
@@ -600,6 +605,21 @@ test wire-7.3 {a slew of zero is a step, and a slew, order and c2 just inside th
 test wire-7.4 {a c2 out of range names its bounds without a unit} -constraints kit -body {
     list [catch {xd::wire_delay n3 -model ratio -c2 1001} message] $message
 } -result {1 {-c2 must lie from 0.001 to 1000, not 1001}}
+
+test wire-7.5 {K5: krylov without -order takes the committed order, and fails naming the file when none is committed} -constraints kit -body {
+    set committed [xd::study::read_recommended [file join $xd::home tests cases recommended.tcl]]
+    set result [list [expr {[dict get [xd::wire_delay n4 -model krylov -slew 1p] order] == [dict get $committed order]}]]
+    set saved $xd::home
+    set xd::home $wire_work
+    try {
+        lappend result [catch {xd::wire_delay n4 -model krylov -slew 1p} message] \
+            [string match "no krylov order is committed in [file join $wire_work tests cases recommended.tcl]; give -order" $message] \
+            [dict get [xd::wire_delay n4 -model krylov -order 3 -slew 1p] order]
+    } finally {
+        set xd::home $saved
+    }
+    set result
+} -match glob -result {1 1 1 3}
 
 # Clean up
 set xd::state $wire_saved_state

@@ -2,7 +2,7 @@
 
 excess-delay tells you how much timing accuracy you give up when you trust cheap cell and wire delay models at the lowest-supply corner of sky130_fd_sc_hd and sg13g2_stdcell. It is a plain Tcl package, `xd`, that you load into OpenSTA (`sta`). Every reference figure comes from the project's own ngspice 45 runs on the kits' transistor netlists, and the package writes its own Liberty from those runs.
 
-The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every cell of the fixed set and of the mapping cells at every locked corner, flip-flops with their setup, hold, recovery, removal and pulse-width tables included, with a Yosys mapping check on each written Liberty and a gate on the constraint tables. It also holds the linear cell fit, `xd::cell_fit`, with its ngspice playback and the cell-model study, the RC net writer `xd::net`, which writes a uniform ladder or a seeded tree as SPEF, the moment engine `xd::moments`, and the wire models of `xd::wire_delay`. The parts not built yet, among them the wire and path studies, stand in `signoff/pending`.
+The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every cell of the fixed set and of the mapping cells at every locked corner, flip-flops with their setup, hold, recovery, removal and pulse-width tables included, with a Yosys mapping check on each written Liberty and a gate on the constraint tables. It also holds the linear cell fit, `xd::cell_fit`, with its ngspice playback and the cell-model study, the RC net writer `xd::net`, which writes a uniform ladder or a seeded tree as SPEF, the moment engine `xd::moments`, the wire models of `xd::wire_delay`, and the wire study with its held-out gate and the histograms of `xd::report`. The parts not built yet, among them the path study, stand in `signoff/pending`.
 
 ## Set-up
 
@@ -23,9 +23,11 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 
 | command | what it does |
 |---|---|
-| `make` | characterises every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C), writes `build/liberty/xd_KIT_CORNER.lib`, prints what was measured, then runs the cell-model study and writes `reports/cell_models.md` |
-| `make check` | runs every unit test and the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, searches the signed-off constraint tables again off the grid, reads every SPEF of the SPEF gate into `sta` (see Nets), asks every wire model for a node of the client's ladder inside `sta` (see Wire models), runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
+| `make` | characterises every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C), writes `build/liberty/xd_KIT_CORNER.lib`, prints what was measured, then runs the cell-model study and the wire study and writes `reports/cell_models.md` and `reports/wires.md` |
+| `make check` | runs every unit test and the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, searches the signed-off constraint tables again off the grid, reads every SPEF of the SPEF gate into `sta` (see Nets), asks every wire model for a node of the client's ladder inside `sta` (see Wire models), runs the held-out wire gate and the CI sample of the wire study and prints their histograms inside `sta` (see Wire study), runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
 | `make study` | fits and plays back every delay arc of the cell-model study (see Cell models) |
+| `make study-wires` | runs every wire model on the whole net set against ngspice and writes `reports/wires.md` (see Wire study) |
+| `make recommend` | runs the wire study and writes its choice into `tests/cases/recommended.tcl`, to be committed in a commit of its own |
 | `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed |
 | `make bench` | times the moment engine on trees and ladders of about 10^2 to 10^5 nodes and the wire models on trees of about 10^2 to 10^4 nodes (see Nets and Wire models) |
 
@@ -250,7 +252,7 @@ xd::wire_delay n3 -model arnoldi
 | `-net NET` | a net that `xd::net` wrote in this session, by default the last one |
 | `-slew T` | the input slew by the loaded kit header's slew thresholds and derate, from 0 (a step) to 1 us, with SPICE suffixes (`100p`, `1.5n`). By default it is the middle entry of index_1 of the kit driver's `cell_rise` table in the loaded Liberty (223.6 ps for sky130 ss_n40C_1v28, 329.4 ps for sg13g2 slow_1p08V_125C) |
 | `-c2 C2` | the ratio model's slew scale, with c1 = lambda* C2, for `-model ratio` only. The figure is labelled "ratio, c2 refitted" |
-| `-order Q` | the krylov order, 1 to 10, by default 6 until the wire study commits its choice (`-model krylov` only) |
+| `-order Q` | the krylov order, 1 to 10, by default the order committed in `tests/cases/recommended.tcl` (`-model krylov` only) |
 | `-driver CELL` | the driver cell of the arnoldi run, any cell of one input and one output in the loaded Liberty, by default the net's own (`-model arnoldi` only) |
 
 An unknown node or the root, an unknown model or option, a missing value, a garbled or out-of-range number and an option of another model are errors, and nothing is printed when one occurs.
@@ -282,7 +284,7 @@ When a new vector keeps less than 1e-10 of its norm after orthonormalisation, th
 
 OpenSTA's figures are read with `report_arrival` and `report_slews`, because `get_property` of a pin's arrival stopped OpenSTA 3.1.0 with a segmentation violation when timing had not been updated. An unconstrained input port starts at arrival 0, so the child needs no clock.
 
-`xd::driven::simulate` is the ngspice reference of the driven class (`decks/driven_net.sp`). It drives the net from the kit's driver subcircuit at the loaded corner with a straight input ramp and measures each node's delay from the driver pin's middle crossing, with the node's slew and the driver pin's delay and slew. The run stops after the ramp, twice the driver's delay plus transition from the loaded Liberty at the net's total capacitance, and ten times the net's largest m1, and its step is 1/50 of the smaller of the ramp and the smallest m1 of the measured nodes.
+`xd::driven::simulate` is the ngspice reference of the driven class (`decks/driven_net.sp`). It drives the net from the kit's driver subcircuit at the loaded corner with a straight input ramp and measures each node's delay from the driver pin's middle crossing, with the node's slew and the driver pin's delay and slew. The run stops after the ramp, twice the driver's delay plus transition from the loaded Liberty at the net's total capacitance, and ten times the net's largest m1. Its maximum step is 1/200 of the smaller of the ramp and the smallest m1 of the measured nodes, where an m1 under 2 ps counts as 2 ps. A sink close to the root can have an m1 of a fraction of a picosecond, and without that floor one run of the buf_8 transistor netlist over a 20 ns window would take millions of steps. The floor still resolves a crossing to 10 fs. `xd::driven::job` and `xd::driven::figures` build such a run and read it, so that the wire study can run many of them at once, and a sink whose measure failed is then listed with its cause.
 
 tests/driven.test compares the arnoldi delay at n3 of the 4-section ladder driven by each kit's buf_8, at the default input slew, with that ngspice run. The bound is 15 %, enough to catch a factor of 2 or a swapped edge, and the accuracy itself is a finding of the wire study.
 
@@ -295,7 +297,7 @@ The delays agree within 1 %, while OpenSTA's slews are 45 % and 16 % slower than
 
 ### Reference runs
 
-`xd::wire::reference_job` builds the ngspice run of a ramp-driven net from `decks/rc_net.sp`, and `xd::wire::reference_figures` reads its delays and slews. The run stops at the end of the ramp plus ten times the net's largest m1, because at a slow ramp the far end's upper slew crossing trails the input's middle crossing by most of the ramp (6.72 ns for n4 of the 4-section ladder at a 5 ns slew). Its maximum step is 1/200 of the smallest m1 among the measured nodes. A failed measure fails the run, and no figure is read from it.
+`xd::wire::reference_job` builds the ngspice run of a ramp-driven net from `decks/rc_net.sp`, and `xd::wire::reference_points` reads its delays and slews sink by sink. The run stops at the end of the ramp plus ten times the net's largest m1, because at a slow ramp the far end's upper slew crossing trails the input's middle crossing by most of the ramp (6.72 ns for n4 of the 4-section ladder at a 5 ns slew). Its maximum step is 1/200 of the smaller of the ramp and the smallest m1 among the measured nodes. Each node is its own measured point, so a failed measure loses that node alone, which is then listed with its cause and never filled. `xd::wire::reference_figures` fails when any node is lost.
 
 tests/wire.test compares every kind of figure with a hand calculation or an ngspice run. The figures below are those it printed in the CI run of commit d5f6abf.
 
