@@ -19,6 +19,8 @@ foreach line $differences {
 # Run the held-out nets of each kit
 set rows {}
 set cpu 0.0
+set runs 0
+set cached 0
 foreach kit $xd::study::kits {
     xd::load_kit $kit -corner lowest_vdd
     set levels [xd::wire::loaded_levels]
@@ -27,6 +29,8 @@ foreach kit $xd::study::kits {
     puts "xd: wire gate: $kit, [llength $entries] held-out trees at ramps of [join [lmap slew $slews {format %.4g [expr {$slew * 1e12}]}] {, }] ps"
     set measured [xd::study::ramp_references $entries $slews $levels [file join $folder ramp]]
     set cpu [expr {$cpu + [dict get $measured cpu]}]
+    incr runs [dict get $measured runs]
+    incr cached [dict get $measured cached]
     set points [dict get $measured points]
     foreach values [xd::study::model_rows $kit ramp $entries [list $model] $points \
             [xd::study::ramp_inputs $points] [dict get $committed c2] $levels] {
@@ -50,7 +54,7 @@ foreach row $rows {
 
 # Judge the committed model
 set verdict [xd::study::gate $rows $differences]
-set facts [dict create run "scripts/gate_wires.tcl" committed $committed cpu $cpu]
+set facts [dict create run "scripts/gate_wires.tcl" committed $committed cpu $cpu runs $runs cached $cached]
 xd::study::write_results $results_file "held-out wire gate" $facts [lmap row $rows {dict values $row}]
 foreach failure [dict get $verdict failures] {
     puts "xd: wire gate: FAILED: $failure"
@@ -58,8 +62,9 @@ foreach failure [dict get $verdict failures] {
 set sums [xd::study::summarize $rows]
 set worst [expr {[dict get $sums worst_share] eq "" ? "-" : [format %.3f [dict get [xd::study::error_of [dict get $sums worst_share]] share]]}]
 file delete -force $folder
-puts [format "xd: wire gate: %d points, %d without a figure, %d without ngspice, worst %s times the bound, ngspice CPU %.1f s, %.0f s in all" \
-    [dict get $sums points] [dict get $sums missing] [dict get $sums failed] $worst $cpu \
-    [expr {([clock milliseconds] - $started) / 1000.0}]]
+puts [format "xd: wire gate: %d points, %d without a figure, %d without ngspice, worst %s times the bound" \
+    [dict get $sums points] [dict get $sums missing] [dict get $sums failed] $worst]
+puts [format "xd: wire gate: %d ngspice runs, %d of them from the cache, ngspice CPU %.1f s, %.0f s in all" \
+    $runs $cached $cpu [expr {([clock milliseconds] - $started) / 1000.0}]]
 puts "xd: wire gate [expr {[dict get $verdict passed] ? "passed" : "FAILED"}]"
 exit [expr {![dict get $verdict passed]}]

@@ -43,6 +43,8 @@ set entries [dict create]
 set references [dict create]
 set kit_facts [dict create]
 set cpu 0.0
+set cached 0
+set runs 0
 foreach kit $xd::study::kits {
     xd::load_kit $kit -corner lowest_vdd
     set levels [xd::wire::loaded_levels]
@@ -65,9 +67,14 @@ foreach kit $xd::study::kits {
     set measured [xd::study::ramp_references $built $slews $levels [file join $folder ramp]]
     dict set references $kit [dict get $measured points]
     set cpu [expr {$cpu + [dict get $measured cpu]}]
-    puts [format "xd: wire study: %s ramp-driven runs done, ngspice CPU %.1f s" $kit [dict get $measured cpu]]
+    incr cached [dict get $measured cached]
+    incr runs [dict get $measured runs]
+    puts [format "xd: wire study: %s ramp-driven runs done, %d of %d from the cache, ngspice CPU %.1f s" $kit \
+        [dict get $measured cached] [dict get $measured runs] [dict get $measured cpu]]
 }
 set ramp_cpu $cpu
+set ramp_cached $cached
+set ramp_runs $runs
 
 # Give the ramp-driven rows of models
 proc ramp_rows {models c2 {roles {training held_out}}} {
@@ -137,6 +144,16 @@ if {!$sample} {
     set recommended [xd::study::recommend $candidate_shares]
     puts "xd: wire study: $recommended recommended on the ramp-driven training nets"
 
+    # Write the recommendation when asked, and judge it as the committed one
+    if {$recommend} {
+        set text [xd::study::recommended_text [dict create model $recommended order $order c2 [format %.6g $c2] run $run \
+            training_sha256 [dict get $hashes training] held_out_sha256 [dict get $hashes held_out] \
+            ranges_sha256 [dict get $hashes ranges]]]
+        xd::deck::write_file $committed_file $text
+        puts "xd: wire study: wrote $committed_file"
+        set committed [xd::study::read_recommended $committed_file]
+    }
+
     # Judge the committed model on the held-out nets
     if {[dict size $committed]} {
         set name [xd::study::committed_model $committed]
@@ -152,6 +169,8 @@ if {!$sample} {
 # The ramp-driven models take the driver pin's slew that OpenSTA's
 # arnoldi run computes for the same net and input ramp.
 set driven_cpu 0.0
+set driven_runs 0
+set driven_cached 0
 set arnoldi_seconds 0.0
 foreach kit $xd::study::kits {
     xd::load_kit $kit -corner lowest_vdd
@@ -175,10 +194,14 @@ foreach kit $xd::study::kits {
     }
     puts "xd: wire study: $kit, [llength $jobs] driven runs of [dict get [xd::kit::descriptor $kit] driver]"
     set runs [xd::deck::run $jobs {*}[xd::study::run_options [file join $folder driven]]]
+    incr driven_runs [llength $jobs]
     set driven_references [dict create]
     dict for {id item} $contexts {
         lassign $item name slew context
         set run [dict get $runs $id]
+        if {[dict get $run cached]} {
+            incr driven_cached
+        }
         set driven_cpu [expr {$driven_cpu + [dict get $run cpu]}]
         if {[catch {xd::driven::figures $context $run} figures]} {
             set failed [dict create]
@@ -224,7 +247,8 @@ foreach kit $xd::study::kits {
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
 set facts [dict create run $run sample $sample kits $kit_facts hashes $hashes order $order order_shares $order_shares \
     c2 $fit candidate_shares $candidate_shares recommended $recommended models $models committed $committed_facts \
-    ramp_cpu $ramp_cpu driven_cpu $driven_cpu arnoldi_seconds $arnoldi_seconds seconds $seconds \
+    ramp_cpu $ramp_cpu ramp_runs $ramp_runs ramp_cached $ramp_cached driven_cpu $driven_cpu \
+    driven_runs $driven_runs driven_cached $driven_cached arnoldi_seconds $arnoldi_seconds seconds $seconds \
     nets [dict map {kit built} $entries {lmap entry $built {list [dict get $entry net name] [dict get $entry class] \
         [dict get $entry role] [llength [dict get $entry net sinks]] [llength [dict get $entry net nodes]]}}]]
 xd::study::write_results $results_file "wire study" $facts [lmap row $rows {dict values $row}]
@@ -233,17 +257,10 @@ puts "xd: wire study: wrote [llength $rows] rows to $results_file"
 # Print the histograms
 xd::report $results_file
 
-# Write the report and the recommendation
+# Write the report
 if {!$sample} {
     xd::deck::write_file $report_file [xd::study::wire_markdown [xd::study::read_results $results_file]]
     puts "xd: wire study: wrote $report_file"
-}
-if {$recommend} {
-    set text [xd::study::recommended_text [dict create model $recommended order $order c2 [format %.6g $c2] run $run \
-        training_sha256 [dict get $hashes training] held_out_sha256 [dict get $hashes held_out] \
-        ranges_sha256 [dict get $hashes ranges]]]
-    xd::deck::write_file $committed_file $text
-    puts "xd: wire study: wrote $committed_file"
 }
 file delete -force $folder
 puts [format "xd: wire study done in %.0f s, ngspice CPU %.1f s ramp-driven and %.1f s driven, arnoldi %.1f s" \

@@ -50,27 +50,32 @@ proc xd::study::integer_in {value low high what} {
     return [expr {int($value)}]
 }
 
-# Read the fixed net set
-# The file is Tcl that sets variables; it runs in a safe interpreter.
-proc xd::study::read_net_set {file} {
-    variable set_variables
-    set text [xd::read_text $file "net set"]
+# Read the variables that a Tcl file sets
+# The file runs in a safe interpreter.
+proc xd::study::read_variables {file what names} {
+    set text [xd::read_text $file $what]
     set child [interp create -safe]
     try {
         if {[catch {interp eval $child $text} message]} {
-            error "cannot read the net set $file: $message"
+            error "cannot read the $what $file: $message"
         }
         set result [dict create]
-        foreach name $set_variables {
+        foreach name $names {
             if {[catch {interp eval $child [list set $name]} value]} {
-                error "the net set $file sets no $name"
+                error "the $what $file sets no $name"
             }
             dict set result $name $value
         }
     } finally {
         interp delete $child
     }
-    return [check_net_set $result $file]
+    return $result
+}
+
+# Read the fixed net set
+proc xd::study::read_net_set {file} {
+    variable set_variables
+    return [check_net_set [read_variables $file "net set" $set_variables] $file]
 }
 
 # Check a net set
@@ -192,22 +197,7 @@ proc xd::study::hash_differences {committed set} {
 # Read the committed recommendation
 proc xd::study::read_recommended {file} {
     variable candidates
-    set text [xd::read_text $file "committed recommendation"]
-    set child [interp create -safe]
-    try {
-        if {[catch {interp eval $child $text} message]} {
-            error "cannot read the recommendation $file: $message"
-        }
-        set result [dict create]
-        foreach name {model order c2 run training_sha256 held_out_sha256 ranges_sha256} {
-            if {[catch {interp eval $child [list set $name]} value]} {
-                error "the recommendation $file sets no $name"
-            }
-            dict set result $name $value
-        }
-    } finally {
-        interp delete $child
-    }
+    set result [read_variables $file recommendation {model order c2 run training_sha256 held_out_sha256 ranges_sha256}]
     if {[dict get $result model] ni $candidates} {
         error "the recommendation $file names the model \"[dict get $result model]\", not one of [join $candidates {, }]"
     }
@@ -294,7 +284,9 @@ proc xd::study::sinks {net} {
 }
 
 # Run the ramp-driven references of nets
-# Return, per net name and slew, the figures and the failed sinks.
+# Return, per net name and slew, the figures and the failed sinks, with the
+# ngspice CPU time of every run as measured when it was made, and the count
+# of runs taken from the cache.
 proc xd::study::ramp_references {entries slews levels folder} {
     set jobs {}
     set plan {}
@@ -309,10 +301,13 @@ proc xd::study::ramp_references {entries slews levels folder} {
         }
     }
     set runs [xd::deck::run $jobs {*}[run_options $folder]]
-    set result [dict create cpu 0.0 points {}]
+    set result [dict create cpu 0.0 runs [llength $plan] cached 0 points {}]
     foreach item $plan {
         lassign $item name slew id nodes
         set run [dict get $runs $id]
+        if {[dict exists $run cached] && [dict get $run cached]} {
+            dict incr result cached
+        }
         dict set result cpu [expr {[dict get $result cpu] + [dict get $run cpu]}]
         if {[dict get $run status] ne "ok"} {
             set failed [dict create]
@@ -484,20 +479,6 @@ proc xd::study::worst {rows key} {
     return $best
 }
 
-# Give the median of numbers
-proc xd::study::median {values} {
-    if {![llength $values]} {
-        error "no value to take the median of"
-    }
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-}
-
 # Sum up rows
 proc xd::study::summarize {rows} {
     set percent {}
@@ -520,8 +501,8 @@ proc xd::study::summarize {rows} {
     set result [dict create points [llength $rows] figures [llength $percent] missing $missing failed $failed \
         median_pct "" median_ps "" worst_pct "" worst_ps "" worst_share ""]
     if {[llength $percent]} {
-        dict set result median_pct [median $percent]
-        dict set result median_ps [median $picoseconds]
+        dict set result median_pct [xd::fit::median $percent]
+        dict set result median_ps [xd::fit::median $picoseconds]
         dict set result worst_pct [worst $rows pct]
         dict set result worst_ps [worst $rows ps]
         dict set result worst_share [worst $rows share]
@@ -840,7 +821,11 @@ proc xd::study::histogram_lines {rows} {
         }
         set row [worst $rows $key]
         set error [error_of $row]
-        lappend lines [format "  worst %+.2f %% (%+.3f ps) at %s" [dict get $error pct] [dict get $error ps] [place $row]]
+        if {$key eq "pct"} {
+            lappend lines [format "  worst %+.2f %% (%+.3f ps) at %s" [dict get $error pct] [dict get $error ps] [place $row]]
+        } else {
+            lappend lines [format "  worst %+.3f ps (%+.2f %%) at %s" [dict get $error ps] [dict get $error pct] [place $row]]
+        }
     }
     return $lines
 }
@@ -1034,9 +1019,11 @@ proc xd::study::wire_markdown {results} {
     }
 
     # Give the cost
-    lappend lines "" "## Cost" "" "| part | time |" "|---|---|"
-    lappend lines [format "| ramp-driven ngspice runs | %.0f s of ngspice CPU |" [dict get $facts ramp_cpu]]
-    lappend lines [format "| driven ngspice runs | %.0f s of ngspice CPU |" [dict get $facts driven_cpu]]
+    lappend lines "" "## Cost" "" "The ngspice CPU time of a run taken from the result cache is the one measured when the run was made." "" "| part | time |" "|---|---|"
+    lappend lines [format "| %d ramp-driven ngspice runs, %d of them from the cache | %.0f s of ngspice CPU |" \
+        [dict get $facts ramp_runs] [dict get $facts ramp_cached] [dict get $facts ramp_cpu]]
+    lappend lines [format "| %d driven ngspice runs, %d of them from the cache | %.0f s of ngspice CPU |" \
+        [dict get $facts driven_runs] [dict get $facts driven_cached] [dict get $facts driven_cpu]]
     lappend lines [format "| arnoldi child sta runs | %.0f s |" [dict get $facts arnoldi_seconds]]
     lappend lines [format "| whole study | %.0f s of wall time |" [dict get $facts seconds]]
     return "[join $lines \n]\n"

@@ -151,8 +151,8 @@ test study-2.3 {a tie in magnitude goes to the first row} -body {
 } -result {{pct above below} {ps above below} {share above below}}
 
 test study-2.4 {the median takes the middle of an odd count and the mean of the two middle of an even count, unsorted} -body {
-    list [xd::study::median {7 1 3}] [xd::study::median {3 1 7}] [xd::study::median {10 2 4 8}] \
-        [xd::study::median {8 4 2 10}] [xd::study::median {-1.5}] [catch {xd::study::median {}} message] $message
+    list [xd::fit::median {7 1 3}] [xd::fit::median {3 1 7}] [xd::fit::median {10 2 4 8}] \
+        [xd::fit::median {8 4 2 10}] [xd::fit::median {-1.5}] [catch {xd::fit::median {}} message] $message
 } -result {3 3 6.0 6.0 -1.5 1 {no value to take the median of}}
 
 test study-2.5 {the worst share is the largest in both orders, a row without a figure counts as infinite, and no rows fail} -body {
@@ -235,7 +235,7 @@ test study-4.5 {the histogram lines name the worst point in % and in ps, which a
         puts "study: $line"
     }
     lsearch -all -inline -glob $lines "  worst*"
-} -result {{  worst -10.00 % (-1.000 ps) at tree_sky130_101_3 n2, ramp 10 ps} {  worst +3.00 % (+3.000 ps) at tree_sky130_101_3 n3, ramp 10 ps}}
+} -result {{  worst -10.00 % (-1.000 ps) at tree_sky130_101_3 n2, ramp 10 ps} {  worst +3.000 ps (+3.00 %) at tree_sky130_101_3 n3, ramp 10 ps}}
 
 test study-4.6 {rows without any figure give a line saying so in each unit} -body {
     xd::study::histogram_lines [list [study_row delay_ps - note "no crossing"]]
@@ -347,7 +347,7 @@ set study_report_output [join [list \
     [study_bar "-2 to +0 ps" 1 40] \
     [study_bar "+0 to +2 ps" 1 40] \
     [study_bar "+2 to +4 ps" 1 40] \
-    "  worst +3.00 % (+3.000 ps) at tree_sky130_1_3 n3, ramp 10 ps"] \n]\n
+    "  worst +3.000 ps (+3.00 %) at tree_sky130_1_3 n3, ramp 10 ps"] \n]\n
 
 test study-6.1 {the report prints each group's histograms and returns its sums} -body {
     set summary [xd::report $study_report_file]

@@ -22,7 +22,10 @@ set held_out {
 }
 
 # Training nets that CI runs in both classes, by net name
+# Each kit has its 4-section ladder, a tree and a shielded tree, those of
+# fewest driven-run steps, because a sink close to the root makes a driven
+# run of millions of transistor steps.
 set ci_sample {
-    sky130 {sky130_ladder4 tree_sky130_2_4 tree_sky130_1_3}
-    sg13g2 {sg13g2_ladder4 tree_sg13g2_21_3 tree_sg13g2_24_6}
+    sky130 {sky130_ladder4 tree_sky130_7_3 tree_sky130_9_5}
+    sg13g2 {sg13g2_ladder4 tree_sg13g2_30_6 tree_sg13g2_25_7}
 }
