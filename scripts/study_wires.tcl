@@ -193,17 +193,17 @@ foreach kit $xd::study::kits {
         }
     }
     puts "xd: wire study: $kit, [llength $jobs] driven runs of [dict get [xd::kit::descriptor $kit] driver]"
-    set runs [xd::deck::run $jobs {*}[xd::study::run_options [file join $folder driven]]]
+    set outcomes [xd::deck::run $jobs {*}[xd::study::run_options [file join $folder driven]]]
     incr driven_runs [llength $jobs]
     set driven_references [dict create]
     dict for {id item} $contexts {
         lassign $item name slew context
-        set run [dict get $runs $id]
-        if {[dict get $run cached]} {
+        set outcome [dict get $outcomes $id]
+        if {[dict get $outcome cached]} {
             incr driven_cached
         }
-        set driven_cpu [expr {$driven_cpu + [dict get $run cpu]}]
-        if {[catch {xd::driven::figures $context $run} figures]} {
+        set driven_cpu [expr {$driven_cpu + [dict get $outcome cpu]}]
+        if {[catch {xd::driven::figures $context $outcome} figures]} {
             set failed [dict create]
             foreach node [dict get $context nodes] {
                 dict set failed $node $figures

@@ -324,6 +324,52 @@ Two more faults of the statement of work are `[[fault]]` entries of `signoff/sky
 
 `make check` also runs `scripts/wire_sample.tcl` inside `sta`. For each kit it loads the lowest-supply corner, writes `xd::net ladder -sections 4 -r 2k -c 40f` and asks every model for n3, and it fails when a model errs or gives no figure. `make bench` times each model on trees of about 10^2, 10^3 and 10^4 nodes, as a ratio to elmore's time per net, and one arnoldi child `sta`. It is not a timed test, and the budget report gives its figures.
 
+## Wire study
+
+The wire study runs every wire model against ngspice at every sink of a fixed set of nets, commits the recommended model, and gates that model on nets that took no part in choosing it. `make study-wires` runs it whole and writes `reports/wires.md`, and `make check` runs the held-out gate and a sample of the study.
+
+`tests/cases/nets.tcl` holds the net set. For each kit it has ladders of 1 to 8 sections over 1000 um of the kit's routing layer, a training list of 12 trees and a held-out list of 12 trees, each a seed of the tree generator with 3 to 8 sinks. A tree whose generator drew the long branch into a cluster of sinks is a shielded tree. Ladders and training trees choose the krylov order, the refitted c2 and the model, and the held-out trees serve the gate alone. The held-out lists only grow, and a held-out tree that missed stays in them.
+
+| class of net | sky130 training | sky130 held-out | sg13g2 training | sg13g2 held-out |
+|---|---|---|---|---|
+| ladder | 8 | 0 | 8 | 0 |
+| tree | 7 | 6 | 6 | 5 |
+| shielded tree | 5 | 6 | 6 | 7 |
+
+Each net is run at four input ramps, taken from positions 1, 3, 5 and 7 of index_1 of the kit driver's `cell_rise` table in the lowest-supply Liberty: 10, 79.4, 630 and 5000 ps at sky130 ss_n40C_1v28, and 18.6, 174, 640.8 and 2507.4 ps at sg13g2 slow_1p08V_125C. The slowest must be at least 1.5 ns.
+
+| drive class | source at the root | ngspice reference | input slew of the ramp-driven models |
+|---|---|---|---|
+| ramp-driven | an ideal straight ramp | `decks/rc_net.sp`, delay from the ramp's 50 % crossing | the ramp's slew |
+| driven | the kit's buf_8 transistor netlist at the lowest-supply corner, driven by the same ramp | `decks/driven_net.sp`, delay from the driver pin's 50 % crossing | the driver pin's slew that OpenSTA's arnoldi run computes for the same net |
+
+In the driven class OpenSTA reads the kit's shipped Liberty of the lowest-supply corner, because the project's Liberty of sky130 ss_n40C_1v28 is not signed off. The ramp-driven class has no arnoldi column, since OpenSTA gives 0.693 m1 at an input port whatever the slew.
+
+Every reference run goes through the deck runner and its cache, one deck per net and ramp, with every sink its own measured point. A sink whose measure failed is listed with its cause in the report and in the results, never filled, and the gate counts it as a miss.
+
+The study chooses three things on the ramp-driven training nets of both kits together, in this order:
+
+1. The krylov order, the smallest q from 2 to 8 whose worst error there is at most half the bound of 5 % or 2 ps, whichever is larger.
+2. c2 of the ratio variant, by least squares of the relative delay error, with c1 = lambda* c2. The variant is labelled "ratio, c2 refitted".
+3. The recommended model, the one with the smallest worst error in units of the bound among elmore, gamma3, ratio, the refitted ratio and krylov at its chosen order. A sink without a figure counts as an infinite error.
+
+`make recommend` writes that choice into `tests/cases/recommended.tcl` with the run that made it and the sha256 of both seed lists and of the tree generator's range constants (`trunk_segments` to `length_step_um` in `tcl/spef.tcl`). It is committed on its own. When a later study chooses differently, `reports/wires.md` says so and the committed choice stays until a commit of its own changes it.
+
+### Held-out gate
+
+`scripts/gate_wires.tcl` runs the committed model on the ramp-driven held-out trees of both kits at the four ramps and prints every sink. It fails when the error at any sink exceeds 5 % or 2 ps, whichever is larger, when a sink has no model or ngspice figure, and when a seed list or the range constants no longer match the committed hashes. A held-out sink that misses is never listed on the pending list. The gate fails until the model is improved on the training nets.
+
+### Histograms
+
+`xd::report` prints error histograms inside `sta` or `tclsh`, one per kit, class of net, drive class and model, in bins of 5 % and of 2 ps with a count and a bar of `#` per bin, and names the worst point of each. The two end bins are open, below -50 % and from +50 %, and below -20 ps and from +20 ps. A value on a bin edge falls in the bin above it.
+
+```tcl
+xd::report
+xd::report build/study/held_out.tsv
+```
+
+Without arguments it reads `build/study/wires.tsv` and `build/study/cells.tsv`, which `make` writes through the wire study and the cell-model study. A missing file, a file without results and an unparsed line are errors that name the file and line.
+
 ## Results
 
 Four reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Budget gives the time of the characterisation, of the cell study, of the whole CI run on two cores, of the moment engine and of the wire models. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
