@@ -358,3 +358,4 @@ The failing cases of the seventh table are those that the review reported. The f
      - In the driven class OpenSTA reads the kit's shipped Liberty of the lowest-supply corner, as ``xd::wire_delay -model arnoldi`` does, and the report says so.
      - tests/driven.test: driven-4.5, which checks the Liberty that each child read.
 
+The figures of the ninth table come from wire-study runs of the working tree on 2026-12-20 and 2026-12-21, made while commit c8fe3a1 was written. The slowest ramp-driven run and the driven runs that had not ended were timed while a characterisation held five of the machine's eight cores.

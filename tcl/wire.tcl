@@ -790,9 +790,10 @@ proc xd::wire_delay {args} {
         dict set settings c2 [dict get $anchors c2]
     }
     if {$model eq "krylov"} {
-        dict set settings order [committed_order]
         if {[dict exists $options -order]} {
             dict set settings order [xd::spef::count [dict get $options -order] -order {*}$xd::wire::order_range]
+        } else {
+            dict set settings order [xd::wire::committed_order]
         }
     }
 

@@ -370,9 +370,27 @@ xd::report build/study/held_out.tsv
 
 Without arguments it reads `build/study/wires.tsv` and `build/study/cells.tsv`, which `make` writes through the wire study and the cell-model study. A missing file, a file without results and an unparsed line are errors that name the file and line.
 
+### Findings
+
+The study recommends krylov at order 4. Its worst error on the ramp-driven training nets is 0.497 times the bound, against 5.1 times for ratio with the paper's coefficients, 6.2 times for ratio with c2 refitted to 0.518, 18.1 times for gamma3 and 45.8 times for elmore. On the held-out trees it meets the gate at all 528 sinks and ramps, with a worst error of 0.763 times the bound (-1.53 ps, -5.36 %, at s1 of tree_sg13g2_132_8 with the 18.6 ps ramp).
+
+The table gives each model's worst error in units of the bound over every sink and ramp of the net set, training and held-out nets together.
+
+| model | sky130 ramp-driven | sky130 driven | sg13g2 ramp-driven | sg13g2 driven |
+|---|---|---|---|---|
+| elmore | 15.96 | 0.34 | 45.83 | 17.10 |
+| gamma3 | 18.13 | 18.16 | 16.63 | 16.27 |
+| gamma3_ramp (ramp variant) | 2.01 | 0.34 | 4.51 | 3.73 |
+| ratio | 4.29 | 0.93 | 6.13 | 5.93 |
+| ratio, c2 refitted | 3.61 | 0.72 | 6.73 | 4.98 |
+| krylov, order 4 | 0.12 | 0.34 | 0.76 | 3.73 |
+| arnoldi | - | 20.00 | - | 20.00 |
+
+In the driven class at sky130 ss_n40C_1v28 the buf_8 transistor netlist gives the net a slow edge (about 1.5 ns at the end of the 1000 um ladder), so every ramp-driven model lies near m1 and near ngspice. At sg13g2 the driver's edge is faster, and no model meets the bound at every sink. OpenSTA's arnoldi calculator gives no wire delay at all on the one-section ladders of both kits (0 ps against 156.5 ps at sky130 and 339.1 ps at sg13g2 at the fastest ramp), which is the 20.00 in its column. On every other net it lies within +3.2 % of ngspice at sky130, and at sg13g2 it reaches +41.5 % (s3 of tree_sg13g2_127_3 at the 2507.4 ps ramp). The figures come from the run that `reports/wires.md` names.
+
 ## Results
 
-Four reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Budget gives the time of the characterisation, of the cell study, of the whole CI run on two cores, of the moment engine and of the wire models. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
+Five reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Wire-model study gives every wire model's errors against ngspice per kit, class of net and drive class, the choices made on the training nets and the held-out gate. Budget gives the time of the characterisation, of the cell study, of the wire study, of the whole CI run on two cores, of the moment engine and of the wire models. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
 
 | kit | corner | cells | arcs | delay and transition tables | constraint tables written | median error against the kit tables | in the sign-off |
 |---|---|---|---|---|---|---|---|
