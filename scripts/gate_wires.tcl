@@ -22,9 +22,7 @@ set cpu 0.0
 set runs 0
 set cached 0
 foreach kit $xd::study::kits {
-    xd::load_kit $kit -corner lowest_vdd
-    set levels [xd::wire::loaded_levels]
-    set slews [xd::study::kit_slews [dict get $set slew_positions]]
+    lassign [xd::study::load_ramps $kit $set] levels slews
     set entries [xd::study::build_nets $kit $set held_out [file join $folder nets $kit]]
     puts "xd: wire gate: $kit, [llength $entries] held-out trees at ramps of [join [lmap slew $slews {format %.4g [expr {$slew * 1e12}]}] {, }] ps"
     set measured [xd::study::ramp_references $entries $slews $levels [file join $folder ramp]]

@@ -46,9 +46,7 @@ set cpu 0.0
 set cached 0
 set runs 0
 foreach kit $xd::study::kits {
-    xd::load_kit $kit -corner lowest_vdd
-    set levels [xd::wire::loaded_levels]
-    set slews [xd::study::kit_slews [dict get $set slew_positions]]
+    lassign [xd::study::load_ramps $kit $set] levels slews
     dict set kit_facts $kit [dict create corner [dict get $xd::state corner] liberty [dict get $xd::state liberty] \
         slews [lmap slew $slews {xd::study::ps $slew}] levels $levels]
     set built [xd::study::build_nets $kit $set {training held_out} [file join $folder nets $kit]]

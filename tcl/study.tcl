@@ -246,6 +246,12 @@ proc xd::study::kit_slews {positions} {
     return $slews
 }
 
+# Load a kit's lowest-supply corner and give its levels and study slews
+proc xd::study::load_ramps {kit set} {
+    xd::load_kit $kit -corner lowest_vdd
+    return [list [xd::wire::loaded_levels] [kit_slews [dict get $set slew_positions]]]
+}
+
 # Build the nets of one kit
 # Ladders are training nets; trees are training or held-out as listed.
 proc xd::study::build_nets {kit set roles folder} {
@@ -956,6 +962,31 @@ proc xd::study::wire_markdown {results} {
         set sums [summarize [dict get $groups $group]]
         set median [expr {[dict get $sums median_pct] eq "" ? {- -} : [list [format "%.2f %%" [dict get $sums median_pct]] [format %.3f [dict get $sums median_ps]]]}]
         lappend lines "| $kit | $drive | $class | [string map {_ -} $role] | [label $model [dict get $facts order]] | [dict get $sums points] | [dict get $sums missing] | [join $median { | }] | [join [worst_cells $sums] { | }] |"
+    }
+    lappend lines ""
+
+    # Count the gamma3 sinks without a figure
+    lappend lines "## gamma3 figures" "" "gamma3 gives no figure where mu2, mu3 or its median is not positive, and marks a figure whose fitted t0 is negative." "" "| kit | drive | sinks and ramps | without a figure | marked |" "|---|---|---|---|---|"
+    set gamma [dict create]
+    foreach row $rows {
+        if {[dict get $row model] ne "gamma3"} {
+            continue
+        }
+        set key [list [dict get $row kit] [dict get $row drive]]
+        dict update gamma $key counts {
+            if {![info exists counts]} {
+                set counts {points 0 missing 0 marked 0}
+            }
+            dict incr counts points
+            if {[dict get $row delay_ps] eq "-"} {
+                dict incr counts missing
+            } elseif {[dict get $row note] ne ""} {
+                dict incr counts marked
+            }
+        }
+    }
+    dict for {key counts} $gamma {
+        lappend lines "| [join $key { | }] | [dict get $counts points] | [dict get $counts missing] | [dict get $counts marked] |"
     }
     lappend lines ""
 

@@ -386,6 +386,8 @@ The table gives each model's worst error in units of the bound over every sink a
 | krylov, order 4 | 0.12 | 0.34 | 0.76 | 3.73 |
 | arnoldi | - | 20.00 | - | 20.00 |
 
+gamma3 gave a figure at every sink of the net set, and marked 40 of the 560 sky130 figures and 52 of the 560 sg13g2 figures in each drive class for a negative t0.
+
 In the driven class at sky130 ss_n40C_1v28 the buf_8 transistor netlist gives the net a slow edge (about 1.5 ns at the end of the 1000 um ladder), so every ramp-driven model lies near m1 and near ngspice. At sg13g2 the driver's edge is faster, and no model meets the bound at every sink. OpenSTA's arnoldi calculator gives no wire delay at all on the one-section ladders of both kits (0 ps against 156.5 ps at sky130 and 339.1 ps at sg13g2 at the fastest ramp), which is the 20.00 in its column. On every other net it lies within +3.2 % of ngspice at sky130, and at sg13g2 it reaches +41.5 % (s3 of tree_sg13g2_127_3 at the 2507.4 ps ramp). The figures come from the run that `reports/wires.md` names.
 
 ## Results
