@@ -368,7 +368,7 @@ xd::report
 xd::report build/study/held_out.tsv
 ```
 
-Without arguments it reads `build/study/wires.tsv` and `build/study/cells.tsv`, which `make` writes through the wire study and the cell-model study. A missing file, a file without results and an unparsed line are errors that name the file and line.
+Without arguments it reads `build/study/wires.tsv` and `build/study/cells.tsv`, which `make` writes through the wire study and the cell-model study. `make check` runs the study on the six training nets that `ci_sample` in `tests/cases/nets.tcl` names (a ladder, a tree and a shielded tree per kit, those of fewest driven-run steps) in both drive classes, and `scripts/histograms.tcl` prints the histograms of that sample and of the held-out gate inside `sta`. A missing file, a file without results and an unparsed line are errors that name the file and line.
 
 ### Findings
 

@@ -1,23 +1,25 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d5f6abf on 2026-12-20, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. The CI corners were characterised side by side, each with two ngspice workers of one thread. A corner's wall time is the sum of its cells' characterisation times inside its own process, and its ngspice CPU time is the user and system time of every ngspice process of its cells, as bash's `time` reports it around each run. During the run a benchmark held one of the machine's other cores.
+The figures below come from one run of `.ci/run` on a clean clone of commit c81964b on 2026-12-21, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. The CI corners were characterised side by side, each with two ngspice workers of one thread. A corner's wall time is the sum of its cells' characterisation times inside its own process, and its ngspice CPU time is the user and system time of every ngspice process of its cells, as bash's `time` reports it around each run. During the run other work held some of the machine's other six cores.
 
 | step | wall time | CPU time |
 |---|---|---|
-| whole `.ci/run` | 1704 s of `make check`, 28 min 24 s in all | 3248 s |
-| sky130 tt_025C_1v80, eight cells | 1605 s | 1316 s of ngspice |
-| sg13g2 slow_1p08V_125C, seven cells | 1435 s | 1616 s of ngspice |
-| sky130 ss_n40C_1v28, sky130_fd_sc_hd__a2111oi_1 alone | 73 s | 71 s of ngspice |
-| the four faults of the sky130 `signoff run` | 7 s | |
-| unit tests, 463 of them | about 35 s | |
+| whole `.ci/run` | 2190 s of `make check`, 36 min 31 s in all | 4078 s |
+| sky130 tt_025C_1v80, eight cells | 1753 s | 1462 s of ngspice |
+| sg13g2 slow_1p08V_125C, seven cells | 1590 s | 1758 s of ngspice |
+| sky130 ss_n40C_1v28, sky130_fd_sc_hd__a2111oi_1 alone | 65 s | 68 s of ngspice |
+| the held-out wire gate, 96 ngspice runs | 65 s | 123 s of ngspice |
+| the CI sample of the wire study, 24 ramp-driven and 24 driven runs and 24 arnoldi runs | 129 s | 204 s of ngspice |
+| the four faults of the sky130 `signoff run` | 106 s | |
+| unit tests, 519 of them | not timed apart | |
 
-The unit-test time was measured apart from that run, on commit d5f6abf under `taskset -c 0,1` with two workers (34.5 s). tests/wire.test and tests/driven.test, which the wire models add, take about 2 s and 15 s of it, most of the latter in two sky130 ngspice processes that load the ss device models. The wire sample inside `sta` takes about 3 s.
+The unit tests, the wire sample inside `sta` and the histograms of `xd::report` inside `sta` were not timed apart in this run.
 
 ## Scaling to the slowest machine
 
-The slowest run on record is the CI run of commit 18122eb on 2026-12-20: 38 min 45 s of wall time and 4476 s of CPU on two cores. Its characterisation of the same sample took 4181 s of ngspice CPU (1778 s, 2308 s and 95 s for the three corners), against 3003 s in the run above, so that machine was 1.39 times slower. Scaled by that ratio, the run above takes about 40 minutes (1704 s of `make check` becomes about 2370 s) and 4520 s of CPU there, which keeps CI inside 60 minutes on two cores with about 20 minutes to spare. The nets, moments and wire models cost under a minute of it: the SPEF gate, the wire sample, four unit-test files of about 25 s and the four faults.
+The slowest run on record is the CI run of commit 18122eb on 2026-12-20: 38 min 45 s of wall time and 4476 s of CPU on two cores. Its characterisation of the same sample took 4181 s of ngspice CPU (1778 s, 2308 s and 95 s for the three corners), against 3288 s in the run above, so that machine was 1.27 times slower. Scaled by that ratio, the run above takes about 46 minutes (2190 s of `make check` becomes about 2780 s) and 5180 s of CPU there, which keeps CI inside 60 minutes on two cores with about 14 minutes to spare. The wire gate, the wire-study sample and the histograms take about 200 s of it, about 250 s when scaled, inside the 10 minutes that the architecture's budget table gives the wire and path studies.
 
-The characterisation alone took about 27 minutes, more than the 25 minutes that the architecture's budget table sets for it.
+The characterisation alone took about 29 minutes, more than the 25 minutes that the architecture's budget table sets for it.
 
 ## CI sample
 
@@ -36,6 +38,9 @@ CI no longer characterises all of sky130 ss_n40C_1v28. That corner stands outsid
 
 Its largest process held 119 MB. The study is not part of CI, which plays back two of its arcs inside `sta`.
 
+
+The committed `reports/cell_models.md` comes from a later run on commit dda4275 on 2026-12-21, with four ngspice workers and no `taskset`, while the wire study held other cores. Its figures equal those of the earlier run, and its costs are in that report.
+
 ## Constraint searches
 
 Each search runs its relaxed and tight ends and then a fixed count of halvings (a middle first runs a relaxed reference and then a narrow bracket). The run counts and CPU times below come from the CI run of commit 18122eb, and are part of each cell's ngspice CPU time in the characterisation report.
@@ -51,6 +56,18 @@ The grid searches count each state of a check at every grid point, with one repe
 The cells that cost most are sg13g2_dfrbp_1 (1560 s of ngspice CPU, of which about 980 s went to its clock and clear arcs) and sg13g2_mux4_1 (855 s, 128 state and edge runs at each screen point). The characterisation report gives every cell's figures from the CI run of commit fc85d6c.
 
 The largest process of the CI run of commit d5f6abf held 368 MB (`/usr/bin/time -v`). That run did not record which program it was.
+
+## Wire study
+
+`make` runs the wire study after the cell-model study. It makes 256 ramp-driven and 256 driven ngspice runs and 256 arnoldi runs of a child `sta`. The ngspice CPU times below are those that the result cache holds for each run, measured when the run was made on the working tree on 2026-12-20 and 2026-12-21 with eight workers, while a characterisation held five of the eight cores, so they are high. The committed `reports/wires.md` comes from a later run that took every ngspice run from that cache.
+
+| part | runs | ngspice CPU time |
+|---|---|---|
+| ramp-driven runs, both kits | 256 | 465 s |
+| driven runs, sky130 ss_n40C_1v28 | 128 | 9800 s |
+| driven runs, sg13g2 slow_1p08V_125C | 128 | 1469 s |
+
+A driven sky130 run loads the ss device models for about 8 s and then steps the buf_8 transistor netlist. The longest runs are those of trees with a sink close to the root, whose first moment sets a step of 10 fs, the floor of the driven step rule, over windows of up to 20 ns. That is why CI runs only the six training nets of `ci_sample` in `tests/cases/nets.tcl`, chosen by their driven step counts.
 
 ## Moment engine
 
@@ -78,4 +95,4 @@ The largest tree is the one of 2500 sinks, the most that the generator allows, a
 | 1002 | 316 | 3.96 | 60.4 | 499.0 | 1.3 | 73.7 | 184 |
 | 7715 | 2500 | 34.3 | 50.7 | 372.8 | 1.2 | 72.7 | 1123 |
 
-The columns between elmore and arnoldi are ratios to elmore's time per net. The largest tree is the one of 2500 sinks, the most that the generator allows, so it stops at 7715 nodes. ratio costs about what elmore costs, because both read the same moments. gamma3 inverts the incomplete Gamma function at every sink, and gamma3_ramp bisects three crossings of the ramp response, each step four incomplete Gamma functions. krylov builds its basis and weights once per net and bisects three crossings at every sink. An arnoldi figure is one child `sta` per node, whose cost is mostly reading the Liberty and the net.
+The columns between elmore and arnoldi are ratios to elmore's time per net. The run used krylov at order 6, the default before the wire study committed order 4, which `make bench` now uses. The largest tree is the one of 2500 sinks, the most that the generator allows, so it stops at 7715 nodes. ratio costs about what elmore costs, because both read the same moments. gamma3 inverts the incomplete Gamma function at every sink, and gamma3_ramp bisects three crossings of the ramp response, each step four incomplete Gamma functions. krylov builds its basis and weights once per net and bisects three crossings at every sink. An arnoldi figure is one child `sta` per node, whose cost is mostly reading the Liberty and the net.
