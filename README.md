@@ -328,7 +328,7 @@ Two more faults of the statement of work are `[[fault]]` entries of `signoff/sky
 
 The wire study runs every wire model against ngspice at every sink of a fixed set of nets, commits the recommended model, and gates that model on nets that took no part in choosing it. `make study-wires` runs it whole and writes `reports/wires.md`, and `make check` runs the held-out gate and a sample of the study.
 
-`tests/cases/nets.tcl` holds the net set. For each kit it has ladders of 1 to 8 sections over 1000 um of the kit's routing layer, a training list of 12 trees and a held-out list of 12 trees, each a seed of the tree generator with 3 to 8 sinks. A tree whose generator drew the long branch into a cluster of sinks is a shielded tree. Ladders and training trees choose the krylov order, the refitted c2 and the model, and the held-out trees serve the gate alone. The held-out lists only grow, and a held-out tree that missed stays in them.
+`tests/cases/nets.tcl` holds the net set. For each kit it has ladders of 1 to 8 sections over 1000 um of the kit's routing layer, a training list of 12 trees and a held-out list of 12 trees, each a seed of the tree generator with 3 to 8 sinks. A tree whose generator drew the long branch into a cluster of sinks is a shielded tree. Ladders and training trees choose the krylov order, the refitted c2 and the model. The held-out trees take no part in any choice; the gate runs on them, and the report gives every model's errors there beside the training figures. The held-out lists only grow, and a held-out tree that missed stays in them.
 
 | class of net | sky130 training | sky130 held-out | sg13g2 training | sg13g2 held-out |
 |---|---|---|---|---|
