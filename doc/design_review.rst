@@ -334,7 +334,7 @@ The failing cases of the seventh table are those that the review reported. The f
      - Test or run that covers it
    * - Reference step
      - medium
-     - The ramp-driven reference stepped by 1/200 of the smallest measured m1 alone. At the kit's fastest ramp (10 ps at sky130, a 16.7 ps full swing) a sink whose m1 is larger than the ramp would be stepped more coarsely than the ramp itself.
+     - The ramp-driven reference stepped by 1/200 of the smallest measured m1 alone. At the kit's fastest ramp (10 ps at sky130, a 16.7 ps full swing) a net whose sinks all have an m1 larger than the ramp would be stepped by 1/200 of that m1, coarser than 1/200 of the ramp.
      - The maximum step is 1/200 of the smaller of the ramp and the smallest sink m1.
      - tests/wire.test: wire-6.7, with the ramp the smaller and the larger.
    * - One point per sink
