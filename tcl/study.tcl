@@ -401,6 +401,15 @@ proc xd::study::model_rows {kit drive entries models references inputs c2 levels
         set net [dict get $entry net]
         set name [dict get $net name]
         set head [list $kit [dict get $entry class] $drive [dict get $entry role]]
+
+        # Prepare each model once per net
+        # Only the input slew changes from ramp to ramp.
+        set contexts [dict create]
+        foreach model $models {
+            lassign [settings $model $levels 0.0 $c2] kind model_settings
+            dict set contexts $model [xd::wire::prepare $net $kind $model_settings]
+        }
+
         dict for {ramp reference} [dict get $references $name] {
             set input [dict get $inputs $name $ramp]
 
@@ -410,8 +419,8 @@ proc xd::study::model_rows {kit drive entries models references inputs c2 levels
             }
 
             foreach model $models {
-                lassign [settings $model $levels $input $c2] kind model_settings
-                set context [xd::wire::prepare $net $kind $model_settings]
+                set context [dict get $contexts $model]
+                dict set context settings slew $input
                 dict for {node figures} [dict get $reference figures] {
                     set index [lsearch -exact [dict get $net nodes] $node]
                     set figure [xd::wire::figure $context $index]
