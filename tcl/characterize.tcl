@@ -96,6 +96,20 @@ proc xd::char::lef_area {lef cell} {
     return [expr {$width * $height}]
 }
 
+# Fail on a cell that the kit's Liberty, netlist or LEF lacks
+proc xd::char::check_cells {facts cells} {
+    set kit [dict get $facts descriptor]
+    try {
+        xd::lib::read_cells [dict get $facts liberty] $cells
+        foreach cell $cells {
+            subcircuit [dict get $kit netlist] $cell
+            lef_area [dict get $kit lef] $cell
+        }
+    } on error message {
+        error "$message; nothing was run or written"
+    }
+}
+
 # Gather what the cell needs
 proc xd::char::cell_info {facts cell} {
     set kit [dict get $facts descriptor]
@@ -1392,6 +1406,9 @@ proc xd::characterize {args} {
         dict set options $option $value
     }
     set out [dict get $options -out]
+
+    # Find every cell in the kit's files before any deck runs
+    xd::char::check_cells $facts [dict get $options -cells]
 
     file mkdir [file dirname $out]
 

@@ -250,6 +250,15 @@ proc xd::lib::parse_text {text file first_line partial} {
                     incr i
                     continue
                 }
+                if {$t eq ":" && !$want_value && [regexp {\[[0-9]+$} [lindex $arglist end]]
+                        && [lindex $kinds $i+1] eq "w" && [regexp {^[0-9]+\]$} [lindex $texts $i+1]]} {
+                    # Join a bus bit range
+                    # A bus pin such as A_ADDR[7:0] names its bits with a
+                    # colon, which otherwise ends an attribute name.
+                    lset arglist end "[lindex $arglist end]:[lindex $texts $i+1]"
+                    incr i 2
+                    continue
+                }
                 fail $file [lindex $lines $i] "cannot parse \"$t\" in the arguments of $keyword"
             }
             lappend arglist $t
@@ -686,10 +695,15 @@ proc xd::lib::header_facts {library file} {
             dict set facts $key [num [dict get $library attrs $key] $key $file]
         }
     }
-    if {![dict exists $library attrs slew_derate_from_library]} {
-        error "slew_derate_from_library missing in $file"
+
+    # Take the format's default derate when the header has none
+    if {[dict exists $library attrs slew_derate_from_library]} {
+        dict set facts slew_derate_from_library [num [dict get $library attrs slew_derate_from_library] slew_derate_from_library $file]
+        dict set facts defaults {}
+    } else {
+        dict set facts slew_derate_from_library 1
+        dict set facts defaults slew_derate_from_library
     }
-    dict set facts slew_derate_from_library [num [dict get $library attrs slew_derate_from_library] slew_derate_from_library $file]
     foreach key {nom_process nom_voltage nom_temperature} {
         set value [attr $library $key ""]
         if {$value ne ""} {

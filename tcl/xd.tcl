@@ -102,5 +102,8 @@ proc xd::load_descriptor {descriptor args} {
     dict set state model_header $model
     set conditions [dict get $facts operating_conditions]
     puts "xd: $kit $corner [dict get $conditions voltage] V [dict get $conditions temperature] C from $file"
+    foreach name [dict get $facts defaults] {
+        puts "xd: $name is absent from the header and taken as the Liberty default [dict get $facts $name]"
+    }
     return $corner
 }

@@ -421,5 +421,47 @@ test characterize-14.2 {an arc whose edges each sweep one state, even different 
     list [lmap arc [dict get $info arcs] {xd::char::arc_name $arc}] [lmap edge $edges {list [dict get $edge key] [dict get $edge chosen]}]
 } -result {A0-Y-neg {{A0-Y-neg-rise 0} {A0-Y-neg-fall 1}}}
 
+# Load a kit corner and stand in for the characterisation of one cell
+# The stand-in records each cell it is given, so that a test can tell
+# whether any cell was started.
+proc char_unknown_setup {} {
+    set ::char_saved_state $xd::state
+    set ::char_started {}
+    xd::load_kit sky130 -corner tt_025C_1v80
+    rename xd::char::cell xd::char::cell_saved
+    proc xd::char::cell {facts cell} {
+        lappend ::char_started $cell
+        error "stand-in"
+    }
+}
+
+# Put the characterisation back
+proc char_unknown_cleanup {} {
+    rename xd::char::cell {}
+    rename xd::char::cell_saved xd::char::cell
+    set xd::state $::char_saved_state
+}
+
+test characterize-15.1 {a cell the kit's Liberty lacks fails before any cell starts, and nothing is written} -setup char_unknown_setup -cleanup char_unknown_cleanup -body {
+    set out [file join [temporaryDirectory] unknown-[pid] xd.lib]
+    set result {}
+    foreach cells {sky130_fd_sc_hd__nand9_1 {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand9_1}} {
+        lappend result [catch {xd::characterize -cells $cells -out $out} message] $message
+    }
+    list {*}$result $::char_started [file exists [file dirname $out]]
+} -match glob \
+  -result {1 {cell sky130_fd_sc_hd__nand9_1 not found in */sky130_fd_sc_hd__tt_025C_1v80.lib; nothing was run or written} 1 {cell sky130_fd_sc_hd__nand9_1 not found in */sky130_fd_sc_hd__tt_025C_1v80.lib; nothing was run or written} {} 0}
+
+test characterize-15.2 {a cell the kit's netlist or LEF lacks fails naming the file} -body {
+    set facts [char_kit_facts sky130 tt_025C_1v80]
+    set cases [file join $::xd_repo tests cases characterize]
+    set no_netlist [dict replace $facts descriptor [dict replace [dict get $facts descriptor] netlist [file join $cases netlist_without_inv_1.spice]]]
+    set no_lef [dict replace $facts descriptor [dict replace [dict get $facts descriptor] lef [file join $cases lef_without_inv_1.lef]]]
+    list [catch {xd::char::check_cells $no_netlist {sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__inv_1}} one] $one \
+        [catch {xd::char::check_cells $no_lef {sky130_fd_sc_hd__inv_1}} two] $two \
+        [catch {xd::char::check_cells $facts {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_8}} three] $three
+} -match glob -output {xd: sky130 tt_025C_1v80 *} \
+  -result {1 {no subcircuit sky130_fd_sc_hd__buf_8 in */tests/cases/characterize/netlist_without_inv_1.spice; nothing was run or written} 1 {no macro sky130_fd_sc_hd__inv_1 in */tests/cases/characterize/lef_without_inv_1.lef; nothing was run or written} 0 {}}
+
 file delete -force [file join [temporaryDirectory] samples-[pid]]
 cleanupTests

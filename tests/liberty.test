@@ -90,6 +90,21 @@ test liberty-1.5 {a ; after a group's closing brace is accepted} -body {
     list [llength [dict get $lib groups]] [dict get $lib attrs]
 } -result {1 {a 1}}
 
+test liberty-1.6 {a bus pin keeps its bit range or its bit as its group name} -body {
+    set lib [lindex [xd::lib::parse [lib_slurp [file join $cases bus.lib]] bus.lib] 0]
+    set bus [lindex [xd::lib::children [lindex [xd::lib::children $lib cell] 0] bus] 0]
+    lmap pin [xd::lib::children $bus pin] {
+        list [dict get $pin name] [dict get $pin line] [xd::lib::attr $pin capacitance]
+    }
+} -result {{{D[3:0]} 37 0.002} {{D[2]} 40 0.003}}
+
+test liberty-1.7 {a bus pin's name reads back after writing} -body {
+    set lib [lindex [xd::lib::parse [lib_slurp [file join $cases bus.lib]] bus.lib] 0]
+    set again [lindex [xd::lib::parse [xd::lib::format $lib]] 0]
+    set bus [lindex [xd::lib::children [lindex [xd::lib::children $again cell] 0] bus] 0]
+    lmap pin [xd::lib::children $bus pin] {dict get $pin name}
+} -result {{D[3:0]} {D[2]}}
+
 test liberty-2.1 {an unclosed group names the line where it opened} -body {
     xd::lib::parse "library (x) \{\n  a : 1 ;\n  cell (c) \{\n    b : 2 ;\n\n\}\n" some.lib
 } -returnCodes error -result {some.lib:1: unbalanced braces: library group opened here is not closed}
@@ -133,6 +148,16 @@ test liberty-2.10 {a missing comma-separated value fails} -body {
 test liberty-2.11 {an unclosed argument list fails} -body {
     xd::lib::parse "library (x) \{\n  d (1, 2 ;\n\}\n" paren.lib
 } -returnCodes error -result {paren.lib:2: cannot parse ";" in the arguments of d}
+
+test liberty-2.12 {a garbled bit range fails naming the file and line} -body {
+    lmap name {{D[3:]} {D:0} {D[3:0} {D[3]:0]} {D[:0]}} {
+        lib_failure {xd::lib::parse "library (x) \{\n  cell (c) \{\n    pin ($name) \{ \}\n  \}\n\}\n" bits.lib}
+    }
+} -result {{bits.lib:3: cannot parse ":" in the arguments of pin} {bits.lib:3: cannot parse ":" in the arguments of pin} {bits.lib:3: cannot parse ":" in the arguments of pin} {bits.lib:3: cannot parse ":" in the arguments of pin} {bits.lib:3: cannot parse ":" in the arguments of pin}}
+
+test liberty-2.13 {a kit file that ends its header comment early fails at its line} -body {
+    lib_failure {xd::lib::read_header [file join [xd::kit::expand {$PDK_ROOT}] sky130A libs.ref sky130_fd_io lib sky130_fd_io__top_sio_macro_tt_025C_1v80_3v30.lib]}
+} -match glob -result {*/sky130_fd_io__top_sio_macro_tt_025C_1v80_3v30.lib:19: cannot parse "\*" after \*}
 
 # Read case files
 
@@ -198,7 +223,7 @@ test liberty-3.5 {read_header names the line of a group left open before the fir
 
 test liberty-3.6 {header facts of the small case} -body {
     xd::lib::header_facts [xd::lib::read_header $small] $small
-} -result {library small_lib time_unit 1ns voltage_unit 1V current_unit 1mA pulling_resistance_unit 1kohm leakage_power_unit 1nW capacitive_load_unit {1 pf} input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1 nom_process 1 nom_voltage 1.1 nom_temperature 25 operating_conditions {name typ voltage 1.1 temperature 25 process 1} voltage_map {VDD 1.1 VSS 0}}
+} -result {library small_lib time_unit 1ns voltage_unit 1V current_unit 1mA pulling_resistance_unit 1kohm leakage_power_unit 1nW capacitive_load_unit {1 pf} input_threshold_pct_rise 50 input_threshold_pct_fall 50 output_threshold_pct_rise 50 output_threshold_pct_fall 50 slew_lower_threshold_pct_rise 20 slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_rise 80 slew_upper_threshold_pct_fall 80 slew_derate_from_library 1 defaults {} nom_process 1 nom_voltage 1.1 nom_temperature 25 operating_conditions {name typ voltage 1.1 temperature 25 process 1} voltage_map {VDD 1.1 VSS 0}}
 
 # Replace or remove one line of the small case
 proc lib_header_variant {pattern replacement} {
@@ -220,11 +245,21 @@ test liberty-3.7 {a missing threshold is an error naming it and the file} -body 
     lib_failure {xd::lib::header_facts $lib variant.lib}
 } -result {output_threshold_pct_fall missing in variant.lib}
 
-test liberty-3.8 {a missing derate, time unit or capacitance unit is an error} -body {
-    list [lib_failure {xd::lib::header_facts [lib_header_variant {*slew_derate*} ""] variant.lib}] \
-        [lib_failure {xd::lib::header_facts [lib_header_variant {*time_unit*} ""] variant.lib}] \
+test liberty-3.8 {a missing time unit or capacitance unit is an error} -body {
+    list [lib_failure {xd::lib::header_facts [lib_header_variant {*time_unit*} ""] variant.lib}] \
         [lib_failure {xd::lib::header_facts [lib_header_variant {*capacitive_load_unit*} ""] variant.lib}]
-} -result {{slew_derate_from_library missing in variant.lib} {time_unit missing in variant.lib} {capacitive_load_unit missing in variant.lib}}
+} -result {{time_unit missing in variant.lib} {capacitive_load_unit missing in variant.lib}}
+
+test liberty-3.8.1 {a missing derate is the Liberty default 1 and is listed, a given one is read} -body {
+    set missing [xd::lib::header_facts [lib_header_variant {*slew_derate*} ""] variant.lib]
+    set given [xd::lib::header_facts [lib_header_variant {*slew_derate*} {  slew_derate_from_library : 0.5 ;}] variant.lib]
+    list [dict get $missing slew_derate_from_library] [dict get $missing defaults] \
+        [dict get $given slew_derate_from_library] [dict get $given defaults]
+} -result {1 slew_derate_from_library 0.5 {}}
+
+test liberty-3.8.2 {a garbled derate is an error} -body {
+    lib_failure {xd::lib::header_facts [lib_header_variant {*slew_derate*} {  slew_derate_from_library : half ;}] variant.lib}
+} -result {slew_derate_from_library "half" in variant.lib is not a number}
 
 test liberty-3.9 {two operating conditions and no default is an error} -body {
     lib_failure {xd::lib::header_facts [lib_header_variant {*default_operating_conditions*} ""] variant.lib}
@@ -337,6 +372,25 @@ test liberty-5.2 {read_cells finds a real cell and its 7x7 tables} -constraints 
         [llength [dict get $rise index_1]] [llength [dict get $rise index_2]] \
         [llength [dict get $rise values]] [dict get $rise variable_1]
 } -result {1 A 7 7 7 input_net_transition}
+
+test liberty-5.3 {kit macro files read whole, with their bus pins, and one without a derate takes the default} -body {
+    set root [xd::kit::expand {$PDK_ROOT}]
+    set result {}
+    foreach path {
+        sky130A/libs.ref/sky130_sram_macros/lib/sram_1rw1r_32_256_8_sky130_TT_1p8V_100C.lib
+        ihp-sg13g2/libs.ref/sg13g2_sram/lib/RM_IHPSG13_1P_256x16_c2_bm_bist_typ_1p20V_25C.lib
+    } {
+        set file [file join $root $path]
+        set facts [xd::lib::header_facts [xd::lib::read_header $file] $file]
+        set lib [lindex [xd::lib::parse [lib_slurp $file] $file] 0]
+        set pins {}
+        foreach bus [xd::lib::children [lindex [xd::lib::children $lib cell] 0] bus] {
+            lappend pins {*}[lmap pin [xd::lib::children $bus pin] {dict get $pin name}]
+        }
+        lappend result [dict get $facts slew_derate_from_library] [dict get $facts defaults] [lrange [lsearch -all -inline $pins *:*] 0 1]
+    }
+    set result
+} -result {1 slew_derate_from_library {{din0[31:0]} {dout0[31:0]}} 0.5 {} {{A_ADDR[7:0]} {A_BM[15:0]}}}
 
 # Write libraries
 
@@ -453,6 +507,27 @@ test liberty-6.5 {sta reads the written library without a warning or an error} -
     removeFile sta_read.tcl
     removeDirectory sta_written
 } -result {{cells: 1} {}}
+
+test liberty-6.5.1 {sta reads the bus case and its written copy with the same pins} -constraints sta -setup {
+    set dir [makeDirectory sta_bus]
+} -body {
+    set lib_file [file join $dir bus_lib.lib]
+    xd::lib::write $lib_file [lindex [xd::lib::parse [lib_slurp [file join $cases bus.lib]] bus.lib] 0] {{written by the xd tests}}
+    set lines {}
+    foreach file [list [file join $cases bus.lib] $lib_file] {
+        set script [makeFile "read_liberty [list $file]\nforeach pin \[get_lib_pins bus_lib/bus_and/*\] \{puts \"\[get_name \$pin\] \[get_property \$pin capacitance\]\"\}\n" sta_bus.tcl]
+        lappend lines [exec sta -no_splash -exit $script 2>@1]
+    }
+    list [lindex $lines 0] [expr {[lindex $lines 0] eq [lindex $lines 1]}]
+} -cleanup {
+    removeFile sta_bus.tcl
+    removeDirectory sta_bus
+} -result {{D 0.000000
+D[3] 0.002000
+D[2] 0.003000
+D[1] 0.002000
+D[0] 0.002000
+Y 0.000000} 1}
 
 test liberty-6.6 {yosys reads the written library without a warning or an error} -constraints yosys -setup {
     set dir [makeDirectory yosys_written]

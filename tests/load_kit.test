@@ -105,6 +105,12 @@ test load_kit-2.2 {the case kit loads a named corner} -setup lk_setup -cleanup l
     list [xd::load_descriptor [lk_case_kit tie] -corner c] [dict get $xd::state header operating_conditions voltage]
 } -output "xd: xdcase c 1.2 V 25 C from [file join $lk_cases tie xdcase_c.lib]\n" -result {c 1.2}
 
+test load_kit-2.2.1 {a case header without a derate loads with the Liberty default, and says so} -setup lk_setup -cleanup lk_cleanup -body {
+    xd::load_descriptor [lk_case_kit noderate]
+    list [dict get $xd::state header slew_derate_from_library] [dict get $xd::state header defaults] [llength $::lk_read]
+} -output "xd: xdcase lo 0.9 V 25 C from [file join $lk_cases noderate xdcase_lo.lib]\nxd: slew_derate_from_library is absent from the header and taken as the Liberty default 1\n" \
+  -result {1 slew_derate_from_library 1}
+
 test load_kit-2.3 {lowest_vdd picks ss_n40C_1v28 in sky130} -setup lk_setup -cleanup lk_cleanup -constraints kits -body {
     set corner [xd::load_kit sky130]
     set header [dict get $xd::state header]
