@@ -48,9 +48,24 @@ xd::load_kit sky130 -corner lowest_vdd
 xd::characterize -cells sky130_fd_sc_hd__buf_8
 ```
 
-`xd::load_kit` scans the kit's shipped Liberty files (the `_ccsnoise` ones are skipped), takes the one whose `operating_conditions` carry the lowest supply, reads its thresholds, slew derate and units with the project's own reader, and reads it into `sta`. You can also name a corner, such as `-corner tt_025C_1v80`. An unknown kit, an unknown corner, two files tied at the lowest supply, a header without a threshold and unbalanced braces are errors, and nothing is set or read when one occurs.
+`xd::load_kit` scans the kit's shipped Liberty files (the `_ccsnoise` ones are skipped), takes the one whose `operating_conditions` carry the lowest supply, reads its thresholds, slew derate and units with the project's own reader, and reads it into `sta`. You can also name a corner, such as `-corner tt_025C_1v80`. An unknown kit, an unknown corner, two files tied at the lowest supply, a header without a threshold and unbalanced braces are errors, and nothing is set or read when one occurs. A header without `slew_derate_from_library` takes the Liberty default of 1.0, and `xd::load_kit` prints a line that says so.
 
-`xd::characterize` runs ngspice over the cells at the loaded corner and writes the project's Liberty. It also works in plain `tclsh`, where no library is read into `sta`.
+`xd::characterize` runs ngspice over the cells at the loaded corner and writes the project's Liberty. It also works in plain `tclsh`, where no library is read into `sta`. A cell that the kit's Liberty, netlist or LEF does not hold is an error that names the cell and the file searched. It is raised before any deck runs, and nothing is written.
+
+### Reading other Liberty files
+
+The reader takes any Liberty file that OpenSTA takes, bus pins such as `pin (A_ADDR[7:0])` and `pin (A_ADDR[3])` included, whose group keeps the bracketed name. A file that it cannot parse is an error naming the file and line. `tclsh scripts/scan_liberty.tcl ?-workers N? ?FILE ...?` reads every shipped Liberty file under `$PDK_ROOT/*/libs.ref/*/lib` (or the files named) as `xd::load_kit` does, parses each one whole, and prints a table per library with every failure. It runs on demand and not in CI.
+
+| library | files | parsed | failed |
+|---|---|---|---|
+| sg13g2_io | 7 | 7 | 0 |
+| sg13g2_sram | 84 | 84 | 0 |
+| sg13g2_stdcell | 6 | 6 | 0 |
+| sky130_fd_io | 627 | 587 | 40 |
+| sky130_fd_sc_hd | 18 | 18 | 0 |
+| sky130_sram_macros | 10 | 10 | 0 |
+
+The table comes from `tclsh scripts/scan_liberty.tcl -workers 4` on commit a7f69cf, which took 80 s. The 40 files that fail are sky130_fd_io macros (`top_pwrdetv2` and `top_sio_macro`) whose header comment closes early and is followed by a bare `*` line. The reader stops at line 19 and OpenSTA 3.1.0 at line 18 with a syntax error, so the files are broken as shipped.
 
 ```tcl
 xd::cell_fit sky130_fd_sc_hd__a2111oi_1 -arc {D1 Y rise} -home_slew 2
