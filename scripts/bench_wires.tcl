@@ -7,7 +7,7 @@ xd::load_kit sg13g2 -corner lowest_vdd
 set slew [xd::driven::middle_slew]
 set levels [xd::wire::loaded_levels]
 set anchors [xd::moments::anchors]
-set settings [dict create levels $levels slew $slew order [xd::wire::committed_order] \
+set settings [dict create levels $levels slew $slew order converged \
     c1 [dict get $anchors c1] c2 [dict get $anchors c2]]
 
 # Give every sink of a net its figure by one model

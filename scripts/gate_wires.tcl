@@ -11,7 +11,7 @@ set committed [xd::study::read_recommended [file join $xd::home tests cases reco
 set set [xd::study::read_net_set [file join $xd::home tests cases nets.tcl]]
 set differences [xd::study::hash_differences $committed $set]
 set model [xd::study::committed_model $committed]
-puts "xd: wire gate: [xd::study::label $model [dict get $committed order]] from [dict get $committed run]"
+puts "xd: wire gate: [xd::study::label $model] from [dict get $committed run]"
 foreach line $differences {
     puts "xd: wire gate: $line"
 }

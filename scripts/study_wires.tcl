@@ -95,29 +95,16 @@ proc rows_of {rows model {role ""}} {
     }
 }
 
-# Choose the krylov order and refit c2 on the training nets
-# A sample run takes both from the committed recommendation.
+# Refit c2 on the training nets
+# A sample run takes it from the committed recommendation.
 if {$sample} {
     if {![dict size $committed]} {
         error "a sample run needs the committed recommendation $committed_file"
     }
-    set order [dict get $committed order]
-    set order_shares {}
     set fit [dict create c2 [dict get $committed c2] cost "" points 0]
     set c2 [dict get $committed c2]
-    puts "xd: wire study: sample run with the committed krylov order $order and c2 $c2"
+    puts "xd: wire study: sample run with the committed c2 $c2"
 } else {
-    set orders [lmap order $xd::study::orders {string cat krylov $order}]
-    set order_rows [ramp_rows $orders "" training]
-    set order_shares [dict create]
-    foreach order $xd::study::orders {
-        set share [xd::study::worst_share [rows_of $order_rows krylov$order]]
-        dict set order_shares $order $share
-        puts [format "xd: wire study: krylov order %d, worst training error %.3f times the bound" $order $share]
-    }
-    set order [xd::study::choose_order $order_shares]
-    puts "xd: wire study: krylov order $order chosen on the training nets"
-
     set elmore_training [ramp_rows elmore "" training]
     set fit [xd::study::fit_c2 [xd::study::c2_points $elmore_training $nets]]
     set c2 [dict get $fit c2]
@@ -126,7 +113,12 @@ if {$sample} {
 }
 
 # Measure every model on every net
-set models [list elmore gamma3 gamma3_ramp ratio ratio_c2 krylov$order]
+# The whole study also gives krylov at the fixed order 4 that the
+# recommendation named before the order converged, as a finding.
+set models [list elmore gamma3 gamma3_ramp ratio ratio_c2 krylov]
+if {!$sample} {
+    lappend models krylov4
+}
 set rows [ramp_rows $models $c2]
 
 # Recommend on the training nets
@@ -135,16 +127,17 @@ set recommended ""
 set committed_facts {}
 if {!$sample} {
     foreach candidate $xd::study::candidates {
-        set model [expr {$candidate eq "krylov" ? "krylov$order" : $candidate}]
-        dict set candidate_shares $candidate [xd::study::worst_share [rows_of $rows $model training]]
-        puts [format "xd: wire study: %s, worst training error %.3f times the bound" $model [dict get $candidate_shares $candidate]]
+        dict set candidate_shares $candidate [xd::study::worst_share [rows_of $rows $candidate training]]
+        puts [format "xd: wire study: %s, worst training error %.3f times the bound" [xd::study::label $candidate] \
+            [dict get $candidate_shares $candidate]]
     }
     set recommended [xd::study::recommend $candidate_shares]
     puts "xd: wire study: $recommended recommended on the ramp-driven training nets"
 
     # Write the recommendation when asked, and judge it as the committed one
     if {$recommend} {
-        set text [xd::study::recommended_text [dict create model $recommended order $order c2 [format %.6g $c2] run $run \
+        set text [xd::study::recommended_text [dict create model $recommended order converged \
+            share $xd::wire::convergence_share c2 [format %.6g $c2] run $run \
             training_sha256 [dict get $hashes training] held_out_sha256 [dict get $hashes held_out] \
             ranges_sha256 [dict get $hashes ranges]]]
         xd::deck::write_file $committed_file $text
@@ -184,9 +177,10 @@ foreach kit $xd::study::kits {
         set position 0
         foreach slew $slews {
             set id [dict get $net name]_driven$position
-            set built [xd::driven::job $net [xd::study::sinks $net] $slew "" $id]
-            lappend jobs [dict get $built job]
-            dict set contexts $id [list [dict get $net name] $slew [dict get $built context]]
+            set parts [xd::driven::jobs $net [xd::study::sinks $net] $slew "" $id]
+            lappend jobs {*}[lmap part $parts {dict get $part job}]
+            dict set contexts $id [list [dict get $net name] $slew [lmap part $parts {dict get $part context}] \
+                [lmap part $parts {dict get $part job id}]]
             incr position
         }
     }
@@ -195,22 +189,24 @@ foreach kit $xd::study::kits {
     incr driven_runs [llength $jobs]
     set driven_references [dict create]
     dict for {id item} $contexts {
-        lassign $item name slew context
-        set outcome [dict get $outcomes $id]
-        if {[dict get $outcome cached]} {
-            incr driven_cached
-        }
-        set driven_cpu [expr {$driven_cpu + [dict get $outcome cpu]}]
-        if {[catch {xd::driven::figures $context $outcome} figures]} {
-            set failed [dict create]
-            foreach node [dict get $context nodes] {
-                dict set failed $node $figures
+        lassign $item name slew part_contexts part_ids
+        set joined [dict create figures {} failed {}]
+        foreach context $part_contexts part_id $part_ids {
+            set outcome [dict get $outcomes $part_id]
+            if {[dict get $outcome cached]} {
+                incr driven_cached
             }
-            dict set driven_references $name $slew [dict create figures {} failed $failed]
-        } else {
-            dict set driven_references $name $slew [dict create figures [dict get $figures nodes] \
-                failed [dict get $figures failed]]
+            set driven_cpu [expr {$driven_cpu + [dict get $outcome cpu]}]
+            if {[catch {xd::driven::figures $context $outcome} figures]} {
+                foreach node [dict get $context nodes] {
+                    dict set joined failed $node $figures
+                }
+            } else {
+                dict set joined figures [dict merge [dict get $joined figures] [dict get $figures nodes]]
+                dict set joined failed [dict merge [dict get $joined failed] [dict get $figures failed]]
+            }
         }
+        dict set driven_references $name $slew $joined
     }
 
     # Time every net and ramp with arnoldi
@@ -228,7 +224,7 @@ foreach kit $xd::study::kits {
                 lappend rows [xd::study::row [list $kit [dict get $entry class] driven [dict get $entry role] arnoldi \
                     $name $node [xd::study::ps $slew] [xd::study::ps $slew] [xd::study::ps [dict get $arnoldi delay]] \
                     [xd::study::ps [dict get $figures delay]] [xd::study::ps [dict get $arnoldi slew]] \
-                    [xd::study::ps [dict get $figures slew]] ""]]
+                    [xd::study::ps [dict get $figures slew]] "" - -]]
             }
         }
     }
@@ -243,7 +239,7 @@ foreach kit $xd::study::kits {
 
 # Write the results
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-set facts [dict create run $run sample $sample kits $kit_facts hashes $hashes order $order order_shares $order_shares \
+set facts [dict create run $run sample $sample kits $kit_facts hashes $hashes \
     c2 $fit candidate_shares $candidate_shares recommended $recommended models $models committed $committed_facts \
     ramp_cpu $ramp_cpu ramp_runs $ramp_runs ramp_cached $ramp_cached driven_cpu $driven_cpu \
     driven_runs $driven_runs driven_cached $driven_cached arnoldi_seconds $arnoldi_seconds seconds $seconds \

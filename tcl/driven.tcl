@@ -1,19 +1,13 @@
 # Driven wire class
 namespace eval xd::driven {
-    # The transient step is this share of the smaller of the input ramp and
-    # the smallest first moment of the measured nodes.
-    variable step_share 0.005
-
     # The driver's part of the window is this many times its Liberty delay
     # plus transition at the net's total capacitance, since the kit tables
     # may be faster or slower than ngspice at a corner.
     variable driver_margin 2.0
 
-    # A node whose first moment lies under this is stepped as if it were
-    # this long, because a sub-ps sink on a slow window would take millions
-    # of transistor steps; its crossing is still resolved to 10 fs, far
-    # inside the 2 ps floor of the wire bound.
-    variable moment_floor 2e-12
+    # The driver pin's waveform bends faster than its transition suggests,
+    # so its edge counts as this share of that transition in the step rule
+    variable driver_edge_share 0.25
 
     # The window runs this many largest first moments past the driver
     variable moment_span 10.0
@@ -388,28 +382,26 @@ proc xd::driven::measure_lines {facts cell nodes} {
 # Size the window and the step of a driven run
 # The window runs from the start of the input ramp to its end, then the
 # driver's expected delay and transition with a margin, then ten times the
-# net's largest first moment. The step is a share of the smaller of the
-# ramp and the smallest first moment of the measured nodes, that moment
-# taken as at least the moment floor.
-proc xd::driven::window {ramp expected net_moments measured_moments} {
-    variable step_share
+# net's largest first moment. The fastest edge in the circuit is the
+# smaller of the input ramp and the driver pin's edge, a share of its
+# expected transition, and it sets the step by the wire runs' rule.
+proc xd::driven::window {ramp delay transition net_moments} {
     variable driver_margin
+    variable driver_edge_share
     variable moment_span
-    variable moment_floor
     set largest [tcl::mathfunc::max {*}$net_moments]
-    set smallest [tcl::mathfunc::min {*}$measured_moments]
-    if {!($smallest > 0) || !($ramp > 0)} {
-        error "cannot size the window from a ramp of $ramp s and a smallest first moment of $smallest s"
+    if {!($ramp > 0) || !($transition > 0) || !($largest > 0)} {
+        error "cannot size the window from a ramp of $ramp s, a driver transition of $transition s and a largest first moment of $largest s"
     }
-    set stop [expr {$ramp + $driver_margin * $expected + $moment_span * $largest}]
-    set step [expr {$step_share * min($ramp, max($smallest, $moment_floor))}]
-    return [list $stop $step]
+    set stop [expr {$ramp + $driver_margin * ($delay + $transition) + $moment_span * $largest}]
+    return [list $stop [xd::wire::run_step $stop [expr {min($ramp, $driver_edge_share * $transition)}]]]
 }
 
 # Build the ngspice run of a driven net
 # The kit's driver subcircuit drives the net's RC network from a straight
-# input ramp, and each receiver is an ideal capacitor at its sink.
-proc xd::driven::job {net nodes slew {driver ""} {id ""}} {
+# input ramp, and each receiver is an ideal capacitor at its sink. refine
+# divides the step for a second simulation.
+proc xd::driven::job {net nodes slew {driver ""} {id ""} {refine 1}} {
     variable start_delay
     lassign [choose_driver $net $driver "xd::driven::simulate"] facts cell
     set slew [check_slew $slew]
@@ -435,12 +427,13 @@ proc xd::driven::job {net nodes slew {driver ""} {id ""}} {
     # the net's total capacitance.
     set m1 [dict get [xd::moments::compute $net] m1]
     set load [expr {[xd::spef::total_capacitance $net] / [dict get $facts capacitance_scale]}]
-    set expected 0.0
+    set expected {}
     foreach group {cell_rise rise_transition} {
         set value [xd::table::lookup [arc_table $facts $cell $group] [expr {$slew / $time_scale}] $load]
-        set expected [expr {$expected + max(0.0, $value) * $time_scale}]
+        lappend expected [expr {max(0.0, $value) * $time_scale}]
     }
-    lassign [window $ramp $expected [lrange $m1 1 end] [lmap index $indexes {lindex $m1 $index}]] stop step
+    lassign [window $ramp {*}$expected [lrange $m1 1 end]] stop step
+    set step [expr {$step / $refine}]
     set stop [expr {$start_delay + $stop}]
 
     # Fill the deck
@@ -471,6 +464,40 @@ proc xd::driven::job {net nodes slew {driver ""} {id ""}} {
         result [dict create driver [dict get $cell name] edge rise input_edge $input_edge \
             ramp $ramp stop $stop step $step]]
     return [dict create job $job context $context]
+}
+
+# Build the ngspice runs of a driven net, its nodes split by memory
+# One run keeps the id; split runs add _part1, _part2 and so on. Every
+# part measures the driver pin again.
+proc xd::driven::jobs {net nodes slew {driver ""} {id ""}} {
+    set whole [job $net $nodes $slew $driver $id]
+    set result [dict get $whole context result]
+    set groups [xd::wire::node_groups $nodes [dict get $result stop] [dict get $result step] 3]
+    if {[llength $groups] == 1} {
+        return [list $whole]
+    }
+    set base [dict get $whole job id]
+    set parts {}
+    set part 0
+    foreach group $groups {
+        lappend parts [job $net $group $slew $driver ${base}_part[incr part]]
+    }
+    return $parts
+}
+
+# Join the figures of a driven net's runs
+# The driver pin's figures are the first run's; nodes and failures are
+# joined, CPU times summed, and the whole is cached only when every run was.
+proc xd::driven::join_figures {parts} {
+    set result [lindex $parts 0]
+    foreach part [lrange $parts 1 end] {
+        dict set result nodes [dict merge [dict get $result nodes] [dict get $part nodes]]
+        dict set result failed [dict merge [dict get $result failed] [dict get $part failed]]
+        dict set result cpu [expr {[dict get $result cpu] + [dict get $part cpu]}]
+        dict set result cached [expr {[dict get $result cached] && [dict get $part cached]}]
+    }
+    dict set result runs [llength $parts]
+    return $result
 }
 
 # Read the figures of a driven run
@@ -519,20 +546,24 @@ proc xd::driven::failure_text {name failed log} {
 # Simulate a driven net in ngspice
 # Every node must be measured; a failed node is an error here.
 proc xd::driven::simulate {net nodes slew {driver ""}} {
-    set built [job $net $nodes $slew $driver]
-    set job [dict get $built job]
-    set id [dict get $job id]
+    set built [jobs $net $nodes $slew $driver]
 
-    # Run it on one worker
+    # Run them on one worker
     set options [list -workers 1 -folder [file join [folder] runs]]
     if {[info exists ::env(XD_CACHE)] && $::env(XD_CACHE) ne ""} {
         lappend options -cache $::env(XD_CACHE)
     }
-    set run [dict get [xd::deck::run [list $job] {*}$options] $id]
-    set result [figures [dict get $built context] $run]
-    if {[dict size [dict get $result failed]]} {
-        error [failure_text [dict get $built context net] [dict get $result failed] [dict get $run log]]
+    set runs [xd::deck::run [lmap part $built {dict get $part job}] {*}$options]
+    set parts {}
+    foreach part $built {
+        set run [dict get $runs [dict get $part job id]]
+        set result [figures [dict get $part context] $run]
+        if {[dict size [dict get $result failed]]} {
+            error [failure_text [dict get $part context net] [dict get $result failed] [dict get $run log]]
+        }
+        lappend parts $result
     }
+    set result [join_figures $parts]
     dict unset result failed
     return $result
 }

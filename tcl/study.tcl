@@ -6,8 +6,12 @@ namespace eval xd::study {
     variable set_variables {slew_positions ladder_sections ladder_um training held_out ci_sample}
 
     # Trees and slews of the net set
+    # Small trees are of 3 to 8 sinks and large trees of 15 to 120, each
+    # with a least count in every list of each kit.
     variable tree_sinks {3 8}
     variable least_trees 12
+    variable large_sinks {15 120}
+    variable least_large 6
     variable slew_count 4
     variable slowest_slew 1.5e-9
 
@@ -15,15 +19,8 @@ namespace eval xd::study {
     variable range_names {trunk_segments branch_segments segment_um section_um shielded_share
         long_um cluster_sinks stub_um length_step_um}
 
-    # Bound at a sink, 5 % or 2 ps, whichever is larger
-    variable bound_share 0.05
-    variable bound_floor_ps 2.0
-
-    # Krylov orders to choose from, and the share of the bound they must meet
-    variable orders {2 3 4 5 6 7 8}
-    variable order_share 0.5
-
-    # Models that can be recommended, in the order the study lists them
+    # Models that can be recommended, in the order the study lists them;
+    # krylov is the converged model
     variable candidates {elmore gamma3 ratio ratio_c2 krylov}
 
     # c2 refit on a log grid, then by golden-section steps
@@ -38,7 +35,7 @@ namespace eval xd::study {
 
     # Results files
     variable results_title "# excess-delay results"
-    variable columns {kit class drive role model net node ramp_ps input_ps delay_ps reference_ps slew_ps reference_slew_ps note}
+    variable columns {kit class drive role model net node ramp_ps input_ps delay_ps reference_ps slew_ps reference_slew_ps note order converged}
     variable optional_numbers {ramp_ps input_ps delay_ps reference_ps slew_ps reference_slew_ps}
 }
 
@@ -82,7 +79,9 @@ proc xd::study::read_net_set {file} {
 proc xd::study::check_net_set {set file} {
     variable kits
     variable tree_sinks
+    variable large_sinks
     variable least_trees
+    variable least_large
     variable slew_count
 
     # Check the slews and ladders
@@ -118,20 +117,28 @@ proc xd::study::check_net_set {set file} {
         }
         foreach kit $kits {
             set seeds {}
+            set counts {small 0 large 0}
             foreach tree [dict get $trees $kit] {
                 if {[catch {llength $tree} size] || $size != 2} {
                     error "a $kit $list tree of $file must be a seed and a sink count, not \"$tree\""
                 }
                 lassign $tree seed sinks
                 integer_in $seed 1 2147483646 "a $kit $list seed of $file"
-                integer_in $sinks {*}$tree_sinks "the sinks of $kit $list seed $seed in $file"
+                set size [tree_size $sinks]
+                if {$size eq ""} {
+                    error "the sinks of $kit $list seed $seed in $file must be a whole number from [join $tree_sinks { to }] or from [join $large_sinks { to }], not \"$sinks\""
+                }
+                dict incr counts $size
                 if {$seed in $seeds} {
                     error "$kit $list seed $seed stands twice in $file"
                 }
                 lappend seeds $seed
             }
-            if {[llength $seeds] < $least_trees} {
-                error "the $kit $list list of $file holds [llength $seeds] trees, fewer than $least_trees"
+            if {[dict get $counts small] < $least_trees} {
+                error "the $kit $list list of $file holds [dict get $counts small] trees of [join $tree_sinks { to }] sinks, fewer than $least_trees"
+            }
+            if {[dict get $counts large] < $least_large} {
+                error "the $kit $list list of $file holds [dict get $counts large] trees of [join $large_sinks { to }] sinks, fewer than $least_large"
             }
             dict set set seeds $list $kit $seeds
         }
@@ -151,6 +158,22 @@ proc xd::study::check_net_set {set file} {
         error "the CI sample of $file must name the kits [join $kits { and }] once each"
     }
     return $set
+}
+
+# Tell a small tree from a large one by its sinks
+# Return small, large, or nothing for a count in neither range.
+proc xd::study::tree_size {sinks} {
+    variable tree_sinks
+    variable large_sinks
+    if {![string is integer -strict $sinks]} {
+        return ""
+    }
+    foreach {size range} [list small $tree_sinks large $large_sinks] {
+        if {$sinks >= [lindex $range 0] && $sinks <= [lindex $range 1]} {
+            return $size
+        }
+    }
+    return ""
 }
 
 # Hash the seed lists
@@ -191,17 +214,28 @@ proc xd::study::hash_differences {committed set} {
             lappend differences "the $what changed since the recommendation (sha256 [dict get $now $key], committed [dict get $committed ${key}_sha256])"
         }
     }
+    if {[dict get $committed share] != $xd::wire::convergence_share} {
+        lappend differences "the convergence share is $xd::wire::convergence_share, not the recommendation's [dict get $committed share]"
+    }
     return $differences
 }
 
 # Read the committed recommendation
+# order is converged, for the krylov model whose order converges by the
+# share, or a fixed order.
 proc xd::study::read_recommended {file} {
     variable candidates
-    set result [read_variables $file recommendation {model order c2 run training_sha256 held_out_sha256 ranges_sha256}]
+    set result [read_variables $file recommendation {model order share c2 run training_sha256 held_out_sha256 ranges_sha256}]
     if {[dict get $result model] ni $candidates} {
         error "the recommendation $file names the model \"[dict get $result model]\", not one of [join $candidates {, }]"
     }
-    integer_in [dict get $result order] {*}$xd::wire::order_range "the krylov order of $file"
+    if {[dict get $result order] ne "converged"} {
+        integer_in [dict get $result order] {*}$xd::wire::order_range "the krylov order of $file"
+    }
+    set share [dict get $result share]
+    if {![string is double -strict $share] || !($share > 0) || $share >= 1} {
+        error "the convergence share of $file must lie between 0 and 1, not \"$share\""
+    }
     set c2 [dict get $result c2]
     if {![string is double -strict $c2] || $c2 < [lindex $xd::study::c2_range 0] || $c2 > [lindex $xd::study::c2_range 1]} {
         error "the refitted c2 of $file must lie from [join $xd::study::c2_range { to }], not \"$c2\""
@@ -218,8 +252,9 @@ proc xd::study::read_recommended {file} {
 proc xd::study::recommended_text {facts} {
     set lines [list "# Recommended wire model" \
         "# Written by scripts/study_wires.tcl (make recommend) from [dict get $facts run]." \
-        "# The held-out gate recomputes the three hashes and fails when one differs." ""]
-    foreach name {model order c2 run training_sha256 held_out_sha256 ranges_sha256} {
+        "# The held-out gate recomputes the three hashes and fails when one differs," \
+        "# or when the convergence share differs from the wire models' own." ""]
+    foreach name {model order share c2 run training_sha256 held_out_sha256 ranges_sha256} {
         lappend lines [list set $name [dict get $facts $name]]
     }
     return "[join $lines \n]\n"
@@ -277,7 +312,11 @@ proc xd::study::build_nets {kit set roles folder} {
         foreach tree [dict get $set $role $kit] {
             lassign $tree seed sinks
             set net [xd::spef::find_net [xd::net tree -seed $seed -sinks $sinks -kit $kit -dir $folder]]
-            set class [expr {[dict get $net shielded] ? "shielded" : "tree"}]
+            if {[tree_size $sinks] eq "large"} {
+                set class large
+            } else {
+                set class [expr {[dict get $net shielded] ? "shielded" : "tree"}]
+            }
             lappend entries [dict create net $net class $class role $role]
         }
     }
@@ -300,30 +339,35 @@ proc xd::study::ramp_references {entries slews levels folder} {
         set net [dict get $entry net]
         set position 0
         foreach slew $slews {
-            set id [dict get $net name]_slew$position
-            lappend jobs [xd::wire::reference_job $net [sinks $net] $slew $levels $id]
-            lappend plan [list [dict get $net name] $slew $id [sinks $net]]
+            set parts [xd::wire::reference_jobs $net [sinks $net] $slew $levels [dict get $net name]_slew$position]
+            lappend jobs {*}[lmap part $parts {dict get $part job}]
+            lappend plan [list [dict get $net name] $slew [lmap part $parts {list [dict get $part job id] [dict get $part nodes]}]]
             incr position
         }
     }
     set runs [xd::deck::run $jobs {*}[run_options $folder]]
-    set result [dict create cpu 0.0 runs [llength $plan] cached 0 points {}]
+    set result [dict create cpu 0.0 runs [llength $jobs] cached 0 points {}]
     foreach item $plan {
-        lassign $item name slew id nodes
-        set run [dict get $runs $id]
-        if {[dict exists $run cached] && [dict get $run cached]} {
-            dict incr result cached
-        }
-        dict set result cpu [expr {[dict get $result cpu] + [dict get $run cpu]}]
-        if {[dict get $run status] ne "ok"} {
-            set failed [dict create]
-            foreach node $nodes {
-                dict set failed $node "the run failed: [dict get $run error]"
+        lassign $item name slew parts
+        set joined [dict create figures {} failed {}]
+        foreach part $parts {
+            lassign $part id nodes
+            set run [dict get $runs $id]
+            if {[dict exists $run cached] && [dict get $run cached]} {
+                dict incr result cached
             }
-            dict set result points $name $slew [dict create figures {} failed $failed]
-        } else {
-            dict set result points $name $slew [xd::wire::reference_points $run $nodes $levels $id]
+            dict set result cpu [expr {[dict get $result cpu] + [dict get $run cpu]}]
+            if {[dict get $run status] ne "ok"} {
+                foreach node $nodes {
+                    dict set joined failed $node "the run failed: [dict get $run error]"
+                }
+            } else {
+                set points [xd::wire::reference_points $run $nodes $levels $id]
+                dict set joined figures [dict merge [dict get $joined figures] [dict get $points figures]]
+                dict set joined failed [dict merge [dict get $joined failed] [dict get $points failed]]
+            }
         }
+        dict set result points $name $slew $joined
     }
     return $result
 }
@@ -342,7 +386,7 @@ proc xd::study::ramp_inputs {points} {
 # Name the committed model's rows
 proc xd::study::committed_model {committed} {
     set model [dict get $committed model]
-    if {$model eq "krylov"} {
+    if {$model eq "krylov" && [dict get $committed order] ne "converged"} {
         return krylov[dict get $committed order]
     }
     return $model
@@ -358,10 +402,13 @@ proc xd::study::run_options {folder} {
 }
 
 # Give the settings of a model
-# krylovN is the krylov model at order N, and ratio_c2 the ratio model
-# with c2 refitted.
+# krylov is the krylov model at its converged order, krylovN the krylov
+# model at order N, and ratio_c2 the ratio model with c2 refitted.
 proc xd::study::settings {model levels slew c2} {
     set settings [dict create levels $levels slew $slew]
+    if {$model eq "krylov"} {
+        return [list krylov [dict set settings order converged]]
+    }
     if {[regexp {^krylov([0-9]+)$} $model -> order]} {
         return [list krylov [dict set settings order $order]]
     }
@@ -415,7 +462,7 @@ proc xd::study::model_rows {kit drive entries models references inputs c2 levels
 
             # List the failed references
             dict for {node cause} [dict get $reference failed] {
-                lappend rows [concat $head [list ngspice $name $node [ps $ramp] [ps $input] - - - - $cause]]
+                lappend rows [concat $head [list ngspice $name $node [ps $ramp] [ps $input] - - - - $cause - -]]
             }
 
             foreach model $models {
@@ -431,8 +478,10 @@ proc xd::study::model_rows {kit drive entries models references inputs c2 levels
                         set delay [ps [dict get $figure delay]]
                         set slew [ps [dict get $figure slew]]
                     }
+                    set order [expr {[dict exists $figure reached] ? [dict get $figure reached] : "-"}]
+                    set converged [expr {[dict exists $figure converged] ? [dict get $figure converged] : "-"}]
                     lappend rows [concat $head [list $model $name $node [ps $ramp] [ps $input] $delay \
-                        [ps [dict get $figures delay]] $slew [ps [dict get $figures slew]] $note]]
+                        [ps [dict get $figures delay]] $slew [ps [dict get $figures slew]] $note $order $converged]]
                 }
             }
         }
@@ -452,9 +501,12 @@ proc xd::study::row {values} {
 
 # Give the bound of a sink in ps
 proc xd::study::bound {reference} {
-    variable bound_share
-    variable bound_floor_ps
-    return [expr {max($bound_share * abs($reference), $bound_floor_ps)}]
+    return [expr {[xd::wire::bound [expr {$reference * 1e-12}]] * 1e12}]
+}
+
+# Tell whether a row's order did not converge
+proc xd::study::unconverged {row} {
+    return [expr {[dict get $row converged] eq "0"}]
 }
 
 # Give a row's error
@@ -500,10 +552,14 @@ proc xd::study::summarize {rows} {
     set picoseconds {}
     set missing 0
     set failed 0
+    set unconverged 0
     foreach row $rows {
         if {[dict get $row reference_ps] eq "-"} {
             incr failed
             continue
+        }
+        if {[unconverged $row]} {
+            incr unconverged
         }
         if {[dict get $row delay_ps] eq "-"} {
             incr missing
@@ -514,7 +570,7 @@ proc xd::study::summarize {rows} {
         lappend picoseconds [expr {abs([dict get $error ps])}]
     }
     set result [dict create points [llength $rows] figures [llength $percent] missing $missing failed $failed \
-        median_pct "" median_ps "" worst_pct "" worst_ps "" worst_share ""]
+        unconverged $unconverged median_pct "" median_ps "" worst_pct "" worst_ps "" worst_share ""]
     if {[llength $percent]} {
         dict set result median_pct [xd::fit::median $percent]
         dict set result median_ps [xd::fit::median $picoseconds]
@@ -526,32 +582,20 @@ proc xd::study::summarize {rows} {
 }
 
 # Give the worst share of the bound over rows
-# A row without a figure or reference counts as infinite.
+# A row without a figure or reference counts as infinite, and so does a
+# row whose order did not converge.
 proc xd::study::worst_share {rows} {
     if {![llength $rows]} {
         error "no point to take the worst share of the bound from"
     }
     set largest 0.0
     foreach row $rows {
-        set share [dict get [error_of $row] share]
+        set share [expr {[unconverged $row] ? Inf : [dict get [error_of $row] share]}]
         if {$share > $largest} {
             set largest $share
         }
     }
     return $largest
-}
-
-# Choose the krylov order
-# shares gives each order's worst share of the bound on the training nets;
-# the smallest order within the order share wins.
-proc xd::study::choose_order {shares} {
-    variable order_share
-    foreach order [lsort -integer [dict keys $shares]] {
-        if {[dict get $shares $order] <= $order_share} {
-            return $order
-        }
-    }
-    error "no krylov order of [join [lsort -integer [dict keys $shares]] {, }] keeps its worst training error within [expr {$order_share * 100}] % of the bound"
 }
 
 # Choose the recommended model
@@ -672,6 +716,8 @@ proc xd::study::gate {rows differences} {
             lappend failures "$where has no ngspice figure ([dict get $row note])"
         } elseif {[dict get $row delay_ps] eq "-"} {
             lappend failures "$where has no [dict get $row model] figure ([dict get $row note])"
+        } elseif {[unconverged $row]} {
+            lappend failures "$where is [dict get $row note]"
         } else {
             set error [error_of $row]
             if {[dict get $error share] > 1.0} {
@@ -743,6 +789,12 @@ proc xd::study::read_results {file} {
             if {$value ne "-" && (![string is double -strict $value] || [string match -nocase *n* $value])} {
                 error "$file:$number: $column \"$value\" is not a number"
             }
+        }
+        if {[dict get $row order] ne "-" && (![string is integer -strict [dict get $row order]] || [dict get $row order] < 1)} {
+            error "$file:$number: order \"[dict get $row order]\" is not a positive whole number"
+        }
+        if {[dict get $row converged] ni {- 0 1}} {
+            error "$file:$number: converged \"[dict get $row converged]\" is not 0, 1 or -"
         }
         if {[dict get $row reference_ps] eq "-" && [dict get $row note] eq ""} {
             error "$file:$number: a point without a reference gives no cause"
@@ -900,13 +952,13 @@ proc xd::study::wire_markdown {results} {
     set run [dict get $facts run]
     set lines [list "<!-- Generated by scripts/study_wires.tcl (make study-wires) from [string map {-- -} $run]. -->" \
         "# Wire-model study" "" "These figures come from $run." ""]
-    lappend lines "Every wire model is compared with ngspice at every sink of the fixed net set in `tests/cases/nets.tcl`, at four input ramps per kit. An error is the model's delay minus ngspice's, in % of ngspice's. The bound at a sink is 5 % or 2 ps, whichever is larger, and a share of 1.00 is an error exactly at the bound. In the ramp-driven class an ideal straight ramp drives the root. In the driven class the kit's buf_8 transistor netlist drives the root from the same ramps, the wire delay runs from the driver pin's 50 % crossing, and the ramp-driven models take as input slew the driver pin slew that OpenSTA's arnoldi calculator computes for the same net. The krylov order, the refitted c2 and the recommended model were chosen on the ramp-driven training nets only."
+    lappend lines "Every wire model is compared with ngspice at every sink of the fixed net set in `tests/cases/nets.tcl`, at four input ramps per kit. An error is the model's delay minus ngspice's, in % of ngspice's. The bound at a sink is 5 % or 2 ps, whichever is larger, and a share of 1.00 is an error exactly at the bound. In the ramp-driven class an ideal straight ramp drives the root. In the driven class the kit's buf_8 transistor netlist drives the root from the same ramps, the wire delay runs from the driver pin's 50 % crossing, and the ramp-driven models take as input slew the driver pin slew that OpenSTA's arnoldi calculator computes for the same net. The krylov model raises its order at each sink and ramp until the delay and the slew move by less than a tenth of the bound between two orders, up to order 20; a point still moving at order 20 is counted as not converged and as a miss. The refitted c2 and the recommended model were chosen on the ramp-driven training nets only, and the model is recommended for the ramp-driven class."
     lappend lines ""
 
     # List the nets and ramps
     lappend lines "## Nets and ramps" "" "| kit | corner | class | training nets | held-out nets | sinks | input ramps, ps |" "|---|---|---|---|---|---|---|"
     dict for {kit kit_facts} [dict get $facts kits] {
-        foreach class {ladder tree shielded} {
+        foreach class {ladder tree shielded large} {
             set counts {training 0 held_out 0}
             set sinks 0
             foreach net [dict get $facts nets $kit] {
@@ -922,30 +974,45 @@ proc xd::study::wire_markdown {results} {
     lappend lines ""
 
     # Give the choices
-    lappend lines "## Choices on the training nets" "" "| krylov order | worst training error, times the bound |" "|---|---|"
-    dict for {order share} [dict get $facts order_shares] {
-        lappend lines [format "| %d | %.3f |" $order $share]
-    }
     set fit [dict get $facts c2]
-    lappend lines "" [format "The krylov order is %d, the smallest whose worst training error is at most half the bound. The ratio variant's c2 was refitted to %.5g (c1 = %.5g) by least squares of the relative delay error over %d training sinks and ramps, against the paper's 0.7515." \
-        [dict get $facts order] [dict get $fit c2] [expr {[dict get [xd::moments::anchors] lambda] * [dict get $fit c2]}] [dict get $fit points]]
+    lappend lines "## Choices on the training nets" ""
+    lappend lines [format "The ratio variant's c2 was refitted to %.5g (c1 = %.5g) by least squares of the relative delay error over %d training sinks and ramps, against the paper's 0.7515." \
+        [dict get $fit c2] [expr {[dict get [xd::moments::anchors] lambda] * [dict get $fit c2]}] [dict get $fit points]]
     lappend lines "" "| candidate | worst training error, times the bound |" "|---|---|"
     dict for {model share} [dict get $facts candidate_shares] {
-        lappend lines [format "| %s | %s |" [label $model [dict get $facts order]] [expr {$share == Inf ? "no figure at some sink" : [format %.3f $share]}]]
+        lappend lines [format "| %s | %s |" [label $model] [expr {$share == Inf ? "no figure or not converged at some sink" : [format %.3f $share]}]]
     }
-    lappend lines "" "This run recommends [label [dict get $facts recommended] [dict get $facts order]]."
+    set recommended [dict get $facts recommended]
+    lappend lines "" "This run recommends [label $recommended] for the ramp-driven class."
     set committed [dict get $facts committed]
     if {[dict size $committed]} {
-        set name [label [dict get $committed model] [dict get $committed order]]
-        lappend lines "The committed recommendation in `tests/cases/recommended.tcl` is $name, made by [dict get $committed run]."
-        if {[dict get $committed model] ne [dict get $facts recommended] || [dict get $committed order] != [dict get $facts order]} {
+        set name [label [committed_model $committed]]
+        lappend lines "The committed recommendation in `tests/cases/recommended.tcl` is $name, with a convergence share of [dict get $committed share], for the ramp-driven class, made by [dict get $committed run]."
+        if {[committed_model $committed] ne $recommended} {
             lappend lines "This run's choice differs from the committed one, which stays until a commit of its own changes it."
         }
+
+        # Give the driven class's worst error beside it
+        lappend lines "" "The driven class is a finding and gates nothing. There the committed model's worst errors are:" "" \
+            "| kit | driven points | not converged | worst share of the bound | at |" "|---|---|---|---|---|"
+        foreach kit [dict keys [dict get $facts kits]] {
+            set chosen [lmap row $rows {expr {[dict get $row kit] eq $kit && [dict get $row drive] eq "driven"
+                && [dict get $row model] eq [committed_model $committed] ? $row : [continue]}}]
+            if {![llength $chosen]} {
+                lappend lines "| $kit | 0 | - | - | - |"
+                continue
+            }
+            set sums [summarize $chosen]
+            set worst [dict get $sums worst_share]
+            lappend lines [format "| %s | %d | %d | %s | %s |" $kit [dict get $sums points] [dict get $sums unconverged] \
+                [expr {$worst eq "" ? "-" : [format %.2f [dict get [error_of $worst] share]]}] [expr {$worst eq "" ? "-" : [place $worst]}]]
+        }
+
         set sums [dict get $committed summary]
         set verdict [dict get $committed verdict]
         lappend lines "" "## Held-out gate" ""
-        lappend lines [format "On the ramp-driven held-out nets the committed model was measured at %d sinks and ramps, %d of them without a figure and %d without an ngspice figure. Its worst error there is %s times the bound, so it %s the gate." \
-            [dict get $sums points] [dict get $sums missing] [dict get $sums failed] \
+        lappend lines [format "On the ramp-driven held-out nets the committed model was measured at %d sinks and ramps, %d of them without a figure, %d not converged and %d without an ngspice figure. Its worst error there is %s times the bound, so it %s the gate." \
+            [dict get $sums points] [dict get $sums missing] [dict get $sums unconverged] [dict get $sums failed] \
             [expr {[dict get $sums worst_share] eq "" ? "-" : [format %.3f [dict get [error_of [dict get $sums worst_share]] share]]}] \
             [expr {[dict get $verdict passed] ? "passes" : "fails"}]]
         foreach failure [dict get $verdict failures] {
@@ -956,10 +1023,26 @@ proc xd::study::wire_markdown {results} {
     }
     lappend lines ""
 
+    # Count the orders that the krylov model reached
+    lappend lines "## Converged krylov orders" "" "Each point's order is the one whose figure is reported. A point that stopped below order 20 either moved by less than a tenth of the bound or reached a complete basis, where the figure is exact." "" \
+        "| kit | drive | class | points | lowest order | median order | highest order | not converged |" "|---|---|---|---|---|---|---|---|"
+    set reached [dict create]
+    foreach row $rows {
+        if {[dict get $row model] eq "krylov" && [dict get $row order] ne "-"} {
+            dict lappend reached [list [dict get $row kit] [dict get $row drive] [dict get $row class]] $row
+        }
+    }
+    foreach key [lsort [dict keys $reached]] {
+        set orders [lsort -integer [lmap row [dict get $reached $key] {dict get $row order}]]
+        set missed [llength [lmap row [dict get $reached $key] {expr {[unconverged $row] ? 1 : [continue]}}]]
+        lappend lines "| [join $key { | }] | [llength $orders] | [lindex $orders 0] | [xd::fit::median $orders] | [lindex $orders end] | $missed |"
+    }
+    lappend lines ""
+
     # Tabulate every model
     lappend lines "## Errors by model" ""
-    lappend lines "The median is taken of the magnitudes. The worst in % is given with the ngspice delay it is a share of, and the worst share of the bound with its point. A point without a figure counts in its own column and in no median."
-    lappend lines "" "| kit | drive | class | nets | model | points | without a figure | median | median, ps | worst | ngspice there, ps | worst, ps | worst share of the bound | at |" "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    lappend lines "The median is taken of the magnitudes. The worst in % is given with the ngspice delay it is a share of, and the worst share of the bound with its point. A point without a figure counts in its own column and in no median. A krylov point not converged counts in its own column and in the medians and worst errors by its figure at order 20."
+    lappend lines "" "| kit | drive | class | nets | model | points | without a figure | not converged | median | median, ps | worst | ngspice there, ps | worst, ps | worst share of the bound | at |" "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set groups [dict create]
     foreach row $rows {
         if {[dict get $row model] ne "ngspice"} {
@@ -970,7 +1053,7 @@ proc xd::study::wire_markdown {results} {
         lassign $group kit drive class role model
         set sums [summarize [dict get $groups $group]]
         set median [expr {[dict get $sums median_pct] eq "" ? {- -} : [list [format "%.2f %%" [dict get $sums median_pct]] [format %.3f [dict get $sums median_ps]]]}]
-        lappend lines "| $kit | $drive | $class | [string map {_ -} $role] | [label $model [dict get $facts order]] | [dict get $sums points] | [dict get $sums missing] | [join $median { | }] | [join [worst_cells $sums] { | }] |"
+        lappend lines "| $kit | $drive | $class | [string map {_ -} $role] | [label $model] | [dict get $sums points] | [dict get $sums missing] | [dict get $sums unconverged] | [join $median { | }] | [join [worst_cells $sums] { | }] |"
     }
     lappend lines ""
 
@@ -1011,7 +1094,7 @@ proc xd::study::wire_markdown {results} {
     lappend lines "## Histograms" "" "Each table counts the errors of every model in bins of [format %g [dict get $bin_widths pct]] %, training and held-out nets together. The console output of \`xd::report\` gives the same counts with bins in ps."
     foreach kit [dict keys [dict get $facts kits]] {
         foreach drive {ramp driven} {
-            foreach class {ladder tree shielded} {
+            foreach class {ladder tree shielded large} {
                 set counts [dict create]
                 set models {}
                 foreach row $rows {
@@ -1031,7 +1114,7 @@ proc xd::study::wire_markdown {results} {
                     continue
                 }
                 lappend lines "" "### $kit, $drive, $class" ""
-                lappend lines "| error | [join [lmap model $models {label $model [dict get $facts order]}] { | }] |" "|---|[string repeat ---| [llength $models]]"
+                lappend lines "| error | [join [lmap model $models {label $model}] { | }] |" "|---|[string repeat ---| [llength $models]]"
                 set bins [lsort -integer -unique [lmap key [dict keys $counts] {expr {[lindex $key 1] eq "none" ? [continue] : [lindex $key 1]}}]]
                 if {[llength $bins]} {
                     for {set bin [lindex $bins 0]} {$bin <= [lindex $bins end]} {incr bin} {
@@ -1071,8 +1154,8 @@ proc xd::study::wire_markdown {results} {
 
 # Order table groups by kit, drive, class, role and model
 proc xd::study::compare_groups {first second} {
-    set ranks {drive {ramp driven} class {ladder tree shielded} role {training held_out}
-        model {elmore gamma3 gamma3_ramp ratio ratio_c2 arnoldi}}
+    set ranks {drive {ramp driven} class {ladder tree shielded large} role {training held_out}
+        model {elmore gamma3 gamma3_ramp ratio ratio_c2 arnoldi krylov}}
     foreach index {0 1 2 3 4} key {kit drive class role model} {
         set left [lindex $first $index]
         set right [lindex $second $index]
@@ -1094,9 +1177,9 @@ proc xd::study::compare_groups {first second} {
 }
 
 # Label a model for the reports
-proc xd::study::label {model order} {
+proc xd::study::label {model} {
     if {$model eq "krylov"} {
-        set model krylov$order
+        return "krylov, converged"
     }
     if {[regexp {^krylov([0-9]+)$} $model -> number]} {
         return "krylov, order $number"

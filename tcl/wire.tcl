@@ -2,8 +2,23 @@
 namespace eval xd::wire {
     variable models {elmore gamma3 gamma3_ramp ratio arnoldi krylov}
 
-    # Krylov orders that -order takes
-    variable order_range {1 10}
+    # Krylov orders, for -order and for convergence alike
+    variable order_range {1 20}
+
+    # A converged order rises by this step until the delay and the slew
+    # move by less than this share of their bound between two orders
+    variable order_step 2
+    variable convergence_share 0.1
+
+    # Bound of a wire figure, 5 % or 2 ps, whichever is larger
+    variable bound_share 0.05
+    variable bound_floor 2e-12
+
+    # Grown bases kept between figures, by count
+    variable kept_bases 16
+    variable krylov_count 0
+    variable krylov_tokens {}
+    variable krylov_states
 
     # Input slews from a step up to 1 us
     variable slew_limit 1e-6
@@ -19,8 +34,16 @@ namespace eval xd::wire {
     # the reduced conductance matrix
     variable residual_limit 1e-9
 
-    # Steps of a reference run per smallest measured m1
-    variable reference_steps 200
+    # A wire run's largest step lets one crossing of an edge as fast as
+    # the fastest in the circuit move by at most this much under linear
+    # interpolation, is at most this share of that edge, and is no smaller
+    # than its window over this count of points
+    variable crossing_error 2.5e-15
+    variable edge_share 0.25
+    variable point_count 200000
+
+    # The saved vectors of one run hold at most this many bytes
+    variable memory_limit 300e6
 
     # Iteration counts of the special functions
     variable series_limit 100000
@@ -391,15 +414,15 @@ proc xd::wire::modes {name matrix} {
     return [dict create rates $rates vectors $modes]
 }
 
-# Build the reduced-order model of a net
+# Start the Krylov basis of a net
 # The deviation of every node from its final value is projected onto the
 # Krylov space of m1, m2, ..., each vector one tree solve of the one
 # before, orthonormalised twice in the capacitance inner product. Starting
 # from m1 rather than from the final value keeps that inner product
 # definite where a node has no capacitance, and the projection then keeps
-# m1 to mq at every node. Cr is the identity, so only the symmetric Gr
-# goes to the eigensolver, which checks neither symmetry nor definiteness.
-proc xd::wire::krylov_model {net order} {
+# m1 to mq at every node. The basis is nested, so the reduced conductance
+# matrix of order q is the leading block of any larger one.
+proc xd::wire::krylov_basis {net} {
     xd::moments::check $net
     set name [dict get $net name]
     set nodes [dict get $net nodes]
@@ -421,8 +444,8 @@ proc xd::wire::krylov_model {net order} {
         }
     }
 
-    # Build the basis
-    # The space can grow no larger than the count of charged nodes
+    # Take the first vector
+    # The space can grow no larger than the count of charged nodes.
     set charged 0
     foreach c [lrange $capacitances 1 end] {
         if {$c > 0} {
@@ -431,10 +454,24 @@ proc xd::wire::krylov_model {net order} {
     }
     set first [xd::moments::solve $parents $resistances $capacitances]
     set norm [expr {sqrt([inner $capacitances $first $first])}]
-    set basis [list [lmap value $first {expr {$value / $norm}}]]
-    set projection [list $norm]
-    set reached 1
-    while {$reached < min($order, $charged)} {
+    set vector [lmap value $first {expr {$value / $norm}}]
+    set product [conductance_product $parents $resistances $vector]
+    return [dict create name $name parents $parents resistances $resistances capacitances $capacitances \
+        charged $charged norm $norm basis [list $vector] products [list $product] \
+        reduced [list [list [inner_plain $vector $product]]] reached 1 complete [expr {$charged <= 1}]]
+}
+
+# Grow a Krylov basis to an order
+# The basis stops early and is complete when a new vector keeps less than
+# the invariant share of its norm, or when it holds every charged node.
+proc xd::wire::krylov_grow {state order} {
+    set capacitances [dict get $state capacitances]
+    set parents [dict get $state parents]
+    set resistances [dict get $state resistances]
+    set basis [dict get $state basis]
+    set products [dict get $state products]
+    set reduced [dict get $state reduced]
+    while {![dict get $state complete] && [llength $basis] < $order} {
         set charges [lmap c $capacitances value [lindex $basis end] {expr {$c * $value}}]
         set vector [xd::moments::solve $parents $resistances $charges]
         set before [expr {sqrt([inner $capacitances $vector $vector])}]
@@ -446,56 +483,161 @@ proc xd::wire::krylov_model {net order} {
         }
         set after [expr {sqrt([inner $capacitances $vector $vector])}]
         if {![spans_more $before $after]} {
+            dict set state complete 1
             break
         }
-        lappend basis [lmap value $vector {expr {$value / $after}}]
-        lappend projection 0.0
-        incr reached
-    }
+        set vector [lmap value $vector {expr {$value / $after}}]
+        set product [conductance_product $parents $resistances $vector]
 
-    # Project the conductance matrix
-    set products [lmap column $basis {conductance_product $parents $resistances $column}]
-    set reduced {}
-    for {set row 0} {$row < $reached} {incr row} {
-        set line {}
-        for {set column 0} {$column < $reached} {incr column} {
-            set value 0.0
-            foreach a [lindex $basis $row] b [lindex $products $column] {
-                set value [expr {$value + $a * $b}]
-            }
-            lappend line $value
+        # Border the reduced matrix
+        set column {}
+        set index 0
+        foreach base $basis base_product $products {
+            lset reduced $index end+1 [inner_plain $base $product]
+            lappend column [inner_plain $vector $base_product]
+            incr index
         }
-        lappend reduced $line
+        lappend column [inner_plain $vector $product]
+        lappend reduced $column
+        lappend basis $vector
+        lappend products $product
+        if {[llength $basis] >= [dict get $state charged]} {
+            dict set state complete 1
+        }
     }
-    set solved [modes "net $name" $reduced]
-    set rates [dict get $solved rates]
-    set modes [dict get $solved vectors]
+    dict set state basis $basis
+    dict set state products $products
+    dict set state reduced $reduced
+    dict set state reached [llength $basis]
+    return $state
+}
 
-    # Weight each mode at every node
-    # The step response is 1 - sum of w exp(-t / tau), with the weights of
-    # the projected m1 carried by each mode.
-    set taus [lmap rate $rates {expr {1.0 / $rate}}]
+# Take the plain inner product of two vectors
+proc xd::wire::inner_plain {first second} {
+    set sum 0.0
+    foreach a $first b $second {
+        set sum [expr {$sum + $a * $b}]
+    }
+    return $sum
+}
+
+# Reduce a grown basis at an order
+# Cr is the identity, so only the symmetric leading block of Gr goes to
+# the eigensolver, which checks neither symmetry nor definiteness. Each
+# mode's amplitude is its share of the projected m1 times its rate.
+proc xd::wire::krylov_reduce {state order} {
+    set size [expr {min($order, [dict get $state reached])}]
+    set block [lmap line [lrange [dict get $state reduced] 0 $size-1] {lrange $line 0 $size-1}]
+    set solved [modes "net [dict get $state name]" $block]
+    set taus {}
     set amplitudes {}
-    foreach rate $rates vector $modes {
-        set share 0.0
-        foreach a $vector b $projection {
-            set share [expr {$share + $a * $b}]
-        }
-        lappend amplitudes [expr {$rate * $share}]
+    foreach rate [dict get $solved rates] vector [dict get $solved vectors] {
+        lappend taus [expr {1.0 / $rate}]
+        lappend amplitudes [expr {$rate * [lindex $vector 0] * [dict get $state norm]}]
     }
+    return [dict create order $size taus $taus modes [dict get $solved vectors] amplitudes $amplitudes]
+}
+
+# Weight each mode at one node
+# The step response is 1 - sum of w exp(-t / tau).
+proc xd::wire::krylov_weights {state reduced index} {
+    set row [lmap column [lrange [dict get $state basis] 0 [dict get $reduced order]-1] {lindex $column $index}]
+    set weights {}
+    foreach vector [dict get $reduced modes] amplitude [dict get $reduced amplitudes] {
+        lappend weights [expr {[inner_plain $row $vector] * $amplitude}]
+    }
+    return $weights
+}
+
+# Build the reduced-order model of a net at a fixed order
+proc xd::wire::krylov_model {net order} {
+    set state [krylov_grow [krylov_basis $net] $order]
+    set reduced [krylov_reduce $state $order]
     set weights [list {}]
-    for {set index 1} {$index < $count} {incr index} {
-        set row {}
-        foreach vector $modes amplitude $amplitudes {
-            set value 0.0
-            foreach column $basis entry $vector {
-                set value [expr {$value + [lindex $column $index] * $entry}]
-            }
-            lappend row [expr {$value * $amplitude}]
-        }
-        lappend weights $row
+    for {set index 1} {$index < [llength [dict get $net nodes]]} {incr index} {
+        lappend weights [krylov_weights $state $reduced $index]
     }
-    return [dict create order $order reached $reached taus $taus weights $weights]
+    return [dict create order $order reached [dict get $reduced order] taus [dict get $reduced taus] weights $weights]
+}
+
+# Keep the grown basis of a prepared net
+# The basis of a net is grown only as far as its nodes need, and kept
+# between figures under the net's token; an evicted basis is built again.
+proc xd::wire::krylov_state {context order} {
+    variable krylov_states
+    variable krylov_tokens
+    variable kept_bases
+    set token [dict get $context token]
+    if {[info exists krylov_states($token)]} {
+        set state $krylov_states($token)
+    } else {
+        set state [krylov_basis [dict get $context net]]
+        lappend krylov_tokens $token
+        if {[llength $krylov_tokens] > $kept_bases} {
+            unset -nocomplain krylov_states([lindex $krylov_tokens 0])
+            set krylov_tokens [lrange $krylov_tokens 1 end]
+        }
+    }
+    if {[dict get $state reached] < $order && ![dict get $state complete]} {
+        set state [krylov_grow $state $order]
+    }
+    set size [expr {min($order, [dict get $state reached])}]
+    if {![dict exists $state reductions $size]} {
+        dict set state reductions $size [krylov_reduce $state $size]
+    }
+    set krylov_states($token) $state
+    return [dict create state $state reduced [dict get $state reductions $size] \
+        exact [expr {[dict get $state complete] && $size == [dict get $state reached]}]]
+}
+
+# Give the bound of a wire figure in s
+proc xd::wire::bound {value} {
+    variable bound_share
+    variable bound_floor
+    return [expr {max($bound_share * abs($value), $bound_floor)}]
+}
+
+# Measure one node of a reduced model at a ramp
+proc xd::wire::krylov_figure {state reduced index levels ramp} {
+    set weights [krylov_weights $state $reduced $index]
+    set taus [dict get $reduced taus]
+    set span [expr {$ramp + 10 * [tcl::mathfunc::max {*}$taus]}]
+    return [measure [list xd::wire::krylov_response $taus $weights $ramp] $levels $ramp 0.0 $span]
+}
+
+# Converge the krylov figure of one node
+# The order rises two at a time until the delay and the slew move by less
+# than the convergence share of their bound between two orders, the basis
+# is complete, or the order limit is reached, where the figure is kept and
+# marked as not converged.
+proc xd::wire::krylov_converge {context index levels ramp} {
+    variable order_step
+    variable convergence_share
+    set limit [lindex $xd::wire::order_range 1]
+    set previous {}
+    for {set order $order_step} {1} {incr order $order_step} {
+        set order [expr {min($order, $limit)}]
+        set held [krylov_state $context $order]
+        set reduced [dict get $held reduced]
+        set figure [krylov_figure [dict get $held state] $reduced $index $levels $ramp]
+        dict set figure reached [dict get $reduced order]
+        if {[dict get $held exact]} {
+            return [dict merge $figure {converged 1 moved {}}]
+        }
+        if {[llength $previous]} {
+            set moved [list [expr {abs([dict get $figure delay] - [dict get $previous delay])}] \
+                [expr {abs([dict get $figure slew] - [dict get $previous slew])}]]
+            dict set figure moved $moved
+            if {[lindex $moved 0] < $convergence_share * [bound [dict get $figure delay]]
+                    && [lindex $moved 1] < $convergence_share * [bound [dict get $figure slew]]} {
+                return [dict merge $figure {converged 1}]
+            }
+        }
+        if {$order >= $limit} {
+            return [dict merge $figure {converged 0}]
+        }
+        set previous $figure
+    }
 }
 
 # Evaluate the reduced response at one node to a ramp of length T
@@ -529,7 +671,12 @@ proc xd::wire::prepare {net model settings} {
     set context [dict create net $net model $model settings $settings \
         moments [xd::moments::compute $net]]
     if {$model eq "krylov"} {
-        dict set context krylov [krylov_model $net [dict get $settings order]]
+        if {[dict get $settings order] eq "converged"} {
+            variable krylov_count
+            dict set context token [incr krylov_count]
+        } else {
+            dict set context krylov [krylov_model $net [dict get $settings order]]
+        }
     }
     return $context
 }
@@ -595,14 +742,26 @@ proc xd::wire::figure {context index} {
             dict set result slew [propagated_slew $levels $slew $mu2 $ratio]
         }
         krylov {
-            set reduced [dict get $context krylov]
-            set weights [lindex [dict get $reduced weights] $index]
-            set taus [dict get $reduced taus]
-            set span [expr {$ramp + 10 * [tcl::mathfunc::max {*}$taus]}]
-            set measured [measure [list xd::wire::krylov_response $taus $weights $ramp] $levels $ramp 0.0 $span]
+            if {[dict get $settings order] eq "converged"} {
+                set measured [krylov_converge $context $index $levels $ramp]
+                dict set result converged [dict get $measured converged]
+                if {![dict get $measured converged]} {
+                    dict set result marked 1
+                    dict set result reason [format "not converged by order %d (delay moved %.4g ps, slew %.4g ps from order %d)" \
+                        [dict get $measured reached] {*}[lmap value [dict get $measured moved] {expr {$value * 1e12}}] \
+                        [expr {[dict get $measured reached] - $xd::wire::order_step}]]
+                }
+            } else {
+                set reduced [dict get $context krylov]
+                set weights [lindex [dict get $reduced weights] $index]
+                set taus [dict get $reduced taus]
+                set span [expr {$ramp + 10 * [tcl::mathfunc::max {*}$taus]}]
+                set measured [measure [list xd::wire::krylov_response $taus $weights $ramp] $levels $ramp 0.0 $span]
+                dict set measured reached [dict get $reduced reached]
+            }
             dict set result delay [dict get $measured delay]
             dict set result slew [dict get $measured slew]
-            dict set result reached [dict get $reduced reached]
+            dict set result reached [dict get $measured reached]
         }
         default {
             error "model $model has no figure here"
@@ -611,15 +770,52 @@ proc xd::wire::figure {context index} {
     return $result
 }
 
+# Give the largest step of a wire run
+# A wire delay is the difference of two crossings of smooth waveforms, so
+# the step follows the fastest edge in the circuit, never a sink's m1. A
+# waveform whose edge lasts T bends at most by 1/T of its slope, so linear
+# interpolation over a step h moves a crossing by at most h^2 / (8 T); the
+# step is the h that keeps this within the crossing error.
+proc xd::wire::run_step {window edge} {
+    variable crossing_error
+    variable edge_share
+    variable point_count
+    if {!($window > 0) || !($edge > 0)} {
+        error "cannot step a run of window $window s by an edge of $edge s"
+    }
+    set step [expr {min(sqrt(8 * $crossing_error * $edge), $edge_share * $edge)}]
+    return [expr {max($step, $window / $point_count)}]
+}
+
+# Split measured nodes over runs
+# Each run's points times its saved vectors times 8 bytes stays within
+# the memory limit; fixed counts the vectors saved besides the nodes, the
+# time among them. The groups are as even as the count allows.
+proc xd::wire::node_groups {nodes window step fixed} {
+    variable memory_limit
+    set points [expr {int(ceil($window / $step)) + 1}]
+    set most [expr {int(floor($memory_limit / (8.0 * $points))) - $fixed}]
+    if {$most < 1} {
+        error [format "a run of %d points cannot save one node within %.0f MB" $points [expr {$memory_limit / 1e6}]]
+    }
+    set total [llength $nodes]
+    set runs [expr {($total + $most - 1) / $most}]
+    set groups {}
+    for {set run 0} {$run < $runs} {incr run} {
+        set first [expr {$run * $total / $runs}]
+        set next [expr {($run + 1) * $total / $runs}]
+        lappend groups [lrange $nodes $first $next-1]
+    }
+    return $groups
+}
+
 # Build the ngspice run of a ramp-driven net
 # The run stops at the end of the ramp plus ten times the net's largest m1,
 # because at a slow ramp the far end's upper slew crossing trails the
-# input's middle crossing by most of the ramp. The largest step is a fixed
-# share of the smaller of the ramp and the smallest m1 among the measured
-# nodes. Each node is its own point, so a failed measure loses that node
-# alone.
-proc xd::wire::reference_job {net nodes slew levels id} {
-    variable reference_steps
+# input's middle crossing by most of the ramp. The ramp is the only edge,
+# so it sets the step; refine divides it for a second simulation. Each
+# node is its own point, so a failed measure loses that node alone.
+proc xd::wire::reference_job {net nodes slew levels id {refine 1}} {
     if {!($slew > 0)} {
         error "a reference run needs a ramp, not a slew of $slew"
     }
@@ -634,13 +830,12 @@ proc xd::wire::reference_job {net nodes slew levels id} {
     }
     set m1 [dict get $moments m1]
     set largest [tcl::mathfunc::max {*}[lrange $m1 1 end]]
-    set smallest [tcl::mathfunc::min {*}[lmap index $indices {lindex $m1 $index}]]
-    if {!($smallest > 0)} {
-        error "net [dict get $net name] has a measured node without delay"
+    if {!($largest > 0)} {
+        error "net [dict get $net name] has no node with delay"
     }
     set ramp [ramp_time $levels $slew]
     set stop [expr {$ramp + 10 * $largest}]
-    set step [expr {min($ramp, $smallest) / $reference_steps}]
+    set step [expr {[run_step $stop $ramp] / $refine}]
 
     # Measure each node
     set input [format %.6g [dict get $levels input]]
@@ -663,6 +858,24 @@ proc xd::wire::reference_job {net nodes slew levels id} {
         measures [join $measures \n]]
     set text [xd::deck::fill [file join $xd::home decks rc_net.sp] $map]
     return [dict create id $id text $text label "wire reference $id"]
+}
+
+# Build the ngspice runs of a ramp-driven net, its nodes split by memory
+# Return each run's job and nodes. One run keeps the id; split runs add
+# _part1, _part2 and so on.
+proc xd::wire::reference_jobs {net nodes slew levels id} {
+    set whole [reference_job $net $nodes $slew $levels $id]
+    regexp {\ntran (\S+) (\S+) } [dict get $whole text] -> step stop
+    set groups [node_groups $nodes $stop $step 2]
+    if {[llength $groups] == 1} {
+        return [list [dict create job $whole nodes $nodes]]
+    }
+    set jobs {}
+    set part 0
+    foreach group $groups {
+        lappend jobs [dict create job [reference_job $net $group $slew $levels ${id}_part[incr part]] nodes $group]
+    }
+    return $jobs
 }
 
 # Read the figures of a reference run node by node
@@ -703,15 +916,6 @@ proc xd::wire::reference_figures {result nodes levels id} {
         error "the reference run $id failed at $node: $cause"
     }
     return [dict get $points figures]
-}
-
-# Give the krylov order that the wire study committed
-proc xd::wire::committed_order {} {
-    set file [file join $xd::home tests cases recommended.tcl]
-    if {![file exists $file]} {
-        error "no krylov order is committed in $file; give -order"
-    }
-    return [dict get [xd::study::read_recommended $file] order]
 }
 
 # Read a time with a SPICE suffix, where zero means a step
@@ -792,8 +996,10 @@ proc xd::wire_delay {args} {
     if {$model eq "krylov"} {
         if {[dict exists $options -order]} {
             dict set settings order [xd::spef::count [dict get $options -order] -order {*}$xd::wire::order_range]
+            set label "krylov, order [dict get $settings order]"
         } else {
-            dict set settings order [xd::wire::committed_order]
+            dict set settings order converged
+            set label "krylov, converged"
         }
     }
 
@@ -822,7 +1028,13 @@ proc xd::wire_delay {args} {
     }
     switch -- $model {
         ratio {append line [format " with c1 %.5g, c2 %.5g" [dict get $settings c1] [dict get $settings c2]]}
-        krylov {append line " at order [dict get $result reached] of [dict get $settings order]"}
+        krylov {
+            if {[dict get $settings order] eq "converged"} {
+                append line " at order [dict get $result reached], [expr {[dict get $result converged] ? "converged" : "not converged"}]"
+            } else {
+                append line " at order [dict get $result reached] of [dict get $settings order]"
+            }
+        }
         arnoldi {append line " driven by [dict get $settings driver]"}
     }
     puts $line

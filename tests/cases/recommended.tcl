@@ -3,7 +3,8 @@
 # The held-out gate recomputes the three hashes and fails when one differs.
 
 set model krylov
-set order 4
+set order converged
+set share 0.1
 set c2 0.518006
 set run {`make recommend` on eight ngspice workers, every ngspice run taken from a result cache that runs of the same decks had filled in the three hours before, on commit 9665fc5, 2026-12-21}
 set training_sha256 56eb29c3cd4146f92d0ee46938263a7dabed888a3dc2438223136742ca5cb423
