@@ -2,7 +2,7 @@ Design review
 =============
 
 excess-delay characterises cells and wires in ngspice and compares cheap delay models with those runs, so most faults of its plan show up as a wrong figure at one node, arc or corner.
-The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, the fifth those that the flip-flops forced, the sixth those that the nets forced, the seventh the findings of the review of the krylov wire model, the eighth the changes that the wire models forced, and the ninth those that the wire study forced.
+The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, the fifth those that the flip-flops forced, the sixth those that the nets forced, the seventh the findings of the review of the krylov wire model, the eighth the changes that the wire models forced, the ninth those that the wire study forced, and the tenth the findings of the fourth review, of the krylov order, large trees and the wire step, with the changes that their repair forced.
 Each row gives the failing case, its severity, the fix or rule adopted and the test or run that covers it, or the part that brings that test where the part is not built yet.
 
 .. list-table:: Findings of the first review
@@ -359,3 +359,50 @@ The failing cases of the seventh table are those that the review reported. The f
      - tests/driven.test: driven-4.5, which checks the Liberty that each child read.
 
 The figures of the ninth table come from wire-study runs of the working tree on 2026-12-20 and 2026-12-21, made while commit c8fe3a1 was written. The slowest ramp-driven run and the driven runs that had not ended were timed while a characterisation held five of the machine's eight cores.
+
+.. list-table:: Findings of the fourth review and changes found while they were repaired
+   :header-rows: 1
+   :widths: 10 7 30 30 23
+
+   * - Case
+     - Severity
+     - Failing case
+     - Rule adopted
+     - Test or run that covers it
+   * - W1 krylov order
+     - high
+     - The committed krylov order of 4 was chosen on trees of 3 to 8 sinks. On trees of 15 to 120 sinks drawn from seeds in no list of the project it missed the bound at 7 of 894 sink and ramp points (the review's probe), and at s4 of tree_sg13g2_306_120 with the 18.6 ps ramp order 8 still misses ngspice by 2.40 times the bound.
+     - The order converges per node and input slew: the basis grows two vectors at a time from order 2 until the delay and the slew move by less than a tenth of the bound between two orders, the basis is complete, or the order reaches 20, where the figure is kept, marked as not converged, counted in its own column of every table and as a miss by the held-out gate and in the training choice. ``-order`` takes 1 to 20 for a fixed order. The committed recommendation names the converged model with its share, and the gate fails when the share differs from the wire models' own. The share is a constant of the design and was fitted on no net.
+     - tests/wire.test: wire-5.8 (each limit of the rule just inside and past), wire-5.9, wire-7.5, wire-7.6 (a 60-sink tree above order 4), wire-7.7 (s22 of tree_sg13g2_9_500 at a 1 ps ramp, still moving at order 20) and wire-7.8 (the review's case, 0.26 times the bound at order 14); tests/study.test: study-1.6 and study-2.6.
+   * - W1 large trees
+     - high
+     - The net set held trees of 3 to 8 sinks only, so no gate saw a net on which the committed order fails.
+     - ``tests/cases/nets.tcl`` holds a large class of 15 to 120 sinks, six training and six held-out trees per kit with seeds of their own (4001 to 4006, 4021 to 4026, 4101 to 4106 and 4121 to 4126), read through the same hashes, and the held-out gate runs the whole class in CI.
+     - tests/study.test: study-7.1 to study-7.3; the held-out gate in every CI run.
+   * - W2 wire step
+     - high
+     - A driven run of tree_sky130_3_5 at the 10 ps ramp stepped by 10 fs, following its nearest sink's m1 of 0.34 ps, and the ramp-driven references of large trees reached millions of points and more than 1 GB (the review's probe).
+     - Every wire run steps by the fastest edge in the circuit, the input ramp or a quarter of the driver pin's expected transition: the step that keeps one crossing's interpolation error within 0.0025 ps, at most a quarter of the edge, and no smaller than the window over 200,000 points. A net's sinks are split over runs so that points times saved vectors times 8 bytes stays within 300 MB.
+     - tests/wire.test: wire-6.7, wire-6.9, wire-6.10 and wire-6.11 (a split run equal to the whole one); tests/driven.test: driven-2.2, driven-2.3, driven-2.6, driven-4.7 (tree_sky130_3_5 at the 10 ps ramp, 0.58 ps step), driven-4.8 and driven-4.9; ``scripts/prove_step.tcl`` and ``reports/wire_step.md``.
+   * - Step share
+     - high
+     - A fixed share of the fastest edge cannot hold 0.01 ps at every ramp: at a twentieth of the edge, sinks moved by up to 0.155 ps (sg13g2_ladder4 at the 174 ps ramp) in ramp-driven runs and 0.435 ps (tree_sg13g2_30_6 at the 640.8 ps ramp) in driven runs against a run ten times finer, while a share small enough for the 5 ns ramp would step the 10 ps ramp by less than 0.5 ps. The interpolation error of a crossing grows as h^2 over the edge, not as h over it.
+     - The step is the square root of 8 times the crossing error times the edge, which gives 0.58 ps at the fastest ramp and 12.9 ps at the 5 ns ramp.
+     - ``scripts/prove_step.tcl`` on the CI nets and four more.
+   * - Driver pin
+     - medium
+     - With that step taken on the whole of the driver pin's expected transition and ngspice's default ``reltol``, the driver pin's delay moved by up to 0.15 ps at sky130's 5 ns ramp (sky130_ladder4 and tree_sky130_7_3) and sinks of sg13g2 driven runs by up to 0.0275 ps (tree_sg13g2_30_6 at the 2507.4 ps ramp) against a run ten times finer, because the buf_8 output bends faster than its transition and the transistors' integration error is relative to their currents.
+     - Driven decks set ``reltol=1e-4``, and the driver pin's edge counts as a quarter of its transition. The quarter was chosen from probes at one, one half and one quarter of that step on the nets of the CI sample, so on those nets the proof checks the rule but is not independent of it; the four trees that ``scripts/prove_step.tcl`` adds took no part in that choice.
+     - ``scripts/prove_step.tcl``; tests/driven.test: driven-4.7.
+   * - W3 recommendation class
+     - high
+     - At sg13g2 slow_1p08V_125C the recommended model misses the bound in the driven class, and a pending row for that finding would put an unmet accuracy figure on the pending list.
+     - The recommendation is made for the ramp-driven class only. ``reports/wires.md`` and the README say so where they name it, with the driven class's worst error for each kit beside it. The driven class gates nothing.
+     - ``reports/wires.md``, section Choices on the training nets.
+   * - W5 step proof
+     - low
+     - A proof within "0.01 ps or 1 % of the bound, whichever is larger" is never tighter than 0.02 ps and names no tolerance for the driver pin.
+     - Every sink delay within 0.01 ps and the driver pin's delay within 0.05 ps of a run ten times finer.
+     - ``scripts/prove_step.tcl``; tests/driven.test: driven-4.7.
+
+The failing cases of W1 to W5 are those that the fourth review reported, except the figures of wire-7.8, which tests/wire.test printed on the working tree on 2026-12-21. The figures of the step share and driver pin rows come from runs of ``scripts/prove_step.tcl`` and of probes of the driven deck on the working tree on 2026-12-21, before commit 22c91e2. The review's W4 concerned the order of two sentences of the plan and needs no change here. The ninth table's rules for the reference step and the driven step are replaced by the wire step rule above.

@@ -605,6 +605,20 @@ proc xd::wire::krylov_figure {state reduced index levels ramp} {
     return [measure [list xd::wire::krylov_response $taus $weights $ramp] $levels $ramp 0.0 $span]
 }
 
+# Tell whether a figure has settled since the order before
+# Both the delay and the slew must move by less than the convergence
+# share of the bound of the later figure.
+proc xd::wire::settled {previous figure} {
+    variable convergence_share
+    foreach key {delay slew} {
+        set value [dict get $figure $key]
+        if {!(abs($value - [dict get $previous $key]) < $convergence_share * [bound $value])} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # Converge the krylov figure of one node
 # The order rises two at a time until the delay and the slew move by less
 # than the convergence share of their bound between two orders, the basis
@@ -612,7 +626,6 @@ proc xd::wire::krylov_figure {state reduced index levels ramp} {
 # marked as not converged.
 proc xd::wire::krylov_converge {context index levels ramp} {
     variable order_step
-    variable convergence_share
     set limit [lindex $xd::wire::order_range 1]
     set previous {}
     for {set order $order_step} {1} {incr order $order_step} {
@@ -625,11 +638,9 @@ proc xd::wire::krylov_converge {context index levels ramp} {
             return [dict merge $figure {converged 1 moved {}}]
         }
         if {[llength $previous]} {
-            set moved [list [expr {abs([dict get $figure delay] - [dict get $previous delay])}] \
+            dict set figure moved [list [expr {abs([dict get $figure delay] - [dict get $previous delay])}] \
                 [expr {abs([dict get $figure slew] - [dict get $previous slew])}]]
-            dict set figure moved $moved
-            if {[lindex $moved 0] < $convergence_share * [bound [dict get $figure delay]]
-                    && [lindex $moved 1] < $convergence_share * [bound [dict get $figure slew]]} {
+            if {[settled $previous $figure]} {
                 return [dict merge $figure {converged 1}]
             }
         }

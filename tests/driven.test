@@ -99,27 +99,29 @@ test driven-2.1 {the input slew passes up to 1 us and fails just past it, at zer
         [catch {xd::driven::check_slew {}}]
 } -result {1e-06 1e-15 1 1 1 1 1}
 
-test driven-2.2 {the window takes the largest first moment, and the step the smaller of ramp and least measured moment, in either order} -body {
+test driven-2.2 {the window takes the largest first moment in either order, and the step follows the smaller of the ramp and a quarter of the driver transition} -body {
     set cases {
-        {1e-9 2e-9 {5e-11 1e-10} {5e-11}}
-        {1e-9 2e-9 {1e-10 5e-11} {5e-11}}
-        {4e-11 2e-9 {5e-11 1e-10} {1e-10 5e-11}}
-        {4e-11 2e-9 {5e-11 1e-10} {5e-11 1e-10}}
+        {1e-9 1e-9 1e-9 {5e-11 1e-10}}
+        {1e-9 1e-9 1e-9 {1e-10 5e-11}}
+        {4e-11 1e-9 1e-9 {5e-11 1e-10}}
     }
     lmap case $cases {
         lmap value [xd::driven::window {*}$case] {format %.4g $value}
     }
-} -result {{6e-09 2.5e-13} {6e-09 2.5e-13} {5.04e-09 2e-13} {5.04e-09 2e-13}}
+} -result {{6e-09 2.236e-12} {6e-09 2.236e-12} {5.04e-09 8.944e-13}}
 
-test driven-2.6 {a node under the 2 ps moment floor is stepped as if it were 2 ps, and one just above by its own moment} -body {
-    lmap smallest {5e-13 1.999e-12 2.001e-12} {
-        format %.5g [lindex [xd::driven::window 1e-9 0 {5e-11} [list $smallest]] 1]
+test driven-2.6 {a ramp just under a quarter of the driver transition sets the step, and one just over it leaves the step to the transition} -body {
+    set edge 1e-10
+    lmap ramp [list [expr {0.999 * $edge}] [expr {1.001 * $edge}]] {
+        set step [lindex [xd::driven::window $ramp 1e-10 [expr {4 * $edge}] {5e-11}] 1]
+        format %.6g [expr {$step ** 2 / (8 * $xd::wire::crossing_error)}]
     }
-} -result {1e-14 1e-14 1.0005e-14}
+} -result {9.99e-11 1e-10}
 
-test driven-2.3 {a window without a positive moment or ramp fails} -body {
-    list [catch {xd::driven::window 1e-9 0 {5e-11} {0.0}}] [catch {xd::driven::window 0 0 {5e-11} {5e-11}}]
-} -result {1 1}
+test driven-2.3 {a window without a positive moment, ramp or driver transition fails} -body {
+    list [catch {xd::driven::window 1e-9 0 1e-10 {0.0}}] [catch {xd::driven::window 0 0 1e-10 {5e-11}}] \
+        [catch {xd::driven::window 1e-9 0 0.0 {5e-11}}]
+} -result {1 1 1}
 
 test driven-2.4 {a buffer triggers on the input's rise and an inverter on its fall, both timing the node's rise} -body {
     set header [dict create input_threshold_pct_rise 50 input_threshold_pct_fall 40 output_threshold_pct_rise 50 \
@@ -287,6 +289,62 @@ test driven-4.6 {a window that ends before the node crosses fails naming the nod
         lassign $saved xd::driven::driver_margin xd::driven::moment_span
     }
 } -result {1 1}
+
+test driven-4.7 {W2: a driven run of tree_sky130_3_5 at the 10 ps ramp steps by at least 0.5 ps, within 0.01 ps at every sink and 0.05 ps at the driver pin of a run ten times finer} -constraints ngspice -body {
+    xd::load_kit sky130 -corner lowest_vdd
+    set net [xd::spef::find_net [xd::net tree -seed 3 -sinks 5 -kit sky130 -dir [file join $driven_work step]]]
+    set sinks [lmap index [dict get $net sinks] {lindex [dict get $net nodes] $index}]
+    set jobs {}
+    set contexts {}
+    foreach refine {1 10} {
+        set built [xd::driven::job $net $sinks 10e-12 "" step$refine $refine]
+        lappend jobs [dict get $built job]
+        lappend contexts [dict get $built context]
+    }
+    set runs [xd::deck::run $jobs -workers 2 -cache $::env(XD_CACHE) -folder [file join $driven_work step runs]]
+    lassign [lmap context $contexts id {step1 step10} {xd::driven::figures $context [dict get $runs $id]}] rule fine
+    set worst 0.0
+    foreach sink $sinks {
+        set worst [expr {max($worst, abs([dict get $rule nodes $sink delay] - [dict get $fine nodes $sink delay]))}]
+    }
+    set driver [expr {abs([dict get $rule driver_delay] - [dict get $fine driver_delay])}]
+    puts [format "driven: tree_sky130_3_5 at 10 ps: step %.4f ps, finer %.4f ps, sinks moved up to %.5f ps, driver pin %.5f ps" \
+        [expr {[dict get $rule step] * 1e12}] [expr {[dict get $fine step] * 1e12}] [expr {$worst * 1e12}] [expr {$driver * 1e12}]]
+    list [expr {[dict get $rule step] >= 0.5e-12}] [expr {$worst <= 0.01e-12}] [expr {$driver <= 0.05e-12}] \
+        [dict size [dict get $rule failed]] [dict size [dict get $fine failed]]
+} -result {1 1 1 0 0}
+
+test driven-4.8 {the runs of a split net join: nodes and failures merged, CPU summed, the driver pin's figures from the first, cached only when both were} -body {
+    set first {driver_delay 1e-10 driver_slew 2e-11 nodes {s1 {delay 1e-12 slew 2e-11}} failed {} cpu 1.5 cached 1}
+    set second {driver_delay 1.1e-10 driver_slew 2.1e-11 nodes {s2 {delay 2e-12 slew 3e-11}} failed {s3 {no crossing}} cpu 2.0 cached 0}
+    set joined [xd::driven::join_figures [list $first $second]]
+    list [dict get $joined driver_delay] [dict keys [dict get $joined nodes]] [dict get $joined failed] [dict get $joined cpu] \
+        [dict get $joined cached] [dict get $joined runs] [dict get [xd::driven::join_figures [list $second $first]] driver_delay]
+} -result {1e-10 {s1 s2} {s3 {no crossing}} 3.5 0 2 1.1e-10}
+
+test driven-4.9 {a driven net past the memory limit is split into runs of its own ids, each measuring the driver pin} -constraints ngspice -body {
+    xd::load_kit sg13g2
+    set net [xd::spef::find_net [xd::net tree -seed 23 -sinks 5 -kit sg13g2 -dir [file join $driven_work split]]]
+    set sinks [lmap index [dict get $net sinks] {lindex [dict get $net nodes] $index}]
+    set whole [dict get [xd::driven::job $net $sinks 0.2e-9] context result]
+    set points [expr {int(ceil([dict get $whole stop] / [dict get $whole step])) + 1}]
+    set saved $xd::wire::memory_limit
+    set xd::wire::memory_limit [expr {8.0 * $points * (3 + 2)}]
+    try {
+        set parts [xd::driven::jobs $net $sinks 0.2e-9]
+        set split [xd::driven::simulate $net $sinks 0.2e-9]
+    } finally {
+        set xd::wire::memory_limit $saved
+    }
+    set unsplit [xd::driven::simulate $net $sinks 0.2e-9]
+    set same [expr {[dict get $split driver_delay] == [dict get $unsplit driver_delay]}]
+    foreach sink $sinks {
+        if {abs([dict get $split nodes $sink delay] - [dict get $unsplit nodes $sink delay]) > 1e-16} {
+            set same 0
+        }
+    }
+    list [lmap part $parts {dict get $part job id}] [lmap part $parts {dict get $part context nodes}] [dict get $split runs] $same
+} -result {{driven_tree_sg13g2_23_5_sg13g2_buf_8_part1 driven_tree_sg13g2_23_5_sg13g2_buf_8_part2 driven_tree_sg13g2_23_5_sg13g2_buf_8_part3} {s1 {s2 s3} {s4 s5}} 3 1}
 
 # Clean up
 file delete -force $driven_work [xd::driven::folder]

@@ -10,7 +10,7 @@ set study_nets_text [xd::read_text $study_nets_file "net set"]
 proc study_values {args} {
     set defaults [dict create kit sky130 class tree drive ramp role held_out model ratio \
         net tree_sky130_101_3 node n3 ramp_ps 10 input_ps 10 delay_ps 100 reference_ps 100 \
-        slew_ps 30 reference_slew_ps 30 note ""]
+        slew_ps 30 reference_slew_ps 30 note "" order - converged -]
     set values [dict merge $defaults $args]
     return [lmap column $xd::study::columns {dict get $values $column}]
 }
@@ -48,7 +48,7 @@ proc study_names {message file {line ""}} {
 proc study_committed {set} {
     set hashes [xd::study::seed_hashes $set]
     return [dict create training_sha256 [dict get $hashes training] \
-        held_out_sha256 [dict get $hashes held_out] ranges_sha256 [xd::study::range_hash]]
+        held_out_sha256 [dict get $hashes held_out] ranges_sha256 [xd::study::range_hash] share $xd::wire::convergence_share]
 }
 
 # Gate
@@ -120,6 +120,14 @@ test study-1.5 {the real net set matches its own hashes, and a changed held-out 
     }
 } -result {{0 {}} {1 {{the held-out seed list changed} {held-out seed list}}} {1 {{the training seed list changed} {training seed list}}} {1 {{the generator's range constants changed} {generator's range constants}}} {0 {}}}
 
+test study-1.6 {a recommendation made with another convergence share gives a difference, which fails the gate next to a passing row} -body {
+    set set [xd::study::read_net_set $study_nets_file]
+    set committed [dict replace [study_committed $set] share 0.2]
+    set differences [xd::study::hash_differences $committed $set]
+    set verdict [xd::study::gate [list [study_row]] $differences]
+    list $differences [dict get $verdict passed]
+} -result {{{the convergence share is 0.1, not the recommendation's 0.2}} 0}
+
 # Pickers
 
 test study-2.1 {the worst error by pct, ps and share is the largest magnitude, in both orders, a negative one beating a positive one} -body {
@@ -164,12 +172,17 @@ test study-2.5 {the worst share is the largest in both orders, a row without a f
         [catch {xd::study::worst_share {}} message] $message
 } -result {0.8 0.8 Inf Inf 1 {no point to take the worst share of the bound from}}
 
-test study-2.6 {the krylov order is the smallest within half the bound in any dict order, 0.5 passes and 0.5000001 fails} -body {
-    list [xd::study::choose_order {2 0.9 3 0.4 4 0.2}] [xd::study::choose_order {4 0.2 3 0.4 2 0.9}] \
-        [xd::study::choose_order {5 0.1 3 0.5 4 0.3}] [xd::study::choose_order {3 0.5000001 4 0.5}] \
-        [xd::study::choose_order {4 0.5 3 0.5000001}] \
-        [catch {xd::study::choose_order {2 0.9 3 0.5000001}} message] $message
-} -result {3 3 3 4 4 1 {no krylov order of 2, 3 keeps its worst training error within 50.0 % of the bound}}
+test study-2.6 {a row not converged counts as infinite in the worst share and fails the gate, in both orders, while its error stays in the worst} -body {
+    set small [study_row delay_ps 101]
+    set moving [study_row model krylov delay_ps 102 order 20 converged 0 note "not converged by order 20"]
+    set still [study_row model krylov delay_ps 102 order 20 converged 1]
+    set verdict [xd::study::gate [list $small $moving] {}]
+    list [xd::study::worst_share [list $small $moving]] [xd::study::worst_share [list $moving $small]] \
+        [format %.6g [xd::study::worst_share [list $small $still]]] \
+        [dict get $verdict passed] [dict get $verdict failures] \
+        [dict get [xd::study::summarize [list $small $moving $still]] unconverged] \
+        [study_delay [xd::study::worst [list $small $moving] share]]
+} -result {Inf Inf 0.4 0 {{sky130 tree_sky130_101_3 n3 at ramp 10 ps is not converged by order 20}} 1 102}
 
 test study-2.7 {the recommended model has the smallest share in both dict orders, a tie goes to the earlier key, and all infinite fail} -body {
     list [xd::study::recommend {elmore 0.9 ratio 0.3 krylov 0.6}] [xd::study::recommend {krylov 0.6 ratio 0.3 elmore 0.9}] \
@@ -305,7 +318,7 @@ test study-5.4 {a row of too few fields, or with 12x or nan as delay_ps, fails n
 
 test study-5.5 {a row without a reference and without a note fails, and so does a header without rows} -body {
     set values [split [lindex $study_lines 5] \t]
-    lset values end ""
+    lset values [lsearch -exact $xd::study::columns note] ""
     set causeless [study_results causeless.tsv [lreplace $study_lines 5 5 [join $values \t]]]
     set header [study_results header.tsv [lrange $study_lines 0 2]]
     set message [study_read_error $header]
@@ -378,23 +391,33 @@ proc study_net_error {name text} {
     return ""
 }
 
-test study-7.1 {the real net set reads, with trees of 3 and 8 sinks} -body {
+test study-7.1 {the real net set reads, with small trees of 3 to 8 sinks and large trees of 15 to 120 sinks in every list} -body {
     set set [xd::study::read_net_set $study_nets_file]
-    set sinks [lsort -integer -unique [lmap tree [concat {*}[dict values [dict get $set training]] \
-        {*}[dict values [dict get $set held_out]]] {lindex $tree 1}]]
-    list [dict keys $set] [dict get $set slew_positions] [lindex $sinks 0] [lindex $sinks end] \
-        [llength [dict get $set training sky130]] [llength [dict get $set held_out sg13g2]]
-} -result {{slew_positions ladder_sections ladder_um training held_out ci_sample} {0 2 4 6} 3 8 12 12}
+    set result [list [dict keys $set] [dict get $set slew_positions]]
+    foreach list {training held_out} {
+        foreach kit {sky130 sg13g2} {
+            set sinks [lsort -integer [lmap tree [dict get $set $list $kit] {lindex $tree 1}]]
+            set large [lmap count $sinks {expr {$count >= 15 ? $count : [continue]}}]
+            lappend result [list $list $kit [lindex $sinks 0] [llength $sinks] [llength $large] [lindex $large 0] [lindex $large end]]
+        }
+    }
+    set result
+} -result {{slew_positions ladder_sections ladder_um training held_out ci_sample} {0 2 4 6} {training sky130 3 18 6 15 120} {training sg13g2 3 18 6 15 120} {held_out sky130 3 18 6 16 120} {held_out sg13g2 3 18 6 16 120}}
 
-test study-7.2 {a tree of 9 sinks and one of 2 sinks fail} -body {
+test study-7.2 {trees of 9, 2, 14 and 121 sinks fail, and 15 and 120 read} -body {
     list [string match "*sinks of sky130 training seed 12 *" [study_net_error nine [string map {"{12 8}" "{12 9}"} $study_nets_text]]] \
-        [string match "*sinks of sky130 training seed 1 *" [study_net_error two [string map {"{1 3}" "{1 2}"} $study_nets_text]]]
-} -result {1 1}
+        [string match "*sinks of sky130 training seed 1 *" [study_net_error two [string map {"{1 3}" "{1 2}"} $study_nets_text]]] \
+        [string match "*sinks of sky130 training seed 4001 *" [study_net_error fourteen [string map {"{4001 15}" "{4001 14}"} $study_nets_text]]] \
+        [string match "*sinks of sky130 training seed 4006 *" [study_net_error over [string map {"{4006 120}" "{4006 121}"} $study_nets_text]]] \
+        [study_net_error fifteen [string map {"{4002 24}" "{4002 15}" "{4006 120}" "{4006 120}"} $study_nets_text]]
+} -result {1 1 1 1 {}}
 
-test study-7.3 {a list of 11 trees fails} -body {
-    string match "*sky130 training list * holds 11 trees, fewer than 12" \
-        [study_net_error eleven [string map [list " \{12 8\}\}" "\}"] $study_nets_text]]
-} -result 1
+test study-7.3 {a list of 11 small trees fails, and so does one of 5 large trees} -body {
+    list [string match "*sky130 training list * holds 11 trees of 3 to 8 sinks, fewer than 12" \
+        [study_net_error eleven [string map [list " \{12 8\}\n" "\n"] $study_nets_text]]] \
+        [string match "*sg13g2 held_out list * holds 5 trees of 15 to 120 sinks, fewer than 6" \
+        [study_net_error five [string map [list " \{4126 120\}\}" "\}"] $study_nets_text]]]
+} -result {1 1}
 
 test study-7.4 {a seed in both lists of a kit, a seed twice in one list and a kit missing from a list fail} -body {
     list [string match "sky130 seed 1 stands in both*" [study_net_error both [string map {"{101 3}" "{1 3}"} $study_nets_text]]] \
@@ -417,7 +440,7 @@ test study-7.6 {a missing variable, a Tcl syntax error and a missing file fail} 
 
 # Committed recommendation
 
-set study_recommended [dict merge [dict create model krylov order 5 c2 0.7515 run "wire study run"] \
+set study_recommended [dict merge [dict create model krylov order converged c2 0.7515 run "wire study run"] \
     [study_committed [xd::study::read_net_set $study_nets_file]]]
 
 # Write a recommendation with changes, and give the error or none
@@ -430,10 +453,10 @@ proc study_recommended_error {name args} {
     return ""
 }
 
-test study-8.1 {a written recommendation reads back, with orders 1 and 10 and c2 at both ends of its range} -body {
+test study-8.1 {a written recommendation reads back, with orders converged, 1 and 20 and c2 at both ends of its range} -body {
     set file [study_file recommended.tcl [xd::study::recommended_text $study_recommended]]
-    list [expr {[xd::study::read_recommended $file] eq $study_recommended}] \
-        [study_recommended_error one order 1] [study_recommended_error ten order 10] \
+    list [expr {[lsort -stride 2 [xd::study::read_recommended $file]] eq [lsort -stride 2 $study_recommended]}] \
+        [study_recommended_error one order 1] [study_recommended_error twenty order 20] \
         [study_recommended_error low c2 1e-3] [study_recommended_error high c2 1e3]
 } -result {1 {} {} {} {}}
 
@@ -443,12 +466,13 @@ test study-8.2 {a missing file and an unknown model name fail} -body {
         [string match "*names the model \"arnoldi\"*" [study_recommended_error arnoldi model arnoldi]]
 } -result {1 1 1}
 
-test study-8.3 {orders 0 and 11 and a c2 just outside 1e-3 to 1e3 fail} -body {
+test study-8.3 {orders 0, 21 and a garbled one and a c2 just outside 1e-3 to 1e3 fail} -body {
     list [string match "the krylov order of * not \"0\"" [study_recommended_error zero order 0]] \
-        [string match "the krylov order of * not \"11\"" [study_recommended_error eleven order 11]] \
+        [string match "the krylov order of * not \"21\"" [study_recommended_error twentyone order 21]] \
+        [string match "the krylov order of * not \"convergd\"" [study_recommended_error garbled order convergd]] \
         [string match "the refitted c2 of * not \"0.000999\"" [study_recommended_error small c2 0.000999]] \
         [string match "the refitted c2 of * not \"1000.1\"" [study_recommended_error large c2 1000.1]]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test study-8.4 {a hash of 63 or 65 hex digits or with a non-hex digit fails} -body {
     set hash [dict get $study_recommended training_sha256]
@@ -513,14 +537,16 @@ test study-10.2 {positions 0 to 3 fail as the slowest is under 1.5 ns, and a pos
 
 # Model settings
 
-test study-11.1 {an unknown model fails, krylov5 is krylov of order 5, and ratio_c2 takes c1 as lambda times c2} -body {
+test study-11.1 {an unknown model fails, krylov converges, krylov5 is krylov of order 5, and ratio_c2 takes c1 as lambda times c2} -body {
     set lambda [dict get [xd::moments::anchors] lambda]
+    lassign [xd::study::settings krylov {} 1e-10 ""] converged_kind converged_settings
     lassign [xd::study::settings krylov5 {} 1e-10 ""] krylov_kind krylov_settings
     lassign [xd::study::settings ratio_c2 {} 1e-10 0.5] ratio_kind ratio_settings
-    list [catch {xd::study::settings krylov {} 1e-10 ""} message] $message \
+    list [catch {xd::study::settings krylovx {} 1e-10 ""} message] $message \
+        $converged_kind [dict get $converged_settings order] \
         $krylov_kind [dict get $krylov_settings order] $ratio_kind [dict get $ratio_settings c2] \
         [expr {abs([dict get $ratio_settings c1] - $lambda * 0.5) <= 1e-12 * $lambda}] [format %.6g [dict get $ratio_settings c1]]
-} -result {1 {the study has no model "krylov"} krylov 5 ratio 0.5 1 0.190916}
+} -result {1 {the study has no model "krylovx"} krylov converged krylov 5 ratio 0.5 1 0.190916}
 
 test study-11.2 {R2: the ramp-driven class has no arnoldi model, and the committed wire report gives arnoldi in the driven class only} -body {
     set report [xd::read_text [file join $xd::home reports wires.md] "wire report"]

@@ -391,6 +391,37 @@ test wire-5.7 {a new basis vector is dropped just below 1e-10 of its norm and ke
     list [xd::wire::spans_more 1.0 1.01e-10] [xd::wire::spans_more 1.0 0.99e-10] [xd::wire::spans_more 1e-30 1.01e-40]
 } -result {1 0 1}
 
+test wire-5.8 {a figure settles when its delay and slew both move by less than a tenth of the bound, 5 % or 2 ps, each just inside and past, in either order, and a garbled or missing figure fails} -body {
+    # At 100 ps the bound is 5 ps and the limit 0.5 ps; at 10 ps the floor of 2 ps gives 0.2 ps
+    set results {}
+    foreach {delay slew move} {
+        100e-12 100e-12 0.4999e-12
+        100e-12 100e-12 0.5001e-12
+        10e-12 10e-12 0.1999e-12
+        10e-12 10e-12 0.2001e-12
+    } {
+        set figure [dict create delay $delay slew $slew]
+        lappend results [xd::wire::settled [dict create delay [expr {$delay + $move}] slew $slew] $figure] \
+            [xd::wire::settled [dict create delay $delay slew [expr {$slew - $move}]] $figure]
+    }
+    set figure {delay 100e-12 slew 100e-12}
+    lappend results [xd::wire::settled {delay 100.1e-12 slew 100.6e-12} $figure] \
+        [xd::wire::settled {delay 100.6e-12 slew 100.1e-12} $figure] \
+        [catch {xd::wire::settled {delay NaN slew 100e-12} $figure}] [catch {xd::wire::settled {delay 100e-12} $figure}]
+} -result {1 1 0 0 1 1 0 0 0 0 1 1}
+
+test wire-5.9 {the converged figure stops at a complete basis as exact: the order-1 star, and a four-node ladder at order 4} -body {
+    set star [case_net star {a n0 1000 10e-15 b n0 1000 10e-15}]
+    set results {}
+    foreach {net node} [list $star a [ladder_net 5e-15] n4] {
+        set figure [figure_at $net $node krylov 20e-12 order converged]
+        set exact [figure_at $net $node krylov 20e-12 order 20]
+        lappend results [dict get $figure reached] [dict get $figure converged] \
+            [close_to [dict get $figure delay] [dict get $exact delay] 1e-12]
+    }
+    set results
+} -result {1 1 1 4 1 1}
+
 test wire-2.4 {the Gamma series and fraction fail past their term count rather than give a value} -body {
     set saved $xd::wire::series_limit
     set xd::wire::series_limit 3
@@ -402,27 +433,51 @@ test wire-2.4 {the Gamma series and fraction fail past their term count rather t
     }
 } -result {1 1 1 1}
 
-test wire-6.7 {a reference run stops after the net's largest m1 and steps by the smaller of the ramp and the smallest measured m1, in either node order} -body {
+test wire-6.7 {a reference run stops after the net's largest m1 and steps by the ramp alone, whatever nodes it measures, in either order} -body {
     set net [case_net branched {
         a n0 150 4e-15  b a 300 6e-15  c b 250 3e-15  d c 400 9e-15
         e b 500 2e-15  f e 120 12e-15 g a 800 5e-15  h g 60 7e-15  i h 900 1e-15
     }]
     set m1 [dict get [xd::moments::compute $net] m1]
     set largest [tcl::mathfunc::max {*}$m1]
-    set smallest [expr {min([lindex $m1 1], [lindex $m1 6])}]
     set results [list [expr {[lsearch -exact $m1 $largest] < [llength $m1] - 1}]]
-    foreach nodes {{a f} {f a}} {
+    foreach nodes {{a f} {f a} {i}} {
         set text [dict get [xd::wire::reference_job $net $nodes 60e-12 $levels_2080 order] text]
         regexp {tran (\S+) (\S+) 0} $text -> step stop
-        lappend results [close_to $stop [expr {100e-12 + 10 * $largest}] 1e-5] [close_to $step [expr {$smallest / 200}] 1e-5]
+        lappend results [close_to $stop [expr {100e-12 + 10 * $largest}] 1e-5] \
+            [close_to $step [expr {sqrt(8 * $xd::wire::crossing_error * 100e-12)}] 1e-5]
     }
-
-    # Take the ramp where it is the smaller
-    set ramp [expr {$smallest / 2}]
-    set text [dict get [xd::wire::reference_job $net {f a} [expr {0.6 * $ramp}] $levels_2080 order] text]
-    regexp {tran (\S+) (\S+) 0} $text -> step stop
-    lappend results [close_to $step [expr {$ramp / 200}] 1e-5] [expr {$smallest < 100e-12}]
+    set results
 } -result {1 1 1 1 1 1 1}
+
+test wire-6.9 {the step keeps a crossing within the crossing error, is at most a quarter of the edge below 0.32 ps, and is no smaller than the window over 200,000 points, each just inside and past} -body {
+    set crossover [expr {128 * $xd::wire::crossing_error}]
+    set results [list [format %.4g $crossover]]
+    foreach edge [list [expr {0.99 * $crossover}] [expr {1.01 * $crossover}]] {
+        set step [xd::wire::run_step 1e-9 $edge]
+        lappend results [close_to $step [expr {0.25 * $edge}] 1e-9] \
+            [close_to $step [expr {sqrt(8 * $xd::wire::crossing_error * $edge)}] 1e-9]
+    }
+    set rule [xd::wire::run_step 1e-9 1e-10]
+    foreach scale {0.999 1.001} {
+        set window [expr {$scale * $rule * $xd::wire::point_count}]
+        lappend results [close_to [xd::wire::run_step $window 1e-10] $rule 1e-12]
+    }
+    lappend results [catch {xd::wire::run_step 0 1e-10}] [catch {xd::wire::run_step 1e-9 0}] [catch {xd::wire::run_step 1e-9 -1e-10}]
+} -result {3.2e-13 1 0 0 1 1 0 1 1 1}
+
+test wire-6.10 {the nodes of a run are split so that points times vectors times 8 bytes stays within 300 MB, a net just past it in two} -body {
+    # 100001 points leave room for floor(3e8 / 800008) = 374 vectors, the time and n0 among them
+    set nodes {}
+    for {set index 1} {$index <= 373} {incr index} {
+        lappend nodes s$index
+    }
+    set inside [xd::wire::node_groups [lrange $nodes 0 end-1] 1e-7 1e-12 2]
+    set past [xd::wire::node_groups $nodes 1e-7 1e-12 2]
+    list [llength $inside] [llength $past] [lmap group $past {llength $group}] [expr {[concat {*}$past] eq $nodes}] \
+        [catch {xd::wire::node_groups {s1} 1e-7 1e-12 374} message] $message \
+        [llength [xd::wire::node_groups {s1} 1e-7 1e-12 373]]
+} -result {1 2 {186 187} 1 1 {a run of 100001 points cannot save one node within 300 MB} 1}
 
 test wire-6.8 {a reference run that failed, lost a measure or is missing a node gives no figure} -body {
     set broken [dict create status error error "ngspice reported \"Error: no such vector\"" points {} failed {}]
@@ -544,6 +599,34 @@ test wire-6.6 {krylov at full order reproduces ngspice on a branched tree within
     list [lsort -unique $reached] $misses
 } -result {9 {}}
 
+test wire-6.11 {a net whose run would pass the memory limit is split over three runs whose figures equal the whole run's} -constraints ngspice -body {
+    set net $branched
+    dict set net sinks {1 2 3 4 5 6 7 8 9}
+    set nodes [xd::study::sinks $net]
+    set text [dict get [xd::wire::reference_job $net $nodes 30e-12 $levels_2080 whole] text]
+    regexp {tran (\S+) (\S+) 0} $text -> step stop
+    set points [expr {int(ceil($stop / $step)) + 1}]
+    set saved $xd::wire::memory_limit
+    set xd::wire::memory_limit [expr {8.0 * $points * (3 + 2)}]
+    try {
+        set parts [xd::wire::reference_jobs $net $nodes 30e-12 $levels_2080 branched]
+        set split [xd::study::ramp_references [list [dict create net $net class tree role training]] 30e-12 $levels_2080 \
+            [file join $wire_work split]]
+    } finally {
+        set xd::wire::memory_limit $saved
+    }
+    set whole [reference branched]
+    set misses {}
+    dict for {node figures} $whole {
+        foreach key {delay slew} {
+            if {![close_to [dict get $split points branched 30e-12 figures $node $key] [dict get $figures $key] 1e-9]} {
+                lappend misses "$node $key"
+            }
+        }
+    }
+    list [lmap part $parts {dict get $part job id}] [lmap part $parts {dict get $part nodes}] [dict get $split runs] $misses
+} -result {{branched_part1 branched_part2 branched_part3} {{a b c} {d e f} {g h i}} 3 {}}
+
 # Command
 set wire_kit_ok [expr {![catch {xd::load_kit sg13g2 -corner lowest_vdd} message]}]
 testConstraint kit $wire_kit_ok
@@ -577,8 +660,9 @@ test wire-7.2 {an unknown node, model or option, a missing value and a bad numbe
         {n3 -model elmore -slew -1p}
         {n3 -model elmore -slew 1.01u}
         {n3 -model krylov -order 0}
-        {n3 -model krylov -order 11}
+        {n3 -model krylov -order 21}
         {n3 -model krylov -order 2.5}
+        {n3 -model krylov -order converged}
         {n3 -model ratio -c2 0}
         {n3 -model ratio -c2 0.0009}
         {n3 -model ratio -c2 1001}
@@ -597,7 +681,7 @@ test wire-7.3 {a slew of zero is a step, and a slew, order and c2 just inside th
     list [dict get [xd::wire_delay n4 -model gamma3_ramp -slew 0] input_slew] \
         [dict get [xd::wire_delay n4 -model elmore -slew 0.99u] input_slew] \
         [dict get [xd::wire_delay n4 -model krylov -order 1 -slew 1p] reached] \
-        [dict get [xd::wire_delay n4 -model krylov -order 10 -slew 1p] reached] \
+        [dict get [xd::wire_delay n4 -model krylov -order 20 -slew 1p] reached] \
         [dict get [xd::wire_delay n4 -model ratio -c2 0.001 -slew 1p] c2] \
         [dict get [xd::wire_delay n4 -model ratio -c2 1000 -slew 1p] c2]
 } -match glob -result {0.0 9.9e-7* 1 4 0.001 1000.0}
@@ -606,20 +690,64 @@ test wire-7.4 {a c2 out of range names its bounds without a unit} -constraints k
     list [catch {xd::wire_delay n3 -model ratio -c2 1001} message] $message
 } -result {1 {-c2 must lie from 0.001 to 1000, not 1001}}
 
-test wire-7.5 {K5: krylov without -order takes the committed order, and fails naming the file when none is committed} -constraints kit -body {
-    set committed [xd::study::read_recommended [file join $xd::home tests cases recommended.tcl]]
-    set result [list [expr {[dict get [xd::wire_delay n4 -model krylov -slew 1p] order] == [dict get $committed order]}]]
+test wire-7.5 {krylov without -order converges, reports the order it reached and needs no committed file} -constraints kit -body {
     set saved $xd::home
     set xd::home $wire_work
     try {
-        lappend result [catch {xd::wire_delay n4 -model krylov -slew 1p} message] \
-            [string match "no krylov order is committed in [file join $wire_work tests cases recommended.tcl]; give -order" $message] \
-            [dict get [xd::wire_delay n4 -model krylov -order 3 -slew 1p] order]
+        set converged [xd::wire_delay n4 -model krylov -slew 1p]
+        set fixed [xd::wire_delay n4 -model krylov -order 3 -slew 1p]
     } finally {
         set xd::home $saved
     }
-    set result
-} -match glob -result {1 1 1 3}
+    list [dict get $converged order] [dict get $converged reached] [dict get $converged converged] [dict get $converged label] \
+        [dict get $fixed order] [dict get $fixed label] [dict exists $fixed converged]
+} -output {*at order 4, converged
+*at order 3 of 3
+} -match glob -result {converged 4 1 {krylov, converged} 3 {krylov, order 3} 0}
+
+test wire-7.6 {a 60-sink tree converges at every sink, at an order above 4 for some} -constraints kit -body {
+    set name [xd::net tree -seed 10 -sinks 60 -kit sg13g2 -dir [file join $wire_work nets]]
+    set net [xd::spef::find_net $name]
+    set context [xd::wire::prepare $net krylov [dict create levels [xd::wire::loaded_levels] slew 18.6e-12 order converged]]
+    set orders {}
+    set unconverged 0
+    foreach index [dict get $net sinks] {
+        set figure [xd::wire::figure $context $index]
+        lappend orders [dict get $figure reached]
+        incr unconverged [expr {![dict get $figure converged]}]
+    }
+    puts "wire: $name at 18.6 ps: orders [lsort -integer -unique $orders]"
+    list [expr {[tcl::mathfunc::max {*}$orders] > 4}] $unconverged
+} -result {1 0}
+
+test wire-7.7 {a sink still moving at order 20 keeps its figure, marked as not converged} -constraints kit -body {
+    set name [xd::net tree -seed 9 -sinks 500 -kit sg13g2 -dir [file join $wire_work nets]]
+    set result [xd::wire_delay s22 -model krylov -net $name -slew 1p]
+    list [dict get $result reached] [dict get $result converged] [dict get $result marked] [dict get $result figure] \
+        [string match "not converged by order 20 (delay moved * ps, slew * ps from order 18)" [dict get $result reason]]
+} -match glob -output {*s22 krylov, converged at input slew 1 ps: delay * (marked: not converged by order 20 *) at order 20, not converged
+} -result {20 0 1 1 1}
+
+test wire-7.8 {W1: tree_sg13g2_306_120 s4 at the fastest ramp meets the bound once converged, where order 8 misses it} -constraints {kit ngspice} -body {
+    set name [xd::net tree -seed 306 -sinks 120 -kit sg13g2 -dir [file join $wire_work nets]]
+    set net [xd::spef::find_net $name]
+    set levels [xd::wire::loaded_levels]
+    set job [xd::wire::reference_job $net s4 18.6e-12 $levels w1]
+    set run [dict get [xd::deck::run [list $job] -workers 1 -cache [file join $wire_work cache] \
+        -folder [file join $wire_work runs]] w1]
+    set simulated [dict get [xd::wire::reference_figures $run s4 $levels w1] s4 delay]
+    set results {}
+    foreach order {8 converged} {
+        set figure [xd::wire::figure [xd::wire::prepare $net krylov [dict create levels $levels slew 18.6e-12 order $order]] \
+            [lsearch -exact [dict get $net nodes] s4]]
+        set share [expr {abs([dict get $figure delay] - $simulated) / [xd::wire::bound $simulated]}]
+        puts [format "wire: %s s4 at 18.6 ps: ngspice %.4f ps, krylov %s %.4f ps at order %d, %.2f times the bound" $name \
+            [expr {$simulated * 1e12}] $order [expr {[dict get $figure delay] * 1e12}] [dict get $figure reached] $share]
+        lappend results [expr {$share > 1}] [dict get $figure reached]
+    }
+    lappend results [expr {[lindex $results 3] > 10}]
+    lreplace $results 3 3
+} -result {1 8 0 1}
 
 # Clean up
 set xd::state $wire_saved_state

@@ -257,6 +257,7 @@ Two faults of the statement of work are `[[fault]]` entries of `signoff/sky130.t
 xd::load_kit sky130 -corner lowest_vdd
 xd::net ladder -sections 4 -r 2k -c 40f
 xd::wire_delay n3 -model ratio -slew 100p
+xd::wire_delay n3 -model krylov
 xd::wire_delay n3 -model krylov -order 4
 xd::wire_delay n3 -model arnoldi
 ```
@@ -267,7 +268,7 @@ xd::wire_delay n3 -model arnoldi
 | `-net NET` | a net that `xd::net` wrote in this session, by default the last one |
 | `-slew T` | the input slew by the loaded kit header's slew thresholds and derate, from 0 (a step) to 1 us, with SPICE suffixes (`100p`, `1.5n`). By default it is the middle entry of index_1 of the kit driver's `cell_rise` table in the loaded Liberty (223.6 ps for sky130 ss_n40C_1v28, 329.4 ps for sg13g2 slow_1p08V_125C) |
 | `-c2 C2` | the ratio model's slew scale, with c1 = lambda* C2, for `-model ratio` only. The figure is labelled "ratio, c2 refitted" |
-| `-order Q` | the krylov order, 1 to 10, by default the order committed in `tests/cases/recommended.tcl` (`-model krylov` only) |
+| `-order Q` | a fixed krylov order, 1 to 20, labelled "krylov, order Q". Without it the order converges at the node, labelled "krylov, converged" (`-model krylov` only) |
 | `-driver CELL` | the driver cell of the arnoldi run, any cell of one input and one output in the loaded Liberty, by default the net's own (`-model arnoldi` only) |
 
 An unknown node or the root, an unknown model or option, a missing value, a garbled or out-of-range number and an option of another model are errors, and nothing is printed when one occurs.
@@ -280,7 +281,7 @@ A net is linear, so every model measures the rising edge with the header's risin
 | `gamma3` | the median of the shifted Gamma response matched to m1, mu2 and mu3 (k = 4 mu2^3 / mu3^2, theta = mu3 / (2 mu2), t0 = m1 - k theta), found by bisection of the regularised incomplete Gamma function. It is a step delay and does not depend on the input slew | sqrt(Tin^2 + ks mu2) |
 | `gamma3_ramp` | the same response driven by the input ramp, in closed form through the integral of the incomplete Gamma function. It is labelled and never reported as gamma3 | from the ramp response |
 | `ratio` | m1 exp(-c1 kappa / (eta + c2)), with kappa = mu2 / m1^2 and eta = Tin / sqrt(mu2) (the RAPID paper, section 3.1, equation 27) | sqrt(Tin^2 + ks R^2 mu2), with R the delay ratio (section 3.4, equation 60) |
-| `krylov` | the project's reduced-order model at order Q, driven by the ramp | from the ramp response |
+| `krylov` | the project's reduced-order model at the order where the node's figure converges, or at order Q, driven by the ramp | from the ramp response |
 | `arnoldi` | OpenSTA's own calculator in a child `sta`: the node's arrival minus the driver pin's arrival | the node's slew in that `sta` |
 
 ks comes from the header's thresholds: a step into one RC section crosses a fraction f at -RC ln(1 - f), so ks = (ln((1 - lower) / (1 - upper)) / derate)^2, which is ln(4)^2 = 1.922 for 20 % and 80 %. The paper's equation 60 writes 2 pi in place of ks for its own slew definition, and the project keeps the header's ks there too. Crossings of a response are found by sampling its window and bisecting the first crossing to 1e-4 ps.
@@ -293,13 +294,21 @@ The krylov model projects the net's conductance and capacitance matrices by cong
 
 When a new vector keeps less than 1e-10 of its norm after orthonormalisation, the space is invariant and the model is already exact, so the build stops at the order reached, which the command prints. A two-sink star of equal branches stops at order 1, and so does a chain whose first node has no capacitance. A net with fewer charged nodes than Q uses them all. A node with no capacitance anywhere below it and a resistor that is not positive are errors that name the net and node. The response of each mode to the ramp is closed-form.
 
+Without `-order` the order converges at each node and input slew. The basis grows two vectors at a time from order 2, and the node's delay and slew at each order are compared with those at the order before. The figure is taken at the first order where both move by less than a tenth of the bound, 5 % or 2 ps of the figure, whichever is larger; at the order where the basis is complete, where it is exact; or at order 20, where it is kept, marked as not converged, and counted as a miss by the held-out gate and in its own column of every table of the wire study. The line printed ends with the order reached and whether it converged:
+
+```
+xd: net tree_sg13g2_306_120 node s4 krylov, converged at input slew 18.6 ps: delay 33.2152 ps, slew 534.4458 ps at order 14, converged
+```
+
+A net's basis is grown only as far as its nodes need and kept between figures, so a node that converges early costs no more than its own orders. A fixed order chosen on small trees does not hold on large ones: at s4 of tree_sg13g2_306_120 with the 18.6 ps ramp, order 8 misses ngspice by 2.40 times the bound and the converged figure, at order 14, lies 0.26 times the bound from it (tests/wire.test, wire-7.8).
+
 ### Arnoldi and the driven class
 
 `-model arnoldi` runs one child `sta` that reads exactly the loaded kit Liberty, the net's Verilog with its driver cell and its SPEF, sets `set_delay_calculator arnoldi` and `set_input_transition` on the driver's input, and reads the arrivals and slews of the driver's output pin and of the node. The delay calculator is set only inside that child. OpenSTA has no driver model at an input port (it gives 0.693 m1 there at every slew), so a net written with `-driver none` is an error unless `-driver` names a cell. If the child cannot report the node or prints a line that the package does not know, the command fails with that line and gives no other model's figure.
 
 OpenSTA's figures are read with `report_arrival` and `report_slews`, because `get_property` of a pin's arrival stopped OpenSTA 3.1.0 with a segmentation violation when timing had not been updated. An unconstrained input port starts at arrival 0, so the child needs no clock.
 
-`xd::driven::simulate` is the ngspice reference of the driven class (`decks/driven_net.sp`). It drives the net from the kit's driver subcircuit at the loaded corner with a straight input ramp and measures each node's delay from the driver pin's middle crossing, with the node's slew and the driver pin's delay and slew. The run stops after the ramp, twice the driver's delay plus transition from the loaded Liberty at the net's total capacitance, and ten times the net's largest m1. Its maximum step is 1/200 of the smaller of the ramp and the smallest m1 of the measured nodes, where an m1 under 2 ps counts as 2 ps. A sink close to the root can have an m1 of a fraction of a picosecond, and without that floor one run of the buf_8 transistor netlist over a 20 ns window would take millions of steps. The floor still resolves a crossing to 10 fs. `xd::driven::job` and `xd::driven::figures` build such a run and read it, so that the wire study can run many of them at once, and a sink whose measure failed is then listed with its cause.
+`xd::driven::simulate` is the ngspice reference of the driven class (`decks/driven_net.sp`). It drives the net from the kit's driver subcircuit at the loaded corner with a straight input ramp and measures each node's delay from the driver pin's middle crossing, with the node's slew and the driver pin's delay and slew. The run stops after the ramp, twice the driver's delay plus transition from the loaded Liberty at the net's total capacitance, and ten times the net's largest m1. Its maximum step follows the fastest edge in the circuit, the smaller of the input ramp and a quarter of the driver pin's expected transition, by the wire step rule below, and the driver's transistors are integrated with `reltol=1e-4`. `xd::driven::jobs` and `xd::driven::figures` build such runs and read them, so that the wire study can run many of them at once, and a sink whose measure failed is then listed with its cause.
 
 tests/driven.test compares the arnoldi delay at n3 of the 4-section ladder driven by each kit's buf_8, at the default input slew, with that ngspice run. The bound is 15 %, enough to catch a factor of 2 or a swapped edge, and the accuracy itself is a finding of the wire study.
 
@@ -312,9 +321,13 @@ The delays agree within 1 %, while OpenSTA's slews are 45 % and 16 % slower than
 
 ### Reference runs
 
-`xd::wire::reference_job` builds the ngspice run of a ramp-driven net from `decks/rc_net.sp`, and `xd::wire::reference_points` reads its delays and slews sink by sink. The run stops at the end of the ramp plus ten times the net's largest m1, because at a slow ramp the far end's upper slew crossing trails the input's middle crossing by most of the ramp (6.72 ns for n4 of the 4-section ladder at a 5 ns slew). Its maximum step is 1/200 of the smaller of the ramp and the smallest m1 among the measured nodes. Each node is its own measured point, so a failed measure loses that node alone, which is then listed with its cause and never filled. `xd::wire::reference_figures` fails when any node is lost.
+`xd::wire::reference_job` builds the ngspice run of a ramp-driven net from `decks/rc_net.sp`, and `xd::wire::reference_points` reads its delays and slews sink by sink. The run stops at the end of the ramp plus ten times the net's largest m1, because at a slow ramp the far end's upper slew crossing trails the input's middle crossing by most of the ramp (6.72 ns for n4 of the 4-section ladder at a 5 ns slew). The ramp is its only edge, so the ramp sets its maximum step. Each node is its own measured point, so a failed measure loses that node alone, which is then listed with its cause and never filled. `xd::wire::reference_figures` fails when any node is lost.
 
-tests/wire.test compares every kind of figure with a hand calculation or an ngspice run. The figures below are those it printed in the CI run of commit d5f6abf.
+Every wire run, ramp-driven or driven, steps by the same rule. A wire delay is the difference of two crossings of smooth waveforms, so the step follows the fastest edge in the circuit and never a sink's m1. A waveform whose edge lasts T bends by at most 1/T of its slope, and linear interpolation over a step h then moves a crossing by at most h^2 / (8 T), so the step is the h that keeps that within 0.0025 ps, at most a quarter of the edge. It is no smaller than the window over 200,000 points. At the kits' fastest ramps (10 ps at sky130, a 16.7 ps full swing) the step is 0.58 ps, and at the 5 ns ramp 12.9 ps. A net's sinks are split over runs (`xd::wire::reference_jobs`, `xd::driven::jobs`, ids ending `_part1`, `_part2` and so on) so that the points times the saved vectors times 8 bytes stay within 300 MB, and the study joins their figures.
+
+`scripts/prove_step.tcl` runs every net of the wire study's CI sample, with a small and a large training tree of each kit, at every study ramp in both classes, once at the rule's step and once ten times finer, and fails when a sink delay moves by more than 0.01 ps or the driver pin's delay by more than 0.05 ps. It writes `reports/wire_step.md`. It is run on demand, not in CI, where tests/driven.test runs the same comparison on tree_sky130_3_5 at the 10 ps ramp (driven-4.7).
+
+tests/wire.test compares every kind of figure with a hand calculation or an ngspice run. The figures below are those it printed in the CI run of commit d5f6abf, and those of the last five rows are those that tests/wire.test and tests/driven.test printed on the working tree on 2026-12-21, before this section was written.
 
 | case | test | figure |
 |---|---|---|
@@ -329,6 +342,11 @@ tests/wire.test compares every kind of figure with a hand calculation or an ngsp
 | krylov time constants of the ladder with 40 fF at n4 at order 2 against a 2 by 2 hand calculation | wire-5.1 | 7.04 ps and 118.69 ps |
 | krylov moments m1 to mQ at every node against dense solves, at Q = 2, 4 and 6 | wire-5.2 | within 1e-9 |
 | krylov on the order-1 star and chain, and at full order on a branched tree, against ngspice | wire-5.3, wire-6.5, wire-6.6 | within 0.1 % |
+| the convergence rule at 100 ps and 10 ps, each limit just inside and past, for the delay and the slew | wire-5.8 | moves of 0.4999 and 0.1999 ps settle, 0.5001 and 0.2001 ps do not |
+| krylov converged at s4 of tree_sg13g2_306_120 with the 18.6 ps ramp against ngspice, beside order 8 | wire-7.8 | 33.22 ps at order 14 against 32.69 ps (0.26 times the bound); order 8 gives 37.49 ps (2.40 times) |
+| a sink still moving at order 20, s22 of tree_sg13g2_9_500 at a 1 ps ramp | wire-7.7 | kept and marked as not converged |
+| a ramp-driven net split over three runs by the memory limit against the whole run | wire-6.11 | equal to 1e-9 |
+| a driven run of tree_sky130_3_5 at the 10 ps ramp against a run ten times finer | driven-4.7 | step 0.58 ps; sinks within 0.00001 ps, the driver pin within 0.00001 ps |
 
 Two more faults of the statement of work are `[[fault]]` entries of `signoff/sky130.toml`.
 
@@ -343,13 +361,14 @@ Two more faults of the statement of work are `[[fault]]` entries of `signoff/sky
 
 The wire study runs every wire model against ngspice at every sink of a fixed set of nets, commits the recommended model, and gates that model on nets that took no part in choosing it. `make study-wires` runs it whole and writes `reports/wires.md`, and `make check` runs the held-out gate and a sample of the study.
 
-`tests/cases/nets.tcl` holds the net set. For each kit it has ladders of 1 to 8 sections over 1000 um of the kit's routing layer, a training list of 12 trees and a held-out list of 12 trees, each a seed of the tree generator with 3 to 8 sinks. A tree whose generator drew the long branch into a cluster of sinks is a shielded tree. Ladders and training trees choose the krylov order, the refitted c2 and the model. The held-out trees take no part in any choice; the gate runs on them, and the report gives every model's errors there beside the training figures. The held-out lists only grow, and a held-out tree that missed stays in them.
+`tests/cases/nets.tcl` holds the net set. For each kit it has ladders of 1 to 8 sections over 1000 um of the kit's routing layer, a training list and a held-out list, each of 12 small trees of 3 to 8 sinks and 6 large trees of 15 to 120 sinks, given as a seed of the tree generator and a sink count. A small tree whose generator drew the long branch into a cluster of sinks is a shielded tree, and every tree of 15 sinks or more is a large tree. Ladders and training trees choose the refitted c2 and the model. The held-out trees take no part in any choice; the gate runs on them, and the report gives every model's errors there beside the training figures. The held-out lists only grow, and a held-out tree that missed stays in them.
 
 | class of net | sky130 training | sky130 held-out | sg13g2 training | sg13g2 held-out |
 |---|---|---|---|---|
 | ladder | 8 | 0 | 8 | 0 |
 | tree | 7 | 6 | 6 | 5 |
 | shielded tree | 5 | 6 | 6 | 7 |
+| large tree | 6 | 6 | 6 | 6 |
 
 Each net is run at four input ramps, taken from positions 1, 3, 5 and 7 of index_1 of the kit driver's `cell_rise` table in the lowest-supply Liberty: 10, 79.4, 630 and 5000 ps at sky130 ss_n40C_1v28, and 18.6, 174, 640.8 and 2507.4 ps at sg13g2 slow_1p08V_125C. The slowest must be at least 1.5 ns.
 
@@ -362,17 +381,18 @@ In the driven class OpenSTA reads the kit's shipped Liberty of the lowest-supply
 
 Every reference run goes through the deck runner and its cache, one deck per net and ramp, with every sink its own measured point. A sink whose measure failed is listed with its cause in the report and in the results, never filled, and the gate counts it as a miss.
 
-The study chooses three things on the ramp-driven training nets of both kits together, in this order:
+The study chooses two things on the ramp-driven training nets of both kits together, in this order:
 
-1. The krylov order, the smallest q from 2 to 8 whose worst error there is at most half the bound of 5 % or 2 ps, whichever is larger.
-2. c2 of the ratio variant, by least squares of the relative delay error, with c1 = lambda* c2. The variant is labelled "ratio, c2 refitted".
-3. The recommended model, the one with the smallest worst error in units of the bound among elmore, gamma3, ratio, the refitted ratio and krylov at its chosen order. A sink without a figure counts as an infinite error.
+1. c2 of the ratio variant, by least squares of the relative delay error, with c1 = lambda* c2. The variant is labelled "ratio, c2 refitted".
+2. The recommended model, the one with the smallest worst error in units of the bound of 5 % or 2 ps, whichever is larger, among elmore, gamma3, ratio, the refitted ratio and krylov at its converged order. A sink without a figure, or whose krylov order did not converge, counts as an infinite error.
 
-`make recommend` writes that choice into `tests/cases/recommended.tcl` with the run that made it and the sha256 of both seed lists and of the tree generator's range constants (`trunk_segments` to `length_step_um` in `tcl/spef.tcl`). It is committed on its own. When a later study chooses differently, `reports/wires.md` says so and the committed choice stays until a commit of its own changes it.
+The krylov order is no longer chosen: it converges at every sink and ramp (see Krylov model), and the whole study also reports krylov at the fixed order 4 that was committed before, as a finding. The recommendation is made for the ramp-driven class only; the driven class is a finding and gates nothing.
+
+`make recommend` writes that choice into `tests/cases/recommended.tcl` with the convergence share, the run that made it and the sha256 of both seed lists and of the tree generator's range constants (`trunk_segments` to `length_step_um` in `tcl/spef.tcl`). It is committed on its own. When a later study chooses differently, `reports/wires.md` says so and the committed choice stays until a commit of its own changes it.
 
 ### Held-out gate
 
-`scripts/gate_wires.tcl` runs the committed model on the ramp-driven held-out trees of both kits at the four ramps and prints every sink. It fails when the error at any sink exceeds 5 % or 2 ps, whichever is larger, when a sink has no model or ngspice figure, and when a seed list or the range constants no longer match the committed hashes. A held-out sink that misses is never listed on the pending list. The gate fails until the model is improved on the training nets.
+`scripts/gate_wires.tcl` runs the committed model on the ramp-driven held-out trees of both kits, small and large, at the four ramps and prints every sink. It fails when the error at any sink exceeds 5 % or 2 ps, whichever is larger, when a sink has no model or ngspice figure or its krylov order did not converge, when a seed list or the range constants no longer match the committed hashes, and when the committed convergence share differs from the wire models' own. A held-out sink that misses is never listed on the pending list. The gate fails until the model is improved on the training nets.
 
 ### Histograms
 
@@ -387,23 +407,26 @@ Without arguments it reads `build/study/wires.tsv` and `build/study/cells.tsv`, 
 
 ### Findings
 
-The study recommends krylov at order 4. Its worst error on the ramp-driven training nets is 0.497 times the bound, against 5.1 times for ratio with the paper's coefficients, 6.2 times for ratio with c2 refitted to 0.518, 18.1 times for gamma3 and 45.8 times for elmore. On the held-out trees it meets the gate at all 528 sinks and ramps, with a worst error of 0.763 times the bound (-1.53 ps, -5.36 %, at s1 of tree_sg13g2_132_8 with the 18.6 ps ramp).
+The study recommends krylov at its converged order for the ramp-driven class. Its worst error on the ramp-driven training nets is 0.257 times the bound, against 53.7 times for ratio with the paper's coefficients and with c2 refitted to 0.759, 222 times for elmore, and no gamma3 figure at 32 sky130 and 8 sg13g2 sinks and ramps. On the ramp-driven held-out trees, small and large, it meets the gate at all 3656 sinks and ramps, with a worst error of 0.362 times the bound (+1.69 ps, +1.81 %, at s7 of tree_sky130_4106_120 with the 10 ps ramp). In the driven class, which gates nothing, its worst error is 0.34 times the bound at sky130 (-2.62 ps, -1.68 %, at n1 of sky130_ladder1 with the 10 ps ramp) and 7.38 times at sg13g2 (+150.9 ps, +36.9 %, at s58 of tree_sg13g2_4126_120 with the 2507.4 ps ramp), where no model meets the bound.
 
-The table gives each model's worst error in units of the bound over every sink and ramp of the net set, training and held-out nets together.
+The table gives each model's worst error in units of the bound over every sink and ramp of the net set, training and held-out nets together. krylov at order 4, the order committed before it converged, is a finding of the whole study.
 
 | model | sky130 ramp-driven | sky130 driven | sg13g2 ramp-driven | sg13g2 driven |
 |---|---|---|---|---|
-| elmore | 15.96 | 0.34 | 45.83 | 17.10 |
-| gamma3 | 18.13 | 18.16 | 16.63 | 16.27 |
-| gamma3_ramp (ramp variant) | 2.01 | 0.34 | 4.51 | 3.73 |
-| ratio | 4.29 | 0.93 | 6.13 | 5.93 |
-| ratio, c2 refitted | 3.61 | 0.72 | 6.73 | 4.98 |
-| krylov, order 4 | 0.12 | 0.34 | 0.76 | 3.73 |
+| elmore | 222.23 | 0.34 | 224.72 | 24.95 |
+| gamma3 | 55.58 | 18.77 | 20.53 | 19.77 |
+| gamma3_ramp (ramp variant) | 55.59 | 0.34 | 20.63 | 8.20 |
+| ratio | 53.73 | 1.01 | 28.85 | 6.42 |
+| ratio, c2 refitted | 53.72 | 1.02 | 28.83 | 6.46 |
+| krylov, converged | 0.36 | 0.34 | 0.31 | 7.38 |
+| krylov, order 4 | 3.97 | 0.34 | 13.80 | 7.39 |
 | arnoldi | - | 20.00 | - | 20.00 |
 
-gamma3 gave a figure at every sink of the net set, and marked 40 of the 560 sky130 figures and 52 of the 560 sg13g2 figures in each drive class for a negative t0.
+gamma3 gave no figure at 32 sky130 and 8 sg13g2 sinks and ramps in each drive class, all on large trees, and gamma3_ramp at 8 sky130 ramp-driven points and 1 sg13g2 one; those points count in their own column of the report. gamma3 marked 724 of the 3520 sky130 figures and 828 of the 3520 sg13g2 figures in each drive class for a negative t0.
 
-In the driven class at sky130 ss_n40C_1v28 the buf_8 transistor netlist gives the net a slow edge (about 1.5 ns at the end of the 1000 um ladder), so every ramp-driven model lies near m1 and near ngspice. At sg13g2 the driver's edge is faster, and no model meets the bound at every sink. OpenSTA's arnoldi calculator gives no wire delay at all on the one-section ladders of both kits (0 ps against 156.5 ps at sky130 and 339.1 ps at sg13g2 at the fastest ramp), which is the 20.00 in its column. On every other net it lies within +3.2 % of ngspice at sky130, and at sg13g2 it reaches +41.5 % (s3 of tree_sg13g2_127_3 at the 2507.4 ps ramp). The figures come from the run that `reports/wires.md` names.
+The converged order stayed at 4 to 8 on the small trees and ladders and reached 16 at sky130 and 18 at sg13g2 on the large trees in the ramp-driven class; no point ran out at order 20. In the driven class the ramp-driven models take the driver pin's slew, which is slow, and the order stayed at 6 or below.
+
+In the driven class at sky130 ss_n40C_1v28 the buf_8 transistor netlist gives the net a slow edge (about 1.5 ns at the end of the 1000 um ladder), so every ramp-driven model lies near m1 and near ngspice. At sg13g2 the driver's edge is faster, and no model meets the bound at every sink. OpenSTA's arnoldi calculator gives no wire delay at all on the one-section ladders of both kits (0 ps against 156.5 ps at sky130 and 339.1 ps at sg13g2 at the fastest ramp), which is the 20.00 in its column. The figures come from the run that `reports/wires.md` names.
 
 ## Results
 
