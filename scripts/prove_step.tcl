@@ -26,6 +26,8 @@ set set [xd::study::read_net_set [file join $xd::home tests cases nets.tcl]]
 set rows {}
 set misses {}
 set cpu [dict create rule 0.0 fine 0.0]
+set runs_made 0
+set runs_cached 0
 foreach kit $xd::study::kits {
     lassign [xd::study::load_ramps $kit $set] levels slews
     set names [concat [dict get $set ci_sample $kit] [dict get $extra $kit]]
@@ -60,6 +62,12 @@ foreach kit $xd::study::kits {
     }
     puts "xd: step proof: $kit, [llength $jobs] runs"
     set runs [xd::deck::run $jobs {*}[xd::study::run_options [file join $folder runs]]]
+    dict for {id result} $runs {
+        incr runs_made
+        if {[dict exists $result cached] && [dict get $result cached]} {
+            incr runs_cached
+        }
+    }
 
     # Compare the two steps
     dict for {name byslew} [dict get $plan ramp] {
@@ -126,7 +134,8 @@ foreach row $rows {
     puts "xd: step proof: $line"
     lappend lines $line
 }
-lappend lines "" [format "The runs at the rule's step took %.0f s of ngspice CPU, and the finer runs %.0f s." [dict get $cpu rule] [dict get $cpu fine]]
+lappend lines "" [format "The runs at the rule's step took %.0f s of ngspice CPU, and the finer runs %.0f s. %d of the %d runs were taken from the result cache, with the CPU time measured when they were made." \
+    [dict get $cpu rule] [dict get $cpu fine] $runs_cached $runs_made]
 if {[llength $misses]} {
     lappend lines "" "These points moved by more than the proof allows:" ""
     foreach miss $misses {
