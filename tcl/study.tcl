@@ -1018,6 +1018,23 @@ proc xd::study::wire_markdown {results} {
         foreach failure [dict get $verdict failures] {
             lappend lines "- $failure"
         }
+
+        # Give the gate's figures per class
+        lappend lines "" "| kit | class | held-out sinks and ramps | not converged | worst share of the bound | at |" "|---|---|---|---|---|---|"
+        set classes [dict create]
+        foreach row $rows {
+            if {[dict get $row drive] eq "ramp" && [dict get $row role] eq "held_out"
+                    && [dict get $row model] in [list [committed_model $committed] ngspice]} {
+                dict lappend classes [list [dict get $row kit] [dict get $row class]] $row
+            }
+        }
+        foreach key [lsort -command xd::study::compare_kit_class [dict keys $classes]] {
+            set class_sums [summarize [dict get $classes $key]]
+            set worst [dict get $class_sums worst_share]
+            lappend lines [format "| %s | %d | %d | %s | %s |" [join $key { | }] [dict get $class_sums points] \
+                [dict get $class_sums unconverged] \
+                [expr {$worst eq "" ? "-" : [format %.3f [dict get [error_of $worst] share]]}] [expr {$worst eq "" ? "-" : [place $worst]}]]
+        }
     } else {
         lappend lines "No recommendation was committed when this run was made."
     }
@@ -1150,6 +1167,12 @@ proc xd::study::wire_markdown {results} {
     lappend lines [format "| arnoldi child sta runs | %.0f s |" [dict get $facts arnoldi_seconds]]
     lappend lines [format "| whole study | %.0f s of wall time |" [dict get $facts seconds]]
     return "[join $lines \n]\n"
+}
+
+# Order kit and class pairs, the classes as the net set lists them
+proc xd::study::compare_kit_class {first second} {
+    return [compare_groups [list [lindex $first 0] ramp [lindex $first 1] training elmore] \
+        [list [lindex $second 0] ramp [lindex $second 1] training elmore]]
 }
 
 # Order table groups by kit, drive, class, role and model

@@ -59,15 +59,22 @@ The largest process of the CI run of commit d5f6abf held 368 MB (`/usr/bin/time 
 
 ## Wire study
 
-`make` runs the wire study after the cell-model study. It makes 256 ramp-driven and 256 driven ngspice runs and 256 arnoldi runs of a child `sta`. The ngspice CPU times below are those that the result cache holds for each run, measured when the run was made on the working tree on 2026-12-20 and 2026-12-21 with eight workers, while a characterisation held five of the eight cores, so they are high. The committed `reports/wires.md` comes from a later run that took every ngspice run from that cache.
+`make` runs the wire study after the cell-model study. The figures below come from `make recommend` on commit 22c91e2 on 2026-12-21, with six ngspice workers and no `taskset`, timed with `/usr/bin/time -v`, while tests ran on the other two cores. It made 352 ramp-driven and 352 driven ngspice runs, 40 of each taken from a result cache that a run of the same decks had filled an hour before, and 352 arnoldi runs of a child `sta`. The runs per class of net are timed by the wall time that the deck runner printed for each run, summed. That includes starting each process, so for the short ramp-driven runs it exceeds the ngspice CPU time that the study measured (119 s against 63 s); for the driven runs the two agree within 1 % (2,857 s against 2,818 s).
 
-| part | runs | ngspice CPU time |
+| part | runs | wall time of the runs |
 |---|---|---|
-| ramp-driven runs, both kits | 256 | 465 s |
-| driven runs, sky130 ss_n40C_1v28 | 128 | 9800 s |
-| driven runs, sg13g2 slow_1p08V_125C | 128 | 1469 s |
+| ramp-driven runs, ladders and small trees, both kits | 256 | 25 s |
+| ramp-driven runs, large trees, both kits | 96 | 94 s |
+| driven runs, sky130 ss_n40C_1v28, ladders and small trees | 128 | 1371 s |
+| driven runs, sky130 ss_n40C_1v28, large trees | 48 | 1244 s |
+| driven runs, sg13g2 slow_1p08V_125C, ladders and small trees | 128 | 106 s |
+| driven runs, sg13g2 slow_1p08V_125C, large trees | 48 | 136 s |
+| arnoldi child `sta` runs, both kits | 352 | 227 s of wall time |
+| whole study | | 1033 s of wall time, 3183 s of user CPU, of which 2881 s ngspice CPU |
 
-A driven sky130 run loads the ss device models for about 8 s and then steps the buf_8 transistor netlist. The longest runs are those of trees with a sink close to the root, whose first moment sets a step of 10 fs, the floor of the driven step rule, over windows of up to 20 ns. That is why CI runs only the six training nets of `ci_sample` in `tests/cases/nets.tcl`, chosen by their driven step counts.
+Before the wire step rule, the study of the small trees and ladders alone took 465 s of ngspice CPU for its 256 ramp-driven runs and 11,269 s for its 256 driven runs (9,800 s of them at sky130), because every run stepped by a share of its nearest sink's m1, down to 10 fs. A driven sky130 run now spends about 8 s of its 10 s loading the ss device models. The largest ngspice process, a driven run of tree_sky130_4006_120 at the 10 ps ramp run alone under `/usr/bin/time -v`, held 270 MB and took 78 s of CPU: its 208 ns window meets the floor of 200,000 points, which with 120 sinks keeps 198 MB of saved vectors, within the 300 MB that the split rule allows. The whole study's largest process held 900 MB, which is the study's own `tclsh` with its 105,600 result rows, not an ngspice process.
+
+CI runs the held-out gate on every held-out tree, small and large, and the study on the six training nets of `ci_sample` in `tests/cases/nets.tcl`. Run alone with two ngspice workers and no result cache, on the working tree of commit 22c91e2 just after `make recommend` had written the recommendation that commit 8d14421 holds, the gate took 50 s of wall time and 70 s of CPU, of which 38.5 s ngspice CPU over 144 runs. Before the large trees and the step rule it took 123 s of ngspice CPU over 96 runs.
 
 ## Moment engine
 

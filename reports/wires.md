@@ -44,6 +44,15 @@ The driven class is a finding and gates nothing. There the committed model's wor
 
 On the ramp-driven held-out nets the committed model was measured at 3656 sinks and ramps, 0 of them without a figure, 0 not converged and 0 without an ngspice figure. Its worst error there is 0.362 times the bound, so it passes the gate.
 
+| kit | class | held-out sinks and ramps | not converged | worst share of the bound | at |
+|---|---|---|---|---|---|
+| sg13g2 | tree | 104 | 0 | 0.003 | tree_sg13g2_125_7 s7, ramp 174 ps |
+| sg13g2 | shielded | 160 | 0 | 0.008 | tree_sg13g2_128_4 s1, ramp 174 ps |
+| sg13g2 | large | 1564 | 0 | 0.315 | tree_sg13g2_4123_50 s14, ramp 18.6 ps |
+| sky130 | tree | 144 | 0 | 0.005 | tree_sky130_112_8 s8, ramp 10 ps |
+| sky130 | shielded | 120 | 0 | 0.006 | tree_sky130_101_3 s1, ramp 10 ps |
+| sky130 | large | 1564 | 0 | 0.362 | tree_sky130_4106_120 s7, ramp 10 ps |
+
 ## Converged krylov orders
 
 Each point's order is the one whose figure is reported. A point that stopped below order 20 either moved by less than a tenth of the bound or reached a complete basis, where the figure is exact.
