@@ -16,7 +16,7 @@ PLAYBACK_CORNERS = sky130_ss_n40C_1v28 sg13g2_slow_1p08V_125C
 # Empty for the whole kit, or a sample list
 SAMPLE ?=
 
-.PHONY: all characterize check unit map constraints formats wires signoff pending playback study study-wires recommend bench liberty clean FORCE
+.PHONY: all characterize check unit map constraints formats wires signoff pending playback study study-wires recommend step-proof bench liberty clean FORCE
 .PRECIOUS: build/liberty/xd_%.scope
 
 all:
@@ -82,6 +82,10 @@ study-wires:
 # Choose the wire model again and write tests/cases/recommended.tcl
 recommend:
 	$(TCLSH) scripts/study_wires.tcl -recommend
+
+# Run the wire runs of the CI nets again ten times finer, and write reports/wire_step.md
+step-proof:
+	$(TCLSH) scripts/prove_step.tcl
 
 # Time the moment engine and the wire models on trees of 10^2 to 10^4 nodes
 bench:

@@ -28,6 +28,7 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 | `make study` | fits and plays back every delay arc of the cell-model study (see Cell models) |
 | `make study-wires` | runs every wire model on the whole net set against ngspice and writes `reports/wires.md` (see Wire study) |
 | `make recommend` | runs the wire study and writes its choice into `tests/cases/recommended.tcl`, to be committed in a commit of its own |
+| `make step-proof` | runs the wire runs of the CI nets and four more trees again at a step ten times finer and writes `reports/wire_step.md` (see Reference runs) |
 | `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed |
 | `make bench` | times the moment engine on trees and ladders of about 10^2 to 10^5 nodes and the wire models on trees of about 10^2 to 10^4 nodes (see Nets and Wire models) |
 
@@ -325,7 +326,7 @@ The delays agree within 1 %, while OpenSTA's slews are 45 % and 16 % slower than
 
 Every wire run, ramp-driven or driven, steps by the same rule. A wire delay is the difference of two crossings of smooth waveforms, so the step follows the fastest edge in the circuit and never a sink's m1. A waveform whose edge lasts T bends by at most 1/T of its slope, and linear interpolation over a step h then moves a crossing by at most h^2 / (8 T), so the step is the h that keeps that within 0.0025 ps, at most a quarter of the edge. It is no smaller than the window over 200,000 points. At the kits' fastest ramps (10 ps at sky130, a 16.7 ps full swing) the step is 0.58 ps, and at the 5 ns ramp 12.9 ps. A net's sinks are split over runs (`xd::wire::reference_jobs`, `xd::driven::jobs`, ids ending `_part1`, `_part2` and so on) so that the points times the saved vectors times 8 bytes stay within 300 MB, and the study joins their figures.
 
-`scripts/prove_step.tcl` runs every net of the wire study's CI sample, with a small and a large training tree of each kit, at every study ramp in both classes, once at the rule's step and once ten times finer, and fails when a sink delay moves by more than 0.01 ps or the driver pin's delay by more than 0.05 ps. It writes `reports/wire_step.md`. It is run on demand, not in CI, where tests/driven.test runs the same comparison on tree_sky130_3_5 at the 10 ps ramp (driven-4.7).
+`scripts/prove_step.tcl` runs every net of the wire study's CI sample, with a small and a large training tree of each kit, at every study ramp in both classes, once at the rule's step and once ten times finer, and fails when a sink delay moves by more than 0.01 ps or the driver pin's delay by more than 0.05 ps. It writes `reports/wire_step.md`. `make step-proof` runs it on demand, not in CI, where tests/driven.test runs the same comparison on tree_sky130_3_5 at the 10 ps ramp (driven-4.7).
 
 tests/wire.test compares every kind of figure with a hand calculation or an ngspice run. The figures below are those it printed in the CI run of commit d5f6abf, and those of the last five rows are those that tests/wire.test and tests/driven.test printed on the working tree on 2026-12-21, before this section was written.
 
@@ -430,7 +431,7 @@ In the driven class at sky130 ss_n40C_1v28 the buf_8 transistor netlist gives th
 
 ## Results
 
-Five reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Wire-model study gives every wire model's errors against ngspice per kit, class of net and drive class, the choices made on the training nets and the held-out gate. Budget gives the time of the characterisation, of the cell study, of the wire study, of the whole CI run on two cores, of the moment engine and of the wire models. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off.
+Six reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Wire-model study gives every wire model's errors against ngspice per kit, class of net and drive class, the choices made on the training nets and the held-out gate. Budget gives the time of the characterisation, of the cell study, of the wire study, of the whole CI run on two cores, of the moment engine and of the wire models. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off. Wire step proof gives every sink and driver pin delay of the CI nets and four more trees at the wire step rule's step against a run ten times finer.
 
 | kit | corner | cells | arcs | delay and transition tables | constraint tables written | median error against the kit tables | in the sign-off |
 |---|---|---|---|---|---|---|---|

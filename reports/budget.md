@@ -59,7 +59,7 @@ The largest process of the CI run of commit d5f6abf held 368 MB (`/usr/bin/time 
 
 ## Wire study
 
-`make` runs the wire study after the cell-model study. The figures below come from `make recommend` on commit 22c91e2 on 2026-12-21, with six ngspice workers and no `taskset`, timed with `/usr/bin/time -v`, while tests ran on the other two cores. It made 352 ramp-driven and 352 driven ngspice runs, 40 of each taken from a result cache that a run of the same decks had filled an hour before, and 352 arnoldi runs of a child `sta`. The runs per class of net are timed by the wall time that the deck runner printed for each run, summed. That includes starting each process, so for the short ramp-driven runs it exceeds the ngspice CPU time that the study measured (119 s against 63 s); for the driven runs the two agree within 1 % (2,857 s against 2,818 s).
+`make` runs the wire study after the cell-model study. The figures below come from `make recommend` on commit 22c91e2 on 2026-12-21, with six ngspice workers and no `taskset`, timed with `/usr/bin/time -v`, while tests ran on the other two cores. It made 352 ramp-driven and 352 driven ngspice runs, 40 of each taken from a result cache that a run of the same decks had filled an hour before, and 352 arnoldi runs of a child `sta`. The runs per class of net are timed by the wall time that the deck runner printed for each run, summed. That includes starting each process, so for the short ramp-driven runs it exceeds the ngspice CPU time that the study measured (119 s against 63 s); for the driven runs the two agree within 2 % (2,857 s against 2,818 s).
 
 | part | runs | wall time of the runs |
 |---|---|---|
