@@ -391,7 +391,7 @@ The figures of the ninth table come from wire-study runs of the working tree on 
      - ``scripts/prove_step.tcl`` on the CI nets and four more.
    * - Driver pin
      - medium
-     - With that step taken on the whole of the driver pin's expected transition and ngspice's default ``reltol``, the driver pin's delay moved by up to 0.15 ps at sky130's 5 ns ramp (sky130_ladder4 and tree_sky130_7_3) and sinks of sg13g2 driven runs by up to 0.0275 ps (tree_sg13g2_30_6 at the 2507.4 ps ramp) against a run ten times finer, because the buf_8 output bends faster than its transition and the transistors' integration error is relative to their currents.
+     - With that step taken on the whole of the driver pin's expected transition and ngspice's default ``reltol``, the driver pin's delay moved by up to 0.15 ps at sky130's 5 ns ramp (sky130_ladder4 and tree_sky130_7_3) and sinks of sg13g2 driven runs by up to 0.0275 ps (tree_sg13g2_30_6 at the 2507.4 ps ramp) against a run ten times finer, because the buf_8 output bends faster than its transition and ngspice's default tolerance is relative (reltol 1e-3).
      - Driven decks set ``reltol=1e-4``, and the driver pin's edge counts as a quarter of its transition. The quarter was chosen from probes at one, one half and one quarter of that step on the nets of the CI sample, so on those nets the proof checks the rule but is not independent of it; the four trees that ``scripts/prove_step.tcl`` adds took no part in that choice.
      - ``scripts/prove_step.tcl``; tests/driven.test: driven-4.7.
    * - W3 recommendation class

@@ -784,8 +784,8 @@ proc xd::wire::figure {context index} {
 # Give the largest step of a wire run
 # A wire delay is the difference of two crossings of smooth waveforms, so
 # the step follows the fastest edge in the circuit, never a sink's m1. A
-# waveform whose edge lasts T bends at most by 1/T of its slope, so linear
-# interpolation over a step h moves a crossing by at most h^2 / (8 T); the
+# waveform whose edge lasts T bends by about 1/T of its slope, so linear
+# interpolation over a step h moves a crossing by about h^2 / (8 T); the
 # step is the h that keeps this within the crossing error.
 proc xd::wire::run_step {window edge} {
     variable crossing_error

@@ -291,13 +291,15 @@ test driven-4.6 {a window that ends before the node crosses fails naming the nod
 } -result {1 1}
 
 test driven-4.7 {W2: a driven run of tree_sky130_3_5 at the 10 ps ramp steps by at least 0.5 ps, within 0.01 ps at every sink and 0.05 ps at the driver pin of a run ten times finer} -constraints ngspice -body {
-    xd::load_kit sky130 -corner lowest_vdd
-    set net [xd::spef::find_net [xd::net tree -seed 3 -sinks 5 -kit sky130 -dir [file join $driven_work step]]]
+    source [file join $::xd_repo tests cases wire_cases.tcl]
+    lassign $step_case kit seed count node slew
+    xd::load_kit $kit -corner lowest_vdd
+    set net [xd::spef::find_net [xd::net tree -seed $seed -sinks $count -kit $kit -dir [file join $driven_work step]]]
     set sinks [lmap index [dict get $net sinks] {lindex [dict get $net nodes] $index}]
     set jobs {}
     set contexts {}
     foreach refine {1 10} {
-        set built [xd::driven::job $net $sinks 10e-12 "" step$refine $refine]
+        set built [xd::driven::job $net $sinks $slew "" step$refine $refine]
         lappend jobs [dict get $built job]
         lappend contexts [dict get $built context]
     }

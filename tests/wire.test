@@ -628,6 +628,7 @@ test wire-6.11 {a net whose run would pass the memory limit is split over three 
 } -result {{branched_part1 branched_part2 branched_part3} {{a b c} {d e f} {g h i}} 3 {}}
 
 # Command
+source [file join $::xd_repo tests cases wire_cases.tcl]
 set wire_kit_ok [expr {![catch {xd::load_kit sg13g2 -corner lowest_vdd} message]}]
 testConstraint kit $wire_kit_ok
 if {$wire_kit_ok} {
@@ -706,9 +707,10 @@ test wire-7.5 {krylov without -order converges, reports the order it reached and
 } -match glob -result {converged 4 1 {krylov, converged} 3 {krylov, order 3} 0}
 
 test wire-7.6 {a 60-sink tree converges at every sink, at an order above 4 for some} -constraints kit -body {
-    set name [xd::net tree -seed 10 -sinks 60 -kit sg13g2 -dir [file join $wire_work nets]]
+    lassign $sixty_sink_case kit seed sinks node slew
+    set name [xd::net tree -seed $seed -sinks $sinks -kit $kit -dir [file join $wire_work nets]]
     set net [xd::spef::find_net $name]
-    set context [xd::wire::prepare $net krylov [dict create levels [xd::wire::loaded_levels] slew 18.6e-12 order converged]]
+    set context [xd::wire::prepare $net krylov [dict create levels [xd::wire::loaded_levels] slew $slew order converged]]
     set orders {}
     set unconverged 0
     foreach index [dict get $net sinks] {
@@ -716,33 +718,35 @@ test wire-7.6 {a 60-sink tree converges at every sink, at an order above 4 for s
         lappend orders [dict get $figure reached]
         incr unconverged [expr {![dict get $figure converged]}]
     }
-    puts "wire: $name at 18.6 ps: orders [lsort -integer -unique $orders]"
+    puts "wire: $name at [format %.4g [expr {$slew * 1e12}]] ps: orders [lsort -integer -unique $orders]"
     list [expr {[tcl::mathfunc::max {*}$orders] > 4}] $unconverged
 } -result {1 0}
 
 test wire-7.7 {a sink still moving at order 20 keeps its figure, marked as not converged} -constraints kit -body {
-    set name [xd::net tree -seed 9 -sinks 500 -kit sg13g2 -dir [file join $wire_work nets]]
-    set result [xd::wire_delay s22 -model krylov -net $name -slew 1p]
+    lassign $order_limit_case kit seed sinks node slew
+    set name [xd::net tree -seed $seed -sinks $sinks -kit $kit -dir [file join $wire_work nets]]
+    set result [xd::wire_delay $node -model krylov -net $name -slew $slew]
     list [dict get $result reached] [dict get $result converged] [dict get $result marked] [dict get $result figure] \
         [string match "not converged by order 20 (delay moved * ps, slew * ps from order 18)" [dict get $result reason]]
 } -match glob -output {*s22 krylov, converged at input slew 1 ps: delay * (marked: not converged by order 20 *) at order 20, not converged
 } -result {20 0 1 1 1}
 
 test wire-7.8 {W1: tree_sg13g2_306_120 s4 at the fastest ramp meets the bound once converged, where order 8 misses it} -constraints {kit ngspice} -body {
-    set name [xd::net tree -seed 306 -sinks 120 -kit sg13g2 -dir [file join $wire_work nets]]
+    lassign $converged_case kit seed sinks node slew
+    set name [xd::net tree -seed $seed -sinks $sinks -kit $kit -dir [file join $wire_work nets]]
     set net [xd::spef::find_net $name]
     set levels [xd::wire::loaded_levels]
-    set job [xd::wire::reference_job $net s4 18.6e-12 $levels w1]
+    set job [xd::wire::reference_job $net $node $slew $levels w1]
     set run [dict get [xd::deck::run [list $job] -workers 1 -cache [file join $wire_work cache] \
         -folder [file join $wire_work runs]] w1]
-    set simulated [dict get [xd::wire::reference_figures $run s4 $levels w1] s4 delay]
+    set simulated [dict get [xd::wire::reference_figures $run $node $levels w1] $node delay]
     set results {}
     foreach order {8 converged} {
-        set figure [xd::wire::figure [xd::wire::prepare $net krylov [dict create levels $levels slew 18.6e-12 order $order]] \
-            [lsearch -exact [dict get $net nodes] s4]]
+        set figure [xd::wire::figure [xd::wire::prepare $net krylov [dict create levels $levels slew $slew order $order]] \
+            [lsearch -exact [dict get $net nodes] $node]]
         set share [expr {abs([dict get $figure delay] - $simulated) / [xd::wire::bound $simulated]}]
-        puts [format "wire: %s s4 at 18.6 ps: ngspice %.4f ps, krylov %s %.4f ps at order %d, %.2f times the bound" $name \
-            [expr {$simulated * 1e12}] $order [expr {[dict get $figure delay] * 1e12}] [dict get $figure reached] $share]
+        puts [format "wire: %s %s at %.4g ps: ngspice %.4f ps, krylov %s %.4f ps at order %d, %.2f times the bound" $name $node \
+            [expr {$slew * 1e12}] [expr {$simulated * 1e12}] $order [expr {[dict get $figure delay] * 1e12}] [dict get $figure reached] $share]
         lappend results [expr {$share > 1}] [dict get $figure reached]
     }
     lappend results [expr {[lindex $results 3] > 10}]

@@ -324,7 +324,7 @@ The delays agree within 1 %, while OpenSTA's slews are 45 % and 16 % slower than
 
 `xd::wire::reference_job` builds the ngspice run of a ramp-driven net from `decks/rc_net.sp`, and `xd::wire::reference_points` reads its delays and slews sink by sink. The run stops at the end of the ramp plus ten times the net's largest m1, because at a slow ramp the far end's upper slew crossing trails the input's middle crossing by most of the ramp (6.72 ns for n4 of the 4-section ladder at a 5 ns slew). The ramp is its only edge, so the ramp sets its maximum step. Each node is its own measured point, so a failed measure loses that node alone, which is then listed with its cause and never filled. `xd::wire::reference_figures` fails when any node is lost.
 
-Every wire run, ramp-driven or driven, steps by the same rule. A wire delay is the difference of two crossings of smooth waveforms, so the step follows the fastest edge in the circuit and never a sink's m1. A waveform whose edge lasts T bends by at most 1/T of its slope, and linear interpolation over a step h then moves a crossing by at most h^2 / (8 T), so the step is the h that keeps that within 0.0025 ps, at most a quarter of the edge. It is no smaller than the window over 200,000 points. At the kits' fastest ramps (10 ps at sky130, a 16.7 ps full swing) the step is 0.58 ps, and at the 5 ns ramp 12.9 ps. A net's sinks are split over runs (`xd::wire::reference_jobs`, `xd::driven::jobs`, ids ending `_part1`, `_part2` and so on) so that the points times the saved vectors times 8 bytes stay within 300 MB, and the study joins their figures.
+Every wire run, ramp-driven or driven, steps by the same rule. A wire delay is the difference of two crossings of smooth waveforms, so the step follows the fastest edge in the circuit and never a sink's m1. A waveform whose edge lasts T bends by about 1/T of its slope, and linear interpolation over a step h then moves a crossing by about h^2 / (8 T), so the step is the h that keeps that within 0.0025 ps, at most a quarter of the edge. It is no smaller than the window over 200,000 points. At the kits' fastest ramps (10 ps at sky130, a 16.7 ps full swing) the step is 0.58 ps, and at the 5 ns ramp 12.9 ps. A net's sinks are split over runs (`xd::wire::reference_jobs`, `xd::driven::jobs`, ids ending `_part1`, `_part2` and so on) so that the points times the saved vectors times 8 bytes stay within 300 MB, and the study joins their figures.
 
 `scripts/prove_step.tcl` runs every net of the wire study's CI sample, with a small and a large training tree of each kit, at every study ramp in both classes, once at the rule's step and once ten times finer, and fails when a sink delay moves by more than 0.01 ps or the driver pin's delay by more than 0.05 ps. It writes `reports/wire_step.md`. `make step-proof` runs it on demand, not in CI, where tests/driven.test runs the same comparison on tree_sky130_3_5 at the 10 ps ramp (driven-4.7).
 
