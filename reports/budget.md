@@ -94,12 +94,12 @@ The largest tree is the one of 2500 sinks, the most that the generator allows, a
 
 ## Wire models
 
-`make bench` also runs `scripts/bench_wires.tcl`, which times each wire model on the sg13g2 trees of seed 1 with the fewest sinks that reach about 10^2, 10^3 and 10^4 nodes, giving every sink of the net its figure at the kit's middle input slew (329.4 ps), and times one arnoldi child `sta` on each tree. Each model's figure is the fastest of three batches. The figures below come from one run on commit d5f6abf on 2026-12-20 under `taskset -c 5`, while a CI run held cores 0 and 1. It took 6 min 17 s and held 63 MB.
+`make bench` also runs `scripts/bench_wires.tcl`, which times each wire model on the sg13g2 trees of seed 1 with the fewest sinks that reach about 10^2, 10^3 and 10^4 nodes, giving every sink of the net its figure at the kit's middle input slew (329.4 ps), and times one arnoldi child `sta` on each tree. Each model's figure is the fastest of three batches. The figures below come from one run on commit 8e6dafc on 2026-12-21 under `taskset -c 7`, while a CI run held cores 0 and 1 and unit tests ran on cores 2 to 6 for part of it. It took 18 min 21 s and held 180 MB.
 
-| nodes | sinks | elmore, ms per net | gamma3 | gamma3_ramp | ratio | krylov at order 6 | one arnoldi `sta`, ms |
+| nodes | sinks | elmore, ms per net | gamma3 | gamma3_ramp | ratio | krylov, converged | one arnoldi `sta`, ms |
 |---|---|---|---|---|---|---|---|
-| 102 | 28 | 0.39 | 45.8 | 289.0 | 1.0 | 87.0 | 139 |
-| 1002 | 316 | 3.96 | 60.4 | 499.0 | 1.3 | 73.7 | 184 |
-| 7715 | 2500 | 34.3 | 50.7 | 372.8 | 1.2 | 72.7 | 1123 |
+| 102 | 28 | 1.16 | 48.4 | 301.4 | 1.1 | 124.9 | 270 |
+| 1002 | 316 | 11.67 | 43.4 | 344.6 | 1.0 | 187.2 | 300 |
+| 7715 | 2500 | 102.3 | 41.0 | 294.6 | 1.2 | 208.3 | 2998 |
 
-The columns between elmore and arnoldi are ratios to elmore's time per net. The run used krylov at order 6, the default before the wire study committed order 4, which `make bench` now uses. The largest tree is the one of 2500 sinks, the most that the generator allows, so it stops at 7715 nodes. ratio costs about what elmore costs, because both read the same moments. gamma3 inverts the incomplete Gamma function at every sink, and gamma3_ramp bisects three crossings of the ramp response, each step four incomplete Gamma functions. krylov builds its basis and weights once per net and bisects three crossings at every sink. An arnoldi figure is one child `sta` per node, whose cost is mostly reading the Liberty and the net.
+The columns between elmore and arnoldi are ratios to elmore's time per net; krylov is the converged model, 21.3 s per net on the largest tree. The earlier run of this benchmark, on commit d5f6abf with krylov at the fixed order 6, gave krylov 73 to 87 times elmore's time; the converged model grows the basis as far as the slowest sink needs and measures every sink at each order up to its own, so it costs 1.4 to 2.9 times that. This run's elmore times are about three times those of the earlier run, which ran while a CI run held two of the other cores, so the ratios are the figures to compare. The largest tree is the one of 2500 sinks, the most that the generator allows, so it stops at 7715 nodes. ratio costs about what elmore costs, because both read the same moments. gamma3 inverts the incomplete Gamma function at every sink, and gamma3_ramp bisects three crossings of the ramp response, each step four incomplete Gamma functions. An arnoldi figure is one child `sta` per node, whose cost is mostly reading the Liberty and the net.
