@@ -1,25 +1,27 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 238dcf7 on 2026-12-21, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. The CI corners were characterised side by side, each with two ngspice workers of one thread. A corner's wall time is the sum of its cells' characterisation times inside its own process, and its ngspice CPU time is the user and system time of every ngspice process of its cells, as bash's `time` reports it around each run. During the run other work held some of the machine's other six cores: the wire benchmark held one core for 18 minutes, and unit tests ran on five for a few minutes.
+The figures below come from one run of `.ci/run` on a clean clone of commit ace39fc on 2026-12-21, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. The CI corners were characterised side by side, each with two ngspice workers of one thread. A corner's wall time is the sum of its cells' characterisation times inside its own process, and its ngspice CPU time is the user and system time of every ngspice process of its cells, as bash's `time` reports it around each run. No other work of this project ran on the machine's other six cores during the run.
 
 | step | wall time | CPU time |
 |---|---|---|
-| whole `.ci/run` | 3300 s of `make check`, 55 min 0 s in all | 6221 s |
-| sky130 tt_025C_1v80, eight cells | 2927 s | 2338 s of ngspice |
-| sg13g2 slow_1p08V_125C, seven cells | 2681 s | 3038 s of ngspice |
-| sky130 ss_n40C_1v28, sky130_fd_sc_hd__a2111oi_1 alone | 105 s | 106 s of ngspice |
-| the held-out wire gate, small and large trees, 144 ngspice runs | 45 s | 35 s of ngspice |
-| the CI sample of the wire study, 24 ramp-driven and 24 driven runs and 24 arnoldi runs | 88 s | 119 s of ngspice |
+| whole `.ci/run` | 3402 s of `make check`, 56 min 43 s in all | 6426 s |
+| sky130 tt_025C_1v80, eight cells | 3006 s | 2403 s of ngspice |
+| sg13g2 slow_1p08V_125C, seven cells | 2746 s | 3088 s of ngspice |
+| sky130 ss_n40C_1v28, sky130_fd_sc_hd__a2111oi_1 alone | 128 s | 133 s of ngspice |
+| the held-out wire gate, small and large trees, 144 ngspice runs | 48 s | 38 s of ngspice |
+| the CI sample of the wire study, 24 ramp-driven and 24 driven runs and 24 arnoldi runs | 106 s | 153 s of ngspice |
 | the four faults of the sky130 `signoff run` | 26 s | |
 | unit tests, 542 of them | not timed apart | |
 
-The unit tests, the wire sample inside `sta` and the histograms of `xd::report` inside `sta` were not timed apart in this run. The largest process held 369 MB; the run did not record which program it was.
+The unit tests, the wire sample inside `sta` and the histograms of `xd::report` inside `sta` were not timed apart in this run. The largest process held 370 MB; the run did not record which program it was.
+
+The CI run of commit 238dcf7 an hour before, the same code with fewer report changes, took 55 min 0 s (3300 s of `make check`) and 5482 s of characterisation ngspice CPU, while the wire benchmark held one of the other cores.
 
 ## Scaling to the slowest machine
 
-Until this run the slowest run on record was the CI run of commit 18122eb on 2026-12-20, whose characterisation of the same sample took 4181 s of ngspice CPU. The run above took 5482 s for it, 1.31 times as much, so it is now the slowest run on record, and its figures are those of the slowest machine. On it CI took 55 min 0 s, inside the 60 minutes on two cores but past the 50 minutes that keep 10 of them free. The wire parts are not the cause: the held-out gate, now with the large trees, and the wire-study sample took 133 s of wall time here, against 194 s in the CI run of commit c81964b before the wire step rule, and the path and constraint gates still have to fit. Bringing CI back inside the budget is the scope of the CI budget issue, which lands before path correlation.
+Until these runs the slowest run on record was the CI run of commit 18122eb on 2026-12-20, whose characterisation of the same sample took 4181 s of ngspice CPU. The run above took 5623 s for it, 1.34 times as much, so it is now the slowest run on record, and its figures are those of the slowest machine. On it CI took 56 min 43 s, inside the 60 minutes on two cores but past the 50 minutes that keep 10 of them free. The wire parts are not the cause: the held-out gate, now with the large trees, and the wire-study sample took 154 s of wall time here, against 194 s in the CI run of commit c81964b before the wire step rule, and the path and constraint gates still have to fit. Bringing CI back inside the budget is the scope of the CI budget issue, which lands before path correlation.
 
-The characterisation alone took about 49 minutes of wall time on this machine, more than the 25 minutes that the architecture's budget table sets for it.
+The characterisation alone took about 50 minutes of wall time on this machine, more than the 25 minutes that the architecture's budget table sets for it.
 
 ## CI sample
 
