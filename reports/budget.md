@@ -15,7 +15,7 @@ The figures below come from one run of `.ci/run` on a clean clone of commit ace3
 
 The unit tests, the wire sample inside `sta` and the histograms of `xd::report` inside `sta` were not timed apart in this run. The largest process held 370 MB; the run did not record which program it was.
 
-The CI run of commit 238dcf7 an hour before, the same code with fewer report changes, took 55 min 0 s (3300 s of `make check`) and 5482 s of characterisation ngspice CPU, while the wire benchmark held one of the other cores.
+The CI run of commit 238dcf7 an hour before, with the same product code but before the wire cases moved into `tests/cases/wire_cases.tcl` and before these report changes, took 55 min 0 s (3300 s of `make check`) and 5482 s of characterisation ngspice CPU, while the wire benchmark held one of the other cores.
 
 ## Scaling to the slowest machine
 
