@@ -7,8 +7,6 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require xd
 
 set refine 10
-set sink_limit 0.01e-12
-set driver_limit 0.05e-12
 # Besides the CI sample, a small and a large training tree of each kit
 # that took no part in choosing the rule's constants
 set extra {sky130 {tree_sky130_3_5 tree_sky130_4001_15} sg13g2 {tree_sg13g2_23_5 tree_sg13g2_4021_15}}
@@ -80,13 +78,12 @@ foreach kit $xd::study::kits {
                 lappend figures [xd::wire::reference_figures $result $sinks $levels $id] $step
             }
             lassign $figures rule rule_step fine fine_step
-            set worst 0.0
-            foreach sink $sinks {
-                set worst [expr {max($worst, abs([dict get $rule $sink delay] - [dict get $fine $sink delay]))}]
-            }
-            lappend rows [list $kit ramp $name $slew $rule_step $fine_step $worst -]
-            if {$worst > $sink_limit} {
-                lappend misses [format "%s ramp %s at %.4g ps: a sink moved %.4f ps" $kit $name [expr {$slew * 1e12}] [expr {$worst * 1e12}]]
+            set judged [xd::wire::step_judge [dict create sinks [dict map {sink figure} $rule {dict get $figure delay}]] \
+                [dict create sinks [dict map {sink figure} $fine {dict get $figure delay}]]]
+            lappend rows [list $kit ramp $name $slew $rule_step $fine_step [dict get $judged sink] -]
+            if {![dict get $judged passed]} {
+                lappend misses [format "%s ramp %s at %.4g ps: a sink moved %.4f ps" $kit $name [expr {$slew * 1e12}] \
+                    [expr {[dict get $judged sink] * 1e12}]]
             }
         }
     }
@@ -100,20 +97,16 @@ foreach kit $xd::study::kits {
                 lappend figures [xd::driven::figures $context $result]
             }
             lassign $figures rule fine
-            set worst 0.0
-            dict for {sink figure} [dict get $rule nodes] {
-                set worst [expr {max($worst, abs([dict get $figure delay] - [dict get $fine nodes $sink delay]))}]
-            }
             if {[dict size [dict get $rule failed]] || [dict size [dict get $fine failed]]} {
-                lappend misses "$kit driven $name at [expr {$slew * 1e12}] ps: a sink was not measured"
+                error "$kit driven $name at [expr {$slew * 1e12}] ps: a sink was not measured"
             }
-            set driver [expr {abs([dict get $rule driver_delay] - [dict get $fine driver_delay])}]
-            lappend rows [list $kit driven $name $slew [dict get $rule step] [dict get $fine step] $worst $driver]
-            if {$worst > $sink_limit} {
-                lappend misses [format "%s driven %s at %.4g ps: a sink moved %.4f ps" $kit $name [expr {$slew * 1e12}] [expr {$worst * 1e12}]]
-            }
-            if {$driver > $driver_limit} {
-                lappend misses [format "%s driven %s at %.4g ps: the driver pin moved %.4f ps" $kit $name [expr {$slew * 1e12}] [expr {$driver * 1e12}]]
+            set judged [xd::wire::step_judge \
+                [dict create sinks [dict map {sink figure} [dict get $rule nodes] {dict get $figure delay}] driver [dict get $rule driver_delay]] \
+                [dict create sinks [dict map {sink figure} [dict get $fine nodes] {dict get $figure delay}] driver [dict get $fine driver_delay]]]
+            lappend rows [list $kit driven $name $slew [dict get $rule step] [dict get $fine step] [dict get $judged sink] [dict get $judged driver]]
+            if {![dict get $judged passed]} {
+                lappend misses [format "%s driven %s at %.4g ps: a sink moved %.4f ps and the driver pin %.4f ps" $kit $name \
+                    [expr {$slew * 1e12}] [expr {[dict get $judged sink] * 1e12}] [expr {[dict get $judged driver] * 1e12}]]
             }
         }
     }

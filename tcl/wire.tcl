@@ -45,6 +45,11 @@ namespace eval xd::wire {
     # The saved vectors of one run hold at most this many bytes
     variable memory_limit 300e6
 
+    # A run at the step rule's step and one ten times finer agree within
+    # this at every sink and at the driver pin
+    variable proof_sink_limit 0.01e-12
+    variable proof_driver_limit 0.05e-12
+
     # Iteration counts of the special functions
     variable series_limit 100000
     variable bisection_limit 200
@@ -818,6 +823,31 @@ proc xd::wire::node_groups {nodes window step fixed} {
         lappend groups [lrange $nodes $first $next-1]
     }
     return $groups
+}
+
+# Judge a run against one ten times finer
+# rule and fine give each sink's delay under sinks, and the driver pin's
+# delay under driver where the run has one. Return the largest sink move,
+# the driver pin's move or a dash, and whether both are within the step
+# proof's limits. A sink or driver pin missing from either run is an error.
+proc xd::wire::step_judge {rule fine} {
+    variable proof_sink_limit
+    variable proof_driver_limit
+    set worst 0.0
+    set sinks [dict get $rule sinks]
+    if {![dict size $sinks] || [lsort [dict keys $sinks]] ne [lsort [dict keys [dict get $fine sinks]]]} {
+        error "the two runs measured different sinks: [dict keys $sinks] and [dict keys [dict get $fine sinks]]"
+    }
+    dict for {sink delay} $sinks {
+        set worst [expr {max($worst, abs($delay - [dict get $fine sinks $sink]))}]
+    }
+    set passed [expr {$worst <= $proof_sink_limit}]
+    set driver -
+    if {[dict exists $rule driver] || [dict exists $fine driver]} {
+        set driver [expr {abs([dict get $rule driver] - [dict get $fine driver])}]
+        set passed [expr {$passed && $driver <= $proof_driver_limit}]
+    }
+    return [dict create sink $worst driver $driver passed $passed]
 }
 
 # Build the ngspice run of a ramp-driven net

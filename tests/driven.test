@@ -305,16 +305,15 @@ test driven-4.7 {W2: a driven run of tree_sky130_3_5 at the 10 ps ramp steps by 
     }
     set runs [xd::deck::run $jobs -workers 2 -cache $::env(XD_CACHE) -folder [file join $driven_work step runs]]
     lassign [lmap context $contexts id {step1 step10} {xd::driven::figures $context [dict get $runs $id]}] rule fine
-    set worst 0.0
-    foreach sink $sinks {
-        set worst [expr {max($worst, abs([dict get $rule nodes $sink delay] - [dict get $fine nodes $sink delay]))}]
-    }
-    set driver [expr {abs([dict get $rule driver_delay] - [dict get $fine driver_delay])}]
+    set judged [xd::wire::step_judge \
+        [dict create sinks [dict map {sink figure} [dict get $rule nodes] {dict get $figure delay}] driver [dict get $rule driver_delay]] \
+        [dict create sinks [dict map {sink figure} [dict get $fine nodes] {dict get $figure delay}] driver [dict get $fine driver_delay]]]
     puts [format "driven: tree_sky130_3_5 at 10 ps: step %.4f ps, finer %.4f ps, sinks moved up to %.5f ps, driver pin %.5f ps" \
-        [expr {[dict get $rule step] * 1e12}] [expr {[dict get $fine step] * 1e12}] [expr {$worst * 1e12}] [expr {$driver * 1e12}]]
-    list [expr {[dict get $rule step] >= 0.5e-12}] [expr {$worst <= 0.01e-12}] [expr {$driver <= 0.05e-12}] \
+        [expr {[dict get $rule step] * 1e12}] [expr {[dict get $fine step] * 1e12}] [expr {[dict get $judged sink] * 1e12}] \
+        [expr {[dict get $judged driver] * 1e12}]]
+    list [expr {[dict get $rule step] >= 0.5e-12}] [dict get $judged passed] [llength $sinks] [dict size [dict get $rule nodes]] \
         [dict size [dict get $rule failed]] [dict size [dict get $fine failed]]
-} -result {1 1 1 0 0}
+} -result {1 1 5 5 0 0}
 
 test driven-4.8 {the runs of a split net join: nodes and failures merged, CPU summed, the driver pin's figures from the first, cached only when both were} -body {
     set first {driver_delay 1e-10 driver_slew 2e-11 nodes {s1 {delay 1e-12 slew 2e-11}} failed {} cpu 1.5 cached 1}

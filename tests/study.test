@@ -326,6 +326,21 @@ test study-5.5 {a row without a reference and without a note fails, and so does 
         [string match "*holds no results" $message]
 } -result {1 1 1}
 
+test study-5.7 {an order of 0 or garbled and a converged flag other than 0, 1 or a dash fail, naming the file and line} -body {
+    set results {}
+    foreach {column value} {order 0 order x4 converged 2 converged yes} {
+        set values [split [lindex $study_lines 3] \t]
+        lset values [lsearch -exact $xd::study::columns $column] $value
+        set file [study_results $column$value.tsv [lreplace $study_lines 3 3 [join $values \t]]]
+        set message [study_read_error $file]
+        lappend results [study_names $message $file 4] [string match "*$column \"$value\" is not*" $message]
+    }
+    set values [split [lindex $study_lines 3] \t]
+    lset values [lsearch -exact $xd::study::columns order] 20
+    lset values [lsearch -exact $xd::study::columns converged] 0
+    lappend results [study_read_error [study_results order20.tsv [lreplace $study_lines 3 3 [join $values \t]]]]
+} -result {1 1 1 1 1 1 1 1 {}}
+
 test study-5.6 {writing a field that holds a tab fails and writes no file} -body {
     set file [file join $study_work tab.tsv]
     set rows [list [study_values note "no\tcrossing"]]
@@ -473,6 +488,13 @@ test study-8.3 {orders 0, 21 and a garbled one and a c2 just outside 1e-3 to 1e3
         [string match "the refitted c2 of * not \"0.000999\"" [study_recommended_error small c2 0.000999]] \
         [string match "the refitted c2 of * not \"1000.1\"" [study_recommended_error large c2 1000.1]]
 } -result {1 1 1 1 1}
+
+test study-8.5 {a convergence share of 0, 1 or garbled fails, and 0.001 and 0.999 read} -body {
+    list [string match "the convergence share of * not \"0\"" [study_recommended_error share0 share 0]] \
+        [string match "the convergence share of * not \"1\"" [study_recommended_error share1 share 1]] \
+        [string match "the convergence share of * not \"0.1x\"" [study_recommended_error sharex share 0.1x]] \
+        [study_recommended_error small_share share 0.001] [study_recommended_error large_share share 0.999]
+} -result {1 1 1 {} {}}
 
 test study-8.4 {a hash of 63 or 65 hex digits or with a non-hex digit fails} -body {
     set hash [dict get $study_recommended training_sha256]

@@ -476,8 +476,31 @@ test wire-6.10 {the nodes of a run are split so that points times vectors times 
     set past [xd::wire::node_groups $nodes 1e-7 1e-12 2]
     list [llength $inside] [llength $past] [lmap group $past {llength $group}] [expr {[concat {*}$past] eq $nodes}] \
         [catch {xd::wire::node_groups {s1} 1e-7 1e-12 374} message] $message \
-        [llength [xd::wire::node_groups {s1} 1e-7 1e-12 373]]
-} -result {1 2 {186 187} 1 1 {a run of 100001 points cannot save one node within 300 MB} 1}
+        [llength [xd::wire::node_groups {s1} 1e-7 1e-12 373]] \
+        [catch {xd::wire::node_groups {s1} 1e-7 0 2}] [catch {xd::wire::node_groups {s1} 1e-7x 1e-12 2}]
+} -result {1 2 {186 187} 1 1 {a run of 100001 points cannot save one node within 300 MB} 1 1 1}
+
+test wire-6.12 {the step proof passes a sink move of 0.0099 ps and a driver move of 0.0499 ps, fails 0.0101 and 0.0501 ps in either order of the runs, and fails missing sinks or a missing driver pin} -body {
+    proc proof {sinks driver} {
+        set run [dict create sinks $sinks]
+        if {$driver ne ""} {
+            dict set run driver $driver
+        }
+        return $run
+    }
+    set base [proof {s1 10e-12 s2 20e-12} 100e-12]
+    set results {}
+    foreach {s1 driver} {10.0099e-12 100.0499e-12  10.0101e-12 100e-12  10e-12 100.0501e-12} {
+        set moved [proof [list s1 $s1 s2 20e-12] $driver]
+        lappend results [dict get [xd::wire::step_judge $base $moved] passed] [dict get [xd::wire::step_judge $moved $base] passed]
+    }
+    set ramp [xd::wire::step_judge [proof {s1 10e-12 s2 20e-12} ""] [proof {s1 10.0101e-12 s2 20e-12} ""]]
+    lappend results [dict get $ramp passed] [dict get $ramp driver] [format %.4g [expr {[dict get $ramp sink] * 1e12}]] \
+        [catch {xd::wire::step_judge $base [proof {s1 10e-12} 100e-12]}] \
+        [catch {xd::wire::step_judge $base [proof {s1 10e-12 s2 20e-12} ""]}] \
+        [catch {xd::wire::step_judge [proof {} ""] [proof {} ""]}] \
+        [catch {xd::wire::step_judge $base [proof {s1 abc s2 20e-12} 100e-12]}]
+} -result {1 1 0 0 0 0 0 - 0.0101 1 1 1 1}
 
 test wire-6.8 {a reference run that failed, lost a measure or is missing a node gives no figure} -body {
     set broken [dict create status error error "ngspice reported \"Error: no such vector\"" points {} failed {}]
