@@ -402,7 +402,7 @@ The figures of the ninth table come from wire-study runs of the working tree on 
    * - W5 step proof
      - low
      - A proof within "0.01 ps or 1 % of the bound, whichever is larger" is never tighter than 0.02 ps and names no tolerance for the driver pin.
-     - Every sink delay within 0.01 ps and the driver pin's delay within 0.05 ps of a run ten times finer.
-     - ``scripts/prove_step.tcl``; tests/driven.test: driven-4.7.
+     - Every sink delay within 0.01 ps and the driver pin's delay within 0.05 ps of a run ten times finer, judged by ``xd::wire::step_judge``.
+     - ``scripts/prove_step.tcl``; tests/wire.test: wire-6.12 (each limit just inside and past); tests/driven.test: driven-4.7.
 
 The failing cases of W1 to W5 are those that the fourth review reported, except the figures of wire-7.8, which tests/wire.test printed on the working tree on 2026-12-21. The figures of the step share and driver pin rows come from runs of ``scripts/prove_step.tcl`` and of probes of the driven deck on the working tree on 2026-12-21, before commit 22c91e2. The cases of W1 and W2 that the tests run, each a tree of the generator with a sink and an input slew, are kept in ``tests/cases/wire_cases.tcl``. The review's W4 concerned the order of two sentences of the plan and needs no change here. The ninth table's rules for the reference step and the driven step are replaced by the wire step rule above.

@@ -328,7 +328,7 @@ Every wire run, ramp-driven or driven, steps by the same rule. A wire delay is t
 
 `scripts/prove_step.tcl` runs every net of the wire study's CI sample, with a small and a large training tree of each kit, at every study ramp in both classes, once at the rule's step and once ten times finer, and fails when a sink delay moves by more than 0.01 ps or the driver pin's delay by more than 0.05 ps. It writes `reports/wire_step.md`. `make step-proof` runs it on demand, not in CI, where tests/driven.test runs the same comparison on tree_sky130_3_5 at the 10 ps ramp (driven-4.7).
 
-tests/wire.test compares every kind of figure with a hand calculation or an ngspice run. The figures below are those it printed in the CI run of commit d5f6abf, and those of the last five rows are those that tests/wire.test and tests/driven.test printed on the working tree on 2026-12-21, before this section was written.
+tests/wire.test compares every kind of figure with a hand calculation or an ngspice run. The figures below are those it printed in the CI run of commit d5f6abf, and those of the last six rows are those that tests/wire.test and tests/driven.test printed on the working tree on 2026-12-21, before this section was written.
 
 | case | test | figure |
 |---|---|---|
@@ -347,6 +347,7 @@ tests/wire.test compares every kind of figure with a hand calculation or an ngsp
 | krylov converged at s4 of tree_sg13g2_306_120 with the 18.6 ps ramp against ngspice, beside order 8 | wire-7.8 | 33.22 ps at order 14 against 32.69 ps (0.26 times the bound); order 8 gives 37.49 ps (2.40 times) |
 | a sink still moving at order 20, s22 of tree_sg13g2_9_500 at a 1 ps ramp | wire-7.7 | kept and marked as not converged |
 | a ramp-driven net split over three runs by the memory limit against the whole run | wire-6.11 | equal to 1e-9 |
+| the step proof's limits of 0.01 ps at a sink and 0.05 ps at the driver pin, just inside and past, and runs that miss a sink or the driver pin | wire-6.12 | 0.0099 and 0.0499 ps pass, 0.0101 and 0.0501 ps fail |
 | a driven run of tree_sky130_3_5 at the 10 ps ramp against a run ten times finer | driven-4.7 | step 0.58 ps; sinks within 0.00001 ps, the driver pin within 0.00001 ps |
 
 Two more faults of the statement of work are `[[fault]]` entries of `signoff/sky130.toml`.
