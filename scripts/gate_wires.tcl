@@ -9,12 +9,20 @@ set started [clock milliseconds]
 # Read the committed choice and check its hashes
 set committed [xd::study::read_recommended [file join $xd::home tests cases recommended.tcl]]
 set set [xd::study::read_net_set [file join $xd::home tests cases nets.tcl]]
-set differences [xd::study::hash_differences $committed $set]
 set model [xd::study::committed_model $committed]
 puts "xd: wire gate: [xd::study::label $model] from [dict get $committed run]"
+
+# Build every net and check the hashes
+# The training nets are built only for their fingerprint.
+set built {}
+foreach kit $xd::study::kits {
+    lappend built {*}[xd::study::build_nets $kit $set {training held_out} [file join $folder nets $kit]]
+}
+set differences [xd::study::hash_differences $committed $set [xd::study::net_fingerprints $built]]
 foreach line $differences {
     puts "xd: wire gate: $line"
 }
+puts "xd: wire gate: [llength $built] nets built, [llength $differences] hash differences"
 
 # Run the held-out nets of each kit
 set rows {}
@@ -23,7 +31,9 @@ set runs 0
 set cached 0
 foreach kit $xd::study::kits {
     lassign [xd::study::load_ramps $kit $set] levels slews
-    set entries [xd::study::build_nets $kit $set held_out [file join $folder nets $kit]]
+    set entries [lmap entry $built {
+        expr {[dict get $entry role] eq "held_out" && [dict get $entry net kit] eq $kit ? $entry : [continue]}
+    }]
     puts "xd: wire gate: $kit, [llength $entries] held-out trees at ramps of [join [lmap slew $slews {format %.4g [expr {$slew * 1e12}]}] {, }] ps"
     set measured [xd::study::ramp_references $entries $slews $levels [file join $folder ramp]]
     set cpu [expr {$cpu + [dict get $measured cpu]}]

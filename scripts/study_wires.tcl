@@ -42,6 +42,7 @@ set nets [dict create]
 set entries [dict create]
 set references [dict create]
 set kit_facts [dict create]
+set all_built {}
 set cpu 0.0
 set cached 0
 set runs 0
@@ -50,6 +51,7 @@ foreach kit $xd::study::kits {
     dict set kit_facts $kit [dict create corner [dict get $xd::state corner] liberty [dict get $xd::state liberty] \
         slews [lmap slew $slews {xd::study::ps $slew}] levels $levels]
     set built [xd::study::build_nets $kit $set {training held_out} [file join $folder nets $kit]]
+    lappend all_built {*}$built
     if {$sample} {
         set names [dict get $set ci_sample $kit]
         set built [lmap entry $built {expr {[dict get $entry net name] in $names && [dict get $entry role] eq "training" ? $entry : [continue]}}]
@@ -71,6 +73,7 @@ foreach kit $xd::study::kits {
         [dict get $measured cached] [dict get $measured runs] [dict get $measured cpu]]
 }
 set ramp_cpu $cpu
+dict set hashes nets [xd::study::net_fingerprints $all_built]
 set ramp_cached $cached
 set ramp_runs $runs
 
@@ -139,7 +142,8 @@ if {!$sample} {
         set text [xd::study::recommended_text [dict create model $recommended order converged \
             share $xd::wire::convergence_share c2 [format %.6g $c2] run $run \
             training_sha256 [dict get $hashes training] held_out_sha256 [dict get $hashes held_out] \
-            ranges_sha256 [dict get $hashes ranges]]]
+            ranges_sha256 [dict get $hashes ranges] training_nets_sha256 [dict get $hashes nets training] \
+            held_out_nets_sha256 [dict get $hashes nets held_out]]]
         xd::deck::write_file $committed_file $text
         puts "xd: wire study: wrote $committed_file"
         set committed [xd::study::read_recommended $committed_file]
@@ -149,7 +153,7 @@ if {!$sample} {
     if {[dict size $committed]} {
         set name [xd::study::committed_model $committed]
         set held [ramp_rows [list $name] [dict get $committed c2] held_out]
-        set verdict [xd::study::gate $held [xd::study::hash_differences $committed $set]]
+        set verdict [xd::study::gate $held [xd::study::hash_differences $committed $set [dict get $hashes nets]]]
         set committed_facts [dict merge $committed [dict create label $name verdict $verdict \
             summary [xd::study::summarize $held]]]
         puts "xd: wire study: the committed $name [expr {[dict get $verdict passed] ? "meets" : "misses"}] the bound on the held-out nets"

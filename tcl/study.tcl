@@ -19,6 +19,9 @@ namespace eval xd::study {
     variable range_names {trunk_segments branch_segments segment_um section_um shielded_share
         long_um cluster_sinks stub_um length_step_um}
 
+    # Hashes that the committed choice holds
+    variable hash_names {training_sha256 held_out_sha256 ranges_sha256 training_nets_sha256 held_out_nets_sha256}
+
     # Models that can be recommended, in the order the study lists them;
     # krylov is the converged model
     variable candidates {elmore gamma3 ratio ratio_c2 krylov}
@@ -203,13 +206,47 @@ proc xd::study::range_hash {} {
     return [sha2::sha256 -hex [join $lines \n]]
 }
 
+# Fingerprint the generated nets
+# Hash each role's nets, node by node, so that a change to the generator's
+# code is caught like a change of seeds or ranges. Lines are sorted by net
+# name, so the order in which the kits were built does not count.
+proc xd::study::net_fingerprints {entries} {
+    set lines [dict create training {} held_out {}]
+    foreach entry $entries {
+        set net [dict get $entry net]
+        set role [dict get $entry role]
+        if {![dict exists $lines $role]} {
+            error "net [dict get $net name] has the role \"$role\", not training or held_out"
+        }
+        set text [list [dict get $net name] [dict get $entry class] [dict get $net shielded] \
+            [dict get $net nodes] [dict get $net parent]]
+        foreach key {resistance capacitance load} {
+            lappend text [lmap value [dict get $net $key] {format %.10g $value}]
+        }
+        lappend text [dict get $net sinks] [dict get $net receivers]
+        dict lappend lines $role $text
+    }
+    set result [dict create]
+    dict for {role texts} $lines {
+        if {![llength $texts]} {
+            error "no $role net to fingerprint"
+        }
+        dict set result $role [sha2::sha256 -hex [join [lsort -index 0 $texts] \n]]
+    }
+    return $result
+}
+
 # Compare the hashes with the committed ones
-# Return one line per difference.
-proc xd::study::hash_differences {committed set} {
+# fingerprints gives the net fingerprint of each role. Return one line per
+# difference.
+proc xd::study::hash_differences {committed set fingerprints} {
     set now [seed_hashes $set]
     dict set now ranges [range_hash]
+    dict set now training_nets [dict get $fingerprints training]
+    dict set now held_out_nets [dict get $fingerprints held_out]
     set differences {}
-    foreach {key what} {training "training seed list" held_out "held-out seed list" ranges "generator's range constants"} {
+    foreach {key what} {training "training seed list" held_out "held-out seed list" ranges "generator's range constants"
+            training_nets "generated training nets" held_out_nets "generated held-out nets"} {
         if {[dict get $committed ${key}_sha256] ne [dict get $now $key]} {
             lappend differences "the $what changed since the recommendation (sha256 [dict get $now $key], committed [dict get $committed ${key}_sha256])"
         }
@@ -225,7 +262,8 @@ proc xd::study::hash_differences {committed set} {
 # share, or a fixed order.
 proc xd::study::read_recommended {file} {
     variable candidates
-    set result [read_variables $file recommendation {model order share c2 run training_sha256 held_out_sha256 ranges_sha256}]
+    variable hash_names
+    set result [read_variables $file recommendation [list model order share c2 run {*}$hash_names]]
     if {[dict get $result model] ni $candidates} {
         error "the recommendation $file names the model \"[dict get $result model]\", not one of [join $candidates {, }]"
     }
@@ -240,7 +278,7 @@ proc xd::study::read_recommended {file} {
     if {![string is double -strict $c2] || $c2 < [lindex $xd::study::c2_range 0] || $c2 > [lindex $xd::study::c2_range 1]} {
         error "the refitted c2 of $file must lie from [join $xd::study::c2_range { to }], not \"$c2\""
     }
-    foreach name {training_sha256 held_out_sha256 ranges_sha256} {
+    foreach name $hash_names {
         if {![regexp {^[0-9a-f]{64}$} [dict get $result $name]]} {
             error "$name of $file is not a sha256"
         }
@@ -250,11 +288,13 @@ proc xd::study::read_recommended {file} {
 
 # Write the committed recommendation
 proc xd::study::recommended_text {facts} {
+    variable hash_names
     set lines [list "# Recommended wire model" \
         "# Written by scripts/study_wires.tcl (make recommend) from [dict get $facts run]." \
-        "# The held-out gate recomputes the three hashes and fails when one differs," \
-        "# or when the convergence share differs from the wire models' own." ""]
-    foreach name {model order share c2 run training_sha256 held_out_sha256 ranges_sha256} {
+        "# The held-out gate recomputes the hashes of the seed lists, the range" \
+        "# constants and the generated nets, and fails when one differs or when" \
+        "# the convergence share differs from the wire models' own." ""]
+    foreach name [list model order share c2 run {*}$hash_names] {
         lappend lines [list set $name [dict get $facts $name]]
     }
     return "[join $lines \n]\n"

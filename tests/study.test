@@ -44,11 +44,32 @@ proc study_names {message file {line ""}} {
     return [expr {[string first "$file:$line: " $message] == 0}]
 }
 
+# Build every net of the real net set
+proc study_build {folder} {
+    set set [xd::study::read_net_set $::study_nets_file]
+    set built {}
+    foreach kit $xd::study::kits {
+        lappend built {*}[xd::study::build_nets $kit $set {training held_out} [file join $::study_work $folder $kit]]
+    }
+    return $built
+}
+
+# Give the fingerprints of the real net set
+proc study_fingerprints {} {
+    if {![info exists ::study_fingerprints]} {
+        set ::study_fingerprints [xd::study::net_fingerprints [study_build nets]]
+    }
+    return $::study_fingerprints
+}
+
 # Give the committed hashes of a net set
 proc study_committed {set} {
     set hashes [xd::study::seed_hashes $set]
+    set fingerprints [study_fingerprints]
     return [dict create training_sha256 [dict get $hashes training] \
-        held_out_sha256 [dict get $hashes held_out] ranges_sha256 [xd::study::range_hash] share $xd::wire::convergence_share]
+        held_out_sha256 [dict get $hashes held_out] ranges_sha256 [xd::study::range_hash] \
+        training_nets_sha256 [dict get $fingerprints training] held_out_nets_sha256 [dict get $fingerprints held_out] \
+        share $xd::wire::convergence_share]
 }
 
 # Gate
@@ -89,27 +110,28 @@ test study-1.4 {no rows at all fail, and so does a hash difference line next to 
 test study-1.5 {the real net set matches its own hashes, and a changed held-out seed, training seed or range constant each give one difference} -body {
     set set [xd::study::read_net_set $study_nets_file]
     set committed [study_committed $set]
-    set results [list [xd::study::hash_differences $committed $set]]
+    set fingerprints [study_fingerprints]
+    set results [list [xd::study::hash_differences $committed $set $fingerprints]]
 
     # Change one held-out seed
     set changed $set
     dict set changed held_out sky130 [lreplace [dict get $set held_out sky130] 0 0 {201 3}]
-    lappend results [xd::study::hash_differences $committed $changed]
+    lappend results [xd::study::hash_differences $committed $changed $fingerprints]
 
     # Change one training seed
     set changed $set
     dict set changed training sg13g2 [lreplace [dict get $set training sg13g2] end end {233 8}]
-    lappend results [xd::study::hash_differences $committed $changed]
+    lappend results [xd::study::hash_differences $committed $changed $fingerprints]
 
     # Change a range constant
     set saved $xd::spef::segment_um
     set xd::spef::segment_um [list [lindex $saved 0] [expr {[lindex $saved 1] + 1}]]
     try {
-        lappend results [xd::study::hash_differences $committed $set]
+        lappend results [xd::study::hash_differences $committed $set $fingerprints]
     } finally {
         set xd::spef::segment_um $saved
     }
-    lappend results [xd::study::hash_differences $committed $set]
+    lappend results [xd::study::hash_differences $committed $set $fingerprints]
 
     foreach differences $results {
         puts "study: hash differences: $differences"
@@ -123,10 +145,62 @@ test study-1.5 {the real net set matches its own hashes, and a changed held-out 
 test study-1.6 {a recommendation made with another convergence share gives a difference, which fails the gate next to a passing row} -body {
     set set [xd::study::read_net_set $study_nets_file]
     set committed [dict replace [study_committed $set] share 0.2]
-    set differences [xd::study::hash_differences $committed $set]
+    set differences [xd::study::hash_differences $committed $set [study_fingerprints]]
     set verdict [xd::study::gate [list [study_row]] $differences]
     list $differences [dict get $verdict passed]
 } -result {{{the convergence share is 0.1, not the recommendation's 0.2}} 0}
+
+test study-1.7 {a changed generator redraws the nets of both roles and gives two differences, while the seed and range hashes stay} -body {
+    set set [xd::study::read_net_set $study_nets_file]
+    set committed [study_committed $set]
+
+    # Round lengths to a coarser step inside the generator's code
+    rename xd::spef::draw_length xd::spef::saved_draw_length
+    proc xd::spef::draw_length {range} {
+        return [expr {2.0 * [saved_draw_length $range]}]
+    }
+    try {
+        set redrawn [xd::study::net_fingerprints [study_build redrawn]]
+    } finally {
+        rename xd::spef::draw_length {}
+        rename xd::spef::saved_draw_length xd::spef::draw_length
+    }
+    set differences [xd::study::hash_differences $committed $set $redrawn]
+    foreach line $differences {
+        puts "study: changed generator: $line"
+    }
+    lmap line $differences {
+        regexp -inline {^the generated (training|held-out) nets changed} $line
+    }
+} -result {{{the generated training nets changed} training} {{the generated held-out nets changed} held-out}}
+
+test study-1.8 {one held-out capacitance changed by a part in 10^9 changes only the held-out fingerprint, and the fingerprint ignores the order of the nets} -body {
+    set built [study_build nets]
+    set fingerprints [xd::study::net_fingerprints $built]
+    set reversed [xd::study::net_fingerprints [lreverse $built]]
+
+    # Change one held-out capacitance
+    set roles [lmap entry $built {dict get $entry role}]
+    set index [lsearch -exact $roles held_out]
+    set entry [lindex $built $index]
+    set values [dict get $entry net capacitance]
+    set value [lindex $values end]
+    lset values end [expr {$value * (1.0 + 1e-9)}]
+    dict set entry net capacitance $values
+    set changed [xd::study::net_fingerprints [lreplace $built $index $index $entry]]
+    list [expr {$reversed eq $fingerprints}] \
+        [expr {[dict get $changed training] eq [dict get $fingerprints training]}] \
+        [expr {[dict get $changed held_out] eq [dict get $fingerprints held_out]}]
+} -result {1 1 0}
+
+test study-1.9 {a role with no net, an unknown role and no nets at all fail} -body {
+    set built [study_build nets]
+    set training [lmap entry $built {expr {[dict get $entry role] eq "training" ? $entry : [continue]}}]
+    set odd [dict replace [lindex $built 0] role spare]
+    list [catch {xd::study::net_fingerprints $training} one] $one \
+        [catch {xd::study::net_fingerprints [list $odd]} two] $two \
+        [catch {xd::study::net_fingerprints {}} three] $three
+} -result {1 {no held_out net to fingerprint} 1 {net sky130_ladder1 has the role "spare", not training or held_out} 1 {no training net to fingerprint}}
 
 # Pickers
 
@@ -500,8 +574,10 @@ test study-8.4 {a hash of 63 or 65 hex digits or with a non-hex digit fails} -bo
     set hash [dict get $study_recommended training_sha256]
     list [string match "training_sha256 of * is not a sha256" [study_recommended_error short training_sha256 [string range $hash 1 end]]] \
         [string match "held_out_sha256 of * is not a sha256" [study_recommended_error long held_out_sha256 ${hash}0]] \
-        [string match "ranges_sha256 of * is not a sha256" [study_recommended_error letter ranges_sha256 g[string range $hash 1 end]]]
-} -result {1 1 1}
+        [string match "ranges_sha256 of * is not a sha256" [study_recommended_error letter ranges_sha256 g[string range $hash 1 end]]] \
+        [string match "training_nets_sha256 of * is not a sha256" [study_recommended_error nets_short training_nets_sha256 [string range $hash 1 end]]] \
+        [string match "held_out_nets_sha256 of * is not a sha256" [study_recommended_error nets_letter held_out_nets_sha256 g[string range $hash 1 end]]]
+} -result {1 1 1 1 1}
 
 # Refit of c2
 
