@@ -13,6 +13,19 @@ namespace eval xd::deck {
 
     # Fail values at or below -1e98, since decks preset each measure to -1e99
     variable sentinel -1e98
+
+    # A transient's window holds at most this many of its steps. The finest
+    # runs of the project hold 200,000, so a deck past this limit carries a
+    # unit error and would run for hours.
+    variable point_limit 1e6
+
+    # A transient ends within this many seconds. The scout's longest window
+    # is 5 us, so a longer one carries a unit error, and the decks' input
+    # pulses, with a period of 2 s, would set a breakpoint every second.
+    variable window_limit 1e-3
+
+    # SPICE scale suffixes
+    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
 # Fill a template
@@ -220,6 +233,67 @@ proc xd::deck::missing_settings {text} {
     return $missing
 }
 
+# Read a SPICE number, or nothing
+# Letters after the scale suffix are units, which SPICE ignores. An e
+# without exponent digits is garbled.
+proc xd::deck::spice_number {text} {
+    variable suffixes
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)((?:[a-df-z][a-z]*)?)$} $text -> number letters]} {
+        return ""
+    }
+    set letters [string tolower $letters]
+    foreach {suffix scale} $suffixes {
+        if {[string match $suffix* $letters]} {
+            return [expr {double($number) * $scale}]
+        }
+    }
+    return [expr {double($number)}]
+}
+
+# Return why a deck's transients are too long, or nothing
+# Each tran line must give a positive step and stop, must end within the
+# window limit, and its window over its finest step (the step or the
+# largest step, whichever is smaller) must stay within the point limit.
+proc xd::deck::window_problem {text} {
+    variable point_limit
+    variable window_limit
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*\.?tran\s+(.*)$} $line -> rest]} {
+            continue
+        }
+        set words [lsearch -all -inline -not -nocase [regexp -inline -all {\S+} $rest] uic]
+        if {[llength $words] < 2 || [llength $words] > 4} {
+            return "cannot read the transient \"[string trim $line]\""
+        }
+        set values {}
+        foreach word $words {
+            set value [spice_number $word]
+            if {$value eq ""} {
+                return "cannot read the transient \"[string trim $line]\""
+            }
+            lappend values $value
+        }
+        lassign $values step stop start largest
+        if {$start eq ""} {
+            set start 0.0
+        }
+        if {!($step > 0) || !($stop > $start) || ($largest ne "" && !($largest > 0))} {
+            return "the transient \"[string trim $line]\" needs a positive step and a stop after its start"
+        }
+        if {$stop > $window_limit} {
+            return [format "the transient \"%s\" ends at %.7g s, past the limit of %.7g s; check the units of its window" \
+                [string trim $line] $stop $window_limit]
+        }
+        set finest [expr {$largest eq "" ? $step : min($step, $largest)}]
+        set points [expr {($stop - $start) / $finest}]
+        if {$points > $point_limit} {
+            return [format "the transient \"%s\" spans %.7g steps, more than the limit of %.7g; check the units of its window and step" \
+                [string trim $line] $points $point_limit]
+        }
+    }
+    return ""
+}
+
 # Return the cache key of a job
 proc xd::deck::key {job {version ""}} {
     if {$version eq ""} {
@@ -351,13 +425,16 @@ proc xd::deck::cache_read {directory key} {
         return {}
     }
     set body [join [lrange $lines 1 end] \n]
-    if {![string is list $body] || [llength $body] != 14} {
+    if {![string is list $body] || [llength $body] != 16} {
         return {}
     }
-    if {[dict keys $body] ne {status error points failed seconds cpu key}} {
+    if {[dict keys $body] ne {status error points failed seconds cpu sum key}} {
         return {}
     }
     if {[dict get $body key] ne $key || [dict get $body status] ne "ok" || [dict get $body error] ne ""} {
+        return {}
+    }
+    if {[dict get $body sum] ne [entry_sum $body]} {
         return {}
     }
 
@@ -390,6 +467,17 @@ proc xd::deck::cache_read {directory key} {
         seconds [dict get $body seconds] cpu [dict get $body cpu]]
 }
 
+# Give the checksum of a cache entry
+# It covers the status and measurements as they are written, so an entry
+# with one changed digit is a miss.
+proc xd::deck::entry_sum {result} {
+    set text ""
+    foreach name {status error points failed seconds cpu} {
+        append text [list $name [dict get $result $name]] \n
+    }
+    return [sha2::sha256 -hex -- [encoding convertto utf-8 $text]]
+}
+
 # Write a cache entry
 proc xd::deck::cache_write {directory key result} {
     variable entry_header
@@ -398,6 +486,7 @@ proc xd::deck::cache_write {directory key result} {
     foreach name {status error points failed seconds cpu} {
         append text [list $name [dict get $result $name]] \n
     }
+    append text [list sum [entry_sum $result]] \n
 
     # Write the key last, so a truncated entry never matches
     append text [list key $key] \n
@@ -514,6 +603,13 @@ proc xd::deck::dispatch {token worker} {
         set missing [missing_settings [dict get $job text]]
         if {[llength $missing]} {
             set message "deck lacks [join $missing { and }] in its .control block"
+            complete $token $id [dict merge [failure $message] {cached 0 seconds 0 cpu 0}] "xd: $message\n"
+            continue
+        }
+
+        # Refuse a transient too long for its step
+        set message [window_problem [dict get $job text]]
+        if {$message ne ""} {
             complete $token $id [dict merge [failure $message] {cached 0 seconds 0 cpu 0}] "xd: $message\n"
             continue
         }

@@ -153,9 +153,18 @@ proc xd::spef::draw_length {range} {
 # pi section with half its capacitance at either end.
 proc xd::spef::add_segment {net_name start length routing end_name inner_name} {
     variable section_um
+    variable node_limit
     upvar 1 $net_name net
     upvar 1 $inner_name inner
     set pieces [expr {max(1, int(ceil($length / $section_um - 1e-9)))}]
+
+    # Stop before the pieces pass the node limit
+    # Check here and not once the net is built, because a net far past the
+    # limit could take minutes and much memory to build.
+    set size [expr {[llength [dict get $net nodes]] + $pieces}]
+    if {$size > $node_limit} {
+        throw [list XD NODE_LIMIT $size] "$size nodes, more than the limit of $node_limit"
+    }
     set piece [expr {double($length) / $pieces}]
     set r [expr {[dict get $routing resistance] * $piece}]
     set c [expr {[dict get $routing capacitance] * $piece}]
@@ -189,7 +198,6 @@ proc xd::spef::tree {seed sinks routing receivers} {
     variable long_um
     variable cluster_sinks
     variable stub_um
-    variable node_limit
     if {![llength $receivers]} {
         error "no receiver pins to load the sinks with"
     }
@@ -198,53 +206,57 @@ proc xd::spef::tree {seed sinks routing receivers} {
     set inner 0
     add_node net n0 -1 0.0 0.0
 
-    # Lay the trunk
-    set trunk [list 0]
-    set node 0
-    for {set index [draw_count {*}$trunk_segments]} {$index > 0} {incr index -1} {
-        set created [add_segment net $node [draw_length $segment_um] $routing "" inner]
-        lappend trunk {*}$created
-        set node [lindex $created end]
-    }
-    set branch_points $trunk
-
-    # Choose the shielding branch
-    set cluster 0
-    if {$sinks >= 3 && rand() < $shielded_share} {
-        lassign $cluster_sinks low high
-        set cluster [draw_count $low [expr {min($high, $sinks - 1)}]]
-        dict set net shielded 1
-    }
-
-    # Lay the ordinary branches
-    set sink_nodes {}
-    set sink_receivers {}
-    for {set sink 1} {$sink <= $sinks - $cluster} {incr sink} {
-        set node [lindex $branch_points [expr {int([llength $branch_points] * rand())}]]
-        set count [draw_count {*}$branch_segments]
-        for {set index 1} {$index <= $count} {incr index} {
-            set end_name [expr {$index == $count ? "s$sink" : ""}]
-            set created [add_segment net $node [draw_length $segment_um] $routing $end_name inner]
+    try {
+        # Lay the trunk
+        set trunk [list 0]
+        set node 0
+        for {set index [draw_count {*}$trunk_segments]} {$index > 0} {incr index -1} {
+            set created [add_segment net $node [draw_length $segment_um] $routing "" inner]
+            lappend trunk {*}$created
             set node [lindex $created end]
-            if {$index < $count} {
-                lappend branch_points {*}$created
-            } else {
-                lappend branch_points {*}[lrange $created 0 end-1]
-            }
         }
-        lappend sink_nodes $node
-        lappend sink_receivers [lindex $receivers [expr {int([llength $receivers] * rand())}]]
-    }
+        set branch_points $trunk
 
-    # Lay the long branch into its cluster of sinks
-    if {$cluster} {
-        set start [lindex $trunk [expr {int([llength $trunk] * rand())}]]
-        set end [lindex [add_segment net $start [draw_length $long_um] $routing "" inner] end]
-        for {set sink [expr {$sinks - $cluster + 1}]} {$sink <= $sinks} {incr sink} {
-            set node [lindex [add_segment net $end [draw_length $stub_um] $routing s$sink inner] end]
+        # Choose the shielding branch
+        set cluster 0
+        if {$sinks >= 3 && rand() < $shielded_share} {
+            lassign $cluster_sinks low high
+            set cluster [draw_count $low [expr {min($high, $sinks - 1)}]]
+            dict set net shielded 1
+        }
+
+        # Lay the ordinary branches
+        set sink_nodes {}
+        set sink_receivers {}
+        for {set sink 1} {$sink <= $sinks - $cluster} {incr sink} {
+            set node [lindex $branch_points [expr {int([llength $branch_points] * rand())}]]
+            set count [draw_count {*}$branch_segments]
+            for {set index 1} {$index <= $count} {incr index} {
+                set end_name [expr {$index == $count ? "s$sink" : ""}]
+                set created [add_segment net $node [draw_length $segment_um] $routing $end_name inner]
+                set node [lindex $created end]
+                if {$index < $count} {
+                    lappend branch_points {*}$created
+                } else {
+                    lappend branch_points {*}[lrange $created 0 end-1]
+                }
+            }
             lappend sink_nodes $node
             lappend sink_receivers [lindex $receivers [expr {int([llength $receivers] * rand())}]]
         }
+
+        # Lay the long branch into its cluster of sinks
+        if {$cluster} {
+            set start [lindex $trunk [expr {int([llength $trunk] * rand())}]]
+            set end [lindex [add_segment net $start [draw_length $long_um] $routing "" inner] end]
+            for {set sink [expr {$sinks - $cluster + 1}]} {$sink <= $sinks} {incr sink} {
+                set node [lindex [add_segment net $end [draw_length $stub_um] $routing s$sink inner] end]
+                lappend sink_nodes $node
+                lappend sink_receivers [lindex $receivers [expr {int([llength $receivers] * rand())}]]
+            }
+        }
+    } trap {XD NODE_LIMIT} {message} {
+        error "tree of seed $seed with $sinks sinks grows to $message"
     }
 
     # Load the sinks with their receiver pins
@@ -255,10 +267,6 @@ proc xd::spef::tree {seed sinks routing receivers} {
     dict set net load $loads
     dict set net sinks $sink_nodes
     dict set net receivers [lmap receiver $sink_receivers {lrange $receiver 0 1}]
-    set size [llength [dict get $net nodes]]
-    if {$size > $node_limit} {
-        error "tree of seed $seed with $sinks sinks has $size nodes, more than the limit of $node_limit"
-    }
     return $net
 }
 
@@ -321,8 +329,11 @@ proc xd::spef::routing {descriptor units} {
     foreach line [split $text \n] {
         incr line_number
         set words [regexp -inline -all {\S+} $line]
-        if {[lindex $words 0] ne "set_layer_rc" || [llength $words] % 2 == 0} {
+        if {[lindex $words 0] ne "set_layer_rc"} {
             continue
+        }
+        if {[llength $words] % 2 == 0} {
+            error "$file:$line_number: cannot read the set_layer_rc line, whose options do not come in pairs"
         }
         set options [lrange $words 1 end]
         if {[dict exists $options -layer] && [dict get $options -layer] eq $layer} {
@@ -362,11 +373,15 @@ proc xd::spef::kit_pins {descriptor} {
     if {![file readable $file]} {
         error "cannot read the committed Liberty $file"
     }
-    set key [list $file [file mtime $file] [file size $file]]
-    if {[info exists pin_cache] && [dict exists $pin_cache $key]} {
-        return [dict get $pin_cache $key]
+
+    # Reuse the pins while the file's text is unchanged
+    # The text and not the time stamp is compared, since a file rewritten
+    # within one second at the same size keeps both.
+    set text [xd::read_text $file "committed Liberty"]
+    if {[info exists pin_cache] && [dict exists $pin_cache $file] && [dict get $pin_cache $file text] eq $text} {
+        return [dict get $pin_cache $file result]
     }
-    set library [lindex [xd::lib::parse [xd::read_text $file "committed Liberty"] $file] 0]
+    set library [lindex [xd::lib::parse $text $file] 0]
     set capacitance [xd::char::unit_scale [join [lindex [xd::lib::complex_args $library capacitive_load_unit] end] ""]]
     set resistance [resistance_unit [xd::lib::attr $library pulling_resistance_unit]]
 
@@ -403,7 +418,7 @@ proc xd::spef::kit_pins {descriptor} {
     set result [dict create file $file receivers $receivers drivers $drivers \
         driver [dict get $descriptor driver] \
         units [dict create resistance $resistance capacitance $capacitance]]
-    dict set pin_cache $key $result
+    dict set pin_cache $file [dict create text $text result $result]
     return $result
 }
 

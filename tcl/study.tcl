@@ -472,11 +472,13 @@ proc xd::study::settings {model levels slew c2} {
 }
 
 # Format a time in ps, or a dash for none
+# Keep ten digits, since six moved a model's figure by up to 5e-6 of
+# itself and could carry an error just past the bound onto it.
 proc xd::study::ps {value} {
     if {$value eq ""} {
         return -
     }
-    return [format %.6g [expr {$value * 1e12}]]
+    return [format %.10g [expr {$value * 1e12}]]
 }
 
 # Give the rows of models at every sink of nets
@@ -779,7 +781,7 @@ proc xd::study::write_results {file title facts rows} {
             error "a results row has [llength $values] fields, not [llength $columns]: $values"
         }
         foreach value $values {
-            if {[string first \t $value] >= 0 || [string first \n $value] >= 0} {
+            if {[string first \t $value] >= 0 || [string first \n $value] >= 0 || [string first \r $value] >= 0} {
                 error "a results field holds a tab or a line break: \"$value\""
             }
         }

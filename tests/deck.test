@@ -189,6 +189,47 @@ test deck-5.3 {a deck without a fixed seed fails before ngspice runs} -body {
         [expr {$xd::deck::launches - $before}]
 } -result {failed {deck lacks set rndseed=1 in its .control block} {} 0}
 
+test deck-5.4 {a transient of exactly a million steps passes and one just past fails, the largest step counts when it is finer, and a window past 1 ms fails} -body {
+    lmap line {
+        {tran 1p 1u} {tran 1p 1.000001u} {tran 1n 1u 0 1p} {tran 1n 1.000001u 0 1p}
+        {.TRAN 1ps 1us} {tran 1p 1.4u 0.5u 1p} {tran 1p 5n 0 1p uic} {tran 1e-12 2e-6}
+        {tran 1n 1m} {tran 1u 1.000001m} {tran 2.6052e+06 2.815870e+08 0 2.6052e+06}
+    } {
+        set problem [xd::deck::window_problem "title\n.control\n$line\n.endc\n"]
+        puts "deck: $line: [expr {$problem eq "" ? "passes" : $problem}]"
+        expr {$problem eq "" ? "passes" : "fails"}
+    }
+} -result {passes fails passes fails passes passes passes fails passes fails fails}
+
+test deck-5.5 {a transient that cannot be read, or with no positive step or window, fails} -body {
+    lmap line {{tran 1p} {tran abc 5n} {tran 0 5n} {tran 1p 5n 6n} {tran 1p 5n 0 0} {tran 1p 5n 0 1p 2p}} {
+        set problem [xd::deck::window_problem "title\n$line\n"]
+        puts "deck: $line: $problem"
+        expr {[string match "cannot read*" $problem] ? "unread" : [string match "*needs a positive step*" $problem] ? "not positive" : "passes"}
+    }
+} -result {unread unread {not positive} {not positive} {not positive} unread}
+
+test deck-5.6 {SPICE numbers take a scale suffix and ignore unit letters after it, and garbled ones give nothing} -body {
+    lmap text {1p 1ps 2MEG 3meg 1m 1ms 5 5s 1e-9 .5n abc 1e {}} {
+        set value [xd::deck::spice_number $text]
+        if {$value eq ""} {
+            set value none
+        } else {
+            format %.6g $value
+        }
+    }
+} -result {1e-12 1e-12 2e+06 3e+06 0.001 0.001 5 5 1e-09 5e-10 none none none}
+
+test deck-5.7 {a deck whose window holds five million steps fails at once, runs no ngspice and stores nothing} -body {
+    set job [rc_job rc_long 1000]
+    dict set job text [string map {{tran 1p 5n 0 1p} {tran 1f 5n 0 1f}} [dict get $job text]]
+    set before $xd::deck::launches
+    set result [dict get [run_jobs [list $job]] rc_long]
+    list [dict get $result status] [string match "*spans 5000000 steps, more than the limit of 1000000*" [dict get $result error]] \
+        [dict get $result points] [expr {$xd::deck::launches - $before}] \
+        [file exists [xd::deck::cache_file $cache [xd::deck::key $job]]]
+} -result {failed 1 {} 0 0}
+
 # Run decks and reuse results
 test deck-6.1 {a small RC deck returns its point} -body {
     set before $xd::deck::launches
@@ -271,6 +312,46 @@ test deck-6.7 {a cache entry that lacks a key is a miss} -body {
     set result [dict get [run_jobs [list $job]] rc_keyless]
     list [dict get $result cached] [dict get $result status]
 } -result {0 ok}
+
+test deck-6.12 {a cache entry with one changed digit of a delay or of its CPU time is a miss that runs again and repairs the entry} -body {
+    set job [rc_job rc_digit 1400]
+    set first [dict get [run_jobs [list $job]] rc_digit]
+    set entry [xd::deck::cache_file $cache [xd::deck::key $job]]
+    set whole [file_text $entry]
+    set delay [dict get $first points p1 delay]
+    set checks {}
+    foreach {name from} [list points $delay cpu [dict get $first cpu]] {
+
+        # Change the first digit of the value
+        set at [string first "$name " $whole]
+        set at [string first $from $whole $at]
+        set digit [string index $from 0]
+        set changed [string replace $whole $at $at [expr {$digit == 9 ? 8 : $digit + 1}]]
+        write_text $entry $changed
+        set before $xd::deck::launches
+        set result [dict get [run_jobs [list $job]] rc_digit]
+        lappend checks [expr {$changed ne $whole}] [dict get $result cached] [expr {$xd::deck::launches - $before}] \
+            [expr {[dict get $result points p1 delay] == $delay}] [expr {[file_text $entry] ne $changed}]
+    }
+    set hit [dict get [run_jobs [list $job]] rc_digit]
+    list $checks [dict get $hit cached]
+} -result {{1 0 1 1 1 1 0 1 1 1} 1}
+
+test deck-6.13 {an entry written without a checksum or with a garbled one is a miss} -body {
+    set job [rc_job rc_sum 1500]
+    run_jobs [list $job]
+    set entry [xd::deck::cache_file $cache [xd::deck::key $job]]
+    set whole [file_text $entry]
+    set lines [split $whole \n]
+    set without [join [lsearch -all -inline -not -glob $lines {sum *}] \n]
+    set garbled [string map {{sum } {sum 0}} $whole]
+    set misses {}
+    foreach text [list $without $garbled] {
+        write_text $entry $text
+        lappend misses [dict size [xd::deck::cache_read $cache [xd::deck::key $job]]]
+    }
+    list [llength [lsearch -all -glob $lines {sum *}]] $misses
+} -result {1 {0 0}}
 
 test deck-6.8 {an unknown subcircuit fails the run with no points and no cache entry} -body {
     set job [dict create id unknown text [case_text unknown_cell.sp]]

@@ -92,6 +92,27 @@ test fit-1.8 {the last index works, and the default slope row then is the row be
     list [dict get $fit home] [dict get $fit slope_row] [dict get $fit loads]
 } -result {2 1 {0 2}}
 
+test fit-1.9 {a table in ns and pF and its turned twin in ps and fF come back in the same seconds and farads} -body {
+    set plain {variable_1 input_net_transition variable_2 total_output_net_capacitance
+        index_1 {0.1 0.4} index_2 {0.01 0.04} values {{1.00 1.60} {1.30 2.08}}}
+    set turned {variable_1 total_output_net_capacitance variable_2 input_net_transition
+        index_1 {10 40} index_2 {100 400} values {{1000 1300} {1600 2080}}}
+    set expected {index_1 {0.1e-9 0.4e-9} index_2 {0.01e-12 0.04e-12} values {{1.00e-9 1.60e-9} {1.30e-9 2.08e-9}}}
+    set results {}
+    foreach table [list [xd::fit::orient $plain plain 1e-9 1e-12] [xd::fit::orient $turned turned 1e-12 1e-15]] {
+        set misses {}
+        foreach key {index_1 index_2 values} {
+            foreach value [concat {*}[dict get $table $key]] reference [concat {*}[dict get $expected $key]] {
+                if {![near $value $reference]} {
+                    lappend misses "$key $value"
+                }
+            }
+        }
+        lappend results $misses
+    }
+    set results
+} -result {{} {}}
+
 # Pickers
 test fit-2.1 {the worst keeps the sign of the largest magnitude, in both orders} -body {
     list [xd::fit::worst {-5 3}] [xd::fit::worst {3 -5}] [xd::fit::worst {2 7 -1}] [xd::fit::worst {7 2 -1}]
@@ -194,6 +215,14 @@ test fit-3.17 {a missing option or an unknown one fails} -setup fit_load -body {
     list [catch {xd::cell_fit fit_cell -arc {A Y rise}}] [catch {xd::cell_fit fit_cell -arc {A Y rise} -home_slew 0 -odd 1}] \
         [catch {xd::cell_fit fit_cell -arc}]
 } -result {1 1 1}
+
+test fit-3.18 {three load points, one load point or a garbled list fails} -setup fit_load -body {
+    set results {}
+    foreach loads {{0 1 2} 1 {"0"1}} {
+        lappend results [catch {xd::cell_fit fit_cell -arc {A Y rise} -home_slew 0 -loads $loads} message] $message
+    }
+    set results
+} -result {1 {-loads should be two index positions {I J}, not "0 1 2"} 1 {-loads should be two index positions {I J}, not "1"} 1 {-loads should be two index positions {I J}, not ""0"1"}} -output {}
 
 # Printing
 test fit-4.1 {the command prints its fit and table and returns the figures} -setup fit_load -body {

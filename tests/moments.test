@@ -207,6 +207,14 @@ test moments-3.6 {the command prints every node in ps units and returns the same
 } -match regexp -output {xd: moments of net pair in ps, ps\^2 and ps\^3\nnode +m1 +m2 +m3 +mu2 +mu3 +kappa\nn1 +1000 +1\.25e\+06 +1\.625e\+09 +1\.5e\+06 +4\.25e\+09 +1\.5000\nn2 +1500 +2e\+06 +2\.625e\+09 +1\.75e\+06 +4\.5e\+09 +0\.7778\n$} \
     -result {n0 n1 n2 1 1 1 1 1}
 
+test moments-3.7 {a negative or garbled parent index fails at the first node and at a later one} -body {
+    set results {}
+    foreach parents {{-1 -1 0} {-1 0 -1} {-1 0 -2} {-1 0 x}} {
+        lappend results [catch {xd::moments::compute [hand_net $parents {0.0 1000.0 1000.0} {0.0 1e-15 1e-15}]} message] $message
+    }
+    set results
+} -result {1 {net hand: node n1 must come after its parent} 1 {net hand: node n2 must come after its parent} 1 {net hand: node n2 must come after its parent} 1 {net hand: node n2 must come after its parent}}
+
 # Constants of the ratio model
 
 test moments-4.1 {the anchors and rate round to the digits that the RAPID paper prints} -body {

@@ -247,6 +247,32 @@ test spef-3.5 {a shielded tree has a long branch into a cluster of sinks} -body 
     list [dict get $net shielded] [expr {$longest >= [lindex $xd::spef::long_um 0]}]
 } -result {1 1}
 
+test spef-3.5a {a shielded tree of 3 or 4 sinks keeps a sink on an ordinary branch} -body {
+    lmap {sinks seed} {3 1 3 4 4 4 4 6} {
+        set net [xd::spef::find_net [xd::net tree -seed $seed -sinks $sinks -kit sky130 -dir $spef_work]]
+        set parents [dict get $net parent]
+        set per_um [dict get $net routing resistance]
+        puts "spef: seed $seed with $sinks sinks has [llength $parents] nodes"
+
+        # Name the sinks that hang from the fork of the last sink
+        set fork [lindex $parents [lindex [dict get $net sinks] end]]
+        set cluster {}
+        foreach sink [dict get $net sinks] {
+            if {[lindex $parents $sink] == $fork} {
+                lappend cluster [lindex [dict get $net nodes] $sink]
+            }
+        }
+
+        # Measure the wire from the root to that fork
+        set length 0.0
+        for {set node $fork} {$node > 0} {set node [lindex $parents $node]} {
+            set length [expr {$length + [lindex [dict get $net resistance] $node] / $per_um}]
+        }
+        list [dict get $net shielded] [llength [dict get $net sinks]] $cluster \
+            [expr {$length >= [lindex $xd::spef::long_um 0]}]
+    }
+} -result {{1 3 {s2 s3} 1} {1 3 {s2 s3} 1} {1 4 {s2 s3 s4} 1} {1 4 {s3 s4} 1}}
+
 test spef-3.6 {tree errors fail just past each limit and write nothing} -body {
     lmap arguments [list \
         {-seed 7 -sinks 0 -kit sky130} \
@@ -289,8 +315,24 @@ test spef-3.7a {a drawn tree past the node limit fails, and one at the limit pas
     } finally {
         set xd::spef::node_limit $saved
     }
-    list [expr {$at == $nodes}] $code [string match "tree of seed 7 with 5 sinks has $nodes nodes, more than the limit of [expr {$nodes - 1}]" $message]
+    list [expr {$at == $nodes}] $code [string match "tree of seed 7 with 5 sinks grows to $nodes nodes, more than the limit of [expr {$nodes - 1}]" $message]
 } -result {1 1 1}
+
+test spef-3.7b {a tree far past the node limit stops at the first segment that passes it} -body {
+    set saved $xd::spef::node_limit
+    try {
+        set xd::spef::node_limit 200
+        lassign [net_into $spef_work tree -seed 3 -sinks $xd::spef::sink_limit -kit sg13g2] code message written
+    } finally {
+        set xd::spef::node_limit $saved
+    }
+    puts "spef: $message"
+
+    # Allow one segment of the longest drawn length past the limit
+    set pieces [expr {int(ceil([lindex $xd::spef::long_um 1] / double($xd::spef::section_um)))}]
+    set matched [regexp {^tree of seed 3 with 2500 sinks grows to ([0-9]+) nodes, more than the limit of 200$} $message -> size]
+    list $code $matched [expr {$matched && $size > 200 && $size <= 200 + $pieces}] $written
+} -result {1 1 1 {}}
 
 test spef-3.8 {a tree with one sink works} -body {
     set net [xd::spef::find_net [xd::net tree -seed 7 -sinks 1 -kit sky130 -dir $spef_work]]
@@ -369,6 +411,84 @@ test spef-4.5 {the last line of a layer counts, as when the flow sources the fil
     format %.6g [dict get [case_routing $text met1] resistance]
 } -result 2
 
+test spef-4.6 {each layer value fails just past its range and passes at its bounds} -body {
+    lmap {resistance capacitance} {
+        1e-5 1e-4 0.99e-5 1e-4 0.1 1e-4 0.101 1e-4
+        1e-3 1e-5 1e-3 0.99e-5 1e-3 1e-3 1e-3 1.01e-3
+    } {
+        catch {case_routing "set_layer_rc -layer met1 -resistance $resistance -capacitance $capacitance" met1}
+    }
+} -result {0 1 0 1 0 1 0 1}
+
+test spef-4.7 {a missing or garbled capacitance fails, and a line of another command is not read} -body {
+    set good "set_layer_rc -layer met1 -resistance 1e-3 -capacitance 1e-4"
+    list [catch {case_routing "set_layer_rc -layer met1 -resistance 1e-3" met1} one] \
+        [string match "*setRC.tcl:1: cannot read the -capacitance of layer met1" $one] \
+        [catch {case_routing "$good\nset_layer_rc -layer met1 -resistance 1e-3 -capacitance 1e-4e" met1} two] \
+        [string match "*setRC.tcl:2: cannot read the -capacitance of layer met1" $two] \
+        [format %.6g [dict get [case_routing "$good\nset_wire_rc -layer met1 -resistance 5e-3 -capacitance 1e-4" met1] resistance]]
+} -result {1 1 1 1 1}
+
+test spef-4.9 {a set_layer_rc line whose options do not come in pairs fails naming its line, for any layer} -body {
+    set good "set_layer_rc -layer met1 -resistance 1e-3 -capacitance 1e-4"
+    list [catch {case_routing "$good\nset_layer_rc -layer met1 -resistance 1e-3 -capacitance" met1} one] \
+        [string match "*setRC.tcl:2: cannot read the set_layer_rc line, whose options do not come in pairs" $one] \
+        [catch {case_routing "set_layer_rc -layer met2 -resistance\n$good" met1} two] \
+        [string match "*setRC.tcl:1: cannot read the set_layer_rc line*" $two]
+} -result {1 1 1 1}
+
+# Receiver pins
+
+# Read the pins of a case kit whose one input pin has the given capacitance
+proc case_pins {value {home ""}} {
+    if {$home eq ""} {
+        set home [file join $::spef_work home[incr ::spef_pin_case]]
+    }
+    file mkdir [file join $home liberty]
+    set attribute [expr {$value eq "" ? "" : "capacitance : $value ;"}]
+    set text {library ("xd_case") {
+  capacitive_load_unit (1, "pf") ;
+  pulling_resistance_unit : "1kohm" ;
+  cell ("BUF") {
+    pin ("A") { direction : "input" ; ATTRIBUTE }
+    pin ("X") { direction : "output" ; }
+  }
+}}
+    set channel [open [file join $home liberty xd_case_corner.lib] w]
+    puts $channel [string map [list ATTRIBUTE $attribute] $text]
+    close $channel
+    set saved $xd::home
+    set xd::home $home
+    try {
+        return [xd::spef::kit_pins [dict create name case sink_corner corner driver BUF]]
+    } finally {
+        set xd::home $saved
+    }
+}
+
+test spef-4.8 {a pin capacitance that is zero, negative, garbled or missing fails} -body {
+    set pins [case_pins 0.002]
+    set result [list [lindex [dict get $pins receivers] 0 0] [lindex [dict get $pins receivers] 0 1] \
+        [format %.6g [lindex [dict get $pins receivers] 0 2]]]
+    foreach value {0 -0.002 abc 2e-3x {}} {
+        set code [catch {case_pins $value} message]
+        lappend result [list $code [string match "*xd_case_corner.lib: pin A of BUF has no positive capacitance" $message]]
+    }
+    set result
+} -result {BUF A 2e-15 {1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test spef-4.10 {a Liberty rewritten at once with another pin capacitance of the same length gives the new pins} -body {
+    set home [file join $spef_work rewritten]
+    set first [lindex [dict get [case_pins 0.002 $home] receivers] 0 2]
+    set file [file join $home liberty xd_case_corner.lib]
+    set stamp [file mtime $file]
+    set size [file size $file]
+    set second [lindex [dict get [case_pins 0.003 $home] receivers] 0 2]
+    file mtime $file $stamp
+    list [format %.6g $first] [format %.6g $second] [expr {[file size $file] == $size}] \
+        [format %.6g [lindex [dict get [case_pins 0.003 $home] receivers] 0 2]]
+} -result {2e-15 3e-15 1 3e-15}
+
 # OpenSTA reading
 
 test spef-5.1 {the reading check passes report_net lines and flags every other line} -body {
@@ -439,6 +559,32 @@ test spef-6.1 {OpenSTA's total capacitance of a ladder and a tree equals the net
     }
     set problems
 } -result {}
+
+# SPICE elements
+
+test spef-7.1 {a node capacitor holds its wire and its load, and a bare node has none} -body {
+    set net [xd::spef::new_net tree]
+    xd::spef::add_node net n0 -1 0.0 0.0
+    xd::spef::add_node net n1 0 100.0 1e-15
+    xd::spef::add_node net s1 1 200.0 2e-15
+    xd::spef::add_node net s2 1 50.0 0.0
+    dict set net load {0.0 0.0 3e-15 4e-15}
+    xd::spef::spice_network $net
+} -result "rn1 n0 n1 100\ncn1 n1 0 1e-15\nrs1 n1 s1 200\ncs1 s1 0 5e-15\nrs2 n1 s2 50\ncs2 s2 0 4e-15"
+
+test spef-7.2 {every sink capacitor of a drawn tree adds the receiver pin to the wire} -body {
+    set net [xd::spef::find_net [xd::net tree -seed 7 -sinks 5 -kit sg13g2 -dir $spef_work]]
+    set lines [split [xd::spef::spice_network $net] \n]
+    set misses {}
+    foreach sink [dict get $net sinks] {
+        set name [lindex [dict get $net nodes] $sink]
+        set sum [expr {[lindex [dict get $net capacitance] $sink] + [lindex [dict get $net load] $sink]}]
+        if {"c$name $name 0 [xd::spef::number $sum]" ni $lines || [lindex [dict get $net load] $sink] <= 0} {
+            lappend misses $name
+        }
+    }
+    list [llength [dict get $net sinks]] $misses
+} -result {5 {}}
 
 # Clean up
 file delete -force $spef_work

@@ -218,6 +218,29 @@ test wire-2.6 {a response that never reaches a level or starts past one fails} -
         [catch {xd::wire::crossings {apply {{t} {expr {0.6}}}} {0.5 0.7} 0.0 1e-11} two] $two
 } -result {1 {the response never reaches 0.5} 1 {the response already stands at 0.6 at the start of its window}}
 
+test wire-2.7 {ln Gamma below 0.5 matches known values at 0.1, 0.25 and 0.4999 to 1e-12, and just past 0.5 too} -body {
+    # Take the values 1e-4 either side of 0.5 from the Taylor series about
+    # 0.5 to the third order, whose next term, pi^4 h^4 / 24, is 4e-16. The
+    # derivatives there are psi(1/2) = -gamma - 2 ln 2, psi'(1/2) = pi^2 / 2
+    # and psi''(1/2) = -14 zeta(3).
+    set pi [expr {acos(-1)}]
+    set derivatives [list [expr {-0.5772156649015329 - 2 * log(2)}] [expr {$pi ** 2 / 2}] [expr {-14 * 1.2020569031595942}]]
+    set known [dict create 0.1 2.252712651734206 0.25 1.288022524698077 0.5 0.5723649429247001]
+    lassign $derivatives first second third
+    foreach h {-1e-4 1e-4} {
+        dict set known [expr {0.5 + $h}] [expr {0.5 * log($pi) + $first * $h + $second * $h ** 2 / 2 + $third * $h ** 3 / 6}]
+    }
+    set misses {}
+    dict for {x reference} $known {
+        set value [xd::wire::ln_gamma $x]
+        puts [format "wire: ln Gamma(%s) = %.16g, known %.16g" $x $value $reference]
+        if {![close_to $value $reference 1e-12]} {
+            lappend misses $x
+        }
+    }
+    list [dict keys $known] $misses
+} -result {{0.1 0.25 0.5 0.4999 0.5001} {}}
+
 # Elmore and gamma3
 test wire-3.1 {elmore gives m1 at every ladder node: 20, 35, 45 and 50 ps} -body {
     set net [ladder_net]
@@ -283,6 +306,26 @@ test wire-3.6 {gamma3_ramp crosses 20, 50 and 80 % where a numerical convolution
     list [format %.2f [expr {$output - 50}]] [format %.2f [expr {$upper - $lower}]] \
         [format %.2f [expr {[dict get $result delay] * 1e12}]] [format %.2f [expr {$span * 1e12}]]
 } -result {44.75 78.40 44.75 78.40}
+
+test wire-3.7 {gamma3 at a node whose fitted shape is 0.27 equals a hand inversion of the fitted Gamma} -body {
+    # Node s hangs on R with C, and f hangs on s with 4R and C, where RC is
+    # 100 ps. At s, m1 is 2 RC, mu2 is 12 (RC)^2 and mu3 is 160 (RC)^3, so
+    # the shape is 4 12^3 / 160^2 = 0.27, the scale 20/3 RC and t0 0.2 RC.
+    set net [case_net low_shape {s n0 1000 100e-15 f s 4000 100e-15}]
+    set rc 100e-12
+    set shape 0.27
+    set scale [expr {20.0 / 3 * $rc}]
+    set hand [expr {0.2 * $rc + $scale * [hand_quantile $shape 0.5]}]
+    lassign [dense_central $net s] m1 mu2 mu3
+    set fit [xd::wire::gamma_fit $m1 $mu2 $mu3]
+    set result [figure_at $net s gamma3 1e-10]
+    puts [format "wire: gamma3 at s: k %.6f, theta %.4f ps, t0 %.4f ps, hand %.5f ps, model %.5f ps" \
+        [dict get $fit shape] [expr {[dict get $fit scale] * 1e12}] [expr {[dict get $fit shift] * 1e12}] \
+        [expr {$hand * 1e12}] [expr {[dict get $result delay] * 1e12}]]
+    list [close_to [dict get $fit shape] $shape 1e-12] [close_to [dict get $fit scale] $scale 1e-12] \
+        [close_to [dict get $fit shift] 20e-12 1e-9] [dict get $result figure] [dict get $result marked] \
+        [close_to [dict get $result delay] $hand 1e-9] [format %.2f [expr {$hand * 1e12}]]
+} -result {1 1 1 1 0 1 56.52}
 
 # Ratio
 test wire-4.1 {the ratio delay at n2 with a 10 ps slew equals its hand calculation with c1 0.28695 and c2 0.7515} -body {
@@ -421,6 +464,20 @@ test wire-5.9 {the converged figure stops at a complete basis as exact: the orde
     }
     set results
 } -result {1 1 1 4 1 1}
+
+test wire-5.10 {the reduced response to a step is 1 - w exp(-t / tau) for one pole and for two, and zero up to t = 0} -body {
+    set results {}
+    foreach t {-1e-12 0.0} {
+        lappend results [xd::wire::krylov_response {100e-12} {1.0} 0.0 $t]
+    }
+    foreach t {10e-12 69.31471805599453e-12 300e-12} {
+        lappend results [close_to [xd::wire::krylov_response {100e-12} {1.0} 0.0 $t] [expr {1 - exp(-$t / 100e-12)}] 1e-12]
+    }
+    # 1 - 1.2 exp(-1/2) + 0.2 exp(-5) = 0.2735108 at 50 ps
+    set two [xd::wire::krylov_response {100e-12 10e-12} {1.2 -0.2} 0.0 50e-12]
+    lappend results [close_to $two [expr {1 - 1.2 * exp(-0.5) + 0.2 * exp(-5)}] 1e-12] [format %.7f $two] \
+        [format %.12f [xd::wire::krylov_response {100e-12} {1.0} 0.0 69.31471805599453e-12]]
+} -result {0.0 0.0 1 1 1 1 0.2735108 0.500000000000}
 
 test wire-2.4 {the Gamma series and fraction fail past their term count rather than give a value} -body {
     set saved $xd::wire::series_limit
@@ -775,6 +832,24 @@ test wire-7.8 {W1: tree_sg13g2_306_120 s4 at the fastest ramp meets the bound on
     lappend results [expr {[lindex $results 3] > 10}]
     lreplace $results 3 3
 } -result {1 8 0 1}
+
+test wire-7.9 {krylov with a step into one RC section crosses at RC ln 2 and slews RC ln 4 at the kit's levels, converged and at order 1} -constraints kit -body {
+    xd::net ladder -sections 1 -r 1k -c 100f -driver none -dir [file join $wire_work nets] -name one_section
+    set levels [xd::wire::loaded_levels]
+    set rc 100e-12
+    set delay [expr {$rc * log(1 / (1 - [dict get $levels output]))}]
+    set slew [expr {$rc * log((1 - [dict get $levels lower]) / (1 - [dict get $levels upper])) / [dict get $levels derate]}]
+    set results [list [dict get $levels output] [dict get $levels lower] [dict get $levels upper]]
+    foreach order {{} {-order 1}} {
+        set result [xd::wire_delay n1 -model krylov -net one_section -slew 0 {*}$order]
+        lappend results [dict get $result reached] \
+            [expr {abs([dict get $result delay] - $delay) <= $xd::wire::resolution}] \
+            [expr {abs([dict get $result slew] - $slew) <= $xd::wire::resolution}]
+    }
+    lappend results [format %.4f [expr {$delay * 1e12}]] [format %.4f [expr {$slew * 1e12}]]
+} -output {*one_section node n1 krylov, converged at input slew 0 ps: delay 69.3147 ps, slew 138.6294 ps at order 1, converged
+*one_section node n1 krylov, order 1 at input slew 0 ps: delay 69.3147 ps, slew 138.6294 ps at order 1 of 1
+} -match glob -result {0.5 0.2 0.8 1 1 1 1 1 1 69.3147 138.6294}
 
 # Clean up
 set xd::state $wire_saved_state

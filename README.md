@@ -32,7 +32,7 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 | `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed |
 | `make bench` | times the moment engine on trees and ladders of about 10^2 to 10^5 nodes and the wire models on trees of about 10^2 to 10^4 nodes (see Nets and Wire models) |
 
-`.ci/run` calls `make check`. The three corners are characterised side by side, and each one starts as many ngspice processes as the machine has cores. Set `XD_WORKERS` to change that count, and `XD_CACHE` to keep the result cache in another folder than `build/cache` (an empty one makes every run afresh).
+`.ci/run` calls `make check`. The three corners are characterised side by side, and each one starts as many ngspice processes as the machine has cores. Set `XD_WORKERS` to change that count, and `XD_CACHE` to keep the result cache in another folder than `build/cache` (an empty one makes every run afresh). Each cache entry holds a sha256 of its status and measurements, and an entry whose checksum, layout or key does not match is run again. A deck whose transient window holds more than 10^6 of its steps fails at once without running ngspice, because such a deck carries a unit error and would run for hours.
 
 The whole characterisation does not fit the 60 minutes that CI may take on two cores, so `make check` characterises the sample that `tests/cases/ci_sample.tcl` names: every cell at the two signed-off corners, and at sky130 ss_n40C_1v28, which stands outside the sign-off, only sky130_fd_sc_hd__a2111oi_1, whose arc the playback sample runs there. `make` characterises every cell at that corner, and `make check` maps and checks the two signed-off corners only. The sample list can also name a subset of a corner's cells; a corner that was last built from a sample is built again by `make`. The budget report gives the times.
 
@@ -203,7 +203,7 @@ A garbled value (`2kk`, `abc`, an empty string), a value that is not positive or
 
 ### Trees
 
-`xd::net tree` draws every length from Tcl's own generator after `srand` of the seed, so the same seed gives the same tree on every machine. A trunk runs from the root, and each sink hangs at the end of a branch from a node of the trunk or of an earlier branch. With three or more sinks, about half the seeds also draw a long branch from the trunk into a cluster of sinks, whose wire and loads shield the sinks near the root. Such a tree is printed as shielded. The ranges are constants in `tcl/spef.tcl`.
+`xd::net tree` draws every length from Tcl's own generator after `srand` of the seed, so the same seed gives the same tree on every machine. A trunk runs from the root, and each sink hangs at the end of a branch from a node of the trunk or of an earlier branch. With three or more sinks, about half the seeds also draw a long branch from the trunk into a cluster of sinks, whose wire and loads shield the sinks near the root. Such a tree is printed as shielded. The ranges are constants in `tcl/spef.tcl`. A tree is held to 10,000 nodes while it grows, so a tree that would pass the limit stops at once with the seed and the sink count.
 
 | part | range |
 |---|---|
@@ -213,7 +213,7 @@ A garbled value (`2kk`, `abc`, an empty string), a value that is not positive or
 | section | a segment is split into equal pi sections of at most 100 um, each with half its capacitance at either end |
 | sink load | one input pin of a combinational cell of the kit's committed Liberty, drawn at random |
 
-Each segment is a length of the kit's signal layer, sky130hd met1 or ihp-sg13g2 Metal2, with the resistance and capacitance per um that the flow platform's `setRC.tcl` under `$FLOW_HOME/platforms` gives. The file is read at run time in the platform's Liberty units (kohm and pF per um), and a value outside 0.01 to 100 ohm or 0.01 to 1 fF per um fails as a misread unit. The sink pins and their capacitance come from the committed Liberty of sky130 tt_025C_1v80 and of sg13g2 slow_1p08V_125C, because the sky130 lowest-supply corner stands outside the sign-off and has no committed Liberty.
+Each segment is a length of the kit's signal layer, sky130hd met1 or ihp-sg13g2 Metal2, with the resistance and capacitance per um that the flow platform's `setRC.tcl` under `$FLOW_HOME/platforms` gives. The file is read at run time in the platform's Liberty units (kohm and pF per um), and a value outside 0.01 to 100 ohm or 0.01 to 1 fF per um fails as a misread unit, as does a `set_layer_rc` line whose options do not come in pairs. The sink pins and their capacitance come from the committed Liberty of sky130 tt_025C_1v80 and of sg13g2 slow_1p08V_125C, because the sky130 lowest-supply corner stands outside the sign-off and has no committed Liberty.
 
 `tests/cases/nets/` holds the SPEF of four trees, written by `tclsh scripts/net_cases.tcl`: `xd::net tree -seed 7 -sinks 5` for each kit, and a shielded tree of seed 1 with six cell sinks for each kit. Each file names its command in its first line, and a test and the SPEF gate write each again and compare it byte for byte. You run the script again only after a change that is meant to move the trees, and commit the files with it.
 
@@ -390,11 +390,11 @@ The study chooses two things on the ramp-driven training nets of both kits toget
 
 The krylov order is no longer chosen: it converges at every sink and ramp (see Krylov model), and the whole study also reports krylov at the fixed order 4 that was committed before, as a finding. The recommendation is made for the ramp-driven class only; the driven class is a finding and gates nothing.
 
-`make recommend` writes that choice into `tests/cases/recommended.tcl` with the convergence share, the run that made it and the sha256 of both seed lists and of the tree generator's range constants (`trunk_segments` to `length_step_um` in `tcl/spef.tcl`). It is committed on its own. When a later study chooses differently, `reports/wires.md` says so and the committed choice stays until a commit of its own changes it.
+`make recommend` writes that choice into `tests/cases/recommended.tcl` with the convergence share, the run that made it and the sha256 of both seed lists, of the tree generator's range constants (`trunk_segments` to `length_step_um` in `tcl/spef.tcl`) and of the generated nets of each role, node by node, so that a change to the generator's code is caught as a change of seeds is. It is committed on its own. When a later study chooses differently, `reports/wires.md` says so and the committed choice stays until a commit of its own changes it.
 
 ### Held-out gate
 
-`scripts/gate_wires.tcl` runs the committed model on the ramp-driven held-out trees of both kits, small and large, at the four ramps and prints every sink. It fails when the error at any sink exceeds 5 % or 2 ps, whichever is larger, when a sink has no model or ngspice figure or its krylov order did not converge, when a seed list or the range constants no longer match the committed hashes, and when the committed convergence share differs from the wire models' own. A held-out sink that misses is never listed on the pending list. The gate fails until the model is improved on the training nets.
+`scripts/gate_wires.tcl` runs the committed model on the ramp-driven held-out trees of both kits, small and large, at the four ramps and prints every sink. It fails when the error at any sink exceeds 5 % or 2 ps, whichever is larger, when a sink has no model or ngspice figure or its krylov order did not converge, when a seed list, the range constants or the generated nets of either role no longer match the committed hashes, and when the committed convergence share differs from the wire models' own. A held-out sink that misses is never listed on the pending list. The gate fails until the model is improved on the training nets.
 
 ### Histograms
 
