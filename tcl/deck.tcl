@@ -14,14 +14,14 @@ namespace eval xd::deck {
     # Fail values at or below -1e98, since decks preset each measure to -1e99
     variable sentinel -1e98
 
-    # A transient's window holds at most this many of its steps. The finest
-    # runs of the project hold 200,000, so a deck past this limit carries a
-    # unit error and would run for hours.
+    # A transient's window holds at most this many of its steps. The wire
+    # runs' step rule stops at 200,000 steps, so a deck past this limit
+    # most likely carries a unit error and would run for hours.
     variable point_limit 1e6
 
-    # A transient ends within this many seconds. The scout's longest window
-    # is 5 us, so a longer one carries a unit error, and the decks' input
-    # pulses, with a period of 2 s, would set a breakpoint every second.
+    # A transient ends within this many seconds, 200 times the scout's
+    # longest window of 5 us. Past it the decks' input pulses, whose period
+    # is 2 s, would also set a breakpoint every second.
     variable window_limit 1e-3
 
     # SPICE scale suffixes
