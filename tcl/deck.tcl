@@ -23,9 +23,6 @@ namespace eval xd::deck {
     # longest window of 5 us. Past it the decks' input pulses, whose period
     # is 2 s, would also set a breakpoint every second.
     variable window_limit 1e-3
-
-    # SPICE scale suffixes
-    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
 # Fill a template
@@ -233,23 +230,6 @@ proc xd::deck::missing_settings {text} {
     return $missing
 }
 
-# Read a SPICE number, or nothing
-# Letters after the scale suffix are units, which SPICE ignores. An e
-# without exponent digits is garbled.
-proc xd::deck::spice_number {text} {
-    variable suffixes
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)((?:[a-df-z][a-z]*)?)$} $text -> number letters]} {
-        return ""
-    }
-    set letters [string tolower $letters]
-    foreach {suffix scale} $suffixes {
-        if {[string match $suffix* $letters]} {
-            return [expr {double($number) * $scale}]
-        }
-    }
-    return [expr {double($number)}]
-}
-
 # Return why a deck's transients are too long, or nothing
 # Each tran line must give a positive step and stop, must end within the
 # window limit, and its window over its finest step (the step or the
@@ -267,7 +247,7 @@ proc xd::deck::window_problem {text} {
         }
         set values {}
         foreach word $words {
-            set value [spice_number $word]
+            set value [xd::spice_number $word 1]
             if {$value eq ""} {
                 return "cannot read the transient \"[string trim $line]\""
             }

@@ -25,9 +25,6 @@ namespace eval xd::spef {
     variable plausible_resistance {0.01 100}
     variable plausible_capacitance {1e-17 1e-15}
 
-    # SPICE scale suffixes
-    variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-
     # Words that OpenSTA's Verilog reader or SPEF takes as its own
     variable reserved {
         always and assign automatic begin buf bufif0 bufif1 case casex casez cell cmos config
@@ -51,19 +48,11 @@ namespace eval xd::spef {
 
 # Read a value with a SPICE suffix
 proc xd::spef::value {text option} {
-    variable suffixes
-    set pattern {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$}
-    if {![regexp -nocase -- $pattern $text -> number suffix]} {
+    set result [xd::spice_number $text]
+    if {$result eq ""} {
         error "$option: cannot read \"$text\" as a value; give a number with an optional SPICE suffix (2k, 40f, 1.5p, 1meg)"
     }
-    set scale 1.0
-    if {$suffix ne ""} {
-        set scale [dict get $suffixes [string tolower $suffix]]
-    }
-
-    # Scan the number, since expr reads a leading zero as octal
-    if {[scan $number %f mantissa] != 1 || [catch {expr {$mantissa * $scale}} result]
-        || $result != $result || abs($result) > 1e300} {
+    if {$result != $result || abs($result) > 1e300} {
         error "$option: \"$text\" is not a finite value"
     }
     if {$result <= 0} {

@@ -4,6 +4,9 @@ package require Tcl 8.6
 namespace eval xd {
     variable home [file dirname [file dirname [file normalize [info script]]]]
     variable state [dict create]
+
+    # SPICE scale suffixes
+    variable spice_suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
 }
 
 # Read a whole file, or fail naming what it is
@@ -15,6 +18,26 @@ proc xd::read_text {file what} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Read a SPICE number, or nothing
+# With units, letters after the scale suffix are units, which SPICE
+# ignores. The mantissa is scanned, since expr reads a leading zero as
+# octal.
+proc xd::spice_number {text {units 0}} {
+    variable spice_suffixes
+    set tail [expr {$units ? {(?:[a-df-z][a-z]*)?} : {(?:meg|[tgkmunpf])?}}]
+    set pattern [string map [list TAIL $tail] {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(TAIL)$}]
+    if {![regexp -nocase -- $pattern $text -> number letters] || [scan $number %f mantissa] != 1} {
+        return ""
+    }
+    set letters [string tolower $letters]
+    foreach {suffix scale} $spice_suffixes {
+        if {[string match $suffix* $letters]} {
+            return [expr {$mantissa * $scale}]
+        }
+    }
+    return $mantissa
 }
 
 # Load the parts

@@ -209,16 +209,21 @@ test deck-5.5 {a transient that cannot be read, or with no positive step or wind
     }
 } -result {unread unread {not positive} {not positive} {not positive} unread}
 
-test deck-5.6 {SPICE numbers take a scale suffix and ignore unit letters after it, and garbled ones give nothing} -body {
-    lmap text {1p 1ps 2MEG 3meg 1m 1ms 5 5s 1e-9 .5n abc 1e {}} {
-        set value [xd::deck::spice_number $text]
+test deck-5.6 {SPICE numbers in a deck take a scale suffix, ignore unit letters after it and read a leading zero as decimal, and garbled ones give nothing} -body {
+    lmap text {1p 1ps 2MEG 3meg 1m 1ms 5 5s 1e-9 .5n 010n 08 abc 1e {}} {
+        set value [xd::spice_number $text 1]
         if {$value eq ""} {
             set value none
         } else {
             format %.6g $value
         }
     }
-} -result {1e-12 1e-12 2e+06 3e+06 0.001 0.001 5 5 1e-09 5e-10 none none none}
+} -result {1e-12 1e-12 2e+06 3e+06 0.001 0.001 5 5 1e-09 5e-10 1e-08 8 none none none}
+
+test deck-5.8 {a transient whose window is written with leading zeros reads them as decimal} -body {
+    list [xd::deck::window_problem "title\ntran 02p 01100n\n"] \
+        [string match "*spans 1100000 steps*" [xd::deck::window_problem "title\ntran 1p 01100n\n"]]
+} -result {{} 1}
 
 test deck-5.7 {a deck whose window holds five million steps fails at once, runs no ngspice and stores nothing} -body {
     set job [rc_job rc_long 1000]
