@@ -16,13 +16,20 @@ PLAYBACK_CORNERS = sky130_ss_n40C_1v28 sg13g2_slow_1p08V_125C
 # Empty for the whole kit, or a sample list
 SAMPLE ?=
 
-.PHONY: all characterize check unit map constraints formats wires signoff pending playback study study-wires recommend step-proof bench liberty clean FORCE
+.PHONY: all release characterize check unit record map constraints formats wires signoff subset pending playback study study-wires recommend step-proof bench liberty clean FORCE
 .PRECIOUS: build/liberty/xd_%.scope
 
-all:
+all: release
+	$(MAKE) study study-wires
+
+# Characterise every table at every corner, gate and sign off the whole
+# build, write the committed Liberty and record its sha256
+release:
 	$(MAKE) -j3 characterize
 	$(TCLSH) scripts/summary.tcl $(CORNERS)
-	$(MAKE) study study-wires
+	$(MAKE) liberty
+	$(MAKE) constraints signoff pending
+	$(TCLSH) scripts/report.tcl "\`make\` on $$(env -u OMP_NUM_THREADS nproc) cores"
 
 characterize: $(LIBERTY)
 
@@ -35,12 +42,16 @@ build/liberty/xd_%.lib: $(SOURCES) build/liberty/xd_%.scope $(SAMPLE)
 	$(TCLSH) scripts/characterize.tcl $* $(if $(SAMPLE),-sample $(SAMPLE))
 
 # Characterise the corners side by side, since each waits on its own rounds
-check: unit
+check: unit record
 	$(MAKE) -j2 $(CI_SAMPLED:%=build/liberty/xd_%.lib) SAMPLE=$(CI_SAMPLE)
 	$(MAKE) map constraints formats wires signoff playback pending SAMPLE=$(CI_SAMPLE) CORNERS="$(CI_CORNERS)"
 
 unit:
 	$(TCLSH) tests/all.tcl
+
+# Compare each committed Liberty with the sha256 that the release run recorded
+record:
+	$(TCLSH) scripts/check_record.tcl
 
 map: characterize
 	$(TCLSH) scripts/gate_map.tcl $(CORNERS)
@@ -62,8 +73,13 @@ wires:
 	$(TCLSH) scripts/study_wires.tcl -sample
 	sta -no_splash -exit scripts/histograms.tcl
 
+# Write what [[rebuilt]] compares: the sample's subset of the committed
+# Liberty, or all of it for a whole build
+subset:
+	$(TCLSH) scripts/liberty_subset.tcl $(if $(SAMPLE),-sample $(SAMPLE)) $(SIGNED_OFF)
+
 # Run each sign-off whole; SIGNOFF OPEN exits 0 and SIGNOFF FAIL or ERROR does not
-signoff: characterize
+signoff: characterize subset
 	signoff run signoff/sky130.toml
 	signoff run signoff/sg13g2.toml
 

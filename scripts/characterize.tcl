@@ -22,15 +22,17 @@ set ::env(XD_RUN_FOLDER) [file join $xd::home build runs ${kit}_$corner]
 
 xd::load_kit $kit -corner $corner
 set cells [dict get [xd::kit::descriptor $kit] cells]
-set chosen $cells
-if {$sample ne ""} {
-    set chosen [xd::char::sample_cells $sample ${kit}_$corner $cells]
-    puts "xd: sample $sample: [llength $chosen] of [llength $cells] cells at $kit $corner"
-}
-if {$chosen eq $cells} {
+if {$sample eq ""} {
     set summary [xd::characterize]
 } else {
-    set summary [xd::characterize -cells $chosen -sample "[llength $chosen] of [llength $cells] cells, from $sample"]
+    set tables [xd::sample::corner_tables [xd::sample::read $sample] ${kit}_$corner $cells]
+    set count 0
+    dict for {cell list} $tables {
+        incr count [llength $list]
+    }
+    puts "xd: sample $sample: $count tables of [dict size $tables] of [llength $cells] cells at $kit $corner"
+    set summary [xd::characterize -tables $tables \
+        -sample "$count tables of [dict size $tables] of [llength $cells] cells, from $sample"]
 }
 
 # Write the summary beside the Liberty

@@ -43,11 +43,38 @@ foreach argument $argv {
         puts "constraints: $kit $corner $cell ..."
         if {[catch {
             lassign [xd::constraint::written_tables $cell_node [dict get $facts time_scale]] written arcs
-            set info [xd::char::cell_info $facts $cell]
+
+            # Check a sampled flip-flop against the committed Liberty
+            # The CI sample builds no constraint table. Until a gate on fixed
+            # points covers the committed tables, the committed Liberty may
+            # hold none either.
+            if {[dict exists $summary $cell constraints]} {
+                if {[dict size $written]} {
+                    error "the sample builds no constraint table, yet the written Liberty holds [join [dict keys $written] {, }]"
+                }
+                set committed [file join $xd::home liberty xd_${kit}_$corner.lib]
+                set held {}
+                if {[file exists $committed]} {
+                    set committed_library [lindex [xd::lib::parse [xd::read_text $committed "committed Liberty"] $committed] 0]
+                    foreach node [xd::lib::children $committed_library cell] {
+                        if {[dict get $node name] eq $cell} {
+                            set held [dict keys [lindex [xd::constraint::written_tables $node [dict get $facts time_scale]] 0]]
+                        }
+                    }
+                }
+                if {[llength $held]} {
+                    error "the committed Liberty holds [join $held {, }], and no CI gate searches them"
+                }
+                puts "constraints: $kit $corner $cell: [dict get $summary $cell constraints]; no constraint table is built or committed"
+                set checks {}
+            } else {
+                set info [xd::char::cell_info $facts $cell]
+                set checks [xd::constraint::checks $info]
+            }
             set wanted {}
             set compared {}
             set left_out [xd::constraint::left_out_tables $summary $cell]
-            foreach check [xd::constraint::checks $info] {
+            foreach check $checks {
                 set name [dict get $check name]
                 if {[dict exists $left_out $name] && ![dict exists $written $name]} {
                     puts "constraints: $kit $corner $cell $name is left out: [dict get $left_out $name]"
@@ -66,7 +93,11 @@ foreach argument $argv {
                     lappend compared [list $check $related $pin]
                 }
             }
-            lassign [xd::constraint::run $facts $info $arcs $wanted gate] results runs
+            set results {}
+            set runs 0
+            if {[llength $wanted]} {
+                lassign [xd::constraint::run $facts $info $arcs $wanted gate] results runs
+            }
             puts "constraints: $kit $corner $cell: [llength $wanted] searches, $runs runs"
 
             # Compare the written value with the largest searched one

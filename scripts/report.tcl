@@ -19,8 +19,8 @@ lappend lines "# Characterisation results" ""
 lappend lines "These figures come from $run." ""
 
 # Tabulate each cell
-lappend lines "| kit | corner | cell | status | arcs | tables | largest grid (slew x load) | points | constraint tables | constraint runs | constraint CPU s | ngspice CPU s | note |"
-lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+lappend lines "| kit | corner | cell | status | arcs | tables | largest grid (slew x load) | points | constraint tables | constraint runs | constraint CPU s | ngspice processes | ngspice CPU s | note |"
+lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
 set totals {}
 set absent {}
 foreach name $corners {
@@ -43,9 +43,9 @@ foreach name $corners {
             set constraint_runs [dict get $facts constraint_runs]
             set constraint_cpu [format %.1f [dict get $facts constraint_cpu]]
         }
-        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %.1f | %s |" $kit $corner $cell \
+        lappend lines [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %s | %.1f | %s |" $kit $corner $cell \
             [dict get $facts status] $arcs $tables $grid $points $constraint_tables $constraint_runs $constraint_cpu \
-            [dict get $facts cpu] [xd::pending::summary_note $facts]]
+            [dict get $facts processes] [dict get $facts cpu] [xd::pending::summary_note $facts]]
         dict set totals $name cpu [expr {[dict get $totals $name cpu] + [dict get $facts cpu]}]
         if {[dict get $facts status] eq "ok"} {
             dict set totals $name cells [expr {[dict get $totals $name cells] + 1}]
@@ -94,6 +94,23 @@ foreach name $corners {
         [dict get $totals $name cells] [dict get $totals $name arcs] [dict get $totals $name tables] \
         $median [dict get $verdicts $kit] [dict get $totals $name cpu]]
 }
+
+# Record each committed Liberty with its sign-off verdict
+lappend lines "" "The committed Liberty below is the one that this run wrote and signed off. \`make check\` fails when a committed file's sha256 differs from its row." ""
+set rows {}
+foreach name $corners {
+    regexp {^([a-z0-9]+)_(.+)$} $name -> kit corner
+    set file liberty/xd_$name.lib
+    if {![file exists [file join $xd::home $file]]} {
+        continue
+    }
+    set verdict [dict get $verdicts $kit]
+    if {![string match "SIGNOFF *" $verdict]} {
+        set verdict "SIGNOFF $verdict"
+    }
+    lappend rows [list $file [xd::record::sha256 [file join $xd::home $file]] $verdict]
+}
+lappend lines {*}[xd::record::section $rows]
 
 # Write it
 file mkdir [file dirname $out]

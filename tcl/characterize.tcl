@@ -24,6 +24,10 @@ namespace eval xd::char {
 
     # ngspice CPU seconds of the cell being characterised
     variable cpu 0.0
+
+    # The same CPU shared out over the runs of each deck, for the CI sample
+    variable costs {}
+    variable job_points {}
 }
 
 # Convert Liberty units to SI
@@ -413,9 +417,9 @@ proc xd::char::cell_job {facts info template id lines label} {
         ports [join [instance_ports $facts $info]] \
         probes [join $probes] \
         options [expr {[dict exists $info ff] ? " $xd::seq::options" : ""}] \
-        points [join $lines \n]]
+        points ""]
     set text [xd::deck::fill [file join $xd::home decks $template] $map]
-    return [job $facts $info $id $text $label]
+    return [dict replace [job $facts $info $id $text $label] commands [join $lines \n]]
 }
 
 # Wrap a deck as a runner job
@@ -512,6 +516,7 @@ proc xd::char::run_jobs {jobs} {
     set broken {}
     dict for {id result} $results {
         set cpu [expr {$cpu + [dict get $result cpu]}]
+        share_cost $id [dict get $result cpu]
         if {[dict get $result status] ne "ok"} {
             dict set broken $id [dict get $result error]
             continue
@@ -526,28 +531,75 @@ proc xd::char::run_jobs {jobs} {
     return [list $points $failed $broken]
 }
 
+# Share a deck's CPU over its runs
+# Each run takes a share in proportion to its window over its step, the
+# most steps it can take. Scout, screen and pin capacitance runs are the
+# cell's fixed cost, grid runs the cost of their arc edge, and constraint
+# searches a cost of their own.
+proc xd::char::share_cost {id cpu} {
+    variable costs
+    variable job_points
+    if {![dict exists $job_points $id]} {
+        return
+    }
+    lassign [dict get $job_points $id] template runs
+    dict unset job_points $id
+    set total 0.0
+    foreach {name weight} $runs {
+        set total [expr {$total + $weight}]
+    }
+    foreach {name weight} $runs {
+        set share [expr {$total > 0 ? $cpu * $weight / $total : $cpu / ([llength $runs] / 2)}]
+        if {$template eq "constraint.sp"} {
+            set part constraints
+        } elseif {[regexp {@(scout|screen)$} $name] || ![regexp {^(.+)/s[0-9]+@} $name -> key]} {
+            set part fixed
+        } else {
+            dict set costs edges $key [expr {[dict_value [dict_value $costs edges {}] $key 0.0] + $share}]
+            continue
+        }
+        dict set costs $part [expr {[dict_value $costs $part 0.0] + $share}]
+    }
+}
+
+# List the runs of some control lines with their weights
+# A run is named by the word after its leading comment (a point name, or
+# the input pin of a capacitance run).
+proc xd::char::run_weights {lines} {
+    set runs {}
+    foreach text $lines {
+        set name ""
+        set weight 0.0
+        foreach line [split $text \n] {
+            if {$name eq ""} {
+                regexp {^\*\s+\S+\s+(\S+)} $line -> name
+            }
+            if {[regexp {^tran\s+(\S+)\s+(\S+)} $line -> step stop] && $step > 0} {
+                set weight [expr {$weight + $stop / $step}]
+            }
+        }
+        lappend runs $name $weight
+    }
+    return $runs
+}
+
 # Name a grid point
 proc xd::char::point_name {edge slew load {suffix ""}} {
     return "[dict get $edge key]@[format %.6g $slew]@[format %.6g $load]$suffix"
 }
 
 # Split points into decks
-# A sky130 process spends about 8 s loading the device models, as long as
-# 100 to 150 of its runs, so a batch is split for the workers only where
-# each deck keeps 1000 runs. sg13g2 loads in about 0.6 s. Points are dealt
-# out in turn, so that the decks of one batch cost about the same.
+# Each deck's control lines go to a worker's open ngspice session, which
+# keeps the cell's circuit and device models loaded across rounds, so a
+# batch is split evenly over the workers. Points are dealt out in turn, so
+# that the decks of one batch cost about the same.
 proc xd::char::batch {facts info template name lines {weight 1.0}} {
+    variable job_points
     set count [expr {int(ceil([llength $lines] * $weight))}]
     if {!$count} {
         return {}
     }
-    if {[dict get $facts kit] eq "sky130"} {
-        lassign {2000 1000} most least
-    } else {
-        lassign {200 50} most least
-    }
-    set workers [xd::deck::workers]
-    set decks [expr {min([llength $lines], max(($count + $most - 1) / $most, min($workers, ($count + $least - 1) / $least)))}]
+    set decks [expr {min([llength $lines], [xd::deck::workers])}]
     set parts [lrepeat $decks {}]
     set index 0
     foreach line $lines {
@@ -558,6 +610,7 @@ proc xd::char::batch {facts info template name lines {weight 1.0}} {
     set number 0
     foreach part $parts {
         set id "[dict get $facts kit]-[dict get $facts corner]-[dict get $info name]-$name-$number"
+        dict set job_points $id [list $template [run_weights $part]]
         lappend jobs [cell_job $facts $info $template $id $part "[dict get $info name] $name [incr number]/$decks ([llength $part] points)"]
     }
     return $jobs
@@ -945,18 +998,75 @@ proc xd::char::step_check {coarse fine} {
 # Report a cell that is left out
 proc xd::char::failed_cell {cell started reason} {
     variable cpu
-    return [dict create status failed cell $cell reason $reason cpu $cpu \
+    variable costs
+    return [dict create status failed cell $cell reason $reason cpu $cpu costs $costs \
         seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
 }
 
+# Give the output edge of a delay or transition table
+proc xd::char::group_edge {group} {
+    switch -- $group {
+        cell_rise - rise_transition {return rise}
+        cell_fall - fall_transition {return fall}
+    }
+    error "$group is not a delay or transition table"
+}
+
+# Check a sample's arcs before any run
+# A name may carry the state suffix that a split arc takes later.
+proc xd::char::sample_arcs {info sampled} {
+    set names [lmap arc [dict get $info arcs] {arc_name $arc}]
+    foreach table $sampled {
+        lassign $table arc group
+        group_edge $group
+        set found 0
+        foreach name $names {
+            set rest [string range $arc [string length $name]+1 end]
+            if {$arc eq $name || ([string first $name- $arc] == 0 && [regexp {^([A-Za-z0-9_]+[01])+$} $rest])} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "the sample names $arc $group, and [dict get $info name] has no such arc (its arcs are [join $names {, }])"
+        }
+    }
+}
+
+# List the tables to build, as arc and group pairs
+# Without a sample, every edge gives its delay and transition table.
+proc xd::char::groups_of {cell edges sampled} {
+    set keys [lmap edge $edges {dict get $edge key}]
+    if {$sampled eq "all"} {
+        set groups {}
+        foreach edge $edges {
+            set output_edge [dict get $edge output_edge]
+            lappend groups [list [dict get $edge arc] cell_$output_edge] [list [dict get $edge arc] ${output_edge}_transition]
+        }
+        return $groups
+    }
+    foreach table $sampled {
+        lassign $table arc group
+        if {"$arc-[group_edge $group]" ni $keys} {
+            error "the sample names $arc $group, and $cell has no such table (its arc edges are [join $keys {, }])"
+        }
+    }
+    return $sampled
+}
+
 # Characterise one cell at the loaded corner
-proc xd::char::cell {facts cell} {
+proc xd::char::cell {facts cell {sampled all}} {
     variable refine_rounds
     variable cpu
+    variable costs
     set cpu 0.0
+    set costs [dict create fixed 0.0 constraints 0.0 edges {}]
     set started [clock milliseconds]
     set info [cell_info $facts $cell]
     set edges [edges $info]
+    if {$sampled ne "all"} {
+        sample_arcs $info $sampled
+    }
     set state_count 0
     foreach edge $edges {
         incr state_count [llength [dict get $edge states]]
@@ -971,6 +1081,14 @@ proc xd::char::cell {facts cell} {
     lassign [screen $facts $info $edges $scout] edges scout
     lassign [split_states $info $edges $scout] info edges scout
     set raw {}
+
+    # Keep the edges of the sampled tables
+    # Every edge was scouted and screened, so each arc splits into the same
+    # state arcs as in a whole build, and only the sampled grids are swept.
+    set groups [groups_of $cell $edges $sampled]
+    set swept_keys [lsort -unique [lmap {arc group} [join $groups] {string cat $arc - [group_edge $group]}]]
+    set all_edges $edges
+    set edges [lmap edge $edges {expr {[dict get $edge key] in $swept_keys ? $edge : [continue]}}]
 
     # Give each arc edge its own grid, starting from its output's
     foreach edge $edges {
@@ -1107,12 +1225,13 @@ proc xd::char::cell {facts cell} {
         return [failed_cell $cell $started "grids of [join $open {, }] still open after $refine_rounds rounds"]
     }
     set left_out [dict map {arc reasons} $left_out {join $reasons "; "}]
-    if {[dict size $left_out] == [llength [dict get $info arcs]]} {
+    set swept_arcs [lsort -unique [lmap edge $edges {dict get $edge arc}]]
+    if {[dict size $left_out] == [llength $swept_arcs]} {
         return [failed_cell $cell $started "every arc was left out: [join [dict values $left_out] {; }]"]
     }
 
     # Measure pin capacitance
-    set capacitance [pin_capacitance $facts $info $edges $scout]
+    set capacitance [pin_capacitance $facts $info $all_edges $scout]
 
     # Build the tables
     set tables {}
@@ -1127,8 +1246,9 @@ proc xd::char::cell {facts cell} {
         dict set tables [dict get $edge key] $edge_tables
     }
     # Search the constraints of a flip-flop
+    # A sample builds no constraint table, so it runs no search.
     set constraints {}
-    if {[dict exists $info ff]} {
+    if {[dict exists $info ff] && $sampled eq "all"} {
         set before $cpu
         if {[catch {xd::constraint::characterize $facts $info $tables} constraints]} {
             return [failed_cell $cell $started "constraints: $constraints"]
@@ -1142,8 +1262,15 @@ proc xd::char::cell {facts cell} {
         expr {[dict exists $left_out [dict get $edge arc]] ? [continue] : [format "%s %d x %d" $key [llength [dict get $info grids $key slews]] [llength [dict get $info grids $key loads]]]}
     }] ", "]
     puts [format "xd: %s done, grid %s, %d points, %.1f s, ngspice CPU %.1f s" $cell $shape [dict size $raw] $seconds $cpu]
+    set written {}
+    foreach {arc group} [join $groups] {
+        if {![dict exists $left_out $arc]} {
+            lappend written [list $arc $group]
+        }
+    }
     set result [dict create status ok cell $cell info $info edges $edges grid $shape left_out $left_out \
-        tables $tables capacitance $capacitance seconds $seconds cpu $cpu points [dict size $raw]]
+        tables $tables groups $written capacitance $capacitance seconds $seconds cpu $cpu points [dict size $raw] \
+        costs $costs sampled [expr {$sampled ne "all"}]]
     if {[dict size $constraints]} {
         dict set result constraints $constraints
     }
@@ -1216,7 +1343,7 @@ proc xd::char::pin_capacitance {facts info edges scout} {
                 "echo \"XD $pin@$input_edge charge \$&charge\""] \n]
         }
     }
-    lassign [run_jobs [batch $facts $info capacitance.sp capacitance $lines]] points failed broken
+    lassign [run_jobs [batch $facts $info arc.sp capacitance $lines]] points failed broken
     if {[dict size $failed] || [dict size $broken]} {
         error "[dict get $info name] pin capacitance failed: [dict merge $broken $failed]"
     }
@@ -1314,8 +1441,13 @@ proc xd::char::cell_node {facts result} {
             if {[dict exists $arc output_edges]} {
                 set output_edges [dict get $arc output_edges]
             }
+            set count 0
             foreach edge $output_edges {
                 foreach {kind group} [list delay cell_$edge transition ${edge}_transition] {
+                    if {[list $name $group] ni [dict get $result groups]} {
+                        continue
+                    }
+                    incr count
                     set table [dict get $result tables $name-$edge $kind]
                     set rows [lmap row [dict get $table values] {lmap value $row {number [expr {$value / [dict get $facts time_scale]}]}}]
                     dict set table values $rows
@@ -1324,7 +1456,9 @@ proc xd::char::cell_node {facts result} {
                     set timing [xd::lib::add_group $timing [xd::lib::table_node $group [template_name $cell $name-$edge] $table]]
                 }
             }
-            set pin_node [xd::lib::add_group $pin_node $timing]
+            if {$count} {
+                set pin_node [xd::lib::add_group $pin_node $timing]
+            }
         }
         set node [xd::lib::add_group $node $pin_node]
     }
@@ -1394,6 +1528,7 @@ proc xd::characterize {args} {
     set corner [dict get $facts corner]
     set options [dict create \
         -cells [dict get $facts descriptor cells] \
+        -tables all \
         -sample "" \
         -out [file join $xd::home build liberty xd_${kit}_$corner.lib]]
     if {[llength $args] % 2} {
@@ -1401,11 +1536,17 @@ proc xd::characterize {args} {
     }
     foreach {option value} $args {
         if {![dict exists $options $option]} {
-            error "unknown option $option; use -cells, -sample or -out"
+            error "unknown option $option; use -cells, -tables, -sample or -out"
         }
         dict set options $option $value
     }
     set out [dict get $options -out]
+
+    # Take the sampled tables of each cell
+    set tables [dict get $options -tables]
+    if {$tables ne "all"} {
+        dict set options -cells [dict keys $tables]
+    }
 
     # Find every cell in the kit's files before any deck runs
     xd::char::check_cells $facts [dict get $options -cells]
@@ -1416,18 +1557,29 @@ proc xd::characterize {args} {
     set passed {}
     set summary {}
     foreach cell [dict get $options -cells] {
-        if {[catch {xd::char::cell $facts $cell} result]} {
-            set result [dict create status failed cell $cell reason $result seconds 0 cpu $xd::char::cpu]
+        set sampled [expr {$tables eq "all" ? "all" : [dict get $tables $cell]}]
+        set launches $xd::deck::launches
+        if {[catch {xd::char::cell $facts $cell $sampled} result]} {
+            set result [dict create status failed cell $cell reason $result seconds 0 cpu $xd::char::cpu costs $xd::char::costs]
         }
+        dict set result processes [expr {$xd::deck::launches - $launches}]
         if {[dict get $result status] eq "ok"} {
             lappend passed $result
-            set arcs [llength [dict get $result info arcs]]
+            set written [dict get $result groups]
             dict set summary $cell [dict create status ok seconds [dict get $result seconds] cpu [dict get $result cpu] \
                 points [dict get $result points] grid [dict get $result grid] \
-                arcs [expr {$arcs - [dict size [dict get $result left_out]]}] \
-                tables [expr {2 * [dict size [dict get $result tables]]}] \
+                arcs [llength [lsort -unique [lmap table $written {lindex $table 0}]]] \
+                tables [llength $written] \
+                written $written \
                 left_out_arcs [dict get $result left_out] \
-                swept [xd::char::swept [dict get $result edges]]]
+                swept [xd::char::swept [dict get $result edges]] \
+                costs [dict get $result costs] processes [dict get $result processes]]
+            if {[dict exists [dict get $result info] ff] && [dict get $result sampled]} {
+                dict set summary $cell constraint_tables 0
+                dict set summary $cell constraint_runs 0
+                dict set summary $cell constraint_cpu 0
+                dict set summary $cell constraints "none in the sample"
+            }
             if {[dict exists $result constraints]} {
                 dict set summary $cell constraint_tables [dict size [dict get $result constraints tables]]
                 dict set summary $cell constraint_runs [dict get $result constraints runs]
@@ -1438,9 +1590,12 @@ proc xd::characterize {args} {
         } else {
             puts "xd: $cell left out: [dict get $result reason]"
             dict set summary $cell [dict create status failed seconds [dict get $result seconds] cpu [dict get $result cpu] \
-                reason [dict get $result reason]]
+                reason [dict get $result reason] processes [dict get $result processes] costs [dict get $result costs]]
         }
     }
+
+    # End the open ngspice sessions
+    xd::deck::close_sessions
 
     # Write the Liberty of the cells that passed
     if {[llength $passed]} {
@@ -1479,33 +1634,4 @@ proc xd::char::swept {edges} {
             sense [dict get $edge sense] output_edge [dict get $edge output_edge] states $states]
     }
     return $result
-}
-
-# Read the cells a sample characterises at one corner
-# The sample file is a Tcl dict from KIT_CORNER to a list of cells, or to
-# the word all for every cell of the kit.
-proc xd::char::sample_cells {file name cells} {
-    set text [xd::read_text $file "sample list"]
-    if {[catch {dict size [set sample [eval $text]]}]} {
-        error "the sample list $file is not a dict of corners"
-    }
-    if {![dict exists $sample $name]} {
-        error "the sample list $file names no corner $name"
-    }
-    set chosen [dict get $sample $name]
-    if {$chosen eq "all"} {
-        return $cells
-    }
-    if {![llength $chosen]} {
-        error "the sample list $file gives no cell at $name"
-    }
-    foreach cell $chosen {
-        if {$cell ni $cells} {
-            error "the sample list $file names $cell at $name, which the kit descriptor does not list"
-        }
-    }
-    if {[llength [lsort -unique $chosen]] != [llength $chosen]} {
-        error "the sample list $file names a cell twice at $name"
-    }
-    return [lmap cell $cells {expr {$cell in $chosen ? $cell : [continue]}}]
 }

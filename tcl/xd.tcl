@@ -41,7 +41,7 @@ proc xd::spice_number {text {units 0}} {
 }
 
 # Load the parts
-foreach part {kit liberty table deck logic sequential constraint characterize pending map fit spef moments driven wire study} {
+foreach part {kit liberty table deck logic sequential constraint characterize pending map fit spef moments driven wire study sample record choice} {
     source [file join $xd::home tcl $part.tcl]
 }
 unset part

@@ -237,7 +237,7 @@ proc char_kit_facts {kit corner} {
     return $facts
 }
 
-test characterize-9.1 {sky130 points split into decks of at most 2000, and for the workers only past 1000 each} -setup {
+test characterize-9.1 {a batch is dealt out evenly over the workers, one deck each, and no points make no deck} -setup {
     set saved [array get ::env XD_WORKERS]
     set ::env(XD_WORKERS) 3
 } -body {
@@ -245,30 +245,42 @@ test characterize-9.1 {sky130 points split into decks of at most 2000, and for t
     set info [dict create name cell_x]
     proc xd::char::cell_job {facts info template id lines label} {return [llength $lines]}
     set result {}
-    foreach count {1000 1001 3000 3001 6000 6001} {
-        lappend result [xd::char::batch $facts $info arc.sp r0 [lrepeat $count p]]
+    foreach count {1 2 3 4 3001} {
+        lappend result [xd::char::batch $facts $info arc.sp r0 [lrepeat $count "* point p\ntran 1e-12 1e-9 0 1e-12"]]
     }
-    set result
+    lappend result [xd::char::batch $facts $info arc.sp r0 {}]
 } -cleanup {
     unset ::env(XD_WORKERS)
     array set ::env $saved
     source [file join $::xd_repo tcl characterize.tcl]
-} -result {1000 {501 500} {1000 1000 1000} {1001 1000 1000} {2000 2000 2000} {1501 1500 1500 1500}}
+} -result {1 {1 1} {1 1 1} {2 1 1} {1001 1000 1000} {}}
 
-test characterize-9.2 {sg13g2 decks hold at most 200 points, and no points make no deck} -setup {
-    set saved [array get ::env XD_WORKERS]
-    set ::env(XD_WORKERS) 2
-} -body {
-    set facts [dict create kit sg13g2 corner c1]
-    set info [dict create name cell_x]
-    proc xd::char::cell_job {facts info template id lines label} {return [llength $lines]}
-    list [xd::char::batch $facts $info arc.sp r0 [lrepeat 50 p]] [xd::char::batch $facts $info arc.sp r0 [lrepeat 51 p]] \
-        [xd::char::batch $facts $info arc.sp r0 [lrepeat 401 p]] [xd::char::batch $facts $info arc.sp r0 {}]
-} -cleanup {
-    unset ::env(XD_WORKERS)
-    array set ::env $saved
-    source [file join $::xd_repo tcl characterize.tcl]
-} -result {50 {26 25} {134 134 133} {}}
+test characterize-9.2 {a deck's control lines go to its session, and the deck text is the same for every round} -body {
+    set facts [char_kit_facts sg13g2 slow_1p08V_125C]
+    set info [xd::char::cell_info $facts sg13g2_inv_1]
+    set first [xd::char::cell_job $facts $info arc.sp j1 {"* point a" "tran 1e-12 1e-9 0 1e-12"} first]
+    set second [xd::char::cell_job $facts $info arc.sp j2 {"* point b" "tran 2e-12 2e-9 0 2e-12"} second]
+    list [expr {[dict get $first text] eq [dict get $second text]}] [dict get $second commands] \
+        [regexp {\ntran } [dict get $first text]]
+} -result {1 {* point b
+tran 2e-12 2e-9 0 2e-12} 0}
+
+test characterize-9.3 {a deck's CPU is shared over its runs by window over step} -body {
+    set xd::char::costs [dict create fixed 0.0 constraints 0.0 edges {}]
+    set lines [list \
+        "* point A-Y-neg-rise/s0@0.1@0.01\ntran 1e-12 3e-9 0 1e-12" \
+        "* point A-Y-neg-fall/s1@0.1@0.01\ntran 1e-12 1e-9 0 1e-12" \
+        "* point A-Y-neg-rise/s0@0.1@0.01@screen\ntran 1e-12 1e-9 0 1e-12" \
+        "* input A rise in B1\ntran 1e-12 1e-9 0 1e-12"]
+    dict set xd::char::job_points j1 [list arc.sp [xd::char::run_weights $lines]]
+    dict set xd::char::job_points j2 [list constraint.sp [xd::char::run_weights [list "* search p\ntran 1e-12 2e-9 0 1e-12"]]]
+    xd::char::share_cost j1 12.0
+    xd::char::share_cost j2 5.0
+    xd::char::share_cost j3 7.0
+    list [dict map {key value} [dict get $xd::char::costs edges] {format %.6f $value}] \
+        [format %.6f [dict get $xd::char::costs fixed]] [format %.6f [dict get $xd::char::costs constraints]] \
+        [dict exists $xd::char::job_points j1]
+} -result {{A-Y-neg-rise 6.000000 A-Y-neg-fall 2.000000} 4.000000 5.000000 0}
 
 test characterize-10.1 {a kit cell's arcs come from its function, its grid from the kit's index positions} -body {
     set facts [char_kit_facts sky130 tt_025C_1v80]
@@ -302,7 +314,13 @@ proc char_result {left_out} {
         }
         dict set tables $key [dict create delay $table transition $table]
     }
-    return [dict create cell cell_x info $info tables $tables left_out [expr {$left_out eq "" ? {} : [dict create $left_out "misses by 3 ps"]}] \
+    set groups {}
+    foreach key [dict keys $tables] {
+        regexp {^(.+)-(rise|fall)$} $key -> arc edge
+        lappend groups [list $arc cell_$edge] [list $arc ${edge}_transition]
+    }
+    return [dict create cell cell_x info $info tables $tables groups $groups \
+        left_out [expr {$left_out eq "" ? {} : [dict create $left_out "misses by 3 ps"]}] \
         capacitance {A {rise 0.002 fall 0.003} B {rise 0.002 fall 0.002}}]
 }
 set char_library_facts [dict merge $char_facts [dict create kit kitx corner c1 \
@@ -324,6 +342,14 @@ test characterize-11.2 {a left-out arc has no timing group and no template} -bod
         [regexp {related_pin : "A"} $text]
 } -result {1 0 0 1}
 
+test characterize-11.3 {a sample writes exactly its named tables, and an arc without one has no timing group} -body {
+    set result [char_result ""]
+    dict set result groups {{A-Y-neg cell_rise} {A-Y-neg fall_transition}}
+    set text [xd::lib::format [xd::char::library_node $char_library_facts [list $result]]]
+    list [regexp -all {timing \(\)} $text] [regexp -all -inline {(?:cell|rise|fall)_(?:rise|fall|transition) \("xd_cell_x_[A-Z_a-z]+"\)} $text] \
+        [regexp {related_pin : "B"} $text] [regexp {capacitance : 0.0025} $text]
+} -result {1 {{cell_rise ("xd_cell_x_A_Y_neg_rise")} {fall_transition ("xd_cell_x_A_Y_neg_fall")}} 0 1}
+
 test characterize-12.1 {twelve added points on either axis are allowed and thirteen are not} -body {
     set grid [dict create slews {1 2} loads {1 2} added_slews 8 added_loads 10]
     list [xd::char::added_points $grid {0 1 2 3} {0 1}] [xd::char::past_bound 12 12 0] \
@@ -338,47 +364,36 @@ test characterize-12.3 {a grid that never grew counts from zero} -body {
     xd::char::added_points [dict create slews {1 2} loads {1 2}] {} {0}
 } -result {0 1}
 
-# Write a sample list to a temporary file
-proc char_sample {text} {
-    file mkdir [file join [temporaryDirectory] samples-[pid]]
-    set file [file join [temporaryDirectory] samples-[pid] sample-[incr ::char_sample_count].tcl]
-    set channel [open $file w]
-    puts $channel $text
-    close $channel
-    return $file
-}
-
-test characterize-13.1 {a sample keeps the descriptor's order, and all takes every cell} -body {
-    set file [char_sample {dict create k_c1 {c3 c1} k_c2 all}]
-    list [xd::char::sample_cells $file k_c1 {c1 c2 c3}] [xd::char::sample_cells $file k_c2 {c1 c2 c3}]
-} -result {{c1 c3} {c1 c2 c3}}
-
-test characterize-13.2 {a sample that misses the corner, names an unknown cell or a cell twice, or is empty fails} -body {
-    set result {}
-    foreach text {{dict create k_c2 all} {dict create k_c1 {c1 c9}} {dict create k_c1 {c1 c1}} {dict create k_c1 {}}} {
-        catch {xd::char::sample_cells [char_sample $text] k_c1 {c1 c2}} message
-        lappend result [regsub {^the sample list \S+ } $message {}]
-    }
-    set result
-} -result {{names no corner k_c1} {names c9 at k_c1, which the kit descriptor does not list} {names a cell twice at k_c1} {gives no cell at k_c1}}
-
-test characterize-13.3 {a missing or garbled sample list fails} -body {
-    list [catch {xd::char::sample_cells /nonexistent/sample.tcl k_c1 {c1}} one] $one \
-        [catch {xd::char::sample_cells [char_sample {list a b c}] k_c1 {c1}} two] [regsub {^the sample list \S+ } $two {}]
-} -result {1 {cannot read the sample list /nonexistent/sample.tcl} 1 {is not a dict of corners}}
-
-test characterize-13.4 {the CI sample names the corners that make check characterises, with kit cells only} -body {
-    set file [file join $::xd_repo tests cases ci_sample.tcl]
-    set sample [eval [xd::read_text $file sample]]
+test characterize-13.1 {the CI sample names the corners that make check characterises, every kit cell at the signed-off ones} -body {
+    set sample [xd::sample::read [file join $::xd_repo tests cases ci_sample.tcl]]
     set makefile [xd::read_text [file join $::xd_repo Makefile] Makefile]
     regexp -line {^CI_SAMPLED = (.*)$} $makefile -> corners
     set result [list [expr {[lsort [dict keys $sample]] eq [lsort $corners]}]]
-    foreach name [dict keys $sample] {
+    foreach name {sky130_tt_025C_1v80 sg13g2_slow_1p08V_125C} {
         regexp {^([a-z0-9]+)_} $name -> kit
-        lappend result [llength [xd::char::sample_cells $file $name [dict get [xd::kit::descriptor $kit] cells]]]
+        set cells [dict get [xd::kit::descriptor $kit] cells]
+        lappend result [expr {[dict keys [xd::sample::corner_tables $sample $name $cells]] eq [list {*}$cells]}]
     }
     set result
-} -result {1 8 7 1}
+} -result {1 1 1}
+
+test characterize-13.2 {a sample's table names a kit arc, with or without a state suffix, and a clocked group's own edge} -body {
+    set facts [char_kit_facts sky130 tt_025C_1v80]
+    set info [xd::char::cell_info $facts sky130_fd_sc_hd__mux2i_2]
+    set result [list [catch {xd::char::sample_arcs $info {{A0-Y-neg cell_rise} {A1-Y-neg-A00S1 fall_transition}}} message] $message]
+    foreach table {{A9-Y-neg cell_rise} {A0-Y-pos cell_rise} {A0-Y-neg-x cell_rise} {A0-Y-neg rise_constraint}} {
+        lappend result [catch {xd::char::sample_arcs $info [list $table]} message] $message
+    }
+    set result
+} -result {0 {} 1 {the sample names A9-Y-neg cell_rise, and sky130_fd_sc_hd__mux2i_2 has no such arc (its arcs are A0-Y-neg, A1-Y-neg, S-Y-pos, S-Y-neg)} 1 {the sample names A0-Y-pos cell_rise, and sky130_fd_sc_hd__mux2i_2 has no such arc (its arcs are A0-Y-neg, A1-Y-neg, S-Y-pos, S-Y-neg)} 1 {the sample names A0-Y-neg-x cell_rise, and sky130_fd_sc_hd__mux2i_2 has no such arc (its arcs are A0-Y-neg, A1-Y-neg, S-Y-pos, S-Y-neg)} 1 {rise_constraint is not a delay or transition table}}
+
+test characterize-13.3 {a sampled table needs its arc edge after the split, and the whole build takes every edge} -body {
+    set edges [list [dict create key RESET_B-Q-clear-CLK0D1-fall arc RESET_B-Q-clear-CLK0D1 output_edge fall] \
+        [dict create key CLK-Q-rising_edge-rise arc CLK-Q-rising_edge output_edge rise]]
+    list [xd::char::groups_of dff $edges all] \
+        [xd::char::groups_of dff $edges {{RESET_B-Q-clear-CLK0D1 cell_fall}}] \
+        [catch {xd::char::groups_of dff $edges {{RESET_B-Q-clear-CLK0D1 cell_rise}}} message] $message
+} -result {{{RESET_B-Q-clear-CLK0D1 cell_fall} {RESET_B-Q-clear-CLK0D1 fall_transition} {CLK-Q-rising_edge cell_rise} {CLK-Q-rising_edge rise_transition}} {{RESET_B-Q-clear-CLK0D1 cell_fall}} 1 {the sample names RESET_B-Q-clear-CLK0D1 cell_rise, and dff has no such table (its arc edges are RESET_B-Q-clear-CLK0D1-fall, CLK-Q-rising_edge-rise)}}
 
 test characterize-13.5 {the summary records the swept states of each combinational arc edge, and no clocked one} -body {
     set edges [list \
@@ -463,5 +478,4 @@ test characterize-15.2 {a cell the kit's netlist or LEF lacks fails naming the f
 } -match glob -output {xd: sky130 tt_025C_1v80 *} \
   -result {1 {no subcircuit sky130_fd_sc_hd__buf_8 in */tests/cases/characterize/netlist_without_inv_1.spice; nothing was run or written} 1 {no macro sky130_fd_sc_hd__inv_1 in */tests/cases/characterize/lef_without_inv_1.lef; nothing was run or written} 0 {}}
 
-file delete -force [file join [temporaryDirectory] samples-[pid]]
 cleanupTests

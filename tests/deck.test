@@ -458,6 +458,214 @@ test deck-9.1 {a real run reports the CPU time of ngspice, and a hit keeps it} -
         [expr {[dict get $second cpu] == [dict get $first cpu]}] [dict size [dict get $first points]]
 } -result {1 1 1 1}
 
+# Run session jobs
+# Each session job sends its points as commands to one "ngspice -p" process
+# per worker, which keeps the parsed RC deck of rc_session.sp.
+
+# Return the session deck text
+proc session_text {{capacitance 1e-12}} {
+    return [xd::deck::fill [file join $::cases rc_session.sp] [list r 1000 c $capacitance]]
+}
+
+# Return the commands of one RC point
+proc session_commands {point resistance {step 1p}} {
+    return [join [list \
+        "alter rnet $resistance" \
+        "tran $step 5n 0 $step" \
+        "let delay = -1e99" \
+        "meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1" \
+        "echo XD $point delay \$&delay" \
+        "destroy all"] \n]
+}
+
+# Return a session job of one RC point
+proc session_job {id resistance {capacitance 1e-12}} {
+    return [dict create id $id text [session_text $capacitance] \
+        commands [session_commands p1 $resistance] label "session rc $resistance ohm"]
+}
+
+# Return the open session of a worker, or nothing
+proc open_session {{worker 1}} {
+    set name [list [file normalize $::folder] $worker]
+    if {![info exists xd::deck::sessions($name)]} {
+        return {}
+    }
+    return $xd::deck::sessions($name)
+}
+
+# Stop the test run if a session test hangs
+proc watch {name} {
+    return [after 60000 [list apply {{name} {
+        puts "$name hung; stopping"
+        exit 1
+    }} $name]]
+}
+
+test deck-10.1 {two session jobs with one deck start one process and give R C ln 2, and a job with another deck starts a second} -setup {
+    xd::deck::close_sessions
+} -body {
+    set before $xd::deck::launches
+    set results [run_jobs [list [session_job s_first 2100] [session_job s_second 4100]]]
+    set one [expr {$xd::deck::launches - $before}]
+    set pid [dict get [open_session] pid]
+    set other [dict get [run_jobs [list [session_job s_other 2100 2e-12]]] s_other]
+    list [dict get $results s_first status] [dict get $results s_second status] \
+        [near_ln2 [dict get $results s_first points p1 delay] 2100 1e-12] \
+        [near_ln2 [dict get $results s_second points p1 delay] 4100 1e-12] \
+        [dict get $results s_first cached] [dict get $results s_second cached] $one \
+        [dict get $other status] [near_ln2 [dict get $other points p1 delay] 2100 2e-12] \
+        [expr {$xd::deck::launches - $before}] [expr {[dict get [open_session] pid] != $pid}] \
+        [file exists /proc/$pid]
+} -result {ok ok 1 1 0 0 1 ok 1 2 1 0}
+
+test deck-10.2 {a session survives between two runs} -setup {
+    xd::deck::close_sessions
+} -body {
+    set before $xd::deck::launches
+    set first [dict get [run_jobs [list [session_job s_run1 2200]]] s_run1]
+    set pid [dict get [open_session] pid]
+    set second [dict get [run_jobs [list [session_job s_run2 4200]]] s_run2]
+    list [dict get $first status] [dict get $second status] [dict get $second cached] \
+        [near_ln2 [dict get $second points p1 delay] 4200 1e-12] \
+        [expr {$xd::deck::launches - $before}] [expr {[dict get [open_session] pid] == $pid}] \
+        [dict get [open_session] jobs] [string match "*job 2 of the session*" [file_text [dict get $second log]]]
+} -result {ok ok 0 1 1 1 2 1}
+
+test deck-10.3 {the key of a session job covers its commands, and a job without commands keeps the key of before} -body {
+    set job [session_job s_key 2300]
+    set base [xd::deck::key $job ngspice-45]
+    set digit [dict merge $job [list commands [session_commands p1 2301]]]
+    set batch [dict create id fixed text "Fixed key\n.control\nset num_threads=1\nset rndseed=1\n.endc\n.end\n" \
+        files [list inc.sp "r1 a 0 1k\n"] env {PDK sky130A}]
+    list [expr {$base eq [xd::deck::key $job ngspice-45]}] \
+        [expr {$base eq [xd::deck::key $digit ngspice-45]}] \
+        [expr {$base eq [xd::deck::key [dict merge $job {id other label other}] ngspice-45]}] \
+        [expr {[xd::deck::key [dict remove $job commands] ngspice-45] eq [xd::deck::key [dict merge $job {commands {}}] ngspice-45]}] \
+        [xd::deck::key $batch ngspice-45]
+} -result {1 0 1 0 32614fa0ab9d1eaf96151b58801879771463c69c327f3d5b808f07dd736f04f3}
+
+test deck-10.4 {a session job with a transient past the window in its commands, a deck without fixed threads or an open control block is refused before any process starts} -setup {
+    xd::deck::close_sessions
+} -body {
+    set long [session_job s_long 2400]
+    dict set long commands [string map {{tran 1p 5n 0 1p} {tran 1p 2m 0 1p}} [dict get $long commands]]
+    set threads [session_job s_threads 2400]
+    dict set threads text [string map [list "set num_threads=1\n" ""] [dict get $threads text]]
+    set block [session_job s_block 2400]
+    dict set block commands "repeat 2\n[dict get $block commands]"
+    set before $xd::deck::launches
+    set results [run_jobs [list $long $threads $block]]
+    list [string match "*ends at 0.002 s, past the limit*" [dict get $results s_long error]] \
+        [dict get $results s_threads error] \
+        [string match "*leave 1 control block(s) open*" [dict get $results s_block error]] \
+        [lsort -unique [lmap id {s_long s_threads s_block} {dict get $results $id status}]] \
+        [expr {$xd::deck::launches - $before}] [open_session] \
+        [file exists [xd::deck::cache_file $cache [xd::deck::key $long]]]
+} -result {1 {deck lacks set num_threads=1 in its .control block and its commands} 1 failed 0 {} 0}
+
+test deck-10.5 {a session job whose commands raise an ngspice error fails, and the next job starts a new process and passes} -setup {
+    xd::deck::close_sessions
+} -body {
+    set bad [session_job s_error 2500]
+    dict set bad commands "alter nosuch 5\n[dict get $bad commands]"
+    set before $xd::deck::launches
+    set failed [dict get [run_jobs [list $bad]] s_error]
+    set closed [open_session]
+    set next [dict get [run_jobs [list [session_job s_after 2500]]] s_after]
+    list [dict get $failed status] [dict get $failed error] $closed \
+        [file exists [xd::deck::cache_file $cache [xd::deck::key $bad]]] \
+        [dict get $next status] [near_ln2 [dict get $next points p1 delay] 2500 1e-12] \
+        [expr {$xd::deck::launches - $before}]
+} -result {failed {ngspice reported "Error: no such device or model name nosuch"} {} 0 ok 1 2}
+
+test deck-10.6 {a session job's CPU time is a finite non-negative number read from /proc, a long job's is positive, and a hit keeps it} -setup {
+    xd::deck::close_sessions
+} -body {
+    set quick [dict get [run_jobs [list [session_job s_quick 2600]]] s_quick]
+    set job [dict create id s_slow text [session_text] commands [session_commands p1 2600 0.05p]]
+    set slow [dict get [run_jobs [list $job]] s_slow]
+    set hit [dict get [run_jobs [list $job]] s_slow]
+    lassign [xd::deck::process_stat [pid]] name state ticks
+    list [dict get $quick status] [string is double -strict [dict get $quick cpu]] \
+        [expr {[dict get $quick cpu] >= 0 && [dict get $quick cpu] < 60}] \
+        [dict get $slow status] [expr {[dict get $slow cpu] > 0}] \
+        [expr {[dict get $slow cpu] < [dict get $slow seconds] + 0.5}] \
+        [dict get $hit cached] [expr {[dict get $hit cpu] == [dict get $slow cpu]}] \
+        [string is entier -strict $ticks] [catch {xd::deck::process_stat 999999999}]
+} -result {ok 1 1 ok 1 1 1 1 1 1}
+
+test deck-10.7 {a process that ends in the middle of a job fails it with a message and does not hang, and the next job starts afresh} -setup {
+    xd::deck::close_sessions
+    set watchdog [watch deck-10.7]
+} -body {
+    set job [session_job s_quit 2700]
+    dict set job commands "[dict get $job commands]\nquit"
+    set before $xd::deck::launches
+    set ended [dict get [run_jobs [list $job]] s_quit]
+    set next [dict get [run_jobs [list [session_job s_quit_after 2700]]] s_quit_after]
+    list [dict get $ended status] [dict get $ended error] [dict get $ended points] \
+        [string match "*ngspice ended before the end marker*" [file_text [dict get $ended log]]] \
+        [dict get $next status] [expr {$xd::deck::launches - $before}]
+} -cleanup {
+    after cancel $watchdog
+} -result {failed {ngspice ended before the end marker of the job: ngspice exited with status 0} {} 1 ok 2}
+
+test deck-10.8 {a cache hit neither starts nor touches a session} -setup {
+    xd::deck::close_sessions
+} -body {
+    run_jobs [list [session_job s_hit 2800]]
+    set session [open_session]
+    set before $xd::deck::launches
+    set hit [dict get [run_jobs [list [session_job s_hit 2800]]] s_hit]
+    list [dict get $hit cached] [expr {$xd::deck::launches - $before}] [expr {[open_session] eq $session}] \
+        [string match "*ngspice was not run*" [file_text [dict get $hit log]]]
+} -result {1 0 1 1}
+
+test deck-10.9 {a worker takes the queued jobs of its open session first} -setup {
+    xd::deck::close_sessions
+} -body {
+    set before $xd::deck::launches
+    set results [run_jobs [list [session_job s_a1 2900] [session_job s_b1 1500 3e-12] [session_job s_a2 3900]]]
+    list [dict keys $results] [lmap id {s_a1 s_b1 s_a2} {dict get $results $id status}] \
+        [near_ln2 [dict get $results s_b1 points p1 delay] 1500 3e-12] \
+        [near_ln2 [dict get $results s_a2 points p1 delay] 3900 1e-12] \
+        [expr {$xd::deck::launches - $before}]
+} -result {{s_a1 s_b1 s_a2} {ok ok ok} 1 1 2}
+
+test deck-10.10 {two workers keep one session each across runs, and a later run with one worker and a batch job closes both} -setup {
+    xd::deck::close_sessions
+} -body {
+    set before $xd::deck::launches
+    set first [run_jobs [list [session_job s_w1 3100] [session_job s_w2 3200] [session_job s_w3 3300] [session_job s_w4 3400]] 2]
+    set started [expr {$xd::deck::launches - $before}]
+    set pids [list [dict get [open_session 1] pid] [dict get [open_session 2] pid]]
+    set second [run_jobs [list [session_job s_w5 3500] [session_job s_w6 3600]] 2]
+    set kept [expr {$xd::deck::launches - $before}]
+    set same [expr {[list [dict get [open_session 1] pid] [dict get [open_session 2] pid]] eq $pids}]
+    set batch [dict get [run_jobs [list [rc_job s_batch 3700]] 1] s_batch]
+    list [lsort -unique [lmap {id result} [concat $first $second] {dict get $result status}]] \
+        $started $kept $same [dict get $batch status] [open_session 1] [open_session 2] \
+        [file exists /proc/[lindex $pids 0]] [file exists /proc/[lindex $pids 1]]
+} -result {ok 2 2 1 ok {} {} 0 0}
+
+test deck-10.11 {a session deck whose .control block prints points fails, since later jobs would not see them} -setup {
+    xd::deck::close_sessions
+} -body {
+    set job [dict create id s_control text [dict get [rc_job x 3800] text] commands [session_commands p2 3800]]
+    set result [dict get [run_jobs [list $job]] s_control]
+    list [dict get $result status] [string match "*.control block of a session deck printed \"XD p1 delay*" [dict get $result error]] \
+        [open_session]
+} -result {failed 1 {}}
+
+test deck-10.12 {close_sessions ends every session process} -body {
+    run_jobs [list [session_job s_close1 900 4e-12] [session_job s_close2 900 5e-12]] 2
+    set pids [list [dict get [open_session 1] pid] [dict get [open_session 2] pid]]
+    set alive [lmap pid $pids {file exists /proc/$pid}]
+    xd::deck::close_sessions
+    list $alive [lmap pid $pids {file exists /proc/$pid}] [array size xd::deck::sessions]
+} -result {{1 1} {0 0} 0}
+
 # Clean up
+xd::deck::close_sessions
 file delete -force $work
 cleanupTests

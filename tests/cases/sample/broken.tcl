@@ -1,0 +1,4 @@
+# Sample that does not evaluate
+dict create \
+    sg13g2_slow_1p08V_125C {
+        sg13g2_nand2_1 {{A-Y-neg cell_rise} {A-Y-neg rise_transition}}

@@ -1,0 +1,8 @@
+# Sample with a cell but no table
+dict create \
+    sg13g2_slow_1p08V_125C {
+        sg13g2_nand2_1 {
+            {A-Y-neg cell_rise} {A-Y-neg rise_transition}
+        }
+        sg13g2_dfrbp_1 {}
+    }

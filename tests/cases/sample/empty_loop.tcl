@@ -1,0 +1,2 @@
+# Sample whose loop runs no command
+while 1 {}

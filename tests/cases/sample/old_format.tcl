@@ -1,0 +1,3 @@
+# Sample in the cell list format
+dict create \
+    sg13g2_slow_1p08V_125C all

@@ -1,0 +1,7 @@
+# Sample naming one table twice
+dict create \
+    sg13g2_slow_1p08V_125C {
+        sg13g2_nand2_1 {
+            {A-Y-neg cell_rise} {A-Y-neg rise_transition} {A-Y-neg cell_rise}
+        }
+    }

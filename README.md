@@ -23,20 +23,32 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 
 | command | what it does |
 |---|---|
-| `make` | characterises every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C), writes `build/liberty/xd_KIT_CORNER.lib`, prints what was measured, then runs the cell-model study and the wire study and writes `reports/cell_models.md` and `reports/wires.md` |
-| `make check` | runs every unit test and the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, searches the signed-off constraint tables again off the grid, reads every SPEF of the SPEF gate into `sta` (see Nets), asks every wire model for a node of the client's ladder inside `sta` (see Wire models), runs the held-out wire gate and the CI sample of the wire study and prints their histograms inside `sta` (see Wire study), runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
+| `make` | runs `make release`, then the cell-model study and the wire study, and writes `reports/cell_models.md` and `reports/wires.md` |
+| `make release` | characterises every table of every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C) into `build/liberty/xd_KIT_CORNER.lib`, copies the signed-off corners into `liberty/`, runs the constraint gate, both `signoff run`s whole and the pending check, and writes `reports/characterization.md` with the sha256 of each committed Liberty beside its sign-off verdict |
+| `make check` | runs every unit test, compares each committed Liberty with the sha256 that the release run recorded, runs the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, checks that the committed Liberty holds no constraint table that CI leaves unsearched (see Flip-flops), reads every SPEF of the SPEF gate into `sta` (see Nets), asks every wire model for a node of the client's ladder inside `sta` (see Wire models), runs the held-out wire gate and the CI sample of the wire study and prints their histograms inside `sta` (see Wire study), runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
 | `make study` | fits and plays back every delay arc of the cell-model study (see Cell models) |
 | `make study-wires` | runs every wire model on the whole net set against ngspice and writes `reports/wires.md` (see Wire study) |
 | `make recommend` | runs the wire study and writes its choice into `tests/cases/recommended.tcl`, to be committed in a commit of its own |
 | `make step-proof` | runs the wire runs of the CI nets and four more trees again at a step ten times finer and writes `reports/wire_step.md` (see Reference runs) |
-| `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed |
+| `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed with the record of `make release` |
+| `make subset` | writes `build/committed/`, the part of the committed Liberty that the sign-off's `[[rebuilt]]` check compares with the build: all of it, or with `SAMPLE=tests/cases/ci_sample.tcl` exactly the sample's tables |
 | `make bench` | times the moment engine on trees and ladders of about 10^2 to 10^5 nodes and the wire models on trees of about 10^2 to 10^4 nodes (see Nets and Wire models) |
 
-`.ci/run` calls `make check`. The three corners are characterised side by side, and each one starts as many ngspice processes as the machine has cores. Set `XD_WORKERS` to change that count, and `XD_CACHE` to keep the result cache in another folder than `build/cache` (an empty one makes every run afresh). Each cache entry holds a sha256 of its status and measurements, and an entry whose checksum, layout or key does not match is run again. A deck whose transient window holds more than 10^6 of its steps fails at once without running ngspice, because such a deck carries a unit error and would run for hours.
+`.ci/run` calls `make check`. The three corners are characterised side by side, and each one keeps as many ngspice workers as the machine has cores. Set `XD_WORKERS` to change that count, and `XD_CACHE` to keep the result cache in another folder than `build/cache` (an empty one makes every run afresh). Each cache entry holds a sha256 of its status and measurements, and an entry whose checksum, layout or key does not match is run again. A deck whose transient window holds more than 10^6 of its steps fails at once without running ngspice, because such a deck carries a unit error and would run for hours.
 
-The whole characterisation does not fit the 60 minutes that CI may take on two cores, so `make check` characterises the sample that `tests/cases/ci_sample.tcl` names: every cell at the two signed-off corners, and at sky130 ss_n40C_1v28, which stands outside the sign-off, only sky130_fd_sc_hd__a2111oi_1, whose arc the playback sample runs there. `make` characterises every cell at that corner, and `make check` maps and checks the two signed-off corners only. The sample list can also name a subset of a corner's cells; a corner that was last built from a sample is built again by `make`. The budget report gives the times.
+Each worker keeps one ngspice session open per cell (`ngspice -p` on the cell's deck), which loads the device models once and takes every round of the cell's runs as `alter`, `tran` and `meas` commands on its input. A sky130 process spends about 6 s loading its models, so this saves most of a cell's loads. The cache key of a session's job covers the deck, its files and every command sent.
 
-The sign-off compares the committed Liberty in `liberty/` with the one just built (its `[[rebuilt]]` check), so after a change that moves a table you run `make check`, then `make liberty`, and commit both.
+The whole characterisation does not fit the 60 minutes that CI may take on two cores, so `make check` characterises the table-level sample that `tests/cases/ci_sample.tcl` names. At each signed-off corner it holds every built cell with a fixed list of its delay and transition tables, and at sky130 ss_n40C_1v28, which stands outside the sign-off, the tables of the arcs that the sky130 path of path correlation passes through. A table is named by its arc and its Liberty group:
+
+```tcl
+sky130_fd_sc_hd__a2111oi_1 {
+    {D1-Y-neg cell_rise} {D1-Y-neg rise_transition} {D1-Y-neg cell_fall} {D1-Y-neg fall_transition}
+}
+```
+
+The arc is the related pin, the output and the sense (`pos`, `neg`) or timing type (`rising_edge`, `clear`), with the state suffix of a `when` group (`RESET_B-Q-clear-CLK0D1`). A sampled cell is scouted and screened in every arc, so its arcs split into the same `when` groups as in a whole build, and only the sampled tables' grids are swept. CI builds no constraint table and runs no constraint search. `scripts/choose_sample.tcl` writes the sample from the costs that a `make release` run measured (`reports/ci_sample.md`): each signed-off cell keeps its cheapest arc, and the cheapest other arcs follow while the sample's ngspice CPU, scaled to the slowest run on record, stays within 2,400 s. Tables are never chosen by whether they pass.
+
+`make release` ties the committed Liberty to a gated whole build. Its record in `reports/characterization.md` gives each committed file's sha256 beside the verdict of its sign-off, and `make check` fails when a committed file's sha256 differs from it. After a change that moves a table, you run `make release` and commit the Liberty together with the record. In CI, the sign-off's `[[rebuilt]]` check compares the CI build with the sample's subset of the committed Liberty, which `scripts/liberty_subset.tcl` writes.
 
 A sign-off run ends in one line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, which holds the cells, arcs, parts and faults of the client's statement of work that are not built yet.
 
@@ -135,7 +147,7 @@ The grid is the kit's constraint index positions, and the geometric middle of ev
 
 A middle is searched in a narrow bracket around the grid table's value (half that table's spread on each side, at least 20 ps), after a reference run at the relaxed end of the full bracket that gives the relaxed delay. Where the narrow bracket misses the crossing, the point is searched again in the full bracket.
 
-`make check` then runs `scripts/gate_constraints.tcl` on the signed-off corners. It searches every written constraint table again at two fixed slew pairs that no grid choice sees: a third of the way into the first interval and two thirds into the last, on a log scale, crossed between the two axes. The searches use the full bracket and a 0.1 ps resolution, and the gate fails when a written value misses its search by more than 5 % or 2 ps, whichever is larger, or when a search fails.
+`make release` then runs `scripts/gate_constraints.tcl` on the signed-off corners. It searches every written constraint table again at two fixed slew pairs that no grid choice sees: a third of the way into the first interval and two thirds into the last, on a log scale, crossed between the two axes. The searches use the full bracket and a 0.1 ps resolution, and the gate fails when a written value misses its search by more than 5 % or 2 ps, whichever is larger, or when a search fails. In `make check`, whose sample builds no constraint table, the gate fails when the committed Liberty holds a constraint table, because no search in CI would cover it.
 
 ## Mapping
 
@@ -456,7 +468,7 @@ The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's p
 | `kits/` | one descriptor per kit |
 | `decks/` | SPICE deck templates |
 | `designs/` | the Yosys mapping designs |
-| `liberty/` | the committed Liberty of each signed-off corner, equal to the rebuilt one |
+| `liberty/` | the committed Liberty of each signed-off corner, written by `make release` and recorded by its sha256 |
 | `scripts/` | entry points for `make` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tcltest files (`tclsh tests/all.tcl`), `tests/cases/` for inputs the project writes, `tests/fixtures/` for files taken from elsewhere, `tests/faults/` for the deliberate-bug patches |

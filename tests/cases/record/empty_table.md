@@ -1,0 +1,6 @@
+## Committed Liberty
+
+| file | sha256 | sign-off verdict |
+|---|---|---|
+
+## Kit medians
