@@ -29,7 +29,7 @@ release:
 	$(TCLSH) scripts/summary.tcl $(CORNERS)
 	$(MAKE) liberty
 	$(MAKE) constraints signoff pending
-	$(TCLSH) scripts/report.tcl "\`make\` on $$(env -u OMP_NUM_THREADS nproc) cores"
+	$(TCLSH) scripts/report.tcl "\`make release\` on $$(env -u OMP_NUM_THREADS nproc) cores"
 
 characterize: $(LIBERTY)
 
@@ -41,10 +41,21 @@ build/liberty/xd_%.scope: FORCE
 build/liberty/xd_%.lib: $(SOURCES) build/liberty/xd_%.scope $(SAMPLE)
 	$(TCLSH) scripts/characterize.tcl $* $(if $(SAMPLE),-sample $(SAMPLE))
 
-# Characterise the corners side by side, since each waits on its own rounds
-check: unit record
-	$(MAKE) -j2 $(CI_SAMPLED:%=build/liberty/xd_%.lib) SAMPLE=$(CI_SAMPLE)
-	$(MAKE) map constraints formats wires signoff playback pending SAMPLE=$(CI_SAMPLE) CORNERS="$(CI_CORNERS)"
+# Characterise the corners side by side, since each waits on its own rounds,
+# and time each step for the budget report
+TIMED = bash scripts/timed.sh
+CHECKED = SAMPLE=$(CI_SAMPLE) CORNERS="$(CI_CORNERS)"
+check:
+	$(TIMED) unit $(MAKE) unit
+	$(TIMED) record $(MAKE) record
+	$(TIMED) characterisation $(MAKE) -j2 $(CI_SAMPLED:%=build/liberty/xd_%.lib) SAMPLE=$(CI_SAMPLE)
+	$(TIMED) map $(MAKE) map $(CHECKED)
+	$(TIMED) constraints $(MAKE) constraints $(CHECKED)
+	$(TIMED) formats $(MAKE) formats $(CHECKED)
+	$(TIMED) wires $(MAKE) wires $(CHECKED)
+	$(TIMED) signoff $(MAKE) signoff $(CHECKED)
+	$(TIMED) playback $(MAKE) playback $(CHECKED)
+	$(TIMED) pending $(MAKE) pending $(CHECKED)
 
 unit:
 	$(TCLSH) tests/all.tcl

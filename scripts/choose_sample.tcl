@@ -24,7 +24,7 @@ foreach name $xd::choice::corners {
 # Choose and write
 if {[catch {
     set factor [xd::choice::scale $summaries]
-    puts [format "sample: the slowest run on record took %.2f times this run's CPU for the signed-off corners" $factor]
+    puts [format "sample: the slowest run on record took %.2f times this run's CPU at sg13g2 slow_1p08V_125C" $factor]
     set chosen [xd::choice::choose $summaries $factor]
     xd::choice::write_sample [file join $xd::home tests cases ci_sample.tcl] $chosen $run
     xd::choice::write_costs [file join $xd::home reports ci_sample.md] $chosen $factor $run
@@ -34,7 +34,7 @@ if {[catch {
 }
 set total 0.0
 foreach entry $chosen {
-    set total [expr {$total + [dict get $entry cost]}]
+    set total [expr {$total + [dict get $entry fixed] + [dict get $entry cost]}]
 }
 puts [format "sample: %d arcs, %.0f s of this run's ngspice CPU, %.0f s scaled to the slowest run on record" \
     [llength $chosen] $total [expr {$total * $factor}]]

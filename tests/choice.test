@@ -18,7 +18,7 @@ proc choice_cell {fixed edges {written all}} {
 }
 
 # Make summaries of the three corners with the required cells
-# The signed-off corners take 220 s together.
+# sg13g2 takes 100 s.
 proc choice_summaries {{tt_cells {}}} {
     set tt [dict create \
         cell_a [choice_cell 10.0 {A-Y-neg-rise 20.0 A-Y-neg-fall 20.0 B-Y-neg-rise 5.0 B-Y-neg-fall 4.0}] \
@@ -38,18 +38,20 @@ proc choice_arcs {chosen name} {
     lmap entry $chosen {expr {[dict get $entry corner] eq $name ? "[dict get $entry cell] [dict get $entry arc]" : [continue]}}
 }
 
-test choice-1.1 {the factor is the slowest run's CPU over the signed-off corners' CPU} -body {
+test choice-1.1 {the factor is the slowest run's CPU of sg13g2 over this run's} -body {
     set summaries [choice_summaries]
     format %.4f [xd::choice::scale $summaries]
-} -result [format %.4f [expr {5491.0 / 220.0}]]
+} -result [format %.4f [expr {3088.0 / 100.0}]]
 
-test choice-1.2 {a missing corner or a run without CPU has no factor} -body {
+test choice-1.2 {a missing corner, a failed cell or a corner without CPU has no factor} -body {
     set summaries [choice_summaries]
     set result [list [catch {xd::choice::scale [dict remove $summaries sg13g2_slow_1p08V_125C]} message] $message]
-    dict set summaries sky130_tt_025C_1v80 [dict create cell_a [choice_cell 0.0 {}]]
+    set broken $summaries
+    dict set broken sg13g2_slow_1p08V_125C sg13g2_a221oi_1 status failed
+    lappend result [catch {xd::choice::scale $broken} message] $message
     dict set summaries sg13g2_slow_1p08V_125C [dict create cell_b [choice_cell 0.0 {}]]
     lappend result [catch {xd::choice::scale $summaries} message] $message
-} -result {1 {no summary of sg13g2_slow_1p08V_125C to scale from} 1 {the signed-off corners took no ngspice CPU}}
+} -result {1 {no summary of sg13g2_slow_1p08V_125C to scale from} 1 {sg13g2_a221oi_1 failed at sg13g2_slow_1p08V_125C, so the corner's CPU does not compare} 1 {sg13g2_slow_1p08V_125C took no ngspice CPU}}
 
 test choice-2.1 {the cheapest entry is found in either order, and a tie keeps the first} -body {
     set low [dict create cost 1.0 arc low]
