@@ -2,7 +2,7 @@ Design review
 =============
 
 excess-delay characterises cells and wires in ngspice and compares cheap delay models with those runs, so most faults of its plan show up as a wrong figure at one node, arc or corner.
-The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, the fifth those that the flip-flops forced, the sixth those that the nets forced, the seventh the findings of the review of the krylov wire model, the eighth the changes that the wire models forced, the ninth those that the wire study forced, and the tenth the findings of the fourth review, of the krylov order, large trees and the wire step, with the changes that their repair forced.
+The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, the fifth those that the flip-flops forced, the sixth those that the nets forced, the seventh the findings of the review of the krylov wire model, the eighth the changes that the wire models forced, the ninth those that the wire study forced, the tenth the findings of the fourth review, of the krylov order, large trees and the wire step, with the changes that their repair forced, and the eleventh the changes that brought CI back inside its budget, among them the plan's rules C3 and X5.
 Each row gives the failing case, its severity, the fix or rule adopted and the test or run that covers it, or the part that brings that test where the part is not built yet.
 
 .. list-table:: Findings of the first review
@@ -406,3 +406,41 @@ The figures of the ninth table come from wire-study runs of the working tree on 
      - ``scripts/prove_step.tcl``; tests/wire.test: wire-6.12 (each limit just inside and past); tests/driven.test: driven-4.7.
 
 The failing cases of W1 to W5 are those that the fourth review reported, except the figures of wire-7.8, which tests/wire.test printed on the working tree on 2026-12-21. The figures of the step share and driver pin rows come from runs of ``scripts/prove_step.tcl`` and of probes of the driven deck on the working tree on 2026-12-21, before commit 22c91e2. The cases of W1 and W2 that the tests run, each a tree of the generator with a sink and an input slew, are kept in ``tests/cases/wire_cases.tcl``. The review's W4 concerned the order of two sentences of the plan and needs no change here. The ninth table's rules for the reference step and the driven step are replaced by the wire step rule above.
+
+.. list-table:: Changes that brought CI back inside its budget
+   :header-rows: 1
+   :widths: 10 7 30 30 23
+
+   * - Case
+     - Severity
+     - Failing case
+     - Rule adopted
+     - Test or run that covers it
+   * - C3 committed Liberty
+     - high
+     - With a sample in CI, the tables outside it were held to nothing, and nothing tied the committed Liberty to a gated run.
+     - ``make release`` characterises every table at every locked corner, copies the signed-off corners into ``liberty/``, runs the constraint gate, both ``signoff run`` whole and the pending check, and writes the sha256 of each committed Liberty beside its sign-off verdict into ``reports/characterization.md``. ``make check`` runs ``scripts/check_record.tcl`` first and fails on a committed file whose sha256 differs from its row, a file without a row and a row without a file. The sign-off's ``[[rebuilt]]`` check compares the CI build with ``build/committed/``, the sample's subset of the committed Liberty that ``scripts/liberty_subset.tcl`` writes.
+     - tests/record.test: record-2.1 (one digit of a committed file changed), record-1.3 to 1.6 (a missing section, a garbled row, a bad sha256) and record-5.1 (the script); tests/sample.test: sample-4.1 to 4.6 (the subset of a small Liberty with tables in and out of the list, and a sample naming a table the Liberty lacks). The ``make release`` run of commit fc9ed14, whose record the characterisation report holds.
+   * - X5 sample of tables
+     - high
+     - A sample of whole cells kept every delay table of every cell and every constraint search in CI, 5,213 s of ngspice CPU in the CI run of commit 333b972, and left no room for the path and constraint gates.
+     - ``tests/cases/ci_sample.tcl`` names a fixed list of delay and transition tables for every built cell at each signed-off corner, and the tables of the sky130 path's arcs at ss_n40C_1v28. ``scripts/choose_sample.tcl`` writes it from the costs that a ``make release`` run measured: every deck's CPU is shared over its runs by window over step, each cell keeps its cheapest arc, and the cheapest other arcs follow while the sample, scaled to the slowest run on record, stays within 2,400 s. A sampled cell runs no constraint search. In CI the constraint gate fails when the committed Liberty holds a constraint table, since no search in CI covers one yet.
+     - tests/choice.test (the budget just inside and past, the cheapest arc in both orders, required arcs without a cost); tests/characterize.test: characterize-13.1 to 13.3 (a sample naming a table the cell lacks fails) and 11.3 (only the named tables are written). The CI run that the budget report names.
+   * - Model loads
+     - high
+     - A sky130 ngspice process spent about 6 s loading the device models before its first transient, and every round of every cell started its own processes. sky130_fd_sc_hd__inv_1 at tt_025C_1v80 took 65.2 s of ngspice CPU in nine processes with the code of commit 333b972, and 19.8 s in two in the release run of commit fc9ed14, on the same machine and with the same tables.
+     - Each worker keeps one ``ngspice -p`` session per cell and sends every round's ``alter``, ``tran`` and ``meas`` lines on its input, ending each job with an echoed marker. A job's CPU is read from ``/proc`` before and after it. The cache key of a session's job covers the deck, its files, its environment and every command sent. A job whose commands leave a control block open is refused, since ngspice would swallow the marker.
+     - tests/deck.test: deck-10.1 to 10.12 (one process for two jobs, a session across runs, the key with one command changed, an error that ends the session, a process that dies in a job). The release run wrote the committed Liberty of both signed-off corners byte for byte as the earlier batch runs had.
+   * - Split states in a sample
+     - medium
+     - Where a sample held one edge of an arc, the arc's other edge was never screened, so an arc that a whole build splits into ``when`` groups would have been written as one group, and the flip-flops' settling time, which follows every scouted edge, would have changed.
+     - A sampled cell is scouted and screened in every arc edge, as in a whole build, and only the sampled grids are swept.
+     - tests/characterize.test: characterize-13.3; the ``[[rebuilt]]`` check of the CI run.
+   * - Delay without its slew
+     - low
+     - A timing group holding a delay table without its transition table makes OpenSTA warn (Warning 1210).
+     - The sample reader refuses a delay table named without its transition table.
+     - tests/sample.test: sample-1.7.
+
+The model-load figures of the third row come from ``scripts/characterize.tcl`` runs of commit 333b972 and of the release run on 2026-12-21, on the same machine. This table replaces the fifth table's rule for the cost of the flip-flops, under which CI characterised both signed-off corners whole.
+

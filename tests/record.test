@@ -4,7 +4,6 @@ source [file join [file dirname [info script]] common.tcl]
 set record_cases [file join $::xd_repo tests cases record]
 set record_first 6795c6eafe5522a8b674a185a92161fb3209b1b935dc0ff2cc6bf97abb6c82e3
 set record_second 6937a851325757a6bafeaee47301abbcde301e6dcb7145e0a90417d8a3902b57
-testConstraint sha256sum [llength [auto_execok sha256sum]]
 
 # Return the error of a script with the case folder left out
 proc record_failure {script} {
@@ -117,7 +116,7 @@ test record-2.6 {a named file that does not exist and has no row fails} -body {
 
 # Hash a file
 
-test record-3.1 {the sha256 is that of sha256sum, over the bytes of a file with a line feed, a carriage return and high bytes} -constraints sha256sum -setup {
+test record-3.1 {the sha256 is that of sha256sum, over the bytes of a file with a line feed, a carriage return and high bytes} -setup {
     set dir [makeDirectory record_bytes]
 } -body {
     set file [file join $dir bytes.bin]
@@ -130,7 +129,7 @@ test record-3.1 {the sha256 is that of sha256sum, over the bytes of a file with 
     removeDirectory record_bytes
 } -match glob -result {[0-9a-f]* 1 1}
 
-test record-3.2 {the sha256 of each committed Liberty is that of sha256sum} -constraints sha256sum -body {
+test record-3.2 {the sha256 of each committed Liberty is that of sha256sum} -body {
     lmap file [lsort [glob -directory [file join $::xd_repo liberty] *.lib]] {
         expr {[xd::record::sha256 $file] eq [lindex [exec sha256sum $file] 0]}
     }

@@ -5,7 +5,6 @@ set sample_cases [file join $::xd_repo tests cases sample]
 set sample_small [file join $sample_cases small.lib]
 set sample_corner sg13g2_slow_1p08V_125C
 set sample_cells [dict get [xd::kit::descriptor sg13g2] cells]
-testConstraint sta [llength [auto_execok sta]]
 
 # Return the error of a script with the case folder left out
 proc sample_failure {script} {
@@ -240,7 +239,7 @@ test sample-4.9 {a kept cell with a bus fails} -body {
     sample_failure {xd::sample::subset $library {sg13g2_nand2_1 {{A-Y-neg cell_rise} {A-Y-neg rise_transition}}}}
 } -result {library xd_case: cell sg13g2_nand2_1 holds the bus D[1:0], whose pins the subset cannot cut}
 
-test sample-4.10 {sta reads the written subset without a warning or an error} -constraints sta -setup {
+test sample-4.10 {sta reads the written subset without a warning or an error} -setup {
     set dir [makeDirectory sample_sta]
 } -body {
     set file [file join $dir xd_sample.lib]
@@ -310,7 +309,7 @@ test sample-5.2 {a subset naming every committed delay and transition table keep
 
 # Run the subset script
 
-test sample-6.1 {the script writes a committed subset that sta reads, and a whole copy without a sample} -constraints sta -setup {
+test sample-6.1 {the script writes a committed subset that sta reads, and a whole copy without a sample} -setup {
     set dir [makeDirectory sample_script]
     set script [file join $::xd_repo scripts liberty_subset.tcl]
     set sample_file [makeFile [join {

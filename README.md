@@ -452,11 +452,11 @@ Six reports in `reports/` hold the figures, each naming the run that made it. Ch
 | sky130 | tt_025C_1v80 | 8 | 26 | 104 | 0 of 20 | 15.9 % | yes |
 | sg13g2 | slow_1p08V_125C | 7 | 26 | 96 | 0 of 9 | 3.3 % | yes |
 
-The tt_025C_1v80 and slow_1p08V_125C rows come from `.ci/run` under `taskset -c 0,1` on a clean clone of commit fc85d6c (2026-12-20). Its sg13g2 `signoff run` ended in `SIGNOFF PASS`, and its sky130 run in `SIGNOFF OPEN` with only the lowest corner open. Every delay and slew table of both signed-off libraries, the flip-flops' clock and clear arcs included, passed `signoff`'s arcs check, which runs ngspice afresh at a grid point and at a point between grid points of each table. The arcs of sky130_fd_sc_hd__fa_1 that were left out before now pass as one timing group per side state.
+The tt_025C_1v80 and slow_1p08V_125C rows come from the `make release` run of commit fc9ed14 (2026-12-21) that the characterisation report records, which wrote the committed Liberty byte for byte as the earlier CI run of commit fc85d6c had. Its sg13g2 `signoff run` ended in `SIGNOFF PASS`, and its sky130 run in `SIGNOFF OPEN` with only the lowest corner open. Every delay and slew table of both signed-off libraries, the flip-flops' clock and clear arcs included, passed `signoff`'s arcs check, which runs ngspice afresh at a grid point and at a point between grid points of each table. The arcs of sky130_fd_sc_hd__fa_1 that were left out before now pass as one timing group per side state.
 
 No constraint table is written yet. Every setup, hold, recovery, removal and pulse-width table of the three flip-flops missed a searched cell middle of the kit's grid by 1.4 to 8.2 times the allowed 3 % or 1.2 ps (3.2 ps to 30 ps), mostly in the first slew interval, where the constraints bend most. Each stands on the pending list with its measured miss, and the signed-off libraries carry the flip-flops with their functions, arcs and pin capacitances only.
 
-The ss_n40C_1v28 row comes from the run that the lowest-corner report describes, with the six combinational cells of that time. CI no longer characterises that corner.
+The ss_n40C_1v28 row comes from the run that the lowest-corner report describes, with the six combinational cells of that time. The same release run characterised seven of its eight cells there (sky130_fd_sc_hd__sdfxtp_1 was left out, as its pending row says), and CI characterises only the tables of the sky130 path there.
 
 The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's plain netlists, with the kit's tables the slower. It is the first finding for the client.
 
