@@ -1054,6 +1054,34 @@ proc xd::char::groups_of {cell edges sampled} {
     return $sampled
 }
 
+# List the quarter-step reruns of a cell
+# Each output's first edge is taken over every arc edge, swept or not, so
+# that a sample checks the same edge as a whole build. An edge outside the
+# sample also runs its coarse points.
+proc xd::char::quarter_points {info edges swept_keys} {
+    set wanted {}
+    set first_of_output {}
+    foreach edge $edges {
+        if {[dict exists $first_of_output [dict get $edge output]]} {
+            continue
+        }
+        dict set first_of_output [dict get $edge output] 1
+        set grid [dict get $info output_grids [dict get $edge output]]
+        set slews [dict get $grid slews]
+        set loads [dict get $grid loads]
+        set index [lindex [dict get $edge chosen] 0]
+        set middle_slew [lindex $slews [expr {[llength $slews] / 2}]]
+        set middle_load [lindex $loads [expr {[llength $loads] / 2}]]
+        foreach slew [list [lindex $slews 0] [lindex $slews end] $middle_slew] load [list [lindex $loads end] [lindex $loads 0] $middle_load] {
+            if {[dict get $edge key] ni $swept_keys} {
+                lappend wanted [list $edge $index $slew $load 1.0 ""]
+            }
+            lappend wanted [list $edge $index $slew $load 4.0 @quarter]
+        }
+    }
+    return $wanted
+}
+
 # Characterise one cell at the loaded corner
 proc xd::char::cell {facts cell {sampled all}} {
     variable refine_rounds
@@ -1108,7 +1136,6 @@ proc xd::char::cell {facts cell {sampled all}} {
 
         # List the points not yet simulated
         set wanted {}
-        set first_of_output {}
         foreach edge $edges {
             if {[dict get $edge key] ni $open} {
                 continue
@@ -1127,16 +1154,11 @@ proc xd::char::cell {facts cell {sampled all}} {
                 }
             }
 
-            # Rerun two corners and the centre of each output's first edge at a quarter of the step
-            if {$round == 0 && ![dict exists $first_of_output [dict get $edge output]]} {
-                dict set first_of_output [dict get $edge output] 1
-                set index [lindex [dict get $edge chosen] 0]
-                set middle_slew [lindex $slews [expr {[llength $slews] / 2}]]
-                set middle_load [lindex $loads [expr {[llength $loads] / 2}]]
-                foreach slew [list [lindex $slews 0] [lindex $slews end] $middle_slew] load [list [lindex $loads end] [lindex $loads 0] $middle_load] {
-                    lappend wanted [list $edge $index $slew $load 4.0 @quarter]
-                }
-            }
+        }
+
+        # Rerun two corners and the centre of each output's first edge at a quarter of the step
+        if {$round == 0} {
+            lappend wanted {*}[quarter_points $info $all_edges $swept_keys]
         }
         lassign [simulate $facts $info $scout $wanted r$round] points failed broken
 

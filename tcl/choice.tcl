@@ -26,9 +26,9 @@ namespace eval xd::choice {
 # Give the factor from a run to the slowest run on record
 # Both ran every table of sg13g2 slow_1p08V_125C with its constraint
 # searches. sg13g2 loads its models in about 0.6 s, so the sessions that the
-# slowest run lacked hardly change that corner's CPU, and it compares the
-# machines. A sky130 corner would not, because the sessions saved it most
-# of its model loads.
+# slowest run lacked save that corner only about 5 % of its CPU, and the
+# factor errs on the slow side by as much. A sky130 corner does not
+# compare, because the sessions saved it most of its model loads.
 proc xd::choice::scale {summaries} {
     variable reference
     variable slowest_cpu

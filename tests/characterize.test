@@ -395,6 +395,20 @@ test characterize-13.3 {a sampled table needs its arc edge after the split, and 
         [catch {xd::char::groups_of dff $edges {{RESET_B-Q-clear-CLK0D1 cell_rise}}} message] $message
 } -result {{{RESET_B-Q-clear-CLK0D1 cell_fall} {RESET_B-Q-clear-CLK0D1 fall_transition} {CLK-Q-rising_edge cell_rise} {CLK-Q-rising_edge rise_transition}} {{RESET_B-Q-clear-CLK0D1 cell_fall}} 1 {the sample names RESET_B-Q-clear-CLK0D1 cell_rise, and dff has no such table (its arc edges are RESET_B-Q-clear-CLK0D1-fall, CLK-Q-rising_edge-rise)}}
 
+test characterize-13.4 {the quarter-step reruns take each output's first edge, swept or not, with its coarse points when unswept} -body {
+    set info [dict create output_grids [dict create Y {slews {0.01 0.1 1.0} loads {0.001 0.01 0.1}} Z {slews {0.02 0.2} loads {0.002 0.02}}]]
+    set edges [list [dict create key A1-Y-neg-rise output Y chosen {1 0}] [dict create key D1-Y-neg-rise output Y chosen 0] \
+        [dict create key A1-Z-pos-fall output Z chosen 0]]
+    set result {}
+    foreach swept {{D1-Y-neg-rise} {A1-Y-neg-rise A1-Z-pos-fall}} {
+        lappend result [lmap entry [xd::char::quarter_points $info $edges $swept] {
+            lassign $entry edge index slew load divider suffix
+            list [dict get $edge key] $index $slew $load $divider $suffix
+        }]
+    }
+    set result
+} -result {{{A1-Y-neg-rise 1 0.01 0.1 1.0 {}} {A1-Y-neg-rise 1 0.01 0.1 4.0 @quarter} {A1-Y-neg-rise 1 1.0 0.001 1.0 {}} {A1-Y-neg-rise 1 1.0 0.001 4.0 @quarter} {A1-Y-neg-rise 1 0.1 0.01 1.0 {}} {A1-Y-neg-rise 1 0.1 0.01 4.0 @quarter} {A1-Z-pos-fall 0 0.02 0.02 1.0 {}} {A1-Z-pos-fall 0 0.02 0.02 4.0 @quarter} {A1-Z-pos-fall 0 0.2 0.002 1.0 {}} {A1-Z-pos-fall 0 0.2 0.002 4.0 @quarter} {A1-Z-pos-fall 0 0.2 0.02 1.0 {}} {A1-Z-pos-fall 0 0.2 0.02 4.0 @quarter}} {{A1-Y-neg-rise 1 0.01 0.1 4.0 @quarter} {A1-Y-neg-rise 1 1.0 0.001 4.0 @quarter} {A1-Y-neg-rise 1 0.1 0.01 4.0 @quarter} {A1-Z-pos-fall 0 0.02 0.02 4.0 @quarter} {A1-Z-pos-fall 0 0.2 0.002 4.0 @quarter} {A1-Z-pos-fall 0 0.2 0.02 4.0 @quarter}}}
+
 test characterize-13.5 {the summary records the swept states of each combinational arc edge, and no clocked one} -body {
     set edges [list \
         [dict create related A output Y sense negative_unate type combinational output_edge rise chosen {0 2} states {{B 0} {B 1} {B 2}}] \
