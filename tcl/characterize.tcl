@@ -593,10 +593,9 @@ proc xd::char::point_name {edge slew load {suffix ""}} {
 # keeps the cell's circuit and device models loaded across rounds, so a
 # batch is split evenly over the workers. Points are dealt out in turn, so
 # that the decks of one batch cost about the same.
-proc xd::char::batch {facts info template name lines {weight 1.0}} {
+proc xd::char::batch {facts info template name lines} {
     variable job_points
-    set count [expr {int(ceil([llength $lines] * $weight))}]
-    if {!$count} {
+    if {![llength $lines]} {
         return {}
     }
     set decks [expr {min([llength $lines], [xd::deck::workers])}]

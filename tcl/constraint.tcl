@@ -604,8 +604,7 @@ proc xd::constraint::run {facts info tables wanted name} {
     dict for {point facts_of_point} $meta {
         incr runs [expr {[dict get $facts_of_point steps] + ([dict get $facts_of_point reference] eq "" ? 2 : 3)}]
     }
-    set weight [expr {[llength $lines] ? double($runs) / [llength $lines] : 1.0}]
-    lassign [xd::char::run_jobs [xd::char::batch $facts $info constraint.sp $name $lines $weight]] points failed broken
+    lassign [xd::char::run_jobs [xd::char::batch $facts $info constraint.sp $name $lines]] points failed broken
     dict for {id reason} $broken {
         error "deck $id failed: $reason"
     }

@@ -1,31 +1,63 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ace39fc on 2026-12-21, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. The CI corners were characterised side by side, each with two ngspice workers of one thread. A corner's wall time is the sum of its cells' characterisation times inside its own process, and its ngspice CPU time is the user and system time of every ngspice process of its cells, as bash's `time` reports it around each run. No other work of this project ran on the machine's other six cores during the run.
+The figures below come from one run of `.ci/run` on a clean clone of commit 304a267 on 2026-12-21, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. `make check` times each of its steps with bash's `time`, which counts the CPU of every process that the step waited for. The CI corners were characterised side by side, each with two ngspice workers of one thread. No other work ran on the machine during the run.
 
-| step | wall time | CPU time |
-|---|---|---|
-| whole `.ci/run` | 3402 s of `make check`, 56 min 43 s in all | 6426 s |
-| sky130 tt_025C_1v80, eight cells | 3006 s | 2403 s of ngspice |
-| sg13g2 slow_1p08V_125C, seven cells | 2746 s | 3088 s of ngspice |
-| sky130 ss_n40C_1v28, sky130_fd_sc_hd__a2111oi_1 alone | 128 s | 133 s of ngspice |
-| the held-out wire gate, small and large trees, 144 ngspice runs | 48 s | 38 s of ngspice |
-| the CI sample of the wire study, 24 ramp-driven and 24 driven runs and 24 arnoldi runs | 106 s | 153 s of ngspice |
-| the four faults of the sky130 `signoff run` | 26 s | |
-| unit tests, 542 of them | not timed apart | |
+| step | wall time | CPU time | wall time scaled to the slowest run on record |
+|---|---|---|---|
+| unit tests, 656 of them | 61.5 s | 67.2 s | 116 s |
+| committed Liberty against its record | 1.6 s | 1.6 s | 3 s |
+| characterisation of the CI sample, three corners | 628.6 s | 1253.2 s, of which 1130.4 s ngspice | 1184 s |
+| mapping in Yosys | 0.5 s | 0.5 s | 1 s |
+| constraint gate | 0.3 s | 0.3 s | 1 s |
+| SPEF gate | 5.0 s | 5.0 s | 9 s |
+| wire sample, held-out wire gate, wire-study sample and histograms | 69.5 s | 110.4 s | 131 s |
+| both `signoff run`s whole, with the four sky130 faults | 33.9 s | 58.7 s | 64 s |
+| playback sample | 5.9 s | 9.2 s | 11 s |
+| pending check | 0.1 s | 0.1 s | 0 s |
+| whole `.ci/run` | 807 s of `make check`, 13 min 27 s in all | 1506.7 s | 25 min 21 s |
 
-The unit tests, the wire sample inside `sta` and the histograms of `xd::report` inside `sta` were not timed apart in this run. The largest process held 370 MB; the run did not record which program it was.
-
-The CI run of commit 238dcf7 an hour before, with the same product code but before the wire cases moved into `tests/cases/wire_cases.tcl` and before these report changes, took 55 min 0 s (3300 s of `make check`) and 5482 s of characterisation ngspice CPU, while the wire benchmark held one of the other cores.
+The largest process held 367 MB.
 
 ## Scaling to the slowest machine
 
-Until these runs the slowest run on record was the CI run of commit 18122eb on 2026-12-20, whose characterisation of the same sample took 4181 s of ngspice CPU. The run above took 5623 s for it, 1.34 times as much, so it is now the slowest run on record, and its figures are those of the slowest machine. On it CI took 56 min 43 s, inside the 60 minutes on two cores but past the 50 minutes that keep 10 of them free. The wire parts are not the cause: the held-out gate, now with the large trees, and the wire-study sample took 154 s of wall time here, against 194 s in the CI run of commit c81964b before the wire step rule, and the path and constraint gates still have to fit. Bringing CI back inside the budget is the scope of the CI budget issue, which lands before path correlation.
+The slowest run on record is still the CI run of commit ace39fc on 2026-12-20, whose characterisation of the former CI sample (both signed-off corners whole with their constraint searches, and sky130_fd_sc_hd__a2111oi_1 at ss_n40C_1v28) took 5623 s of ngspice CPU, 3088 s of it at sg13g2 slow_1p08V_125C. The same sample, characterised by the code of commit 333b972 on this machine on 2026-12-21 (`taskset -c 0-5`, two ngspice workers a corner, three corners side by side), took 3264 s, so that run was 1.72 times as slow as this machine. The `make release` run of commit fc9ed14 on this machine took 1639 s for the whole of sg13g2 slow_1p08V_125C, 1.88 times less than the slowest run, and `scripts/choose_sample.tcl` scales by that factor. It is the larger of the two because the sessions also saved sg13g2 about 5 % of its CPU, so the scaled column above uses 1.88 and errs on the slow side.
 
-The characterisation alone took about 50 minutes of wall time on this machine, more than the 25 minutes that the architecture's budget table sets for it.
+Scaled so, the CI run takes 25 min 21 s, inside the 40 minutes that leave room for the path and constraint gates within 50, and its characterisation takes 2130 s of ngspice CPU, within the 2,400 s that the sample is chosen for. On the machine of the CI run of commit ab397f0, which took 4,775 s for the former sample, the same characterisation would take about 1,650 s.
 
 ## CI sample
 
-CI no longer characterises all of sky130 ss_n40C_1v28. That corner stands outside the sign-off, and with the flip-flops the three corners together did not fit: the combinational cells alone had taken 33 min 41 s of a two-core CI run (commit 2478cae), and in runs on this machine before their constraint grids were settled sg13g2_dfrbp_1 alone took 2,225 s of ngspice CPU and sky130_fd_sc_hd__sdfxtp_1 947 s at tt_025C_1v80. `tests/cases/ci_sample.tcl` names what CI characterises: the two signed-off corners whole, and at ss_n40C_1v28 only sky130_fd_sc_hd__a2111oi_1, whose arc the playback sample runs there. `make` still characterises every cell at every corner. A `make` run of commit fc85d6c on six cores wrote ss_n40C_1v28 with seven of its eight cells, sky130_fd_sc_hd__sdfxtp_1 being left out there, as its pending row says.
+`tests/cases/ci_sample.tcl` names the tables that CI characterises, and `reports/ci_sample.md` gives each arc's cost in the release run that chose them. CI builds no constraint table.
+
+| corner | cells | delay and transition tables | cost in the release run, ngspice CPU s | ngspice CPU s in this CI run |
+|---|---|---|---|---|
+| sky130 tt_025C_1v80 | 8 | 80 | 627.5 | 551.1 |
+| sg13g2 slow_1p08V_125C | 7 | 46 | 362.6 | 360.7 |
+| sky130 ss_n40C_1v28 | 5 | 20 | 269.2 | 218.6 |
+| all | 20 | 146 | 1259.3 | 1130.4 |
+
+## Model loads
+
+Each worker keeps one `ngspice -p` session per cell, so a cell starts one process per worker, and a flip-flop one more per worker for its constraint searches. Before the sessions every round of every cell started its own processes. A sky130 process spends about 6 s loading its device models and an sg13g2 process about 0.6 s.
+
+| corner | before: processes | before: ngspice CPU s | after: processes | after: ngspice CPU s |
+|---|---|---|---|---|
+| sky130 tt_025C_1v80, former CI sample (whole corner) and this CI sample | 67 | 1466.3 | 16 | 551.1 |
+| sg13g2 slow_1p08V_125C, former CI sample (whole corner) and this CI sample | 156 | 1721.6 | 14 | 360.7 |
+| sky130 ss_n40C_1v28, former CI sample (a2111oi_1) and this CI sample | 6 | 75.7 | 10 | 218.6 |
+| sky130 tt_025C_1v80, whole corner, by the code of 333b972 and in the release run | 67 | 1466.3 | 20 | 1191.0 |
+| sg13g2 slow_1p08V_125C, whole corner, by the code of 333b972 and in the release run | 156 | 1721.6 | 16 | 1639.2 |
+
+The before figures come from the run of commit 333b972's code named above. Three of its cells (sky130_fd_sc_hd__inv_1 at tt_025C_1v80, sg13g2_inv_1 and sg13g2_nand2_1) came from the result cache of a run of the same decks minutes before, so their processes are counted from that run's log. The after figures of the samples come from the CI run above, and those of the whole corners from the release run. With the same tables, sky130_fd_sc_hd__inv_1 at tt_025C_1v80 took 65.2 s in nine processes before and 19.8 s in two in the release run.
+
+## Release run
+
+`make release` on commit fc9ed14 on 2026-12-21, under `taskset -c 0-5` with two ngspice workers a corner, took 16 min 18 s of wall time and 4267 s of CPU (`/usr/bin/time -v`), and its largest process held 368 MB. It wrote the committed Liberty of both signed-off corners byte for byte as the CI run of commit fc85d6c had.
+
+| corner | cells written | processes | ngspice CPU s | of which constraint searches |
+|---|---|---|---|---|
+| sky130 ss_n40C_1v28 | 7 of 8 | 20 | 1035.3 | 287.8 |
+| sky130 tt_025C_1v80 | 8 | 20 | 1191.0 | 367.0 |
+| sg13g2 slow_1p08V_125C | 7 | 16 | 1639.2 | 330.8 |
 
 ## Cell-model study
 
@@ -45,19 +77,15 @@ The committed `reports/cell_models.md` comes from a later run on commit dda4275 
 
 ## Constraint searches
 
-Each search runs its relaxed and tight ends and then a fixed count of halvings (a middle first runs a relaxed reference and then a narrow bracket). The run counts and CPU times below come from the CI run of commit 18122eb, and are part of each cell's ngspice CPU time in the characterisation report.
+Each search runs its relaxed and tight ends and then a fixed count of halvings (a middle first runs a relaxed reference and then a narrow bracket). The run counts and CPU times below come from the release run of commit fc9ed14, and are part of each cell's ngspice CPU time in the characterisation report. CI runs no constraint search.
 
 | kit | corner | cell | checks | grid searches | runs | ngspice CPU s |
 |---|---|---|---|---|---|---|
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__sdfxtp_1 | 14 | 229 | 4683 | 427.0 |
-| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 6 | 49 | 1013 | 77.3 |
-| sg13g2 | slow_1p08V_125C | sg13g2_dfrbp_1 | 9 | 117 | 2792 | 579.6 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__sdfxtp_1 | 14 | 229 | 4683 | 305.7 |
+| sky130 | tt_025C_1v80 | sky130_fd_sc_hd__dfxtp_1 | 6 | 49 | 1013 | 61.3 |
+| sg13g2 | slow_1p08V_125C | sg13g2_dfrbp_1 | 9 | 117 | 2792 | 330.8 |
 
-The grid searches count each state of a check at every grid point, with one repeat at a quarter step. Every cell middle is then searched once more in each state, which the run counts include. The constraint gate searched no table in this run, because every constraint table was left out.
-
-The cells that cost most are sg13g2_dfrbp_1 (1560 s of ngspice CPU, of which about 980 s went to its clock and clear arcs) and sg13g2_mux4_1 (855 s, 128 state and edge runs at each screen point). The characterisation report gives every cell's figures from the CI run of commit fc85d6c.
-
-The largest process of the CI run of commit d5f6abf held 368 MB (`/usr/bin/time -v`). That run did not record which program it was.
+The grid searches count each state of a check at every grid point, with one repeat at a quarter step. Every cell middle is then searched once more in each state, which the run counts include. At ss_n40C_1v28 the searches of sky130_fd_sc_hd__dfxtp_1 took 61.4 s, and those of sky130_fd_sc_hd__sdfxtp_1 226.4 s before its quarter-step check left the cell out.
 
 ## Wire study
 
