@@ -26,6 +26,13 @@ foreach argument $argv {
         set facts [xd::char::corner_facts]
         set library [lindex [xd::lib::parse [xd::read_text $liberty "written Liberty"] $liberty] 0]
         set summary [xd::pending::read_summary [file join $xd::home build liberty xd_${kit}_$corner.summary]]
+
+        # Read the committed Liberty once, for the flip-flops of a sample
+        set committed ""
+        set committed_file [file join $xd::home liberty xd_${kit}_$corner.lib]
+        if {[file exists $committed_file]} {
+            set committed [lindex [xd::lib::parse [xd::read_text $committed_file "committed Liberty"] $committed_file] 0]
+        }
     } message]} {
         puts "constraints: $kit $corner ... failed: $message"
         incr failed
@@ -45,26 +52,8 @@ foreach argument $argv {
             lassign [xd::constraint::written_tables $cell_node [dict get $facts time_scale]] written arcs
 
             # Check a sampled flip-flop against the committed Liberty
-            # The CI sample builds no constraint table. Until a gate on fixed
-            # points covers the committed tables, the committed Liberty may
-            # hold none either.
             if {[dict exists $summary $cell constraints]} {
-                if {[dict size $written]} {
-                    error "the sample builds no constraint table, yet the written Liberty holds [join [dict keys $written] {, }]"
-                }
-                set committed [file join $xd::home liberty xd_${kit}_$corner.lib]
-                set held {}
-                if {[file exists $committed]} {
-                    set committed_library [lindex [xd::lib::parse [xd::read_text $committed "committed Liberty"] $committed] 0]
-                    foreach node [xd::lib::children $committed_library cell] {
-                        if {[dict get $node name] eq $cell} {
-                            set held [dict keys [lindex [xd::constraint::written_tables $node [dict get $facts time_scale]] 0]]
-                        }
-                    }
-                }
-                if {[llength $held]} {
-                    error "the committed Liberty holds [join $held {, }], and no CI gate searches them"
-                }
+                xd::constraint::sampled_check $cell $written $committed [dict get $facts time_scale]
                 puts "constraints: $kit $corner $cell: [dict get $summary $cell constraints]; no constraint table is built or committed"
                 set checks {}
             } else {

@@ -1056,6 +1056,34 @@ proc xd::constraint::written_tables {cell_node time_scale} {
     return [list $constraints $arcs]
 }
 
+# Check a flip-flop that a sample built without constraint tables
+# The CI sample builds no constraint table. Until a gate on fixed points
+# covers the committed tables, the committed Liberty may hold none either.
+# COMMITTED is the committed library node, or nothing when its file is
+# missing, which fails.
+proc xd::constraint::sampled_check {cell written committed time_scale} {
+    if {[dict size $written]} {
+        error "the sample builds no constraint table, yet the written Liberty holds [join [dict keys $written] {, }]"
+    }
+    if {$committed eq ""} {
+        error "there is no committed Liberty to check $cell against"
+    }
+    set found 0
+    foreach node [xd::lib::children $committed cell] {
+        if {[dict get $node name] ne $cell} {
+            continue
+        }
+        set found 1
+        set held [dict keys [lindex [written_tables $node $time_scale] 0]]
+        if {[llength $held]} {
+            error "the committed Liberty holds [join $held {, }], and no CI gate searches them"
+        }
+    }
+    if {!$found} {
+        error "the committed Liberty has no $cell"
+    }
+}
+
 # Read the constraint tables a characterisation left out
 proc xd::constraint::left_out_tables {summary cell} {
     if {![dict exists $summary $cell]} {

@@ -252,6 +252,17 @@ test constraint-8.6 {a written flip-flop without a constraint table reads back n
     list [dict size $constraints] [dict size $arcs]
 } -result {0 2}
 
+test constraint-8.6a {a sampled flip-flop passes only against a committed Liberty that holds it without a constraint table} -body {
+    set library [xd::lib::add_group [xd::lib::node library {lib}] [constraint_cell 0]]
+    set held [xd::lib::add_group [xd::lib::node library {lib}] [constraint_cell 1]]
+    set written [dict create D-setup_rising-rise {}]
+    set result [list [catch {xd::constraint::sampled_check flop {} $library 1e-9} message] $message]
+    foreach {built committed cell} [list $written $library flop {} $held flop {} "" flop {} $library other] {
+        lappend result [catch {xd::constraint::sampled_check $cell $built $committed 1e-9} message] $message
+    }
+    set result
+} -result {0 {} 1 {the sample builds no constraint table, yet the written Liberty holds D-setup_rising-rise} 1 {the committed Liberty holds D-setup_rising-rise, and no CI gate searches them} 1 {there is no committed Liberty to check flop against} 1 {the committed Liberty has no other}}
+
 test constraint-8.7 {the gate reads which constraint tables a characterisation left out, and fails on a missing cell or a failed one} -body {
     set summary [dict create \
         flop {status ok constraint_tables 1 left_out_arcs {D-setup_rising-rise {misses by 5 ps} CLK-Q-rising_edge {misses} CLK-min_pulse_width-fall {misses by 3 ps}}} \
