@@ -16,11 +16,14 @@ PLAYBACK_CORNERS = sky130_ss_n40C_1v28 sg13g2_slow_1p08V_125C
 # Empty for the whole kit, or a sample list
 SAMPLE ?=
 
-.PHONY: all release characterize check unit record map constraints formats wires signoff subset pending playback study study-wires recommend step-proof bench liberty clean FORCE
+.PHONY: all release characterize check unit record map constraints formats wires paths paths-report signoff subset pending playback study study-wires recommend step-proof bench liberty clean FORCE
 .PRECIOUS: build/liberty/xd_%.scope
 
+# The path report times sky130's lowest corner with the CI sample's build,
+# because the whole build leaves out the launching flop sdfxtp_1 there
 all: release
 	$(MAKE) study study-wires
+	$(MAKE) paths-report SAMPLE=$(CI_SAMPLE)
 
 # Characterise every table at every corner, gate and sign off the whole
 # build, write the committed Liberty and record its sha256
@@ -53,6 +56,7 @@ check:
 	$(TIMED) constraints $(MAKE) constraints $(CHECKED)
 	$(TIMED) formats $(MAKE) formats $(CHECKED)
 	$(TIMED) wires $(MAKE) wires $(CHECKED)
+	$(TIMED) paths $(MAKE) paths $(CHECKED)
 	$(TIMED) signoff $(MAKE) signoff $(CHECKED)
 	$(TIMED) playback $(MAKE) playback $(CHECKED)
 	$(TIMED) pending $(MAKE) pending $(CHECKED)
@@ -83,6 +87,17 @@ wires:
 	$(TCLSH) scripts/gate_wires.tcl
 	$(TCLSH) scripts/study_wires.tcl -sample
 	sta -no_splash -exit scripts/histograms.tcl
+
+# Correlate each kit's path with ngspice inside sta and gate it; the
+# lowest sky130 corner stands outside the sign-off and is timed with its
+# built Liberty
+PATH_LIBERTY = build/liberty/xd_sky130_ss_n40C_1v28.lib
+paths: $(PATH_LIBERTY)
+	sta -no_splash -exit scripts/gate_paths.tcl
+
+# Run the path gate and write reports/paths.md
+paths-report: $(PATH_LIBERTY)
+	XD_PATHS_REPORT=reports/paths.md sta -no_splash -exit scripts/gate_paths.tcl
 
 # Write what [[rebuilt]] compares: the sample's subset of the committed
 # Liberty, or all of it for a whole build

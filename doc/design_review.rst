@@ -2,7 +2,7 @@ Design review
 =============
 
 excess-delay characterises cells and wires in ngspice and compares cheap delay models with those runs, so most faults of its plan show up as a wrong figure at one node, arc or corner.
-The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, the fifth those that the flip-flops forced, the sixth those that the nets forced, the seventh the findings of the review of the krylov wire model, the eighth the changes that the wire models forced, the ninth those that the wire study forced, the tenth the findings of the fourth review, of the krylov order, large trees and the wire step, with the changes that their repair forced, and the eleventh the changes that brought CI back inside its budget, among them the plan's rules C3 and X5.
+The first table holds the findings of the design review of the plan, the second the cases of a second reading of the plan that held, the third the changes that the characterisation of the buffers forced, the fourth those that the combinational cells forced, the fifth those that the flip-flops forced, the sixth those that the nets forced, the seventh the findings of the review of the krylov wire model, the eighth the changes that the wire models forced, the ninth those that the wire study forced, the tenth the findings of the fourth review, of the krylov order, large trees and the wire step, with the changes that their repair forced, the eleventh the changes that brought CI back inside its budget, among them the plan's rules C3 and X5, and the twelfth the changes that the whole-path correlation forced.
 Each row gives the failing case, its severity, the fix or rule adopted and the test or run that covers it, or the part that brings that test where the part is not built yet.
 
 .. list-table:: Findings of the first review
@@ -444,3 +444,49 @@ The failing cases of W1 to W5 are those that the fourth review reported, except 
 
 The model-load figures of the third row come from ``scripts/characterize.tcl`` runs of commit 333b972 and of the release run on 2026-12-21, on the same machine. This table replaces the fifth table's rule for the cost of the flip-flops, under which CI characterised both signed-off corners whole.
 
+.. list-table:: Changes that the path correlation forced
+   :header-rows: 1
+   :widths: 10 7 30 30 23
+
+   * - Case
+     - Severity
+     - Failing case
+     - Rule adopted
+     - Test or run that covers it
+   * - Subcircuit scan
+     - high
+     - OpenSTA 3.1.0's ``write_path_spice`` on the sg13g2 path with the kit's netlist stopped with error 1605, missing definitions for ``.ends`` and ``m=1``, because it takes the last word of each ``X`` statement as a subcircuit to copy.
+     - ``xd::correlate`` writes a run-time copy in which each cell wraps ``CELL_core``, the kit's subcircuit renamed, with every core before the wrappers and a comment line naming the core between the wrapper's ``X`` line and ``.ends``. The kit files are never changed.
+     - tests/path.test: path-8.1 (error 1605 on the kit file, a deck from the copy) and path-8.2 (sg13g2_nor3_2 from the copy gives the kit subcircuit's delay within 1e-6).
+   * - Written deck
+     - high
+     - The written deck's clock ramp lasted 0.0305 ns from rail to rail, the Liberty's smallest slew index, where OpenSTA timed u1/CLK with a 0.1 ns transition. It set no state in u1, left the capturing flop and its pin load out, stepped at 0.1 ps with no largest step and had no ``.temp``.
+     - The run-time deck takes the clock transition that OpenSTA used, loads the opposite state into u1 with a first clock edge, switches the data pin while the clock is high, places u9 on the last net, steps by the wire runs' rule on the fastest edge of the path and carries the corner's device models and ``.temp``. Its comments name every change.
+     - tests/path.test: path-12.1 to 12.3; the path gate.
+   * - Side states
+     - high
+     - With the side inputs of sky130_fd_sc_hd__a2111oi_1 tied to A1 = A2 = 0, the falling path at tt_025C_1v80 passed its D1 to Y stage in 206.77 ps in ngspice against 277.66 ps in OpenSTA (+34 %), and the whole path missed by +6.68 %, because the table holds the slowest state, A1 = 1 and A2 = 0.
+     - Each side input is tied to the state that the characterisation swept for the arc, the rising output's state where the two edges swept different ones. The same path then came within +0.08 %.
+     - The path gate; the recipe in ``tcl/path.tcl``.
+   * - Printed digits
+     - medium
+     - ngspice's ``echo`` prints six digits, so crossing times near 10 ns came out in steps of 0.1 ps and short wire stages read 0.00 or 0.10 ps.
+     - Every crossing after the clock pin's is printed in ps after it.
+     - tests/path.test: path-4.1.
+   * - One reference run
+     - medium
+     - The deck's window and step follow the timed arrivals and slews, so a deck per calculator and Liberty would be a different ngspice run each, four times the cost.
+     - The gate correlates each path and edge once with the project's Liberty and OpenSTA's default calculator. The other calculators and the shipped Liberty are timed on the same path, must pass the same pins with the same edges, and are paired with that run.
+     - tests/path.test: path-11.1.
+   * - Settling
+     - low
+     - The delay of the sg13g2_nor3_2 stage of the sg13g2 path, as it was tied before the side-state row, moved from 227.47 ps to 229.51 ps and 230.90 ps as the settling time after the first clock edge grew from 1.5 to 3 and 5 times the path's arrival plus its end slew, and the arrival at u9/D by 4.2 ps (0.26 %), because the internal nodes of its series stack settle slowly at 125 C.
+     - The deck settles 1.5 times the expected arrival plus end slew, and the shift is left as a finding well inside the 10 % bound.
+     - The scratch runs below.
+   * - Whole build at ss
+     - medium
+     - The ``make release`` run of commit fc9ed14 left sky130_fd_sc_hd__sdfxtp_1 out of sky130 ss_n40C_1v28, so the sky130 path cannot be timed there with the whole build.
+     - ``make`` writes the path report with the CI sample's build of that corner, which holds every arc of the sky130 path. The left-out cell stands on its pending row.
+     - ``reports/paths.md``, which names its run.
+
+The figures of the twelfth table come from runs of ``xd::correlate`` and of its child ``sta`` on the working tree on 2026-12-21, before the path correlation was first committed, made in a scratch folder and not kept in the project.

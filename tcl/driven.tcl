@@ -210,11 +210,7 @@ proc xd::driven::sta_figures {output stopped driver_pin node_pins time_scale} {
         }
         lappend problems "unclassified line from sta: \"$line\""
     }
-    if {$stopped ne ""} {
-        lappend problems $stopped
-    } elseif {!$done} {
-        lappend problems "sta did not reach the end of its script"
-    }
+    lappend problems {*}[xd::sta_end_problems $stopped $done]
 
     # Require the unit and every figure
     if {![dict exists $figures unit]} {
@@ -300,17 +296,7 @@ proc xd::driven::arnoldi_nodes {net nodes slew {driver ""}} {
     set script [file join $folder arnoldi.tcl]
     xd::deck::write_file $script [sta_script [dict get $facts liberty] $verilog $spef \
         [dict get $net name] $transition $driver_pin $pins]
-    set stopped ""
-    # Feed the script on standard input, because sta takes a script name
-    # apart at its spaces
-    if {[catch {exec sta -no_splash -exit <$script 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS {set stopped "sta stopped with status [lindex $code 2]"}
-            CHILDKILLED {set stopped "sta was killed by [lindex $code 2]"}
-            default {set stopped "sta stopped: $output"}
-        }
-    }
+    lassign [xd::run_sta $script] output stopped
     set figures [sta_figures $output $stopped $driver_pin $pins $time_scale]
 
     # Key the figures by node

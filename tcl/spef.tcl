@@ -439,6 +439,47 @@ proc xd::spef::node_name {net index positions} {
     return $name
 }
 
+# Write the SPEF header
+proc xd::spef::header_lines {design program} {
+    return [list {*SPEF "IEEE 1481-1998"} \
+        "*DESIGN \"$design\"" \
+        {*DATE "not recorded"} \
+        {*VENDOR "excess-delay"} \
+        "*PROGRAM \"$program\"" \
+        {*VERSION "0.1"} \
+        {*DESIGN_FLOW "NETLIST_TYPE_VERILOG"} \
+        {*DIVIDER /} \
+        {*DELIMITER :} \
+        {*BUS_DELIMITER [ ]} \
+        {*T_UNIT 1 NS} \
+        {*C_UNIT 1 PF} \
+        {*R_UNIT 1 OHM} \
+        {*L_UNIT 1 HENRY} \
+        ""]
+}
+
+# Write the capacitance and resistance sections of a net
+# Each node has its written capacitance and its SPEF name by index.
+proc xd::spef::parasitic_lines {net written names} {
+    variable spef_capacitance
+    variable spef_resistance
+    set lines [list *CAP]
+    set entry 0
+    foreach value $written name $names {
+        if {$value > 0} {
+            lappend lines "[incr entry] $name [number [expr {$value / $spef_capacitance}]]"
+        }
+    }
+    lappend lines *RES
+    set entry 0
+    for {set index 1} {$index < [llength $names]} {incr index} {
+        set parent [lindex [dict get $net parent] $index]
+        set value [expr {[lindex [dict get $net resistance] $index] / $spef_resistance}]
+        lappend lines "[incr entry] [lindex $names $parent] [lindex $names $index] [number $value]"
+    }
+    return $lines
+}
+
 # Write a net as SPEF text
 # Each sink's receiver capacitance is a node capacitance where the sink is
 # a port, and OpenSTA takes it from the Liberty where the sink is a cell pin.
@@ -450,21 +491,7 @@ proc xd::spef::spef_text {net} {
     set positions [sink_positions $net]
     set lines [list "// Written by [dict get $net command]" \
         "// excess-delay tcl/spef.tcl; every value comes from the generator" \
-        {*SPEF "IEEE 1481-1998"} \
-        "*DESIGN \"$name\"" \
-        {*DATE "not recorded"} \
-        {*VENDOR "excess-delay"} \
-        {*PROGRAM "xd::net"} \
-        {*VERSION "0.1"} \
-        {*DESIGN_FLOW "NETLIST_TYPE_VERILOG"} \
-        {*DIVIDER /} \
-        {*DELIMITER :} \
-        {*BUS_DELIMITER [ ]} \
-        {*T_UNIT 1 NS} \
-        {*C_UNIT 1 PF} \
-        {*R_UNIT 1 OHM} \
-        {*L_UNIT 1 HENRY} \
-        ""]
+        {*}[header_lines $name xd::net]]
 
     # Sum the written capacitance
     set written {}
@@ -494,21 +521,11 @@ proc xd::spef::spef_text {net} {
     }
 
     # List the capacitances and resistances
-    lappend lines *CAP
-    set entry 0
+    set names {}
     for {set index 0} {$index < $count} {incr index} {
-        set value [lindex $written $index]
-        if {$value > 0} {
-            lappend lines "[incr entry] [node_name $net $index $positions] [number [expr {$value / $spef_capacitance}]]"
-        }
+        lappend names [node_name $net $index $positions]
     }
-    lappend lines *RES
-    set entry 0
-    for {set index 1} {$index < $count} {incr index} {
-        set parent [lindex [dict get $net parent] $index]
-        set value [expr {[lindex [dict get $net resistance] $index] / $spef_resistance}]
-        lappend lines "[incr entry] [node_name $net $parent $positions] [node_name $net $index $positions] [number $value]"
-    }
+    lappend lines {*}[parasitic_lines $net $written $names]
     lappend lines *END ""
     return [join $lines \n]
 }

@@ -40,36 +40,48 @@ proc xd::spice_number {text {units 0}} {
     return $mantissa
 }
 
+# Run a child sta on a script
+# The script goes in on standard input, because sta takes a script name
+# apart at its spaces. Return the output and why sta stopped, if it did.
+proc xd::run_sta {script} {
+    if {![llength [auto_execok sta]]} {
+        error "sta is not on PATH"
+    }
+    set stopped ""
+    if {[catch {exec sta -no_splash -exit <$script 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS {set stopped "sta stopped with status [lindex $code 2]"}
+            CHILDKILLED {set stopped "sta was killed by [lindex $code 2]"}
+            default {set stopped "sta stopped: $output"}
+        }
+    }
+    return [list $output $stopped]
+}
+
+# Name the problem of a child sta that stopped or did not finish
+proc xd::sta_end_problems {stopped done} {
+    if {$stopped ne ""} {
+        return [list $stopped]
+    }
+    if {!$done} {
+        return [list "sta did not reach the end of its script"]
+    }
+    return {}
+}
+
 # Load the parts
-foreach part {kit liberty table deck logic sequential constraint characterize pending map fit spef moments driven wire study sample record choice} {
+foreach part {kit liberty table deck logic sequential constraint characterize pending map fit spef moments driven wire study sample record choice path} {
     source [file join $xd::home tcl $part.tcl]
 }
 unset part
 
 package provide xd 0.1
 
-# Load a kit's Liberty corner
-proc xd::load_kit {kit args} {
-    set descriptor [xd::kit::descriptor $kit]
-    return [xd::load_descriptor $descriptor {*}$args]
-}
-
-# Load from a kit descriptor
-proc xd::load_descriptor {descriptor args} {
-    variable state
+# Find the Liberty file of a kit's corner
+# Return the file, the corner's name and the file's header.
+proc xd::corner_file {descriptor corner} {
     set kit [dict get $descriptor name]
-
-    # Read the options
-    set corner lowest_vdd
-    if {[llength $args] % 2} {
-        error "wrong # args: should be \"xd::load_kit KIT ?-corner lowest_vdd|CORNER?\""
-    }
-    foreach {option value} $args {
-        switch -exact -- $option {
-            -corner {set corner $value}
-            default {error "unknown option $option: should be -corner"}
-        }
-    }
 
     # List the Liberty files
     # Skip the _ccsnoise files, which repeat a corner with noise data added.
@@ -105,6 +117,34 @@ proc xd::load_descriptor {descriptor args} {
         }
         set header [xd::lib::read_header $file]
     }
+    return [list $file $corner $header]
+}
+
+# Load a kit's Liberty corner
+proc xd::load_kit {kit args} {
+    set descriptor [xd::kit::descriptor $kit]
+    return [xd::load_descriptor $descriptor {*}$args]
+}
+
+# Load from a kit descriptor
+proc xd::load_descriptor {descriptor args} {
+    variable state
+    set kit [dict get $descriptor name]
+
+    # Read the options
+    set corner lowest_vdd
+    if {[llength $args] % 2} {
+        error "wrong # args: should be \"xd::load_kit KIT ?-corner lowest_vdd|CORNER?\""
+    }
+    foreach {option value} $args {
+        switch -exact -- $option {
+            -corner {set corner $value}
+            default {error "unknown option $option: should be -corner"}
+        }
+    }
+
+    # Find the corner's file
+    lassign [xd::corner_file $descriptor $corner] file corner header
 
     # Check the header and the device models
     set facts [xd::lib::header_facts $header $file]
@@ -130,3 +170,36 @@ proc xd::load_descriptor {descriptor args} {
     }
     return $corner
 }
+
+# Register the usage of each command with sta's help
+proc xd::register_help {} {
+    if {![llength [info commands ::sta::define_cmd_args]]} {
+        return
+    }
+    set arglists {
+        xd::load_kit {kit [-corner lowest_vdd|corner]}
+        xd::characterize {[-cells cells] [-tables all|cell_tables] [-sample description] [-out filename]}
+        xd::cell_fit {cell -home_slew slew_index [-loads {load_index load_index}] [-slope_row slew_index] [-playback] -arc {pin output rise|fall [sense]}}
+        xd::net {{ladder -sections sections -r resistance -c capacitance}|{tree -seed seed -sinks sinks [-receivers ports|cells]} [-name name] [-kit kit] [-driver cell|none] [-dir directory]}
+        xd::moments {[net]}
+        xd::wire_delay {node -model elmore|gamma3|gamma3_ramp|ratio|arnoldi|krylov [-net net] [-slew slew] [-c2 c2] [-order order] [-driver cell]}
+        xd::report {[results_files]}
+        xd::correlate {-from from_pin -to|-rise_to|-fall_to to_pin [-corner corner] [-liberty project|shipped] [-calculator calculator]}
+    }
+
+    # Store each usage
+    # define_cmd_args stores the usage and then exports the name from
+    # namespace sta, which Tcl refuses for a qualified name. Only that
+    # refusal is caught, since the usage is already stored when it comes.
+    dict for {command arglist} $arglists {
+        try {
+            ::sta::define_cmd_args $command $arglist
+        } on error {message options} {
+            if {$message ne "invalid export pattern \"$command\": pattern can't specify a namespace"} {
+                return -options $options $message
+            }
+        }
+    }
+}
+
+xd::register_help

@@ -2,7 +2,7 @@
 
 excess-delay tells you how much timing accuracy you give up when you trust cheap cell and wire delay models at the lowest-supply corner of sky130_fd_sc_hd and sg13g2_stdcell. It is a plain Tcl package, `xd`, that you load into OpenSTA (`sta`). Every reference figure comes from the project's own ngspice 45 runs on the kits' transistor netlists, and the package writes its own Liberty from those runs.
 
-The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every cell of the fixed set and of the mapping cells at every locked corner, flip-flops with their setup, hold, recovery, removal and pulse-width tables included, with a Yosys mapping check on each written Liberty and a gate on the constraint tables. It also holds the linear cell fit, `xd::cell_fit`, with its ngspice playback and the cell-model study, the RC net writer `xd::net`, which writes a uniform ladder or a seeded tree as SPEF, the moment engine `xd::moments`, the wire models of `xd::wire_delay`, and the wire study with its held-out gate and the histograms of `xd::report`. The parts not built yet, among them the path study, stand in `signoff/pending`.
+The package holds the kit loader, the Liberty reader and writer, bilinear lookup, the deck runner with its result cache, and the characterisation of every cell of the fixed set and of the mapping cells at every locked corner, flip-flops with their setup, hold, recovery, removal and pulse-width tables included, with a Yosys mapping check on each written Liberty and a gate on the constraint tables. It also holds the linear cell fit, `xd::cell_fit`, with its ngspice playback and the cell-model study, the RC net writer `xd::net`, which writes a uniform ladder or a seeded tree as SPEF, the moment engine `xd::moments`, the wire models of `xd::wire_delay`, the wire study with its held-out gate and the histograms of `xd::report`, and the whole-path correlation `xd::correlate` with its path gate. The parts not built yet stand in `signoff/pending`.
 
 ## Set-up
 
@@ -23,12 +23,14 @@ The kits are read from `$PDK_ROOT` (default `/opt/pdk`): `sky130A/libs.ref/sky13
 
 | command | what it does |
 |---|---|
-| `make` | runs `make release`, then the cell-model study and the wire study, and writes `reports/cell_models.md` and `reports/wires.md` |
+| `make` | runs `make release`, then the cell-model study, the wire study and the path report, and writes `reports/cell_models.md`, `reports/wires.md` and `reports/paths.md` |
 | `make release` | characterises every table of every built cell at every locked corner (sky130 ss_n40C_1v28 and tt_025C_1v80, sg13g2 slow_1p08V_125C) into `build/liberty/xd_KIT_CORNER.lib`, copies the signed-off corners into `liberty/`, runs the constraint gate, both `signoff run`s whole and the pending check, and writes `reports/characterization.md` with the sha256 of each committed Liberty beside its sign-off verdict |
-| `make check` | runs every unit test, compares each committed Liberty with the sha256 that the release run recorded, runs the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, checks that the committed Liberty holds no constraint table that CI leaves unsearched (see Flip-flops), reads every SPEF of the SPEF gate into `sta` (see Nets), asks every wire model for a node of the client's ladder inside `sta` (see Wire models), runs the held-out wire gate and the CI sample of the wire study and prints their histograms inside `sta` (see Wire study), runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
+| `make check` | runs every unit test, compares each committed Liberty with the sha256 that the release run recorded, runs the characterisation of the CI sample, maps `designs/map_KIT.v` with each written Liberty in Yosys, checks that the committed Liberty holds no constraint table that CI leaves unsearched (see Flip-flops), reads every SPEF of the SPEF gate into `sta` (see Nets), asks every wire model for a node of the client's ladder inside `sta` (see Wire models), runs the held-out wire gate and the CI sample of the wire study and prints their histograms inside `sta` (see Wire study), correlates each kit's path with ngspice inside `sta` and gates it (see Path correlation), runs both `signoff run`s whole, plays back the two sample arcs of `scripts/playback_sample.tcl` inside `sta`, then prints `signoff/pending` and fails when an accuracy gate stands on it or when a left-out corner, cell or arc has no row of its own there |
 | `make study` | fits and plays back every delay arc of the cell-model study (see Cell models) |
 | `make study-wires` | runs every wire model on the whole net set against ngspice and writes `reports/wires.md` (see Wire study) |
 | `make recommend` | runs the wire study and writes its choice into `tests/cases/recommended.tcl`, to be committed in a commit of its own |
+| `make paths` | correlates each kit's path with ngspice at sky130 ss_n40C_1v28 and tt_025C_1v80 and sg13g2 slow_1p08V_125C, gates it at 10 %, reads each written SDF back and reports the other calculators and the shipped Liberty (see Path correlation) |
+| `make paths-report` | runs the path gate and writes `reports/paths.md` |
 | `make step-proof` | runs the wire runs of the CI nets and four more trees again at a step ten times finer and writes `reports/wire_step.md` (see Reference runs) |
 | `make liberty` | copies the Liberty of each signed-off corner into `liberty/`, where it is committed with the record of `make release` |
 | `make subset` | writes `build/committed/`, the part of the committed Liberty that the sign-off's `[[rebuilt]]` check compares with the build: all of it, or with `SAMPLE=tests/cases/ci_sample.tcl` exactly the sample's tables |
@@ -62,6 +64,8 @@ xd::characterize -cells sky130_fd_sc_hd__buf_8
 ```
 
 `xd::load_kit` scans the kit's shipped Liberty files (the `_ccsnoise` ones are skipped), takes the one whose `operating_conditions` carry the lowest supply, reads its thresholds, slew derate and units with the project's own reader, and reads it into `sta`. You can also name a corner, such as `-corner tt_025C_1v80`. An unknown kit, an unknown corner, two files tied at the lowest supply, a header without a threshold and unbalanced braces are errors, and nothing is set or read when one occurs. A header without `slew_derate_from_library` takes the Liberty default of 1.0, and `xd::load_kit` prints a line that says so.
+
+Every `xd::` command registers its usage with OpenSTA, so inside `sta`, after `package require xd`, `help xd::*` lists the package's commands with their options, as `help report_checks` does for OpenSTA's own. You can also ask for one command, for example `help xd::correlate`. In plain `tclsh` the package loads without registering any help.
 
 `xd::characterize` runs ngspice over the cells at the loaded corner and writes the project's Liberty. It also works in plain `tclsh`, where no library is read into `sta`. A cell that the kit's Liberty, netlist or LEF does not hold is an error that names the cell and the file searched. It is raised before any deck runs, and nothing is written.
 
@@ -442,9 +446,62 @@ The converged order stayed at 4 to 8 on the small trees and ladders and reached 
 
 In the driven class at sky130 ss_n40C_1v28 the buf_8 transistor netlist gives the net a slow edge (about 1.5 ns at the end of the 1000 um ladder), so every ramp-driven model lies near m1 and near ngspice. At sg13g2 the driver's edge is faster, and no model meets the bound at every sink. OpenSTA's arnoldi calculator gives no wire delay at all on the one-section ladders of both kits (0 ps against 156.5 ps at sky130 and 339.1 ps at sg13g2 at the fastest ramp), which is the 20.00 in its column. The figures come from the run that `reports/wires.md` names.
 
+## Path correlation
+
+Each kit has one timed path in `designs/`. The launching flop u1 (sky130_fd_sc_hd__sdfxtp_1 with scan disabled, sg13g2_dfrbp_1 with its reset released) drives every combinational cell of the kit's fixed set once, and the last one, buf_8, drives the D pin of the capturing flop u9, a flop of the same kind.
+
+| net | from | to | wire |
+|---|---|---|---|
+| n1 | u1 Q | u2 (a2111oi_1 D1, a221oi_1 A1) | 10 um of the kit's routing layer |
+| n2 | u2 Y | u3 (mux2i_2 A0, mux4_1 A0) | 10 um |
+| n3 | u3 | u4 (fa_1 A, nor3_2 A) | the client's ladder, `xd::net ladder -sections 4 -r 2k -c 40f` |
+| n4 | u4 | u5 (buf_8 A) | 10 um |
+| n5 | u5 X | u9 D | the shielded tree of `xd::net tree -seed 12 -sinks 3`, whose last sink, behind the long branch, is u9/D and whose other sinks load two side cells |
+
+Each side input is tied to the level of the state that the characterisation swept for the arc, which is its slowest, so OpenSTA looks up the tables that were built for that state. Where the two output edges swept different states (mux2i_2 A0, a221oi_1 A1 and mux4_1 A0), the rising output's state is taken. `tclsh scripts/write_paths.tcl` writes the Verilog and SPEF of both paths from the recipe in `tcl/path.tcl`, and a unit test holds the committed files equal to its output.
+
+```tcl
+xd::load_kit sky130 -corner lowest_vdd
+xd::correlate -from u1/CLK -to u9/D
+xd::correlate -from u1/CLK -fall_to u9/D -liberty shipped
+xd::correlate -from u1/CLK -rise_to u9/D -calculator arnoldi -corner tt_025C_1v80
+```
+
+`xd::correlate -from PIN -to|-rise_to|-fall_to PIN ?-corner CORNER? ?-liberty project|shipped? ?-calculator NAME?` times the path in a child `sta` that reads exactly one Liberty, the path's Verilog and its SPEF. The Liberty is the project's committed one at a signed-off corner, the built one at sky130 ss_n40C_1v28, which the command labels as not signed off, or the kit's shipped one of the corner with `-liberty shipped`. The corner defaults to the loaded one, and the calculator to OpenSTA's default. The child writes the path with `write_path_spice -simulator ngspice` and its SDF with `write_sdf`, and `xd::correlate` runs the deck through the deck runner and its cache. It prints a line per stage and returns the same figures as a dict:
+
+| column | figure |
+|---|---|
+| stage | `cell` from a cell's input pin to its output pin, `wire` from a driver pin to the next input |
+| sta ps, spice ps, error ps | the stage delay from OpenSTA's pin arrivals and from ngspice's crossings of the kit header's delay thresholds, and their difference |
+| sta slew, spice slew, slew % | the slew at the stage's end pin from OpenSTA and from ngspice by the header's slew thresholds and derate, and their difference in % of ngspice's |
+| dcalc ps, dcalc slew | `report_dcalc` of the cell arc, which gives the table value at the arc's effective load |
+
+The last line gives the arrival at the end pin from the 50 % crossing of the clock at u1/CLK, OpenSTA's against ngspice's, and the error in % of ngspice's.
+
+OpenSTA 3.1.0's `write_path_spice` cannot serve the kits as they are, so the command works on its own copies and never changes a kit file:
+
+| what the written deck lacks | what the run-time copy does |
+|---|---|
+| the subcircuit scan takes the last word of each `X` line as a subcircuit name, so both kits' device lines (parameters last) end in error 1605 | each cell is a thin wrapper around `CELL_core`, the kit's subcircuit renamed, with every core before the wrappers and a comment line naming the core between the wrapper's `X` line and `.ends` |
+| the clock source edge takes the Liberty's smallest slew index | the clock ramp takes the clock transition that OpenSTA used at u1/CLK (0.1 ns) |
+| no initial state for u1 | a first clock edge loads the opposite state and the path settles to it, the data pin switches while the clock is high, and the measured edge comes 1.5 times the path's expected arrival plus end slew after the first |
+| no capturing flop, so the last net lacks its pin load | u9 is placed on the last net, with its clock and tie levels |
+| no maximum step that ngspice can run over the whole window | the largest step follows the fastest edge on the path, as in the driven wire runs, and the window ends 1.5 times the expected arrival plus end slew after the measured edge |
+| no `.temp` and no device models | the corner's `.temp`, device-model header and the flop decks' `trtol=1` |
+
+The deck names each change in its comments. A stage whose ngspice measure fails, a garbled figure, a warning or unclassified line from the child `sta` and a path whose pins do not alternate between the inputs and outputs of its cells are errors.
+
+### Path gate
+
+`scripts/gate_paths.tcl` runs inside `sta` in `make check`. At sky130 ss_n40C_1v28 and tt_025C_1v80 and sg13g2 slow_1p08V_125C it correlates both edges at u9/D (`-rise_to` and `-fall_to`) with the project's Liberty and OpenSTA's default calculator, prints every stage, and fails when the arrival at u9/D misses ngspice by more than 10 %. The same paths are then timed with the `arnoldi` and `dmp_ceff_two_pole` calculators and with the kit's shipped Liberty and compared with the same ngspice runs. Those figures are reported and gate nothing; at sky130 ss_n40C_1v28 the shipped tables are far slower than ngspice, which is a finding. `make paths-report` writes all of them, with each gated path's stage table, into `reports/paths.md`.
+
+For each gated path a fresh `sta` reads the Liberty, the Verilog and the SDF that the child wrote, with no SPEF. The check fails on any error or warning, on a cell or net arc that `report_annotated_delay` counts as not annotated, and on a pin whose arrival differs from the timed one by more than the 9 written digits allow. With the SPEF that the path and SPEF gates read, this covers every written SPEF and SDF.
+
+The whole `make` run builds sky130 ss_n40C_1v28 whole, and that build leaves out sky130_fd_sc_hd__sdfxtp_1, as its pending row says, so `make` writes the path report with the CI sample's build of that corner (`SAMPLE=tests/cases/ci_sample.tcl`), which holds every arc of the sky130 path.
+
 ## Results
 
-Six reports in `reports/` hold the figures, each naming the run that made it. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Wire-model study gives every wire model's errors against ngspice per kit, class of net and drive class, the choices made on the training nets and the held-out gate. Budget gives the time of the characterisation, of the cell study, of the wire study, of the whole CI run on two cores, of the moment engine and of the wire models. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off. Wire step proof gives every sink and driver pin delay of the CI nets and four more trees at the wire step rule's step against a run ten times finer.
+Seven reports in `reports/` hold the figures, each naming the run that made it. Path correlation gives each kit's path against ngspice with every calculator and Liberty, and each gated path's stages. Characterisation results gives each cell's arcs, tables, grid, point count and ngspice CPU time and the kit medians that `signoff` measured. Cell-model study gives the errors of the linear fits and of both tables against ngspice. Wire-model study gives every wire model's errors against ngspice per kit, class of net and drive class, the choices made on the training nets and the held-out gate. Budget gives the time of the characterisation, of the cell study, of the wire study, of the whole CI run on two cores, of the moment engine and of the wire models. sky130 lowest-supply corner explains why ss_n40C_1v28 is left out of the sky130 sign-off. Wire step proof gives every sink and driver pin delay of the CI nets and four more trees at the wire step rule's step against a run ten times finer.
 
 | kit | corner | cells | arcs | delay and transition tables | constraint tables written | median error against the kit tables | in the sign-off |
 |---|---|---|---|---|---|---|---|
@@ -467,7 +524,7 @@ The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's p
 | `tcl/` | the package |
 | `kits/` | one descriptor per kit |
 | `decks/` | SPICE deck templates |
-| `designs/` | the Yosys mapping designs |
+| `designs/` | the Yosys mapping designs, and the path designs with their SPEF, which `scripts/write_paths.tcl` writes |
 | `liberty/` | the committed Liberty of each signed-off corner, written by `make release` and recorded by its sha256 |
 | `scripts/` | entry points for `make` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
