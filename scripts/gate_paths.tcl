@@ -24,6 +24,7 @@ foreach target $targets {
         continue
     }
     set facts [xd::char::corner_facts]
+    set worst_arrival [dict create]
     foreach edge {rise_to fall_to} {
         puts "xd: path gate: $kit $corner, u1/CLK to u9/D, -$edge"
         if {[catch {xd::correlate -from u1/CLK -$edge u9/D} reference]} {
@@ -75,6 +76,7 @@ foreach target $targets {
             dict lappend reference variants $row
         }
         lappend results $reference
+        dict set worst_arrival $edge [dict get $reference sta_arrival]
 
         # Simulate one path again at a quarter step for the report
         if {$report ne "" && $kit eq "sg13g2" && $edge eq "rise_to"} {
@@ -91,6 +93,17 @@ foreach target $targets {
                 set step_proof [dict merge $proof [dict create kit $kit corner $corner edge $edge \
                     step [dict get $reference step] finer [dict get $finer step]]]
             }
+        }
+    }
+
+    # Time the worse edge as the client types it
+    if {[dict size $worst_arrival] == 2} {
+        if {[catch {xd::correlate -from u1/CLK -to u9/D} plain]} {
+            puts "xd: path gate: $kit $corner -to failed: $plain"
+            set failed 1
+        } elseif {abs([dict get $plain sta_arrival] - [tcl::mathfunc::max {*}[dict values $worst_arrival]]) > 1e-15} {
+            puts "xd: path gate: $kit $corner -to timed [dict get $plain sta_arrival] s, not the worse edge's"
+            set failed 1
         }
     }
 }

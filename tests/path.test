@@ -267,6 +267,18 @@ test path-9.2 {the shipped Liberty is timed on request} -constraints sta -body {
     list [dict get $timing library] [dict get $timing choice label]
 } -result {sky130_fd_sc_hd__ss_n40C_1v28 shipped}
 
+test path-9.4 {another corner of the loaded kit takes its own header and Liberty} -body {
+    xd::load_kit sky130 -corner lowest_vdd
+    set facts [xd::path::corner_facts tt_025C_1v80]
+    list [dict get $facts corner] [dict get $facts vdd] [file tail [dict get $facts liberty]] \
+        [dict get [xd::char::corner_facts] corner]
+} -result {tt_025C_1v80 1.8 sky130_fd_sc_hd__tt_025C_1v80.lib ss_n40C_1v28}
+
+test path-9.5 {an unknown corner of the loaded kit fails} -body {
+    xd::load_kit sky130 -corner lowest_vdd
+    xd::path::corner_facts ff_nokit
+} -returnCodes error -match glob -result {kit sky130 has no Liberty corner "ff_nokit"*}
+
 test path-9.3 {a corner outside the sign-off needs its built Liberty} -body {
     set xd::path::build_liberty [file join $path_work none]
     xd::path::liberty_choice sky130 ss_n40C_1v28 project shipped.lib
