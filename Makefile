@@ -97,7 +97,8 @@ paths: $(PATH_LIBERTY)
 
 # Run the path gate and write reports/paths.md
 paths-report: $(PATH_LIBERTY)
-	XD_PATHS_REPORT=reports/paths.md sta -no_splash -exit scripts/gate_paths.tcl
+	XD_PATHS_REPORT=reports/paths.md XD_PATHS_RUN="make paths-report$(if $(SAMPLE), SAMPLE=$(SAMPLE))" \
+		sta -no_splash -exit scripts/gate_paths.tcl
 
 # Write what [[rebuilt]] compares: the sample's subset of the committed
 # Liberty, or all of it for a whole build

@@ -112,7 +112,11 @@ foreach target $targets {
 if {$report ne ""} {
     set commit [string trim [exec git -C $xd::home rev-parse --short HEAD]]
     set dirty [expr {[string trim [exec git -C $xd::home status --porcelain --untracked-files=no]] ne "" ? " with uncommitted changes" : ""}]
-    set run "`make paths-report` on commit $commit$dirty, [clock format [clock seconds] -format %Y-%m-%d]"
+    set command "make paths-report"
+    if {[info exists ::env(XD_PATHS_RUN)] && $::env(XD_PATHS_RUN) ne ""} {
+        set command $::env(XD_PATHS_RUN)
+    }
+    set run "`$command` on commit $commit$dirty, [clock format [clock seconds] -format %Y-%m-%d]"
     if {![info exists step_proof]} {
         puts "xd: path gate: no quarter-step run to report"
         set failed 1

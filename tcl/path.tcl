@@ -1198,9 +1198,10 @@ proc xd::path::write_report {file results run proof} {
     foreach result $results {
         set edge [dict get [lindex [dict get $result pins] end] edge]
         lappend lines "" "### [dict get $result kit] [dict get $result corner], $edge at u9/D" "" \
-            [format "Liberty %s (%s), calculator %s, ngspice step %.3g ps over %.3g ns." [dict get $result library] \
+            [format "Liberty %s (%s), calculator %s, ngspice step %.3g ps over %.3g ns, %s." [dict get $result library] \
                 [dict get $result label] [dict get $result calculator] [expr {[dict get $result step] * 1e12}] \
-                [expr {[dict get $result stop] * 1e9}]]
+                [expr {[dict get $result stop] * 1e9}] \
+                [expr {[dict get $result cached] ? "read from the result cache" : [format "%.1f s of ngspice CPU" [dict get $result cpu]]}]]
         if {[dict exists $result sdf_check]} {
             set sdf [dict get $result sdf_check]
             lappend lines "The SDF that the child wrote was read back by a fresh `sta` with no error or warning and [dict get $sdf annotated] cell arcs annotated, and no arrival differed from the timed one by more than [format %.3g [dict get $sdf worst]] ns."
