@@ -994,13 +994,13 @@ proc xd::path::print {result} {
         [expr {$xd::path::bound * 100}]]
 }
 
-# Correlate a whole path with ngspice
-proc xd::correlate {args} {
-    set options [xd::path::options $args]
-    set facts [xd::path::corner_facts [dict get $options -corner]]
+# Time a path and build its ngspice run
+proc xd::path::prepare {arguments} {
+    set options [options $arguments]
+    set facts [corner_facts [dict get $options -corner]]
     set kit [dict get $facts kit]
     set corner [dict get $facts corner]
-    set recipe [xd::path::recipe $kit]
+    set recipe [recipe $kit]
     set flop [dict create cell [dict get $recipe flop] clock [dict get $recipe clock] \
         data [dict get $recipe data] ties [dict get $recipe ties]]
     set calculator [dict get $options -calculator]
@@ -1011,36 +1011,62 @@ proc xd::correlate {args} {
 
     # Time the path and write its deck
     set name [join [list [dict get $options -liberty] $calculator [string trimleft $to_option -]] _]
-    set folder [file join [xd::path::folder $kit $corner] $name]
-    set timing [xd::path::time_path $facts $options $folder]
+    set folder [file join [folder $kit $corner] $name]
+    set timing [time_path $facts $options $folder]
     set pins [dict get $timing pins]
-    set built [xd::path::deck_text [xd::read_text [dict get $timing deck] "written path deck"] $facts $pins $flop]
-
-    # Run the deck through the runner and its cache
+    set built [deck_text [xd::read_text [dict get $timing deck] "written path deck"] $facts $pins $flop]
     set edges [string map {rise r fall f} "[dict get [lindex $pins 1] edge]_[dict get [lindex $pins end] edge]"]
     set job [xd::char::job $facts [dict create subcircuit [xd::read_text [dict get $timing subckts] "cell copy"]] \
         path_${kit}_${corner}_$edges [dict get $built text] "path [dict get $options -from] to $to"]
-    set run_options [list -workers 1 -folder [file join [xd::path::folder $kit $corner] runs]]
-    if {[info exists ::env(XD_CACHE)] && $::env(XD_CACHE) ne ""} {
-        lappend run_options -cache $::env(XD_CACHE)
-    }
-    set run [dict get [xd::deck::run [list $job] {*}$run_options] [dict get $job id]]
-    set derate [dict get $facts header slew_derate_from_library]
-    set figures [xd::path::spice_figures $run $pins $derate]
+    return [dict create facts $facts options $options timing $timing built $built job $job \
+        calculator $calculator folder $folder to $to]
+}
 
-    # Pair and print the stages
-    set paired [xd::path::pair $pins $figures [dict get $facts time_scale] [dict get $timing dcalc]]
+# Run the decks of prepared paths through the runner and its cache
+# Paths with the same deck run once.
+proc xd::path::run_prepared {prepared} {
+    set jobs [dict create]
+    foreach path $prepared {
+        set job [dict get $path job]
+        set id [dict get $job id]
+        if {[dict exists $jobs $id] && [dict get $jobs $id text] ne [dict get $job text]} {
+            error "two path decks share the id $id but differ"
+        }
+        dict set jobs $id $job
+    }
+    set options [list -folder [file join $xd::home build paths runs-[pid]]]
+    if {[info exists ::env(XD_CACHE)] && $::env(XD_CACHE) ne ""} {
+        lappend options -cache $::env(XD_CACHE)
+    }
+    return [xd::deck::run [dict values $jobs] {*}$options]
+}
+
+# Pair a prepared path with its run and print it
+proc xd::path::finish {prepared run} {
+    set facts [dict get $prepared facts]
+    set timing [dict get $prepared timing]
+    set built [dict get $prepared built]
+    set pins [dict get $timing pins]
+    set figures [spice_figures $run $pins [dict get $facts header slew_derate_from_library]]
+    set paired [pair $pins $figures [dict get $facts time_scale] [dict get $timing dcalc]]
     set choice [dict get $timing choice]
-    set result [dict merge $paired [dict create kit $kit corner $corner \
-        path "[dict get $options -from] to $to" end [dict get [lindex $pins end] pin] \
+    set result [dict merge $paired [dict create kit [dict get $facts kit] corner [dict get $facts corner] \
+        path "[dict get $prepared options -from] to [dict get $prepared to]" end [dict get [lindex $pins end] pin] \
         liberty [dict get $choice file] library [dict get $timing library] label [dict get $choice label] \
-        signed_off [dict get $choice signed_off] calculator $calculator \
-        deck [dict get $timing deck] sdf [dict get $timing sdf] folder $folder \
+        signed_off [dict get $choice signed_off] calculator [dict get $prepared calculator] \
+        deck [dict get $timing deck] sdf [dict get $timing sdf] folder [dict get $prepared folder] \
         pins $pins figures $figures path_args [dict get $timing path_args] \
         cpu [dict get $run cpu] cached [dict get $run cached] \
         step [dict get $built plan step] stop [dict get $built plan stop]]]
-    xd::path::print $result
+    print $result
     return $result
+}
+
+# Correlate a whole path with ngspice
+proc xd::correlate {args} {
+    set prepared [xd::path::prepare $args]
+    set runs [xd::path::run_prepared [list $prepared]]
+    return [xd::path::finish $prepared [dict get $runs [dict get $prepared job id]]]
 }
 
 # Read a path's SDF back in a fresh sta
