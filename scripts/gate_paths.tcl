@@ -9,10 +9,12 @@ if {[info exists ::env(XD_PATHS_REPORT)]} {
 }
 
 # Time each path at each corner with the project's Liberty
-# Both edges at u9/D are gated. Their decks run side by side on the
-# runner's workers. The other calculators and the shipped Liberty are
-# timed on the same paths and compared with the same ngspice runs, and are
-# reported only.
+# Both edges at u9/D are gated, and -to, which the client types, must
+# time the worse of them. The decks run side by side on the runner's
+# workers, and a deck that two paths share runs once. The other
+# calculators and the shipped Liberty are timed on the same paths and
+# compared with the same ngspice runs, and are reported only. Each kit is
+# loaded once, since sta warns when a library is read again.
 set targets {{sky130 lowest_vdd} {sky130 tt_025C_1v80} {sg13g2 lowest_vdd}}
 set variants {{project arnoldi} {project dmp_ceff_two_pole} {shipped ""}}
 set failed 0
@@ -24,7 +26,7 @@ foreach target $targets {
         set failed 1
         continue
     }
-    foreach edge {rise_to fall_to} {
+    foreach edge {rise_to fall_to to} {
         puts "xd: path gate: timing $kit $corner, u1/CLK to u9/D, -$edge"
         if {[catch {xd::path::prepare [list -from u1/CLK -$edge u9/D]} path]} {
             puts "xd: path gate: $kit $corner -$edge failed: $path"
@@ -32,6 +34,19 @@ foreach target $targets {
             continue
         }
         lappend prepared [list $kit $corner $edge $path]
+    }
+
+    # Simulate one path again at a quarter step for the report
+    if {$report ne "" && $kit eq "sg13g2"} {
+        set xd::path::step_divisor 4
+        set failure [catch {xd::path::prepare {-from u1/CLK -rise_to u9/D}} path]
+        set xd::path::step_divisor 1
+        if {$failure} {
+            puts "xd: path gate: $kit $corner -rise_to at a quarter step failed: $path"
+            set failed 1
+        } else {
+            lappend prepared [list $kit $corner quarter_step $path]
+        }
     }
 }
 
@@ -45,6 +60,7 @@ if {[catch {xd::path::run_prepared [lmap entry $prepared {lindex $entry 3}]} run
 # Judge each path
 set results {}
 set worst_arrival [dict create]
+set others [dict create]
 foreach entry $prepared {
     lassign $entry kit corner edge path
     set facts [dict get $path facts]
@@ -57,6 +73,10 @@ foreach entry $prepared {
     if {[catch {xd::path::finish $path [dict get $runs $id]} reference]} {
         puts "xd: path gate: $kit $corner -$edge failed: $reference"
         set failed 1
+        continue
+    }
+    if {$edge in {to quarter_step}} {
+        dict set others "$kit $corner" $edge $reference
         continue
     }
     set verdict [expr {[xd::path::passes [dict get $reference error]] ? "pass" : "FAIL"}]
@@ -106,41 +126,37 @@ foreach entry $prepared {
     lappend results $reference
 }
 
-# Time the worse edge as the client types it
-# Its deck is one of the two already run, so the runner's cache serves it.
-foreach target $targets {
-    lassign $target kit wanted
-    if {[catch {xd::load_kit $kit -corner $wanted} corner]} {
+# Check that -to timed the worse edge
+foreach key [dict keys $worst_arrival] {
+    if {[dict size [dict get $worst_arrival $key]] != 2 || ![dict exists $others $key to]} {
         continue
     }
-    if {![dict exists $worst_arrival "$kit $corner"] || [dict size [dict get $worst_arrival "$kit $corner"]] != 2} {
-        continue
-    }
-    if {[catch {xd::correlate -from u1/CLK -to u9/D} plain]} {
-        puts "xd: path gate: $kit $corner -to failed: $plain"
+    set plain [dict get $others $key to]
+    set worse [tcl::mathfunc::max {*}[dict values [dict get $worst_arrival $key]]]
+    if {abs([dict get $plain sta_arrival] - $worse) > 1e-15} {
+        puts "xd: path gate: $key -to timed [dict get $plain sta_arrival] s, not the worse edge's $worse s"
         set failed 1
-    } elseif {abs([dict get $plain sta_arrival] - [tcl::mathfunc::max {*}[dict values [dict get $worst_arrival "$kit $corner"]]]) > 1e-15} {
-        puts "xd: path gate: $kit $corner -to timed [dict get $plain sta_arrival] s, not the worse edge's"
-        set failed 1
+    } else {
+        puts "xd: path gate: $key -to timed the worse edge"
     }
 }
 
-# Simulate one path again at a quarter step for the report
+# Compare the quarter-step run
 if {$report ne ""} {
-    set xd::path::step_divisor 4
-    set failure [catch {
-        xd::load_kit sg13g2 -corner lowest_vdd
-        xd::correlate -from u1/CLK -rise_to u9/D
-    } finer]
-    set xd::path::step_divisor 1
     set reference ""
     foreach result $results {
         if {[dict get $result kit] eq "sg13g2" && [dict get [lindex [dict get $result pins] end] edge] eq "rise"} {
             set reference $result
         }
     }
-    if {$failure || $reference eq ""} {
-        puts "xd: path gate: the sg13g2 rise at a quarter step failed: [expr {$failure ? $finer : "no reference run"}]"
+    set finer ""
+    dict for {key runs_of} $others {
+        if {[dict exists $runs_of quarter_step]} {
+            set finer [dict get $runs_of quarter_step]
+        }
+    }
+    if {$reference eq "" || $finer eq ""} {
+        puts "xd: path gate: the sg13g2 rise at a quarter step has no reference or no run"
         set failed 1
     } else {
         set proof [xd::path::step_proof $reference $finer]

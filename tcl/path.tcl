@@ -1015,9 +1015,12 @@ proc xd::path::prepare {arguments} {
     set timing [time_path $facts $options $folder]
     set pins [dict get $timing pins]
     set built [deck_text [xd::read_text [dict get $timing deck] "written path deck"] $facts $pins $flop]
-    set edges [string map {rise r fall f} "[dict get [lindex $pins 1] edge]_[dict get [lindex $pins end] edge]"]
+    set id path_${kit}_${corner}_[string map {rise r fall f} "[dict get [lindex $pins 1] edge]_[dict get [lindex $pins end] edge]"]
+    if {$xd::path::step_divisor != 1} {
+        append id _step$xd::path::step_divisor
+    }
     set job [xd::char::job $facts [dict create subcircuit [xd::read_text [dict get $timing subckts] "cell copy"]] \
-        path_${kit}_${corner}_$edges [dict get $built text] "path [dict get $options -from] to $to"]
+        $id [dict get $built text] "path [dict get $options -from] to $to"]
     return [dict create facts $facts options $options timing $timing built $built job $job \
         calculator $calculator folder $folder to $to]
 }
