@@ -493,7 +493,7 @@ The deck names each change in its comments. A stage whose ngspice measure fails,
 
 ### Path gate
 
-`scripts/gate_paths.tcl` runs inside `sta` in `make check`. At sky130 ss_n40C_1v28 and tt_025C_1v80 and sg13g2 slow_1p08V_125C it correlates both edges at u9/D (`-rise_to` and `-fall_to`) with the project's Liberty and OpenSTA's default calculator, prints every stage, and fails when the arrival at u9/D misses ngspice by more than 10 %. The same paths are then timed with the `arnoldi` and `dmp_ceff_two_pole` calculators and with the kit's shipped Liberty and compared with the same ngspice runs. Those figures are reported and gate nothing; at sky130 ss_n40C_1v28 the shipped tables are far slower than ngspice, which is a finding. `make paths-report` writes all of them, with each gated path's stage table, into `reports/paths.md`.
+`scripts/gate_paths.tcl` runs inside `sta` in `make check`. At sky130 ss_n40C_1v28 and tt_025C_1v80 and sg13g2 slow_1p08V_125C it correlates both edges at u9/D (`-rise_to` and `-fall_to`) with the project's Liberty and OpenSTA's default calculator, prints every stage, and fails when the arrival at u9/D misses ngspice by more than 10 %. The same paths are then timed with the `arnoldi` and `dmp_ceff_two_pole` calculators and with the kit's shipped Liberty and compared with the same ngspice runs. Those figures are reported and gate nothing; at sky130 ss_n40C_1v28 the shipped tables are far slower than ngspice, which is a finding. The gate also times `-to`, as the client types it, and fails unless it gives the worse of the two edges. The decks run side by side on the runner's workers, and a deck that two runs share is simulated once. `make paths-report` writes all of them, with each gated path's stage table, into `reports/paths.md`, and simulates the sg13g2 path with a rise at u9/D again at a quarter of its step, as a second simulation of the reference.
 
 For each gated path a fresh `sta` reads the Liberty, the Verilog and the SDF that the child wrote, with no SPEF. The check fails on any error or warning, on a cell or net arc that `report_annotated_delay` counts as not annotated, and on a pin whose arrival differs from the timed one by more than the 9 written digits allow. With the SPEF that the path and SPEF gates read, this covers every written SPEF and SDF.
 
@@ -516,6 +516,16 @@ No constraint table is written yet. Every setup, hold, recovery, removal and pul
 The ss_n40C_1v28 row comes from the run that the lowest-corner report describes, with the six combinational cells of that time. The same release run characterised seven of its eight cells there (sky130_fd_sc_hd__sdfxtp_1 was left out, as its pending row says), and CI characterises only the tables of the sky130 path there.
 
 The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's plain netlists, with the kit's tables the slower. It is the first finding for the client.
+
+The whole paths come from the run that `reports/paths.md` names. Each error is OpenSTA's arrival at u9/D minus ngspice's, in % of ngspice's, for a rise and a fall at u9/D. The project's Liberty with OpenSTA's default calculator is gated at 10 %, and the other columns are reported.
+
+| kit | corner | project Liberty, default calculator | arnoldi | dmp_ceff_two_pole | shipped Liberty, default calculator |
+|---|---|---|---|---|---|
+| sky130 | ss_n40C_1v28 (built, not signed off) | -0.29 %, +2.04 % | -0.07 %, +2.61 % | -0.29 %, +2.02 % | +39.68 %, +88.46 % |
+| sky130 | tt_025C_1v80 | -0.60 %, +0.08 % | -0.10 %, +4.08 % | -0.32 %, -0.23 % | +33.60 %, +36.25 % |
+| sg13g2 | slow_1p08V_125C | -0.58 %, +0.10 % | +1.88 %, +2.45 % | -1.49 %, -0.92 % | +2.26 %, +2.62 % |
+
+Timed with the project's tables, every path comes within 2.1 % of ngspice. Timed with the kit's shipped tables, the sky130 paths come out 34 % to 88 % slower than ngspice, the same gap that keeps ss_n40C_1v28 out of the sign-off, seen on whole paths, and the sg13g2 path within 3 %.
 
 ## Files
 
