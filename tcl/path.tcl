@@ -628,7 +628,6 @@ proc xd::path::stimulus {facts pins} {
 # Every change is named in the deck's comments.
 proc xd::path::deck_text {written facts pins flop} {
     set vdd [dict get $facts vdd]
-    set kit [dict get $facts descriptor]
     set plan [stimulus $facts $pins]
     set ramp [dict get $plan ramp]
     set launch [lindex $pins 1]
@@ -666,7 +665,6 @@ proc xd::path::deck_text {written facts pins flop} {
         "* transient takes a largest step from the fastest edge on the path, since" \
         "* the written one has none that ngspice can run over the whole window."]
     set skipping 0
-    set stage ""
     foreach line [lrange $lines 1 end] {
         if {$skipping} {
             if {[string trim $line] eq "+)"} {
@@ -674,7 +672,7 @@ proc xd::path::deck_text {written facts pins flop} {
             }
             continue
         }
-        switch -regexp -matchvar match -- $line {
+        switch -regexp -- $line {
             {^\.include "models\.sp"$} {
                 dict incr found models
                 lappend result [dict get $facts model_header] ".temp [dict get $facts temperature]" \
@@ -691,10 +689,6 @@ proc xd::path::deck_text {written facts pins flop} {
                 set skipping 1
                 lappend result $clock_source
             }
-            {^\.subckt (\S+) } {
-                set stage [lindex $match 1]
-                lappend result $line
-            }
             {^\.end$} {
                 dict incr found end
                 lappend result {*}[capture_lines $facts $flop] "" {*}[control_lines $facts $pins $plan] .end
@@ -709,9 +703,11 @@ proc xd::path::deck_text {written facts pins flop} {
             }
         }
     }
+    set names [dict create models "model include" subckts "subcircuit include" tran ".tran line" \
+        print ".print line" clock "clock source of clk" data "source of $data_pin" end ".end line"]
     dict for {name count} $found {
         if {$count != 1} {
-            error "the written deck holds [expr {$count ? $count : "no"}] [dict get {models {model include} subckts {subcircuit include} tran {.tran line} print {.print line} clock {clock source of clk} data "source of $data_pin" end {.end line}} $name]; exactly one was expected"
+            error "the written deck holds [expr {$count ? $count : "no"}] [dict get $names $name]; exactly one was expected"
         }
     }
     return [dict create text "[join $result \n]\n" plan $plan]

@@ -485,7 +485,6 @@ proc xd::spef::parasitic_lines {net written names} {
 # a port, and OpenSTA takes it from the Liberty where the sink is a cell pin.
 proc xd::spef::spef_text {net} {
     variable spef_capacitance
-    variable spef_resistance
     set name [dict get $net name]
     set cells [expr {[dict get $net receivers_as] eq "cells"}]
     set positions [sink_positions $net]

@@ -333,6 +333,13 @@ test path-12.2 {a written deck without its clock source is refused} -constraints
     xd::path::deck_text $written $facts [dict get $timing pins] $flop
 } -returnCodes error -result {the written deck holds no clock source of clk; exactly one was expected}
 
+test path-12.4 {a written deck without the launching flop's data source is refused} -constraints sta -body {
+    lassign [path_timing sg13g2 lowest_vdd project] facts timing
+    set flop [dict create cell sg13g2_dfrbp_1 clock CLK data D ties {RESET_B 1}]
+    set written [regsub -line {^v[0-9]+ u1/D 0 \S+$} [xd::read_text [dict get $timing deck] deck] "* no data source"]
+    xd::path::deck_text $written $facts [dict get $timing pins] $flop
+} -returnCodes error -result {the written deck holds no source of u1/D; exactly one was expected}
+
 test path-12.3 {a path launched by a falling clock is refused} -body {
     set pins [path_pins]
     lset pins 0 [path_pin u1/CLK fall 0 0.1]
