@@ -1,20 +1,21 @@
 # Budget
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 304a267 on 2026-12-21, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. `make check` times each of its steps with bash's `time`, which counts the CPU of every process that the step waited for. The CI corners were characterised side by side, each with two ngspice workers of one thread. No other work ran on the machine during the run.
+The figures below come from one run of `.ci/run` on a clean clone of commit b4e52c8 on 2026-12-21, under `taskset -c 0,1` (two cores of this 8-core machine) with an empty HOME, timed with `/usr/bin/time -v`. `make check` times each of its steps with bash's `time`, which counts the CPU of every process that the step waited for. The CI corners were characterised side by side, each with two ngspice workers of one thread, and the path gate ran its six decks on two workers. No other work of the project ran on the machine during the run.
 
 | step | wall time | CPU time | wall time scaled to the slowest run on record |
 |---|---|---|---|
-| unit tests, 656 of them | 61.5 s | 67.2 s | 116 s |
-| committed Liberty against its record | 1.6 s | 1.6 s | 3 s |
-| characterisation of the CI sample, three corners | 628.6 s | 1253.2 s, of which 1130.4 s ngspice | 1184 s |
-| mapping in Yosys | 0.5 s | 0.5 s | 1 s |
-| constraint gate | 0.3 s | 0.3 s | 1 s |
-| SPEF gate | 5.0 s | 5.0 s | 9 s |
-| wire sample, held-out wire gate, wire-study sample and histograms | 69.5 s | 110.4 s | 131 s |
-| both `signoff run`s whole, with the four sky130 faults | 33.9 s | 58.7 s | 64 s |
-| playback sample | 5.9 s | 9.2 s | 11 s |
-| pending check | 0.1 s | 0.1 s | 0 s |
-| whole `.ci/run` | 807 s of `make check`, 13 min 27 s in all | 1506.7 s | 25 min 21 s |
+| unit tests, 705 of them | 73.0 s | 79.5 s | 137 s |
+| committed Liberty against its record | 1.1 s | 1.1 s | 2 s |
+| characterisation of the CI sample, three corners | 754.1 s | 1506.0 s, of which 1363.1 s ngspice | 1418 s |
+| mapping in Yosys | 0.9 s | 0.8 s | 2 s |
+| constraint gate | 0.4 s | 0.4 s | 1 s |
+| SPEF gate | 7.9 s | 8.0 s | 15 s |
+| wire sample, held-out wire gate, wire-study sample and histograms | 95.2 s | 152.0 s | 179 s |
+| path gate, both edges at three corners with the SDF read-back and the reported calculators and Liberty | 116.1 s | 206.8 s, of which 198.7 s ngspice | 218 s |
+| both `signoff run`s whole, with the four sky130 faults | 54.2 s | 90.8 s | 102 s |
+| playback sample | 8.9 s | 13.3 s | 17 s |
+| pending check | 0.2 s | 0.2 s | 0 s |
+| whole `.ci/run` | 1112 s of `make check`, 18 min 32 s in all | 2059.3 s | 34 min 51 s |
 
 The largest process held 367 MB.
 
@@ -22,7 +23,7 @@ The largest process held 367 MB.
 
 The slowest run on record is still the CI run of commit ace39fc on 2026-12-20, whose characterisation of the former CI sample (both signed-off corners whole with their constraint searches, and sky130_fd_sc_hd__a2111oi_1 at ss_n40C_1v28) took 5623 s of ngspice CPU, 3088 s of it at sg13g2 slow_1p08V_125C. The same sample, characterised by the code of commit 333b972 on this machine on 2026-12-21 (`taskset -c 0-5`, two ngspice workers a corner, three corners side by side), took 3264 s, so that run was 1.72 times as slow as this machine. The `make release` run of commit fc9ed14 on this machine took 1639 s for the whole of sg13g2 slow_1p08V_125C, 1.88 times less than the slowest run, and `scripts/choose_sample.tcl` scales by that factor. It is the larger of the two because the sessions also saved sg13g2 about 5 % of its CPU, so the scaled column above uses 1.88 and errs on the slow side.
 
-Scaled so, the CI run takes 25 min 21 s, inside the 40 minutes that leave room for the path and constraint gates within 50, and its characterisation takes 2130 s of ngspice CPU, within the 2,400 s that the sample is chosen for. On the machine of the CI run of commit ab397f0, which took 4,775 s for the former sample, the same characterisation would take about 1,650 s.
+Scaled so, the CI run takes 34 min 51 s, inside the 50 minutes that CI may take with 10 kept free, and the wire and path studies take 397 s together, inside their 10 minutes. Its characterisation took 1363.1 s of ngspice CPU, 2563 s scaled by 1.88, which is past the 2,400 s that the sample is chosen for. The same sample took 1130.4 s in the CI run of commit 304a267 on this machine earlier the same day, so the machine ran 1.21 times as slow in this run, and the slowest run on record was 1.56 times as slow as this one. Scaled by 1.56 the characterisation takes 2126 s, within the 2,400 s, and the whole run 28 min 55 s. The scaled column above keeps 1.88, which errs on the slow side. On the machine of the CI run of commit ab397f0, which took 4,775 s for the former sample, the same characterisation would take about 1,650 s.
 
 ## CI sample
 
@@ -30,10 +31,10 @@ Scaled so, the CI run takes 25 min 21 s, inside the 40 minutes that leave room f
 
 | corner | cells | delay and transition tables | cost in the release run, ngspice CPU s | ngspice CPU s in this CI run |
 |---|---|---|---|---|
-| sky130 tt_025C_1v80 | 8 | 80 | 627.5 | 551.1 |
-| sg13g2 slow_1p08V_125C | 7 | 46 | 362.6 | 360.7 |
-| sky130 ss_n40C_1v28 | 5 | 20 | 269.2 | 218.6 |
-| all | 20 | 146 | 1259.3 | 1130.4 |
+| sky130 tt_025C_1v80 | 8 | 80 | 627.5 | 650.1 |
+| sg13g2 slow_1p08V_125C | 7 | 46 | 362.6 | 395.9 |
+| sky130 ss_n40C_1v28 | 5 | 20 | 269.2 | 317.1 |
+| all | 20 | 146 | 1259.3 | 1363.1 |
 
 ## Model loads
 
@@ -47,7 +48,7 @@ Each worker keeps one `ngspice -p` session per cell, so a cell starts one proces
 | sky130 tt_025C_1v80, whole corner, by the code of 333b972 and in the release run | 67 | 1466.3 | 20 | 1191.0 |
 | sg13g2 slow_1p08V_125C, whole corner, by the code of 333b972 and in the release run | 156 | 1721.6 | 16 | 1639.2 |
 
-The before figures come from the run of commit 333b972's code named above. Three of its cells (sky130_fd_sc_hd__inv_1 at tt_025C_1v80, sg13g2_inv_1 and sg13g2_nand2_1) came from the result cache of a run of the same decks minutes before, so their processes are counted from that run's log. The after figures of the samples come from the CI run above, and those of the whole corners from the release run. With the same tables, sky130_fd_sc_hd__inv_1 at tt_025C_1v80 took 65.2 s in nine processes before and 19.8 s in two in the release run.
+The before figures come from the run of commit 333b972's code named above. Three of its cells (sky130_fd_sc_hd__inv_1 at tt_025C_1v80, sg13g2_inv_1 and sg13g2_nand2_1) came from the result cache of a run of the same decks minutes before, so their processes are counted from that run's log. The after figures of the samples come from the CI run of commit 304a267 that the budget gave before the path gate, and those of the whole corners from the release run. With the same tables, sky130_fd_sc_hd__inv_1 at tt_025C_1v80 took 65.2 s in nine processes before and 19.8 s in two in the release run.
 
 ## Release run
 
