@@ -251,16 +251,25 @@ test path-9.1 {after load_kit sky130 the child times with the project's built Li
         if {[string trim [xd::lib::attr $group related_pin ""] "\" "] ne "D1"} continue
         set group
     }] 0]
-    set group [expr {[dict get $stage edge] eq "rise" ? "cell_rise" : "cell_fall"}]
-    set table [xd::lib::table [lindex [xd::lib::children $arc $group] 0] $templates]
+    set edge [dict get $stage edge]
+    set delay_table [xd::lib::table [lindex [xd::lib::children $arc cell_$edge] 0] $templates]
+    set slew_table [xd::lib::table [lindex [xd::lib::children $arc ${edge}_transition] 0] $templates]
     set pin_cap [xd::lib::attr [lindex [xd::lib::children [dict get [xd::lib::read_cells $file sky130_fd_sc_hd__mux2i_2] sky130_fd_sc_hd__mux2i_2] pin A0] 0] capacitance]
     set wire 0.00172375
-    set expected [xd::table::lookup $table [dict get $input slew] [expr {$wire + $pin_cap}]]
+    set load [expr {$wire + $pin_cap}]
+    set expected_delay [xd::table::lookup $delay_table [dict get $input slew] $load]
+    set expected_slew [xd::table::lookup $slew_table [dict get $input slew] $load]
     set delay [expr {[dict get $stage arrival] - [dict get $input arrival]}]
-    list [dict get $timing library] [dict get $timing choice label] [expr {abs($delay - $expected) <= 0.002 * $expected}]
+
+    # Compare report_dcalc of the arc too, at its own input edge
+    set dcalc [dict get $timing dcalc {u2/D1 u2/Y} "[dict get $input edge]-$edge"]
+    list [dict get $timing library] [dict get $timing choice label] \
+        [expr {abs($delay - $expected_delay) <= 0.002 * $expected_delay}] \
+        [expr {abs([dict get $dcalc delay] - $expected_delay) <= 0.002 * $expected_delay}] \
+        [expr {abs([dict get $dcalc slew] - $expected_slew) <= 0.005 * $expected_slew}]
 } -cleanup {
     set xd::path::build_liberty ""
-} -result {xd_sky130_ss_n40C_1v28 {project, built, not signed off} 1}
+} -result {xd_sky130_ss_n40C_1v28 {project, built, not signed off} 1 1 1}
 
 test path-9.2 {the shipped Liberty is timed on request} -constraints sta -body {
     lassign [path_timing sky130 lowest_vdd shipped] facts timing
