@@ -132,9 +132,8 @@ foreach key [dict keys $worst_arrival] {
         continue
     }
     set plain [dict get $others $key to]
-    set worse [tcl::mathfunc::max {*}[dict values [dict get $worst_arrival $key]]]
-    if {abs([dict get $plain sta_arrival] - $worse) > 1e-15} {
-        puts "xd: path gate: $key -to timed [dict get $plain sta_arrival] s, not the worse edge's $worse s"
+    if {[catch {xd::path::worse_edge [dict get $plain sta_arrival] [dict values [dict get $worst_arrival $key]]} message]} {
+        puts "xd: path gate: $key $message"
         set failed 1
     } else {
         puts "xd: path gate: $key -to timed the worse edge"

@@ -1090,7 +1090,18 @@ proc xd::path::sdf_check {result} {
         error "SDF [dict get $result sdf]: $read"
     }
 
-    # Compare the annotation and the arrivals
+    if {[catch {sdf_compare $read [dict get $result pins]} compared]} {
+        error "SDF [dict get $result sdf]: $compared"
+    }
+    return $compared
+}
+
+# Compare a path read back from SDF with the timed one
+# Every cell and internal net arc must be annotated, and every pin must be
+# passed on the same edge with an arrival within twice the last written
+# digit. The largest difference is returned.
+proc xd::path::sdf_compare {read timed} {
+    variable digits
     set problems {}
     foreach kind {{cell arcs} {internal net arcs}} {
         if {![dict exists $read annotation $kind]} {
@@ -1099,7 +1110,6 @@ proc xd::path::sdf_check {result} {
             lappend problems "[dict get $read annotation $kind missing] $kind are not annotated"
         }
     }
-    set timed [dict get $result pins]
     set pins [dict get $read pins]
     set worst 0.0
     if {[llength $pins] != [llength $timed]} {
@@ -1118,10 +1128,23 @@ proc xd::path::sdf_check {result} {
         lappend problems "an arrival read back from the SDF differs by [format %.3g $worst] from the timed one, more than $limit"
     }
     if {[llength $problems]} {
-        error "SDF [dict get $result sdf]: [join $problems {; }]"
+        error [join $problems {; }]
     }
     return [dict create pins [llength $pins] worst $worst \
         annotated [dict get $read annotation {cell arcs} annotated]]
+}
+
+# Check that a path to an end pin timed the worse of its two edges
+# arrivals holds the rising and falling arrivals of the gated edges.
+proc xd::path::worse_edge {arrival arrivals} {
+    if {[llength $arrivals] != 2} {
+        error "[llength $arrivals] edge arrivals where a rise and a fall were expected"
+    }
+    set worse [tcl::mathfunc::max {*}$arrivals]
+    if {abs($arrival - $worse) > 1e-15} {
+        error "-to timed $arrival s, not the worse edge's $worse s"
+    }
+    return $worse
 }
 
 # Pair another timing of a path with a reference run's ngspice figures

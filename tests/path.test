@@ -316,6 +316,43 @@ test path-10.3 {a missing SDF fails} -body {
     xd::path::sdf_check [dict create kit sg13g2 folder $path_work liberty x.lib sdf [file join $path_work none.sdf]]
 } -returnCodes error -match glob -result {the path's SDF * is missing}
 
+# Make a path read back from SDF
+proc path_read {shift {missing 0}} {
+    set pins [path_pins]
+    lset pins 2 [path_pin u2/A fall [expr {0.32 + $shift}] 0.06]
+    return [dict create pins $pins annotation [dict create \
+        {cell arcs} [dict create total 3 annotated [expr {3 - $missing}] missing $missing] \
+        {internal net arcs} [dict create total 1 annotated 1 missing 0]]]
+}
+
+test path-10.4 {an arrival just inside the written digits passes and one just past fails} -body {
+    list [dict get [xd::path::sdf_compare [path_read 1.9e-9] [path_pins]] annotated] \
+        [catch {xd::path::sdf_compare [path_read 2.1e-9] [path_pins]} message] $message
+} -match glob -result {3 1 {an arrival read back from the SDF differs by 2.1e-09 from the timed one, more than 2*}}
+
+test path-10.5 {an arc left unannotated fails} -body {
+    xd::path::sdf_compare [path_read 0 1] [path_pins]
+} -returnCodes error -result {1 cell arcs are not annotated}
+
+test path-10.6 {a missing count, another edge or another pin count fails} -body {
+    set read [path_read 0]
+    dict unset read annotation {internal net arcs}
+    set edges [path_pins]
+    lset edges 1 [path_pin u1/Q rise 0.3 0.05]
+    list [catch {xd::path::sdf_compare $read [path_pins]} first] $first \
+        [catch {xd::path::sdf_compare [path_read 0] $edges} second] $second \
+        [catch {xd::path::sdf_compare [path_read 0] [lrange [path_pins] 0 1]} third] $third
+} -result {1 {sta reported no count of internal net arcs} 1 {the SDF path passes u1/Q fall where the timed one passes u1/Q rise} 1 {the SDF path has 3 pins where the timed one has 2}}
+
+test path-10.7 {-to must time the worse edge, whichever edge it is} -body {
+    list [xd::path::worse_edge 2e-9 {1e-9 2e-9}] [xd::path::worse_edge 2e-9 {2e-9 1e-9}] \
+        [catch {xd::path::worse_edge 1e-9 {2e-9 1e-9}} message] $message
+} -result {2e-9 2e-9 1 {-to timed 1e-9 s, not the worse edge's 2e-9 s}}
+
+test path-10.8 {-to without both edges fails} -body {
+    xd::path::worse_edge 1e-9 {1e-9}
+} -returnCodes error -result {1 edge arrivals where a rise and a fall were expected}
+
 test path-11.1 {another timing must pass the reference's pins and edges} -body {
     set reference [dict create pins [path_pins] figures [path_figures]]
     set pins [path_pins]
