@@ -103,6 +103,7 @@ xd::moments
 
 | figure | definition |
 |---|---|
+| netlist | the kit's SPICE netlist of each cell, as the kit ships it. The sky130 netlists carry no diffusion areas or perimeters and no layout capacitance, so every sky130 ngspice figure, and the project's sky130 Liberty, is faster than the cells as laid out. The sg13g2 netlists carry their diffusion areas and perimeters |
 | delay | from the input crossing at `input_threshold_pct` to the output crossing at `output_threshold_pct` of the kit header, each of its own edge |
 | slew | time between the lower and upper slew thresholds, divided by `slew_derate_from_library` |
 | input | a straight ramp over the full swing whose slew, by the definition above, equals the index value |
@@ -197,7 +198,7 @@ The median error magnitudes against ngspice below come from the run that `report
 | sky130 | tt_025C_1v80 | 26.0 % | 26.0 % | 22.4 % | 6.2 % | 24.4 % | 0.1 % |
 | sg13g2 | slow_1p08V_125C | 18.4 % | 6.3 % | 17.6 % | 3.9 % | 2.7 % | 0.0 % |
 
-Without the slope term the linear fits miss ngspice by 18 % to 57 % at a median point. Fitted to the project's own points with the slope term, the model comes within 3.8 % to 6.2 % at a median point, but its worst errors pass 80 % at every corner. A fit of the shipped table carries the table's own gap to ngspice, which at sky130 ss_n40C_1v28 is 50 % at a median point. The project's Liberty of that corner stands outside the sign-off, as the report says beside its figures.
+Without the slope term the linear fits miss ngspice by 18 % to 57 % at a median point. Fitted to the project's own points with the slope term, the model comes within 3.8 % to 6.2 % at a median point, but its worst errors pass 80 % at every corner. A fit of the shipped table carries the table's own gap to ngspice, which at sky130 ss_n40C_1v28 is 50 % at a median point on the kit's plain netlists. The project's Liberty of that corner stands outside the sign-off, as the report says beside its figures.
 
 ## Nets
 
@@ -334,7 +335,7 @@ tests/driven.test compares the arnoldi delay at n3 of the 4-section ladder drive
 | sky130 ss_n40C_1v28 | 223.6 ps | 45.31 ps | 45.74 ps | 562.97 ps | 388.26 ps |
 | sg13g2 slow_1p08V_125C | 329.4 ps | 39.79 ps | 40.03 ps | 99.85 ps | 86.23 ps |
 
-The delays agree within 1 %, while OpenSTA's slews are 45 % and 16 % slower than ngspice's, because they come from the kits' shipped tables, which at sky130's lowest corner are far slower than ngspice (see Results). The figures are those that tests/driven.test printed in the CI run of commit d5f6abf.
+The delays agree within 1 %, while OpenSTA's slews are 45 % and 16 % slower than ngspice's, because they come from the kits' shipped tables, which at sky130's lowest corner are far slower than ngspice on the kit's plain netlists (see Results). The figures are those that tests/driven.test printed in the CI run of commit d5f6abf.
 
 ### Reference runs
 
@@ -493,7 +494,7 @@ The deck names each change in its comments. A stage whose ngspice measure fails,
 
 ### Path gate
 
-`scripts/gate_paths.tcl` runs inside `sta` in `make check`. At sky130 ss_n40C_1v28 and tt_025C_1v80 and sg13g2 slow_1p08V_125C it correlates both edges at u9/D (`-rise_to` and `-fall_to`) with the project's Liberty and OpenSTA's default calculator, prints every stage, and fails when the arrival at u9/D misses ngspice by more than 10 %. The same paths are then timed with the `arnoldi` and `dmp_ceff_two_pole` calculators and with the kit's shipped Liberty and compared with the same ngspice runs. Those figures are reported and gate nothing; at sky130 ss_n40C_1v28 the shipped tables are far slower than ngspice, which is a finding. The gate also times `-to`, as the client types it, and fails unless it gives the worse of the two edges. The decks run side by side on the runner's workers, and a deck that two runs share is simulated once. `make paths-report` writes all of them, with each gated path's stage table, into `reports/paths.md`, and simulates the sg13g2 path with a rise at u9/D again at a quarter of its step, as a second simulation of the reference.
+`scripts/gate_paths.tcl` runs inside `sta` in `make check`. At sky130 ss_n40C_1v28 and tt_025C_1v80 and sg13g2 slow_1p08V_125C it correlates both edges at u9/D (`-rise_to` and `-fall_to`) with the project's Liberty and OpenSTA's default calculator, prints every stage, and fails when the arrival at u9/D misses ngspice by more than 10 %. The same paths are then timed with the `arnoldi` and `dmp_ceff_two_pole` calculators and with the kit's shipped Liberty and compared with the same ngspice runs. Those figures are reported and gate nothing; at sky130 ss_n40C_1v28 the shipped tables are far slower than ngspice on the kit's plain netlists, which is a finding. The gate also times `-to`, as the client types it, and fails unless it gives the worse of the two edges. The decks run side by side on the runner's workers, and a deck that two runs share is simulated once. `make paths-report` writes all of them, with each gated path's stage table, into `reports/paths.md`, and simulates the sg13g2 path with a rise at u9/D again at a quarter of its step, as a second simulation of the reference.
 
 For each gated path a fresh `sta` reads the Liberty, the Verilog and the SDF that the child wrote, with no SPEF. The check fails on any error or warning, on a cell or net arc that `report_annotated_delay` counts as not annotated, and on a pin whose arrival differs from the timed one by more than the 9 written digits allow. With the SPEF that the path and SPEF gates read, this covers every written SPEF and SDF.
 
@@ -515,7 +516,7 @@ No constraint table is written yet. Every setup, hold, recovery, removal and pul
 
 The ss_n40C_1v28 row comes from the run that the lowest-corner report describes, with the six combinational cells of that time. The same release run characterised seven of its eight cells there (sky130_fd_sc_hd__sdfxtp_1 was left out, as its pending row says), and CI characterises only the tables of the sky130 path there.
 
-The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's plain netlists, with the kit's tables the slower. It is the first finding for the client.
+The gap at ss_n40C_1v28 lies between the kit's tables and ngspice on the kit's plain netlists, with the kit's tables the slower. It is the first finding for the client. Part of that gap is the layout capacitance that the plain netlists leave out and the kit's tables include, so the gap overstates what trusting the kit's tables costs you on a chip.
 
 The whole paths come from the run that `reports/paths.md` names. Each error is OpenSTA's arrival at u9/D minus ngspice's, in % of ngspice's, for a rise and a fall at u9/D. The project's Liberty with OpenSTA's default calculator is gated at 10 %, and the other columns are reported.
 
@@ -525,7 +526,7 @@ The whole paths come from the run that `reports/paths.md` names. Each error is O
 | sky130 | tt_025C_1v80 | -0.60 %, +0.08 % | -0.10 %, +4.08 % | -0.32 %, -0.23 % | +33.60 %, +36.25 % |
 | sg13g2 | slow_1p08V_125C | -0.58 %, +0.10 % | +1.88 %, +2.45 % | -1.49 %, -0.92 % | +2.26 %, +2.62 % |
 
-Timed with the project's tables, every path comes within 2.1 % of ngspice. Timed with the kit's shipped tables, the sky130 paths come out 34 % to 88 % slower than ngspice, the same gap that keeps ss_n40C_1v28 out of the sign-off, seen on whole paths, and the sg13g2 path within 3 %.
+Timed with the project's tables, every path comes within 2.1 % of ngspice on the kit's plain netlists. Timed with the kit's shipped tables, the sky130 paths come out 34 % to 88 % slower than ngspice on the kit's plain netlists, the same gap that keeps ss_n40C_1v28 out of the sign-off, seen on whole paths, and the sg13g2 path within 3 %.
 
 ## Files
 

@@ -11,10 +11,10 @@ The run was made on 2026-12-20 on the working tree of commit 2478cae before it w
 | ss_n40C_1v28 | 29.7 % | 6338 | sky130_fd_sc_hd__fa_1, 36.1 % | 25 % | 366 of 366 items pass for both corners |
 | tt_025C_1v80 | 15.3 % | 7664 | sky130_fd_sc_hd__mux2i_2, 20.2 % | 25 % | |
 
-The kit's tables are the slower ones. For the a2111oi_1 arc from D1 to Y rising at the first grid point (slew 0.01 ns, load 0.5 fF) the project's table gives 958.8 ps and the kit's 2009.4 ps, as signoff's reference listing for that corner shows. The arcs check compares each table with fresh ngspice runs on and between grid points, within 5 % or 2 ps, so the gap lies between the kit's tables and ngspice on the kit's plain netlists.
+The kit's tables are the slower ones. For the a2111oi_1 arc from D1 to Y rising at the first grid point (slew 0.01 ns, load 0.5 fF) the project's table gives 958.8 ps and the kit's 2009.4 ps, as signoff's reference listing for that corner shows. The arcs check compares each table with fresh ngspice runs on and between grid points, within 5 % or 2 ps, so the gap lies between the kit's tables and ngspice on the kit's plain netlists. Those netlists carry no diffusion areas and no layout capacitance, which the kit's tables include, so part of the gap comes from the layout. Extracting the cells from their layout does not by itself bring this corner into the sign-off, because on extracted cells the kit's tables of this corner still lie further from ngspice at a median point than the 10 % bound that the specification sets for extracted netlists.
 
 The buffer alone, in the run on commit c87071c of 2026-12-19, gave 26.2 % over 396 entries. Adding the other five cells moved the corner further from the bound.
 
 ## Reproducing it
 
-After `make check`, copy `signoff/sky130.toml` to a scratch file, give the ss_n40C_1v28 `[[corner]]` entry the lib above, run `signoff run` on the scratch file with `--only reference,arcs`, and read `kit_median_error_ss_n40C_1v28_plain_pct` in its `report.json`. Extracted netlists, which the next release brings, are the expected route back under the bound.
+After `make check`, copy `signoff/sky130.toml` to a scratch file, give the ss_n40C_1v28 `[[corner]]` entry the lib above, run `signoff run` on the scratch file with `--only reference,arcs`, and read `kit_median_error_ss_n40C_1v28_plain_pct` in its `report.json`.
